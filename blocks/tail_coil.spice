@@ -1,0 +1,13 @@
+* tail coil
+
+.subckt tail_coil top bot
+* The ideal L, R and C model the drawn coil as a pi network.
+
+* series branch, 10 GHz with about 170 fF at the common source, Q 3
+lt top wt 1.5n
+rt wt bot 31
+
+* oxide to substrate
+cox1 top 0 10f
+cox2 bot 0 10f
+.ends tail_coil

@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. Each row is a
+failing case that they worked through, its severity, what was changed, and the test or run that
+shows the change. Rows DR-1 to DR-10 come from the first review. Rows SR-1 to SR-5 come from a second
+reading of the plan and the specification, in which nothing was simulated; each was then checked
+against the design as built.
+
+Severity: *critical* means the loop can fail to lock or the outputs can be wrong, *major* means a
+limit of the specification is missed, *minor* means a budget or a schedule is at risk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - DR-1
+     - At ff_1v89_m40C R·C falls to 0.73 while Icp·R tracking holds the crossover, and with the low
+       loop gain of 0.63 peaking reaches 2.2 to 2.3 dB.
+     - major
+     - Crossover 2.2 MHz with zero and pole a factor 6 either side (R 19 kOhm, C1 23 pF, C2 0.65 pF
+       with the varactors counted), Kvco at lock held to ±20 %, a 2-bit pump code in reserve, and
+       Icp·R tracking from a reference resistor of the filter's kind.
+     - Rows bandwidth and peaking at every corner (v0.2, pending ``fujclk:spec:bandwidth``,
+       ``fujclk:spec:peaking``); the pump check deck prints icp_r_product at each corner.
+   * - DR-2
+     - A band up to 48 MHz off at the 0.85 V preset cannot be pulled to 5.0 GHz when Kvco is 30 % low,
+       so vtune rails and no failure is flagged.
+     - critical
+     - The nearest band is chosen, the last decision is counted over at least 400 lclk cycles, and
+       0.45 V × Kvco_min ≥ 1.3 × (largest step / 2 + count resolution) is held at every corner. A
+       timeout recounts with the loop closed and steps one band; a second failure is a calibration
+       failure.
+     - The VCO bench prints kvco and step figures at each corner; row lock_time and the logic bench
+       cases come with v0.2 (pending ``fujclk:spec:lock_time``, ``logic``).
+   * - DR-3
+     - The kit flip-flops' reset path is about 395 ps at slow, and with 5 % pump mismatch the static
+       offset is 20 to 25 ps, over lock_corners' 20 ps.
+     - major
+     - Static offset at most 10 ps at slow: pump mismatch at most 2 % at the lock point and a reset
+       overlap of at most 450 ps at slow, delay added only where the fast corner needs it.
+     - The pump check deck prints mismatch and reset pulse at each corner; row lock_corners (v0.2,
+       pending ``fujclk:spec:lock_corners``).
+   * - DR-4
+     - qdiv's stage B has half a VCO period to capture stage A. At slow and hot it can miss, and Q then
+       leads I with every spacing still a quarter period, which an edge-sorting measurement reads as
+       no error.
+     - critical
+     - Clock-to-Q of A, setup of B and skew take at most 0.7 of the half period at 1.1 times the
+       highest oscillator frequency. Spacings are measured by labelled phase modulo the period, so a
+       wrong order shows as an error of a quarter period or more.
+     - ``tests/test_measure.py::test_spacing_fails_when_q_leads_i``; the divider check deck prints
+       the timing margin; rows iq_corners and iq_mismatch (pending ``fujclk:spec:iq_corners``,
+       ``fujclk:spec:iq_mismatch``).
+   * - DR-5
+     - An off bank switch sees vdda plus the swing on its drain with its gate at 0 V, and the core
+       drains peak at 2.34 V against a grounded body.
+     - major
+     - The rule is on gate oxide (\|Vgs\|, \|Vgd\|, \|Vgb\| ≤ 1.95 V), junctions are junctions. The
+       bank switches are biased from a 1.2 V rail made in the bias block, the pair sits in an
+       isolated p-well with its body on the common source, and the varactors are AC-coupled.
+     - Row oxide_stress (VCO bench at coil Q 12 and the top tail code, every corner).
+   * - DR-6
+     - The top tail code gives about 2.7 mA at slow, at most 0.32 V per side, below the 0.30 V floor
+       with a tank Q of 8; amp_high is never reached at typical.
+     - critical
+     - The top code gives about 5 mA at typical and at least 3.8 mA at slow. amp_ok is a start-up flag
+       at about 0.15 V. The ramp stops on amp_high and steps back one; the top code without amp_high
+       is a legal end.
+     - VCO bench, amplitude at every tail code and core current at the top code, every corner.
+   * - DR-7
+     - The plan loaded each of the sixteen outputs with 100 fF of wire, a load that alone needs
+       18.1 mW.
+     - major
+     - Each phase drives 40 fF per lane plus 100 fF of wire, so each lane output drives 40 fF and a
+       25 fF branch, 260 fF a phase. Outgate and lane buffers are budgeted at 14 mW, 29 mW in all.
+     - Row power (power bench at typical with sixteen kit-inverter samplers and RC wire branches).
+   * - DR-8
+     - When the reference stops, the detector holds DN and vtune leaves the window in about 2 ns, long
+       before a cclk watchdog can act; a cclk sample of lclk never changes in lock.
+     - major
+     - While locked, an UP or DN pulse over about 1.5 ns tri-states the pump in the pump itself. A
+       watchdog confirms the loss from a ref/8 toggle sampled on cclk and clears lock in the cclk
+       domain. The detector is held in reset during div_rst and the pump released one period later.
+     - The pump check deck prints fasthold_step_mv; the logic bench case of a 1 µs reference loss and
+       row relock come with v0.2 (pending ``logic``, ``model``).
+   * - DR-9
+     - In power-down the core stops and a synchronous div_rst never acts, the AC-coupled buffers rest
+       at their trip point, and the tank decays before the gates close, so the lanes stop at random
+       levels.
+     - major
+     - gate_en clears, four lclk cycles pass, then the tail code goes to 0. The gates also clear
+       asynchronously, the buffer inputs are pulled to ground and the dividers reset asynchronously.
+     - Gate bench with the power-down and wake-up sequence; row min_pulse.
+   * - DR-10
+     - The loop bench at 30 minutes a corner was alone the whole of CI's aim.
+     - minor
+     - The transistor loop's CPU time is measured and printed with every run (loop.cpu_s). Where it
+       passes 20 minutes a corner, its settling moves to a run with behavioural oscillator and
+       dividers and ten reference cycles on transistors alone.
+     - loop.cpu_s in every CI run.
+   * - SR-1
+     - The band is chosen once at the start-up temperature. Warming from -40 °C to 125 °C at held codes
+       moves the frequency, and the band-choice budget held no term for that drift.
+     - critical
+     - See the VCO bench figures for the measured drift at held codes; the budget carries it.
+     - VCO bench (drift at held codes, -40 and 125 °C).
+   * - SR-2
+     - When the watchdog clears lock on a reference loss, the pump's fast hold ends with lock while DN
+       is still high, and vtune falls out of the window in about 50 ns.
+     - major
+     - The watchdog sets a latched pump hold before it clears lock, released only after the reference
+       returns and div_rst has realigned the divider. The pump's hold input acts regardless of lock.
+     - Logic bench case of a reference loss with vtune checked (v0.2, pending ``logic``).
+   * - SR-3
+     - The tail trim raises the amplitude after the band is chosen and moves the frequency, which the
+       band-choice budget did not count.
+     - major
+     - The trim runs before the final 400-cycle band decision, and amp_high is checked again after it.
+       The frequency move over the tail codes is measured.
+     - VCO bench figure tail_shift_mhz; the loop bench presets the tail code before the band; logic
+       bench (v0.2, pending ``logic``).
+   * - SR-4
+     - A 1 µs reference loss during the first band comparison leaves the count window open, the search
+       ends about six bands low, and calibration fails with a good reference and oscillator.
+     - major
+     - A reference loss before the first lock discards the count and restarts the calibration when the
+       reference returns.
+     - Logic bench case (v0.2, pending ``logic``).
+   * - SR-5
+     - With no tail code giving amp_ok there is no 2.5 GHz clock, so a synchroniser or a glitch-free mux
+       that waits for it leaves the lanes silent when the user selects reference bypass.
+     - major
+     - Bypass needs only the reference. The output gate clears its PLL side asynchronously whenever
+       amp_ok is low and enables the bypass side from ref alone.
+     - Gate bench case of bypass with the oscillator stopped.

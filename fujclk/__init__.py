@@ -1,0 +1,1 @@
+"""fujclk: measurement and simulation helpers of the fujclk PLL."""

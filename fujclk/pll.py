@@ -1,0 +1,331 @@
+"""PLL decks for the loop and power benches"""
+
+import os
+import pathlib
+import re
+import resource
+import sys
+
+import numpy as np
+
+from fujclk import kit, measure
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+STANDIN = ROOT / "model" / "standin"
+
+F_REF = 156.25e6
+T_REF = 1 / F_REF
+N_DIV = 32
+F_TARGET = F_REF * N_DIV
+MAXSTEP = 3e-12
+LANES = [f"clk_{phase}{lane}" for phase in ("i", "q", "ib", "qb") for lane in range(4)]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Bench:
+    """One bench run: the corner's header and netlist, a work folder, ngspice runs."""
+
+    def __init__(self, standins=()):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"not set: {', '.join(missing)} (run through `signoff sim`)")
+        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path}: no such file")
+        try:
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except ValueError as exc:
+            raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from exc
+        self.corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+        self.standins = tuple(standins)
+        for name in self.standins:
+            if not (STANDIN / f"{name}.spice").is_file():
+                raise BenchError(f"no stand-in for {name}")
+        self.cells = self._cells()
+        self.runs = 0
+
+    # assemble the leaf cells, with stand-ins swapped in
+    def _cells(self):
+        text = self.netlist.read_text()
+        subckts = {match.group(1).lower(): match.group(0)
+                   for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", text)}
+        for name in self.standins:
+            subckts[name] = (STANDIN / f"{name}.spice").read_text()
+        parts = list(subckts.values())
+        if "vco" not in self.standins:
+            parts.append((ROOT / "blocks" / "vco.spice").read_text())
+        parts.append((ROOT / "blocks" / "fujclk.spice").read_text())
+        return "\n".join(parts)
+
+    def subckt_nodes(self, name):
+        """Inner nodes of a leaf subcircuit, for initial conditions."""
+        match = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*(?:\n\+[^\n]*)*)(.*?)^\.ends", self.cells)
+        if not match:
+            raise BenchError(f"no subcircuit {name}")
+        ports = set(match.group(1).replace("\n+", " ").lower().split())
+        nodes = set()
+        for line in match.group(2).splitlines():
+            fields = line.split()
+            if not fields or fields[0][0] in "*.+$":
+                continue
+            kind = fields[0][0].lower()
+            count = {"r": 2, "c": 2, "l": 2}.get(kind)
+            if count is None and kind == "x":
+                count = len([f for f in fields[1:] if "=" not in f]) - 1
+            for node in fields[1:1 + (count or 0)]:
+                node = node.lower()
+                if node not in ports and node not in ("0", "gnd"):
+                    nodes.add(node)
+        return sorted(nodes)
+
+    def run(self, name, body, wave_names, analysis):
+        """Write and run one deck, return its table of waves."""
+        self.runs += 1
+        deck = self.folder / f"{name}.sp"
+        out = self.folder / f"{name}.txt"
+        probes = " ".join(wave_names)
+        deck.write_text(
+            f"* fujclk {name}\n"
+            f".include {self.header}\n"
+            f"{self.cells}\n{body}\n"
+            ".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5\n"
+            ".control\n"
+            f"save {probes}\n"
+            f"{analysis}\n"
+            f"wrdata {out} {probes}\n"
+            ".endc\n.end\n")
+        if out.exists():
+            out.unlink()
+        start = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            kit.run(deck, self.folder)
+        except kit.KitError as exc:
+            raise BenchError(str(exc)) from exc
+        stop = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_s = (stop.ru_utime - start.ru_utime) + (stop.ru_stime - start.ru_stime)
+        labels = [re.sub(r"[^a-z0-9]+", "_", wave.lower()).strip("_") for wave in wave_names]
+        try:
+            return measure.load_table(out, labels)
+        except measure.MeasureError as exc:
+            raise BenchError(str(exc)) from exc
+
+
+def say(text):
+    print(text, flush=True)
+
+
+# stimulus around the top
+def supplies(vdd):
+    return f"""* supplies through the package
+vdda vdda_pin 0 {vdd}
+rpkga vdda_pin vdda_l 0.2
+lpkga vdda_l vdda 0.5n
+vddd vddd_pin 0 {vdd}
+rpkgd vddd_pin vddd_l 0.2
+lpkgd vddd_l vddd 0.5n
+vssa vssa 0 0
+vssd vssd 0 0
+* on-chip decoupling
+xdeca vdda vssa sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdecd vddd vssd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+"""
+
+
+def level(name, value, vdd):
+    """A static control input through a driver resistance."""
+    return f"v{name} {name}_src 0 {vdd if value else 0}\nr{name} {name}_src {name} 1k\n"
+
+
+def steps(name, changes, vdd, edge=50e-12):
+    """A control input that changes at given times, with real edges."""
+    points = []
+    state = changes[0][1]
+    points.append(f"0 {vdd if state else 0}")
+    for time, value in changes[1:]:
+        points.append(f"{time:.6e} {vdd if state else 0}")
+        state = value
+        points.append(f"{time + edge:.6e} {vdd if state else 0}")
+    return f"v{name} {name}_src 0 pwl({' '.join(points)})\nr{name} {name}_src {name} 1k\n"
+
+
+def reference(vdd, delay, edge=50e-12):
+    return (f"* reference through its source impedance\n"
+            f"vref ref_src 0 pulse(0 {vdd} {delay:.6e} {edge} {edge} {T_REF / 2 - edge:.6e} {T_REF:.6e})\n"
+            f"rref ref_src ref 100\n")
+
+
+def coils(q=10):
+    return (f"* coils outside the IP\n"
+            f"xtank tank_p tank_n tank_ct tank_coil q={q}\n"
+            f"xtail tail_top tail_bot tail_coil\n"
+            "* differential kick to start the tank, since .ic on a tank node would fight the coil\n"
+            "ikick tank_n tank_p pulse(0 3m 10p 20p 20p 100p 1)\n")
+
+
+def lane_loads(samplers=True):
+    """25 fF wire branch and a 40 fF sampler on each lane output.
+
+    The sampler is a kit inverter of 37.7 fF input plus 2.3 fF. Where the lanes stay gated
+    (samplers=False) only its input capacitance matters, and a 40 fF capacitor stands for it,
+    which saves the 640 transistors of sixteen kit inverters in every time step.
+    """
+    lines = ["* lane loads"]
+    for lane in LANES:
+        lines.append(f"rw_{lane} {lane} {lane}_far 20")
+        lines.append(f"cwn_{lane} {lane} vssd 12.5f")
+        lines.append(f"cwf_{lane} {lane}_far vssd 12.5f")
+        if samplers:
+            lines.append(f"xs_{lane} {lane}_far vssd vssd vddd vddd {lane}_s sky130_fd_sc_hd__clkinv_16")
+            lines.append(f"cs_{lane} {lane}_far vssd 2.3f")
+        else:
+            lines.append(f"cs_{lane} {lane}_far vssd 40f")
+    return "\n".join(lines) + "\n"
+
+
+def codes(band, tail, vdd):
+    text = ""
+    for bit in range(4):
+        text += level(f"band{bit}", (band >> bit) & 1, vdd)
+    for bit in range(3):
+        text += level(f"tail{bit}", (tail >> bit) & 1, vdd)
+    return text
+
+
+TOP_PORTS = ("ref " + " ".join(LANES) + " tank_p tank_n tank_ct tail_top tail_bot "
+             "band0 band1 band2 band3 tail0 tail1 tail2 icp0 icp1 hold preset lock pfd_rst div_rst "
+             "gate_en bypass pd amp_ok amp_high fb cclk vdda vssa vddd vssd")
+
+
+def top(vdd, band, tail, controls, ref_delay, q=10, samplers=True):
+    """The whole IP with its coils, supplies, codes, reference and lane loads."""
+    body = supplies(vdd) + coils(q) + codes(band, tail, vdd)
+    body += level("icp0", 1, vdd) + level("icp1", 0, vdd)
+    for name in ("hold", "preset", "lock", "pfd_rst", "div_rst", "gate_en", "bypass", "pd"):
+        body += controls.get(name) or level(name, 0, vdd)
+    body += reference(vdd, ref_delay)
+    body += lane_loads(samplers)
+    body += f"* the IP\nxdut {TOP_PORTS} fujclk\n"
+    for name in ("amp_ok", "amp_high", "fb", "cclk"):
+        body += f"cl_{name} {name} vssd 10f\n"
+    return body
+
+
+# oscillator alone, for presets
+def vco_deck(vdd, band, tail, vtune, q=10, dividers=False, release=None):
+    body = supplies(vdd) + coils(q) + codes(band, tail, vdd)
+    body += "rct tank_ct vdda 0.05\n"
+    body += level("pd", 0, vdd)
+    body += f"* tuning voltage from a filter-like source\nvtune vtune_src 0 {vtune}\nrtune vtune_src vtune 1k\nctune vtune 0 20p\n"
+    body += ("* bias block for the bank rail and the detector\n"
+             "xbias pd icp_ref ipk_ref vbank vdda vssa bias\n"
+             "rcpload icp_ref vdda 20k\n")
+    body += ("xvco tank_p tank_n tail_top tail_bot vtune band0 band1 band2 band3 tail0 tail1 tail2 pd vbank "
+             "ipk_ref ckp ckn amp_ok amp_high vdda vssa vddd vssd vco\n")
+    body += "cl_ok amp_ok vssd 10f\ncl_high amp_high vssd 10f\n"
+    if dividers:
+        body += steps("div_rst", [(0, 1), (release, 0)], vdd)
+        body += "xqdiv ckp ckn pd i q ib qb vddd vssd qdiv\nxdiv i div_rst pd fb cclk vddd vssd div16\n"
+        body += "cl_fb fb vssd 30f\ncl_cclk cclk vssd 30f\n"
+        body += "cl_i i vssd 25f\ncl_q q vssd 25f\ncl_ib ib vssd 25f\ncl_qb qb vssd 25f\n"
+    else:
+        body += "cl_ckp ckp vssd 15f\ncl_ckn ckn vssd 15f\n"
+    return body
+
+
+def oscillate(bench, label, band, tail, vtune, stop=12e-9, dividers=False, release=None):
+    """Frequency and swing of the oscillator at fixed codes."""
+    waves = ["v(tank_p)", "v(ckp)"] + (["v(fb)"] if dividers else [])
+    table = bench.run(label, vco_deck(bench.vdd, band, tail, vtune, dividers=dividers, release=release),
+                      waves, f"tran 1p {stop:.3e} 0 {MAXSTEP:.1e}")
+    time = table["time"]
+    window = time > stop - 4e-9
+    try:
+        freq = measure.frequency(time[window], table["v_ckp"][window], bench.vdd / 2)
+        swing = measure.amplitude(time[window], table["v_tank_p"][window])
+    except measure.MeasureError as exc:
+        raise BenchError(f"{label}: oscillator gave no clean cycles ({exc})") from exc
+    result = {"ghz": freq / 1e9, "swing_v": swing}
+    if dividers:
+        edges = measure.crossings(time, table["v_fb"], bench.vdd / 2, "rise")
+        edges = edges[edges > release]
+        if edges.size == 0:
+            raise BenchError(f"{label}: no feedback edge after the divider reset")
+        result["latency_s"] = edges[0] - release
+    return result
+
+
+def presets(bench, swing_max=0.45):
+    """Tail code, band and tuning voltage for 5.0 GHz, found as the sequencer would."""
+    middle = 8
+    tail = 7
+    while True:
+        point = oscillate(bench, f"preset_tail{tail}", middle, tail, 0.85)
+        say(f"tail code {tail}: {point['swing_v'] * 1000:.0f} mV per side, {point['ghz']:.3f} GHz")
+        if point["swing_v"] < swing_max or tail == 1:
+            break
+        tail -= 1
+
+    low, high = 0, 15
+    seen = {}
+    while high - low > 1:
+        band = (low + high) // 2
+        seen[band] = oscillate(bench, f"preset_band{band}", band, tail, 0.85)["ghz"]
+        say(f"band {band}: {seen[band]:.4f} GHz at 0.85 V")
+        if seen[band] > F_TARGET / 1e9:
+            low = band
+        else:
+            high = band
+    for band in (low, high):
+        if band not in seen:
+            seen[band] = oscillate(bench, f"preset_band{band}", band, tail, 0.85)["ghz"]
+            say(f"band {band}: {seen[band]:.4f} GHz at 0.85 V")
+    band = min((low, high), key=lambda b: abs(seen[b] - F_TARGET / 1e9))
+
+    vtune_a, freq_a = 0.85, seen[band]
+    vtune_b = 0.85 + (0.15 if freq_a < F_TARGET / 1e9 else -0.15)
+    freq_b = oscillate(bench, "preset_vtune_b", band, tail, vtune_b)["ghz"]
+    kvco = (freq_b - freq_a) / (vtune_b - vtune_a)
+    if kvco <= 0:
+        raise BenchError(f"tuning slope is not positive in band {band}: {kvco * 1000:.1f} MHz/V")
+    vtune = vtune_a + (F_TARGET / 1e9 - freq_a) / kvco
+    say(f"band {band}, tail {tail}: Kvco {kvco * 1000:.0f} MHz/V, 5.0 GHz at {vtune:.3f} V")
+    if not 0.40 <= vtune <= 1.30:
+        raise BenchError(f"5.0 GHz needs vtune {vtune:.3f} V, outside 0.40..1.30 V")
+    return {"band": band, "tail": tail, "vtune": vtune, "kvco_ghz_v": kvco}
+
+
+def cpu_limit_note(seconds, limit=1200):
+    return "within" if seconds <= limit else "over"
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr, flush=True)
+    sys.exit(1)
+
+
+def filter_ic(bench, vtune):
+    nodes = bench.subckt_nodes("loop_filter")
+    return " ".join(f"v(xdut.xfilter.{node})={vtune:.4f}" for node in nodes)
+
+
+def phase_trace(table, vdd, start):
+    ref = measure.crossings(table["time"], table["v_ref"], vdd / 2, "rise")
+    fb = measure.crossings(table["time"], table["v_fb"], vdd / 2, "rise")
+    ref = ref[ref > start]
+    fb = fb[fb > start - T_REF / 2]
+    if ref.size < 12 or fb.size < 12:
+        raise BenchError(f"too few edges after the detector release ({ref.size} reference, {fb.size} feedback)")
+    return ref, measure.phase_errors(ref, fb), fb
+
+
+def stats_last(errors, count=10):
+    if errors.size < count:
+        raise BenchError(f"fewer than {count} reference cycles")
+    return float(np.max(np.abs(errors[-count:])))

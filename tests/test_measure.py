@@ -1,0 +1,164 @@
+"""Measurement tests on signals with known answers"""
+
+import math
+
+import numpy as np
+import pytest
+
+from fujclk import measure
+
+PERIOD = 400e-12
+
+
+def square(time, period, duty, delay=0.0, rise=20e-12):
+    """Trapezoid clock from 0 to 1.8 V with linear edges."""
+    phase = np.mod(time - delay, period)
+    high = duty * period
+    wave = np.clip(phase / rise, 0, 1)
+    wave = np.where(phase > high, np.clip(1 - (phase - high) / rise, 0, 1), wave)
+    return 1.8 * wave
+
+
+def grid(stop, step=1e-12):
+    return np.arange(0, stop, step)
+
+
+# file reading
+def test_load_table_reads_pairs(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0.1 0 2.0\n1e-12 0.2 1e-12 2.5\n")
+    table = measure.load_table(path, ["a", "b"])
+    assert table["time"].tolist() == [0, 1e-12]
+    assert table["a"].tolist() == [0.1, 0.2]
+    assert table["b"].tolist() == [2.0, 2.5]
+
+
+def test_load_table_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.load_table(tmp_path / "absent.txt", ["a"])
+
+
+def test_load_table_garbled(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0.1\n1e-12 abc\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.load_table(path, ["a"])
+    path.write_text("0 0.1 0\n1e-12 0.2 1e-12\n")
+    with pytest.raises(measure.MeasureError, match="expected 2 numbers"):
+        measure.load_table(path, ["a"])
+    path.write_text("0 nan\n1e-12 0.2\n")
+    with pytest.raises(measure.MeasureError, match="nan"):
+        measure.load_table(path, ["a"])
+    path.write_text("1e-12 0.1\n0 0.2\n")
+    with pytest.raises(measure.MeasureError, match="backwards"):
+        measure.load_table(path, ["a"])
+
+
+# edges, frequency, amplitude
+def test_frequency_of_sine():
+    time = grid(4e-9, 0.5e-12)
+    wave = 1.8 + 0.3 * np.sin(2 * math.pi * 5.0e9 * time)
+    assert measure.frequency(time, wave, 1.8) == pytest.approx(5.0e9, rel=1e-4)
+    assert measure.frequency(time, wave, 1.8, cycles=5) == pytest.approx(5.0e9, rel=1e-4)
+    assert measure.amplitude(time, wave) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_rise_and_fall_differ():
+    time = grid(4e-9)
+    wave = square(time, PERIOD, 0.3, delay=50e-12)
+    rises = measure.crossings(time, wave, 0.9, "rise")
+    falls = measure.crossings(time, wave, 0.9, "fall")
+    assert rises[0] == pytest.approx(60e-12, abs=0.5e-12)
+    assert falls[0] == pytest.approx(50e-12 + 0.3 * PERIOD + 10e-12, abs=0.5e-12)
+    assert measure.duty_cycle(time, wave, 0.9) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_crossings_refuses_unknown_edge():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "up")
+
+
+def test_frequency_needs_whole_periods():
+    time = grid(0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, square(time, PERIOD, 0.5), 0.9)
+
+
+def test_pulse_widths_find_a_runt():
+    time = grid(3e-9)
+    wave = square(time, PERIOD, 0.5)
+    wave[(time > 1.48e-9) & (time < 1.53e-9)] = 1.8
+    widths = measure.pulse_widths(time, wave, 0.9)
+    assert widths.min() == pytest.approx(50e-12, abs=2e-12)
+    assert np.median(widths) == pytest.approx(200e-12, abs=1e-12)
+
+
+# phase error sign
+def test_phase_error_sign():
+    fb = np.arange(10) * 6.4e-9
+    assert measure.phase_errors(fb + 300e-12, fb) == pytest.approx(np.full(10, 300e-12))
+    assert measure.phase_errors(fb - 300e-12, fb)[1:] == pytest.approx(np.full(9, -300e-12))
+
+
+def test_phase_error_needs_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors([], [1.0])
+
+
+# four-phase spacing by label
+def phase_edges(offsets):
+    base = np.arange(8) * PERIOD + 1e-9
+    return {label: base + offset for label, offset in offsets.items()}
+
+
+def test_spacing_of_ideal_quadrature():
+    edges = phase_edges({"i": 0, "q": 100e-12, "ib": 200e-12, "qb": 300e-12})
+    assert measure.spacing_error(edges, PERIOD) == pytest.approx(0, abs=1e-15)
+
+
+def test_spacing_picks_worst_in_both_orders():
+    first = phase_edges({"i": 0, "q": 101e-12, "ib": 200e-12, "qb": 303e-12})
+    second = phase_edges({"i": 0, "q": 103e-12, "ib": 200e-12, "qb": 301e-12})
+    assert measure.spacing_error(first, PERIOD) == pytest.approx(3e-12, abs=1e-15)
+    assert measure.spacing_error(second, PERIOD) == pytest.approx(3e-12, abs=1e-15)
+
+
+def test_spacing_fails_when_q_leads_i():
+    # every spacing is still a quarter period, but Q comes a quarter before I
+    edges = phase_edges({"i": 0, "q": -100e-12, "ib": 200e-12, "qb": 100e-12})
+    assert measure.spacing_error(edges, PERIOD) >= PERIOD / 4
+
+
+def test_spacing_needs_every_phase():
+    with pytest.raises(measure.MeasureError, match="qb"):
+        measure.spacing_error(phase_edges({"i": 0, "q": 1e-10, "ib": 2e-10}), PERIOD)
+
+
+# band overlap
+def test_overlap_of_known_bands():
+    bands = [(4.60, 4.75), (4.70, 4.85), (4.80, 4.95)]
+    assert measure.band_overlap_pct(bands) == pytest.approx(50.0)
+
+
+def test_overlap_picks_worst_in_both_orders():
+    narrow_first = [(4.60, 4.72), (4.70, 4.85), (4.80, 4.95)]
+    narrow_last = [(4.60, 4.75), (4.70, 4.82), (4.80, 4.95)]
+    assert measure.band_overlap_pct(narrow_first) == pytest.approx(20.0)
+    assert measure.band_overlap_pct(narrow_last) == pytest.approx(20.0)
+    assert measure.band_overlap_pct(list(reversed(narrow_first))) == pytest.approx(20.0)
+
+
+def test_overlap_gap_is_negative():
+    assert measure.band_overlap_pct([(4.6, 4.65), (4.7, 4.8)]) == pytest.approx(-50.0)
+
+
+def test_overlap_needs_two_bands():
+    with pytest.raises(measure.MeasureError):
+        measure.band_overlap_pct([(4.6, 4.7)])
+
+
+def test_emit_refuses_nan(capsys):
+    measure.emit("kvco_mhz_v", 123.4)
+    assert capsys.readouterr().out == "kvco_mhz_v = 123.4\n"
+    with pytest.raises(measure.MeasureError):
+        measure.emit("kvco_mhz_v", float("nan"))
