@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors"""
+"""Closed loop from preset codes"""
 
 import argparse
 import csv
@@ -13,73 +13,123 @@ from fujclk import measure, pll  # noqa: E402
 from fujclk.pll import T_REF, say  # noqa: E402
 
 START_ERROR = 350e-12
-VCO_START = 20e-9
+CHECK_ERROR = 60e-12
+VCO_START = 10e-9
+RELEASE = 6e-9
+
+
+def controls(vdd, close):
+    return {
+        "div_rst": pll.steps("div_rst", [(0, 1), (VCO_START, 0)], vdd),
+        "pfd_rst": pll.steps("pfd_rst", [(0, 1), (close, 0)], vdd),
+        "hold": pll.steps("hold", [(0, 1), (close, 0)], vdd),
+    }
+
+
+def timing(latency, error):
+    """Release of the detector and the reference delay that give a first error `error`."""
+    first_fb = VCO_START + latency
+    return first_fb - 1e-9, (first_fb + error) % T_REF
+
+
+def write_trace(path, ref, errors, vtune):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["time_us", "phase_error_ps", "vtune_v"])
+        for when, error, volts in zip(ref, errors, vtune):
+            writer.writerow([f"{when * 1e6:.5f}", f"{error * 1e12:.2f}", f"{volts:.5f}"])
+
+
+def settle_figures(table, vdd, close, folder, label):
+    ref, errors, fb = pll.phase_trace(table, vdd, close)
+    vtune = np.interp(ref, table["time"], table["v_vtune"])
+    write_trace(folder / "lock.csv", ref, errors, vtune)
+    for cycle in range(0, errors.size, max(1, errors.size // 10)):
+        say(f"{label} cycle {cycle}: {errors[cycle] * 1e12:+.1f} ps, vtune {vtune[cycle]:.4f} V")
+    outside = np.nonzero(np.abs(errors) > 20e-12)[0]
+    settled = ref[outside[-1] + 1] - ref[0] if outside.size and outside[-1] + 1 < ref.size else 0.0
+    if outside.size and outside[-1] + 1 >= ref.size:
+        settled = float("inf")
+    return errors, settled
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Closed-loop settling of the whole IP from preset codes.")
+    parser = argparse.ArgumentParser(description="Closed-loop settling of the IP from preset codes.")
+    parser.add_argument("--whole", action="store_true",
+                        help="settle the whole transistor deck instead of the fitted oscillator and dividers")
+    parser.add_argument("--settle-us", type=float, default=0.9, help="simulated time after the loop closes")
     parser.add_argument("--standin", default="", help="comma-separated blocks to replace by behavioural stand-ins")
-    parser.add_argument("--settle-us", type=float, default=1.0, help="simulated time after the loop closes")
     args = parser.parse_args()
     standins = [name for name in args.standin.split(",") if name]
 
     try:
         bench = pll.Bench(standins)
+        vdd = bench.vdd
         say(f"loop bench at {bench.corner}" + (f", stand-ins: {', '.join(standins)}" if standins else ""))
 
-        # find the presets at this corner
-        preset = pll.presets(bench)
-        release = 6e-9
-        probe = pll.oscillate(bench, "preset_latency", preset["band"], preset["tail"], preset["vtune"],
-                              stop=release + 10e-9, dividers=True, release=release)
-        latency = probe["latency_s"]
-        say(f"divider latency {latency * 1e9:.3f} ns, preset run at {probe['ghz']:.4f} GHz")
+        # find the presets and fit the oscillator at this corner
+        preset = pll.presets(bench, release=RELEASE)
+        capacitance = pll.vtune_capacitance(bench, preset["band"], preset["tail"], preset["vtune"])
+        say(f"tuning pin {capacitance * 1e15:.0f} fF")
+        ics = f".ic v(xdut.vtune)={preset['vtune']:.4f} {pll.filter_ic(bench, preset['vtune'])}\n"
 
-        # place the reference late by the start error
-        first_fb = VCO_START + latency
-        first_ref = first_fb + START_ERROR
-        ref_delay = first_ref % T_REF
-        close = first_fb - 1e-9
+        # settle from the start error
+        close, ref_delay = timing(preset["latency"], START_ERROR)
         stop = close + args.settle_us * 1e-6
-        vdd = bench.vdd
-        controls = {
-            "div_rst": pll.steps("div_rst", [(0, 1), (VCO_START, 0)], vdd),
-            "pfd_rst": pll.steps("pfd_rst", [(0, 1), (close, 0)], vdd),
-            "hold": pll.steps("hold", [(0, 1), (close, 0)], vdd),
-        }
-        # the lanes stay gated through the run, so their samplers are their input capacitance
-        body = pll.top(vdd, preset["band"], preset["tail"], controls, ref_delay, samplers=False)
-        body += f".ic v(xdut.vtune)={preset['vtune']:.4f} {pll.filter_ic(bench, preset['vtune'])}\n"
-        say(f"closed loop: {stop * 1e6:.2f} us simulated, reference {START_ERROR * 1e12:.0f} ps late")
-        table = bench.run("loop", body, ["v(ref)", "v(fb)", "v(xdut.vtune)"],
+        if args.whole:
+            say(f"whole transistor loop: {stop * 1e6:.2f} us, reference {START_ERROR * 1e12:.0f} ps late")
+            body = pll.top(vdd, preset["band"], preset["tail"], controls(vdd, close), ref_delay, samplers=False)
+            table = bench.run("loop_whole", body + ics, ["v(ref)", "v(fb)", "v(xdut.vtune)"],
+                              f"tran 1p {stop:.4e} 0 {pll.MAXSTEP:.1e}")
+            table["v_vtune"] = table.pop("v_xdut_vtune")
+            label = "whole"
+        else:
+            say(f"settling run, fitted oscillator and dividers: {stop * 1e6:.2f} us, "
+                f"reference {START_ERROR * 1e12:.0f} ps late")
+            body = pll.settling(vdd, preset, controls(vdd, close), ref_delay, capacitance)
+            body += f".ic v(vtune)={preset['vtune']:.4f} {pll.filter_ic(bench, preset['vtune']).replace('xdut.', '')}\n"
+            table = bench.run("loop_settle", body, ["v(ref)", "v(fb)", "v(vtune)"], f"tran 1p {stop:.4e} 0 20p")
+            label = "settle"
+        settle_cpu = bench.cpu_s
+        say(f"{label} run took {settle_cpu:.0f} s of CPU")
+        errors, settled = settle_figures(table, vdd, close, bench.folder, label)
+
+        # ten reference cycles of the whole transistor deck, started in lock
+        cycles = 10
+        close, ref_delay = timing(preset["latency"], CHECK_ERROR)
+        stop = close + (cycles + 0.5) * T_REF
+        say(f"transistor run: {cycles} reference cycles from {CHECK_ERROR * 1e12:.0f} ps")
+        body = pll.top(vdd, preset["band"], preset["tail"], controls(vdd, close), ref_delay, samplers=False)
+        check = bench.run("loop_cycles", body + ics, ["v(ref)", "v(fb)", "v(xdut.vtune)", "v(xdut.ckp)"],
                           f"tran 1p {stop:.4e} 0 {pll.MAXSTEP:.1e}")
         cpu = bench.cpu_s
         say(f"transistor run took {cpu:.0f} s of CPU")
-
-        # measure the phase error cycle by cycle
-        ref, errors, fb = pll.phase_trace(table, vdd, close)
-        vtune = np.interp(ref, table["time"], table["v_xdut_vtune"])
-        with open(bench.folder / "lock.csv", "w", newline="") as handle:
-            writer = csv.writer(handle)
-            writer.writerow(["time_us", "phase_error_ps", "vtune_v"])
-            for when, error, volts in zip(ref, errors, vtune):
-                writer.writerow([f"{when * 1e6:.5f}", f"{error * 1e12:.2f}", f"{volts:.5f}"])
-        outside = np.nonzero(np.abs(errors) > 20e-12)[0]
-        settle = ref[outside[-1] + 1] - ref[0] if outside.size and outside[-1] + 1 < ref.size else 0.0
-        last = fb[-11:]
-        vco = (last.size - 1) / (last[-1] - last[0]) * pll.N_DIV
-        for cycle in range(0, errors.size, max(1, errors.size // 12)):
-            say(f"cycle {cycle}: {errors[cycle] * 1e12:+.1f} ps, vtune {vtune[cycle]:.4f} V")
+        ref, check_errors, fb = pll.phase_trace(check, vdd, close, least=cycles)
+        vtune = np.interp(ref, check["time"], check["v_xdut_vtune"])
+        for cycle, (error, volts) in enumerate(zip(check_errors, vtune)):
+            say(f"transistor cycle {cycle}: {error * 1e12:+.1f} ps, vtune {volts:.4f} V")
+        window = check["time"] > close
+        vco = measure.frequency(check["time"][window], check["v_xdut_ckp"][window], vdd / 2)
+        counts = pll.cycles_between(measure.crossings(check["time"], check["v_xdut_ckp"], vdd / 2, "rise"), fb)
+        say(f"oscillator cycles between feedback edges: {sorted(set(counts.tolist()))}")
+        # a late reference must lower vtune, and an early one raise it
+        steps = np.diff(vtune)
+        correction = -np.sign(np.sum(check_errors[:-1] * steps))
 
         measure.emit("start_error_ps", abs(errors[0]) * 1e12)
         measure.emit("phase_error_ps", pll.stats_last(errors) * 1e12)
-        measure.emit("settle_us", settle * 1e6)
+        measure.emit("settle_us", settled * 1e6 if np.isfinite(settled) else 99.0)
+        measure.emit("settle_cpu_s", settle_cpu)
         measure.emit("vco_ghz", vco / 1e9)
+        measure.emit("fb_count_min", counts.min())
+        measure.emit("fb_count_max", counts.max())
+        measure.emit("correction_sign", correction)
+        measure.emit("check_error_ps", float(np.max(np.abs(check_errors))) * 1e12)
         measure.emit("cpu_s", cpu)
         measure.emit("band", preset["band"])
         measure.emit("tail_code", preset["tail"])
         measure.emit("vtune_start_v", preset["vtune"])
-        measure.emit("kvco_mhz_v", preset["kvco_ghz_v"] * 1000)
+        measure.emit("kvco_mhz_v", preset["kvco"] / 1e6)
     except (pll.BenchError, measure.MeasureError) as exc:
         pll.fail(str(exc))
 

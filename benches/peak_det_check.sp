@@ -133,10 +133,11 @@ foreach f 4.5e9 5.6e9
   meas tran supply_current avg i(vsupply) from=$&t_ok_up to=$&t_settle
   let power_uw = -1e6*vdd*supply_current
   let pd_start = t_power_down + 5n
+  let pd_settled = t_power_down + 20n
   let pd_end = t_power_down + 30n
   meas tran pd_ok_max max v(amp_ok) from=$&pd_start to=$&pd_end
   meas tran pd_high_max max v(amp_high) from=$&pd_start to=$&pd_end
-  meas tran pd_current avg i(vsupply) from=$&pd_start to=$&pd_end
+  meas tran pd_current avg i(vsupply) from=$&pd_settled to=$&pd_end
   let pd_out_mv = 1000*max(pd_ok_max, pd_high_max)
   let pd_release = t_power_down + 30n
   meas tran wake_ok_delay trig at=$&pd_release targ v(amp_ok) val=$&half rise=1 td=$&pd_release

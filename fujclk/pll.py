@@ -17,7 +17,7 @@ F_REF = 156.25e6
 T_REF = 1 / F_REF
 N_DIV = 32
 F_TARGET = F_REF * N_DIV
-MAXSTEP = 3e-12
+MAXSTEP = 5e-12
 LANES = [f"clk_{phase}{lane}" for phase in ("i", "q", "ib", "qb") for lane in range(4)]
 
 
@@ -85,8 +85,8 @@ class Bench:
                     nodes.add(node)
         return sorted(nodes)
 
-    def run(self, name, body, wave_names, analysis):
-        """Write and run one deck, return its table of waves."""
+    def run(self, name, body, wave_names, analysis, save=True):
+        """Write and run one deck, return its table of waves, or its log if it saves none."""
         self.runs += 1
         deck = self.folder / f"{name}.sp"
         out = self.folder / f"{name}.txt"
@@ -95,21 +95,23 @@ class Bench:
             f"* fujclk {name}\n"
             f".include {self.header}\n"
             f"{self.cells}\n{body}\n"
-            ".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5\n"
+            ".options klu method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5\n"
             ".control\n"
-            f"save {probes}\n"
+            + (f"save {probes}\n" if save else "") +
             f"{analysis}\n"
-            f"wrdata {out} {probes}\n"
+            + (f"wrdata {out} {probes}\n" if wave_names else "") +
             ".endc\n.end\n")
         if out.exists():
             out.unlink()
         start = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            kit.run(deck, self.folder)
+            log = kit.run(deck, self.folder)
         except kit.KitError as exc:
             raise BenchError(str(exc)) from exc
         stop = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu_s = (stop.ru_utime - start.ru_utime) + (stop.ru_stime - start.ru_stime)
+        if not wave_names:
+            return log
         labels = [re.sub(r"[^a-z0-9]+", "_", wave.lower()).strip("_") for wave in wave_names]
         try:
             return measure.load_table(out, labels)
@@ -261,8 +263,13 @@ def oscillate(bench, label, band, tail, vtune, stop=12e-9, dividers=False, relea
     return result
 
 
-def presets(bench, swing_max=0.45):
-    """Tail code, band and tuning voltage for 5.0 GHz, found as the sequencer would."""
+def presets(bench, swing_max=0.45, release=6e-9):
+    """Tail code, band and tuning voltage for 5.0 GHz, found as the sequencer would.
+
+    The tail is trimmed first (highest code below amp_high's 0.45 V), then the band nearest
+    5.0 GHz at the 0.85 V preset is found by bisection, then vtune by a secant step. The last
+    run adds the dividers and gives the latency from div_rst release to the first fb edge.
+    """
     middle = 8
     tail = 7
     while True:
@@ -288,21 +295,83 @@ def presets(bench, swing_max=0.45):
             say(f"band {band}: {seen[band]:.4f} GHz at 0.85 V")
     band = min((low, high), key=lambda b: abs(seen[b] - F_TARGET / 1e9))
 
-    vtune_a, freq_a = 0.85, seen[band]
-    vtune_b = 0.85 + (0.15 if freq_a < F_TARGET / 1e9 else -0.15)
-    freq_b = oscillate(bench, "preset_vtune_b", band, tail, vtune_b)["ghz"]
-    kvco = (freq_b - freq_a) / (vtune_b - vtune_a)
-    if kvco <= 0:
-        raise BenchError(f"tuning slope is not positive in band {band}: {kvco * 1000:.1f} MHz/V")
-    vtune = vtune_a + (F_TARGET / 1e9 - freq_a) / kvco
-    say(f"band {band}, tail {tail}: Kvco {kvco * 1000:.0f} MHz/V, 5.0 GHz at {vtune:.3f} V")
+    points = [(0.85, seen[band])]
+    vtune_b = 0.85 + (0.15 if seen[band] < F_TARGET / 1e9 else -0.15)
+    points.append((vtune_b, oscillate(bench, "preset_vtune_b", band, tail, vtune_b)["ghz"]))
+    slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
+    if slope <= 0:
+        raise BenchError(f"tuning slope is not positive in band {band}: {slope * 1000:.1f} MHz/V")
+    vtune = 0.85 + (F_TARGET / 1e9 - points[0][1]) / slope
     if not 0.40 <= vtune <= 1.30:
         raise BenchError(f"5.0 GHz needs vtune {vtune:.3f} V, outside 0.40..1.30 V")
-    return {"band": band, "tail": tail, "vtune": vtune, "kvco_ghz_v": kvco}
+    last = oscillate(bench, "preset_latency", band, tail, vtune, stop=release + 10e-9,
+                     dividers=True, release=release)
+    points = [(vtune, last["ghz"])]
+    for side in (-0.15, 0.15):
+        volts = min(max(vtune + side, 0.40), 1.30)
+        points.append((volts, oscillate(bench, f"preset_fit{len(points)}", band, tail, volts)["ghz"]))
+    fit = fit_tuning(points, vtune)
+    say(f"band {band}, tail {tail}: 5.0 GHz at {vtune:.3f} V ({last['ghz']:.4f} GHz there), "
+        f"Kvco {fit['kvco'] / 1e6:.0f} MHz/V, divider latency {last['latency_s'] * 1e9:.3f} ns")
+    return {"band": band, "tail": tail, "vtune": vtune, "latency": last["latency_s"], **fit}
 
 
-def cpu_limit_note(seconds, limit=1200):
-    return "within" if seconds <= limit else "over"
+def fit_tuning(points, centre):
+    """Quadratic through three (vtune, GHz) points, as f, slope and curvature at centre."""
+    volts = np.array([point[0] for point in points]) - centre
+    freqs = np.array([point[1] for point in points]) * 1e9
+    if len(set(np.round(volts, 6))) != 3:
+        raise BenchError("the tuning fit needs three distinct tuning voltages")
+    curve, slope, value = np.polyfit(volts, freqs, 2)
+    return {"fcentre": float(value), "vcentre": centre, "kvco": float(slope), "kcurve": float(curve)}
+
+
+def vtune_capacitance(bench, band, tail, vtune):
+    """Small-signal capacitance of the oscillator's tuning pin, in F."""
+    body = vco_deck(bench.vdd, band, tail, vtune).replace(
+        f"vtune vtune_src 0 {vtune}\nrtune vtune_src vtune 1k\nctune vtune 0 20p\n",
+        f"vtune vtune 0 dc {vtune} ac 1\n")
+    analysis = ("ac lin 1 1e6 1e6\nlet cap_f = abs(imag(i(vtune)))/(2*pi*1e6)\n"
+                "let cap_value = real(cap_f)\necho \"vtune_cap_f = $&cap_value\"")
+    log = bench.run("vtune_cap", body, [], analysis, save=False)
+    match = re.search(r"^vtune_cap_f = (\S+)$", log, re.M)
+    try:
+        return float(match.group(1))
+    except (AttributeError, ValueError):
+        raise BenchError("no tuning-pin capacitance in the AC run's log") from None
+
+
+def settling(vdd, model, controls, ref_delay, vtune_cap):
+    """Detector, pump, filter and bias on transistors around the fitted oscillator and dividers."""
+    body = supplies(vdd)
+    body += level("icp0", 1, vdd) + level("icp1", 0, vdd)
+    for name in ("hold", "preset", "lock", "pfd_rst", "div_rst", "pd"):
+        body += controls.get(name) or level(name, 0, vdd)
+    body += reference(vdd, ref_delay)
+    body += f"""* behavioural oscillator and dividers, fitted at this corner
+.include {ROOT / "model" / "osc_div.spice"}
+xosc vtune div_rst fb vddd vssd osc_div fcentre={model['fcentre']:.6e} vcentre={model['vcentre']:.5f}
++ kvco={model['kvco']:.5e} kcurve={model['kcurve']:.5e} latency={model['latency']:.5e}
+* measured small-signal capacitance of the oscillator's tuning pin
+cvaractor vtune vssa {vtune_cap:.4e}
+* detector, pump, filter and bias as in the top
+xpfd ref fb pfd_rst up upb dn dnb vddd vssd pfd
+xcp up upb dn dnb vtune hold preset lock icp0 icp1 icp_ref pd vdda vssa cp
+xfilter vtune vssa loop_filter
+xbias pd icp_ref ipk_ref vbank vdda vssa bias
+* the peak detector's bias mirror and the bank rail's load, as in the top
+xpeak_diode ipk_ref ipk_ref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cbank vbank vssa 100f
+* wire loads as in the top
+cw_fb fb vssd 30f
+cw_up up vssd 20f
+cw_upb upb vssd 20f
+cw_dn dn vssd 20f
+cw_dnb dnb vssd 20f
+cw_vtune vtune vssa 40f
+cw_ref ref vssd 40f
+"""
+    return body
 
 
 def fail(message):
@@ -315,14 +384,22 @@ def filter_ic(bench, vtune):
     return " ".join(f"v(xdut.xfilter.{node})={vtune:.4f}" for node in nodes)
 
 
-def phase_trace(table, vdd, start):
+def phase_trace(table, vdd, start, least=12):
+    """Reference edges after the detector's release, their phase errors, and the feedback edges."""
     ref = measure.crossings(table["time"], table["v_ref"], vdd / 2, "rise")
     fb = measure.crossings(table["time"], table["v_fb"], vdd / 2, "rise")
     ref = ref[ref > start]
     fb = fb[fb > start - T_REF / 2]
-    if ref.size < 12 or fb.size < 12:
+    if ref.size < least or fb.size < least:
         raise BenchError(f"too few edges after the detector release ({ref.size} reference, {fb.size} feedback)")
     return ref, measure.phase_errors(ref, fb), fb
+
+
+def cycles_between(clock_edges, fb_edges):
+    """Oscillator edges in each feedback period."""
+    if fb_edges.size < 2:
+        raise BenchError("fewer than two feedback edges")
+    return np.diff(np.searchsorted(clock_edges, fb_edges))
 
 
 def stats_last(errors, count=10):

@@ -1,0 +1,183 @@
+pump_check: detector, pump, filter and bias
+
+* select the run: 1 currents, 2 small loop and fast hold, 3 hold, 4 preset
+.param case=1
+.param edge=22.7p
+.param period=6.4n
+.param sharp=45
+.param stop=160.2n
+.param gain=30n
+.param center=0.85
+
+* feed the supplies through the package, 100 pF of MIM on chip
+vsupply_a supply_a 0 {vdd}
+rpackage_a supply_a package_a 0.2
+lpackage_a package_a vdda 0.5n
+xdecap_a vdda 0 sky130_fd_pr__cap_mim_m3_1 w=223.5 l=223.5
+vsupply_d supply_d 0 {vdd}
+rpackage_d supply_d package_d 0.2
+lpackage_d package_d vddd 0.5n
+xdecap_d vddd 0 sky130_fd_pr__cap_mim_m3_1 w=223.5 l=223.5
+
+* drive ref with single edges in run 1, or with a clock that stops at {stop} in run 2
+.func step(t) {vdd/2*(1 + tanh(t/edge))}
+.func blip(t) {step(t) - step(t - 1.5n)}
+bref ref_source 0 v = {case == 1} ? blip(time - 2n) + blip(time - 23n) + blip(time - 40n) + blip(time - 61n) + blip(time - 78n) + blip(time - 99n)
++ : ({case == 2} ? (time < stop) : {case == 3}) * vdd/2*(1 + tanh(sharp*sin(2*pi*(time - 1n)/period)))
+rref ref_source ref 100
+
+* stand in for the oscillator and divider
+* In run 2 fb leads by {gain} for each volt on C1 above {center}. This closes a loop around the pump that
+* removes about a quarter of the phase error each cycle, so the phase settles at the static offset.
+* In run 3 fb lags by 1 ns.
+bfb fb_source 0 v = {case == 1} ? blip(time - 5n) + blip(time - 20n) + blip(time - 43n) + blip(time - 58n) + blip(time - 81n) + blip(time - 96n)
++ : ({case == 2} ? vdd/2*(1 + tanh(sharp*sin(2*pi*(time - 1n - gain*(center - v(xfilter.zero)))/period)))
++ : {case == 3} * vdd/2*(1 + tanh(sharp*sin(2*pi*(time - 2n)/period))))
+rfb fb_source fb 100
+
+* set the controls
+vrst rst 0 pwl(0 {(case == 2 || case == 4)*vdd} 0.5n {(case == 2 || case == 4)*vdd} 0.55n {(case == 4)*vdd})
+vhold hold 0 {(case == 3)*vdd}
+vpreset preset 0 {(case == 4)*vdd}
+vlock lock 0 {(case == 2)*vdd}
+vcode0 icp0 0 {vdd}
+vcode1 icp1 0 0
+vpd pd 0 0
+
+* connect the cells
+xpfd ref fb rst up upb dn dnb vddd 0 pfd
+xcp up upb dn dnb pump_out hold preset lock icp0 icp1 icp_ref pd vdda 0 cp
+vsense vtune pump_out 0
+xfilter vtune 0 loop_filter
+xbias pd icp_ref ipk_ref vbank vdda 0 bias
+
+* load vtune with the varactors, ipk_ref with the peak detector mirror, vbank with 3 uA
+cvaractor vtune 0 0.78p
+xpeak_diode ipk_ref ipk_ref vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+rbank_load vbank 0 400k
+
+* force vtune to 0.6, 0.85 and 1.1 V in run 1, for one up and one dn pulse each
+vforce force 0 pwl(0 0.6 33n 0.6 34n 0.85 71n 0.85 72n 1.1)
+rforce force vtune {(case == 1) ? 1 : 1e12}
+
+* probe a second filter for its resistor
+vprobe probe 0 dc 0 ac 1
+xfilter_probe probe 0 loop_filter
+
+.ic v(vtune)={(case == 4) ? 0.4 : center} v(xfilter.zero)={(case == 4) ? 0.4 : center}
+.csparam vhalf={vdd/2}
+.options method=trap
+
+.control
+set num_threads=1
+
+* measure the filter resistor from the real part of its admittance at 100 MHz
+echo "pump_check: filter resistor"
+ac lin 1 100meg 100meg
+let rfilter = 1/real(-i(vprobe))
+set rfilter_ohm = "$&rfilter"
+let filter_r_kohm = rfilter/1000
+echo "filter_r_kohm = $&filter_r_kohm"
+
+* run 1: measure the pump currents 1 to 3 ns into 3 ns pulses
+echo "pump_check: run 1, currents"
+tran 5p 104n 0 20p
+meas tran up060 avg i(vsense) from=3n to=5n
+meas tran dn060 avg i(vsense) from=21n to=23n
+meas tran up085 avg i(vsense) from=41n to=43n
+meas tran dn085 avg i(vsense) from=59n to=61n
+meas tran up110 avg i(vsense) from=79n to=81n
+meas tran dn110 avg i(vsense) from=97n to=99n
+let icp_up_ua_0v60 = -up060*1e6
+let icp_up_ua = -up085*1e6
+let icp_up_ua_1v10 = -up110*1e6
+let icp_dn_ua_0v60 = dn060*1e6
+let icp_dn_ua = dn085*1e6
+let icp_dn_ua_1v10 = dn110*1e6
+let mismatch_0v60 = 200*(icp_up_ua_0v60 - icp_dn_ua_0v60)/(icp_up_ua_0v60 + icp_dn_ua_0v60)
+let mismatch_0v85 = 200*(icp_up_ua - icp_dn_ua)/(icp_up_ua + icp_dn_ua)
+let mismatch_1v10 = 200*(icp_up_ua_1v10 - icp_dn_ua_1v10)/(icp_up_ua_1v10 + icp_dn_ua_1v10)
+let mismatch_pct = abs(mismatch_0v60)
+if abs(mismatch_0v85) > mismatch_pct
+  let mismatch_pct = abs(mismatch_0v85)
+end
+if abs(mismatch_1v10) > mismatch_pct
+  let mismatch_pct = abs(mismatch_1v10)
+end
+let icp_r_product = (icp_up_ua + icp_dn_ua)/2*1e-6*$rfilter_ohm
+echo "icp_up_ua = $&icp_up_ua"
+echo "icp_dn_ua = $&icp_dn_ua"
+echo "icp_up_ua_0v60 = $&icp_up_ua_0v60"
+echo "icp_dn_ua_0v60 = $&icp_dn_ua_0v60"
+echo "icp_up_ua_1v10 = $&icp_up_ua_1v10"
+echo "icp_dn_ua_1v10 = $&icp_dn_ua_1v10"
+echo "mismatch_signed_0v60 = $&mismatch_0v60"
+echo "mismatch_signed_0v85 = $&mismatch_0v85"
+echo "mismatch_signed_1v10 = $&mismatch_1v10"
+echo "mismatch_pct = $&mismatch_pct"
+echo "icp_r_product = $&icp_r_product"
+
+* run 2: settle the small loop, then stop the reference with lock high
+echo "pump_check: run 2, small loop and fast hold"
+alterparam case=2
+reset
+tran 5p 260n 0 10p
+let cycle = 16
+let lag = 0
+let overlap = 1
+while cycle < 24
+  meas tran ref_edge when v(ref)=vhalf rise=$&cycle
+  meas tran fb_edge when v(fb)=vhalf rise=$&cycle
+  meas tran up_rise when v(up)=vhalf rise=$&cycle
+  meas tran up_fall when v(up)=vhalf fall=$&cycle
+  meas tran dn_rise when v(dn)=vhalf rise=$&cycle
+  meas tran dn_fall when v(dn)=vhalf fall=$&cycle
+  let lag = lag + (fb_edge - ref_edge)/8
+  let width = up_fall - up_rise
+  if dn_fall - dn_rise < width
+    let width = dn_fall - dn_rise
+  end
+  if width < overlap
+    let overlap = width
+  end
+  let cycle = cycle + 1
+end
+meas tran vtune_before avg v(vtune) from=150n to=160n
+meas tran zero_before avg v(xfilter.zero) from=150n to=160n
+meas tran vtune_after avg v(vtune) from=250n to=260n
+let reset_pulse_ps = overlap*1e12
+let fb_lag_ps = lag*1e12
+let offset_ps = abs(fb_lag_ps)
+* Compare the end value with the charge-weighted mean of C1 and vtune before the stop, so that ripple on
+* vtune does not count (C2 is 0.0275 of the total).
+let state_before = zero_before + 0.0275*(vtune_before - zero_before)
+let fasthold_step_mv = abs(vtune_after - state_before)*1000
+echo "reset_pulse_ps = $&reset_pulse_ps"
+echo "fb_lag_ps = $&fb_lag_ps"
+echo "offset_ps = $&offset_ps"
+echo "fasthold_step_mv = $&fasthold_step_mv"
+
+* run 3: hold for 1 us while the detector pulses 1 ns each cycle
+echo "pump_check: run 3, hold"
+alterparam case=3
+reset
+tran 10p 1.05u 0 50p
+meas tran hold_start find v(vtune) at=50n
+meas tran hold_end find v(vtune) at=1.05u
+let hold_droop_mv = abs(hold_end - hold_start)*1000
+echo "hold_droop_mv = $&hold_droop_mv"
+
+* run 4: preset from 0.4 V
+echo "pump_check: run 4, preset"
+alterparam case=4
+reset
+tran 1n 3u 0 2n
+meas tran preset_v find v(vtune) at=3u
+let settled = preset_v - 5m
+meas tran preset_settle when v(vtune)=$&settled rise=1
+let preset_settle_ns = preset_settle*1e9
+echo "preset_settle_ns = $&preset_settle_ns"
+meas tran vbank_v find v(vbank) at=3u
+.endc
+
+.end

@@ -1,0 +1,161 @@
+* Charge pump
+
+.subckt cp up upb dn dnb vtune hold preset lock icp0 icp1 icp_ref pd vdda vssa
+
+* invert pd, preset and the code
+xpd_inv_p pd_b pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static control, minimum size
+xpd_inv_n pd_b pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
+xpreset_inv_p preset_b preset vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static control, minimum size
+xpreset_inv_n preset_b preset vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
+xcode0_inv_p icp0_b icp0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static control, minimum size
+xcode0_inv_n icp0_b icp0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
+xcode1_inv_p icp1_b icp1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static control, minimum size
+xcode1_inv_n icp1_b icp1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
+
+* mirror the current that bias sinks from icp_ref
+* The resistor holds the source gate 0.25 V above the cascode gate, so every source device sits at the
+* drain voltage of its reference and the up and dn copies match without an amplifier.
+xref_source ref_mid pgate vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 5 uA a finger, gm/ID about 10 at ss
+xref_cascode pgate icp_ref ref_mid vdda sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ same fingers, short L for headroom
+xref_res pgate icp_ref vssa sky130_fd_pr__res_high_po w=1 l=37 $ 12 kOhm, 0.25 V at 20 uA
+
+* copy into the nmos reference
+xcopy_source copy_mid pgate vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 1:1 with the reference
+xcopy_cascode ncasc icp_ref copy_mid vdda sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 1:1 with the reference
+xnref_res ncasc ngate vssa sky130_fd_pr__res_high_po w=1 l=37 $ 12 kOhm, as the pmos side
+xnref_cascode ngate ncasc nref_mid vssa sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=4 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ short L for headroom
+xnref_source nref_mid ngate vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ 5 uA a finger, gm/ID about 10 at ss
+
+* decouple the mirror lines
+* Without these 2 pF the edges on the wide cascodes move the mirror gates during a pulse.
+xpgate_cap vdda pgate sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF to its own rail
+xpcasc_cap vdda icp_ref sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF to its own rail
+xngate_cap ngate vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF to its own rail
+xncasc_cap ncasc vssa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF to its own rail
+
+* clamp the mirrors in power-down
+xpd_pgate pgate pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static clamp
+xpd_pcasc icp_ref pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static clamp
+xpd_ngate ngate pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static clamp
+xpd_ncasc ncasc pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static clamp
+
+* switch the code segments
+* An unused segment has its cascode gate switched off too. Left on, that cascode charges the floating
+* node below it from the output at every pulse and costs 2 % of the current at vtune 1.1 V.
+xcode0_pass_p pgate0 icp0 pgate vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes about 0.8 V with 1 V of drive
+xcode0_off_p pgate0 icp0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static clamp
+xcode0_pass_pc pcasc0 icp0 icp_ref vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes about 0.5 V
+xcode0_off_pc pcasc0 icp0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static clamp
+xcode0_pass_n ngate0 icp0 ngate vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes about 0.75 V
+xcode0_off_n ngate0 icp0_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static clamp
+xcode0_pass_nc ncasc0 icp0 ncasc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes about 1 V
+xcode0_off_nc ncasc0 icp0_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static clamp
+xcode1_pass_p pgate1 icp1 pgate vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes about 0.8 V with 1 V of drive
+xcode1_off_p pgate1 icp1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static clamp
+xcode1_pass_pc pcasc1 icp1 icp_ref vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes about 0.5 V
+xcode1_off_pc pcasc1 icp1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static clamp
+xcode1_pass_n ngate1 icp1 ngate vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes about 0.75 V
+xcode1_off_n ngate1 icp1_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static clamp
+xcode1_pass_nc ncasc1 icp1 ncasc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes about 1 V
+xcode1_off_nc ncasc1 icp1_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static clamp
+
+* source the up current
+xup_base_source up_base pgate vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=30 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ 150 uA, 30 reference fingers
+xup_base_cascode up_node icp_ref up_base vdda sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=30 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ own cascode keeps the reference density
+xup_bit0_source up_bit0 pgate0 vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=10 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ 50 uA, 10 reference fingers
+xup_bit0_cascode up_node pcasc0 up_bit0 vdda sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=10 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ own cascode keeps the reference density
+xup_bit1_source up_bit1 pgate1 vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=20 ad=12.76 as=12.76 pd=94.38 ps=94.38 $ 100 uA, 20 reference fingers
+xup_bit1_cascode up_node pcasc1 up_bit1 vdda sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=20 ad=12.76 as=12.76 pd=94.38 ps=94.38 $ own cascode keeps the reference density
+
+* sink the dn current
+xdn_base_source dn_base ngate vssa vssa sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=30 ad=4.64 as=4.64 pd=41.28 ps=41.28 $ 150 uA, 30 reference fingers
+xdn_base_cascode dn_node ncasc dn_base vssa sky130_fd_pr__nfet_01v8 w=30 l=0.25 nf=30 ad=4.64 as=4.64 pd=41.28 ps=41.28 $ own cascode keeps the reference density
+xdn_bit0_source dn_bit0 ngate0 vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ 50 uA, 10 reference fingers
+xdn_bit0_cascode dn_node ncasc0 dn_bit0 vssa sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=10 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ own cascode keeps the reference density
+xdn_bit1_source dn_bit1 ngate1 vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=3.19 as=3.19 pd=28.38 ps=28.38 $ 100 uA, 20 reference fingers
+xdn_bit1_cascode dn_node ncasc1 dn_bit1 vssa sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=20 ad=3.19 as=3.19 pd=28.38 ps=28.38 $ own cascode keeps the reference density
+
+* steer into vtune or the dummy
+xup_to_vtune up_node up_gate_v vtune vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.1 V drop at 300 uA, keeps vtune 1.3 V usable
+xup_to_dummy up_node up_gate_d dummy vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches the vtune switch
+xdn_to_vtune dn_node dn_gate_v vtune vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.1 V drop at 300 uA, keeps vtune 0.4 V usable
+xdn_to_dummy dn_node dn_gate_d dummy vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the vtune switch
+
+* drive the switches, to the dummy while tristate is high
+* A dummy switch opens only once its vtune switch conducts. With a gap between the two, the source pulls
+* the output node away and the vtune switch then refills it from the filter (80 ps of offset at ss).
+* The pull-up of the dn vtune driver sets the balance of up and dn charge and was trimmed for zero offset.
+xdrive_uv_pa up_gate_v up vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-down turns the switch on fast
+xdrive_uv_pb up_gate_v enable vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+xdrive_uv_na up_gate_v up drive_uv_mid vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
+xdrive_uv_nb drive_uv_mid enable vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
+xdrive_ud_pa drive_ud_mid up_gate_v vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ low threshold on up_gate_v, waits for the vtune switch
+xdrive_ud_pb up_gate_d upb drive_ud_mid vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as above
+xdrive_ud_na up_gate_d upb vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08 $ as above
+xdrive_ud_nb up_gate_d up_gate_v vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08 $ as above
+xdrive_dv_pa drive_dv_mid tristate vdda vdda sky130_fd_pr__pfet_01v8 w=4.1 l=0.15 ad=1.189 as=1.189 pd=8.78 ps=8.78 $ pull-up trimmed for equal up and dn charge
+xdrive_dv_pb dn_gate_v dnb drive_dv_mid vdda sky130_fd_pr__pfet_01v8 w=4.1 l=0.15 ad=1.189 as=1.189 pd=8.78 ps=8.78 $ as above
+xdrive_dv_na dn_gate_v dnb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as above
+xdrive_dv_nb dn_gate_v tristate vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as above
+xdrive_dd_pa dn_gate_d dn vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ high threshold on dn_gate_v, waits for the vtune switch
+xdrive_dd_pb dn_gate_d dn_gate_v vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as above
+xdrive_dd_na dn_gate_d dn drive_dd_mid vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as above
+xdrive_dd_nb drive_dd_mid dn_gate_v vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as above
+
+* hold the dummy at vtune
+* The pair and the mirror are low-threshold devices, so that the follower works from vtune 0.55 V to 1.3 V
+* on a 1.71 V supply. Below 0.55 V its tail runs out of headroom and the dummy stays up to 30 mV high.
+xbuffer_tail buffer_tail ngate vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=3.19 as=3.19 pd=28.38 ps=28.38 $ 100 uA, half a pump current either way
+xbuffer_in buffer_mirror vtune buffer_tail vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ near weak inversion, long L for gain
+xbuffer_fb dummy dummy buffer_tail vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches buffer_in
+xbuffer_diode buffer_mirror buffer_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ L 2 for gain, 4 mV error at 0.85 V
+xbuffer_load dummy buffer_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches buffer_diode
+xdummy_cap dummy vssa sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 $ 10 pF, a one-sided pulse moves the dummy 10 mV a ns
+
+* time each pulse for the fast hold
+* A timer charges 53 fF through 21 kOhm while its pulse is high and expires after 1.5 ns at tt
+* (1.0 ns at ff, 2.1 ns at ss). Lock pulses stay under 0.4 ns, and a stopped reference is caught before
+* vtune moves 15 mV.
+xup_timer_p up_timer_r upb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small, the resistor sets the time
+xup_timer_res up_timer_r up_timer vssa sky130_fd_pr__res_high_po w=0.35 l=22 $ 21 kOhm
+xup_timer_n up_timer upb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ clears the timer at once
+xup_timer_cap up_timer vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF
+xup_expired_p up_expired_b up_timer vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ trips near vdda/2
+xup_expired_n up_expired_b up_timer vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
+xdn_timer_p dn_timer_r dnb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small, the resistor sets the time
+xdn_timer_res dn_timer_r dn_timer vssa sky130_fd_pr__res_high_po w=0.35 l=22 $ 21 kOhm
+xdn_timer_n dn_timer dnb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ clears the timer at once
+xdn_timer_cap dn_timer vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF
+xdn_expired_p dn_expired_b dn_timer vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ trips near vdda/2
+xdn_expired_n dn_expired_b dn_timer vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
+
+* tristate on hold, preset, pd, or an expired pulse while lock is high
+* Hold, preset and pd enter through quiet alone, so lock can fall while hold is high without a glitch.
+xlate_pa late up_expired_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static logic, minimum size
+xlate_pb late dn_expired_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
+xlate_na late up_expired_b late_mid vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
+xlate_nb late_mid dn_expired_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
+xfire_pa fire_b lock vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static logic, minimum size
+xfire_pb fire_b late vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
+xfire_na fire_b lock fire_mid vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
+xfire_nb fire_mid late vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
+xquiet_pa quiet_1 hold vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
+xquiet_pb quiet_2 preset quiet_1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
+xquiet_pc quiet pd quiet_2 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
+xquiet_na quiet hold vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size
+xquiet_nb quiet preset vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size
+xquiet_nc quiet pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size
+xtristate_pa tristate quiet vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two gates
+xtristate_pb tristate fire_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+xtristate_na tristate quiet tristate_mid vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+xtristate_nb tristate_mid fire_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+xenable_p enable tristate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the up vtune driver
+xenable_n enable tristate vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+
+* divide vdda for the preset
+xpreset_top preset_t preset_b vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ L 0.35, off leakage 7 pA at ff and 125 C (270 nA at L 0.15)
+xpreset_res_top preset_t vtune vssa sky130_fd_pr__res_high_po w=1 l=4.15 $ 1.7 kOhm, 1 kOhm Thevenin with the switches
+xpreset_res_bottom vtune preset_n vssa sky130_fd_pr__res_high_po w=1 l=3.95 $ 1.7 kOhm, sets 0.85 V at 1.8 V
+xpreset_bottom preset_n preset vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 150 Ohm on
+
+.ends cp
