@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # output gate switching bench
 
+import argparse
 import os
 import pathlib
 import re
@@ -153,7 +154,7 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=8.86 l=0.15 nf=20
 
 
 class Bench:
-    def __init__(self):
+    def __init__(self, stand_in=False):
         try:
             self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
             self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
@@ -170,6 +171,8 @@ class Bench:
             if block not in defined:
                 raise BenchError(f"{block} is not in {self.netlist}")
         self.stand_in = not {"vco_buf", "qdiv"} <= defined
+        if self.stand_in and not stand_in:
+            raise BenchError("vco_buf and qdiv are not in the netlist (use --standin to drive the phases from sources)")
         if self.stand_in:
             print("vco_buf and qdiv are not in the netlist, so a stand-in drives the phases", flush=True)
         missing = [cell for cell in KIT_CELLS if cell not in defined]
@@ -369,7 +372,10 @@ def stopped_deck(bench):
 
 
 def main():
-    bench = Bench()
+    parser = argparse.ArgumentParser(description="Narrowest lane pulse through every gate, bypass and power-down switch.")
+    parser.add_argument("--standin", action="store_true",
+                        help="drive the four phases from sources when vco_buf and qdiv are not in the netlist")
+    bench = Bench(parser.parse_args().standin)
     power, duty = power_deck(bench)
     gating_deck(bench)
     # leave bypass 1.6 ns and 0.5 ns before a reference edge, at two phases of the reference

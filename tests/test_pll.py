@@ -64,7 +64,7 @@ def test_phase_trace_from_waves():
     assert errors == pytest.approx(np.full(errors.size, 100e-12), abs=0.5e-12)
 
 
-@pytest.mark.parametrize("script", ["loop.py", "power.py", "vco.py"])
+@pytest.mark.parametrize("script", ["loop.py", "power.py", "vco.py", "gate.py"])
 def test_bench_refuses_to_run_outside_signoff(script):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=env,

@@ -7,4 +7,4 @@ In the first full run of the peak detector testbench (typical corner, 4.5 GHz), 
 The rectifier pair and reference device run at L = 0.15 um, so the first stage has little gain. A gain stage with a fixed pfet threshold then adds an offset of 20 to 25 mV of swing, and that offset moves with the pfet corner.
 
 ## Fix
-The gain stage is now a quarter-size copy of the diode load, with a sink of a quarter of the balance current from the same nfet mirror. It switches where sense equals the load node, which is the balance point itself. The calibration ramp at 5 GHz then put the trip within 5 mV of the balance at every corner.
+The gain stage is now a quarter-size copy of the diode load, with a sink of a quarter of the balance current from the same nfet mirror. It switches where sense equals the load node, which is the balance point itself. On a calibration ramp of 0.5 mV/ns at 5 GHz the flag then changed within 9 mV of the balance point at every corner, most of it the lag of the ramp.
