@@ -5,7 +5,7 @@ CONFIG := signoff/fujclk.toml
 CORNER ?= tt_1v80_27C
 SIM := build/signoff/fujclk.sim
 
-.PHONY: setup test pytest signoff loop vco power tables plots clean
+.PHONY: setup test pytest signoff loop loop-whole vco power gate tables clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -24,6 +24,11 @@ loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) tools/plot_lock.py $(SIM).loop/spec/loop/$(CORNER)/lock.csv doc/lock_transient.png
 
+# the whole transistor deck settling, over an hour of CPU
+loop-whole: setup
+	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
+	$(PYTHON) tools/plot_lock.py $(SIM).loop_whole/spec/loop_whole/$(CORNER)/lock.csv doc/lock_transient_whole.png
+
 # oscillator bands at one corner, with its tuning plot
 vco: setup
 	signoff sim $(CONFIG) vco --corner $(CORNER)
@@ -31,6 +36,9 @@ vco: setup
 
 power: setup
 	signoff sim $(CONFIG) power --corner tt_1v80_27C
+
+gate: setup
+	signoff sim $(CONFIG) gate --corner $(CORNER)
 
 # sizing tables from the kit's models
 tables:

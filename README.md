@@ -52,4 +52,25 @@ make test
 
 ## Top-level ports
 
-PORTS_TABLE
+The top is blocks/fujclk.spice. Until the sequencer arrives in v0.2, the nets that it drives and reads are ports of the top, and a testbench drives them from sources through 1 kOhm. The register port, rst_n, lclk, lock and lol of the final top belong to the sequencer.
+
+| port | direction | description |
+|---|---|---|
+| ref | in | 156.25 MHz CMOS reference |
+| clk_i0..3, clk_q0..3, clk_ib0..3, clk_qb0..3 | out | 2.5 GHz lane clocks, each for 40 fF of sampler and a 25 fF wire branch |
+| tank_p, tank_n, tank_ct | analog | tank coil (1.2 nH differential, centre tap to vdda inside) |
+| tail_top, tail_bot | analog | tail coil between the pair's common source and the tail resistor |
+| band0..band3 | in | oscillator band, 1 switches a bank capacitor in |
+| tail0..tail2 | in | tail resistor code, 0 stops the core |
+| icp0, icp1 | in | pump current code, 150 to 300 uA in 50 uA steps (01 is 200 uA) |
+| hold | in | tri-states the pump, vtune held |
+| preset | in | ties vtune to 0.85 V |
+| lock | in | enables the pump's fast hold on a pulse over about 1.5 ns |
+| pfd_rst | in | holds the detector in reset |
+| div_rst | in | holds the dividers in their aligned reset state |
+| gate_en | in | opens the lane clocks |
+| bypass | in | lanes carry ref on I and Q and its complement on Ib and Qb |
+| pd | in | power-down |
+| amp_ok, amp_high | out | tank swing over about 0.15 V and 0.45 V per side |
+| fb, cclk | out | feedback clock (156.25 MHz) and counter clock (78.125 MHz) |
+| vdda, vssa, vddd, vssd | supply | 1.8 V analog and digital supplies |
