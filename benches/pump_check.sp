@@ -1,13 +1,14 @@
 pump_check: detector, pump, filter and bias
 
-* select the run: 1 currents, 2 small loop and fast hold, 3 hold, 4 preset
+* select the run: 1 currents, 2 small loop and reference loss, 3 hold, 4 preset
 .param case=1
 .param edge=22.7p
 .param period=6.4n
 .param sharp=45
 .param stop=160.2n
-.param gain=30n
+.param gain=65n
 .param center=0.85
+.param wire=20f
 
 * feed the supplies through the package, 100 pF of MIM on chip
 vsupply_a supply_a 0 {vdd}
@@ -36,10 +37,12 @@ bfb fb_source 0 v = {case == 1} ? blip(time - 5n) + blip(time - 20n) + blip(time
 rfb fb_source fb 100
 
 * set the controls
+* In run 2 the logic raises hold 40 ns after the reference stops and drops lock one lclk cycle later.
+* Lock stays low in run 3, so hold alone must tri-state the pump there.
 vrst rst 0 pwl(0 {(case == 2 || case == 4)*vdd} 0.5n {(case == 2 || case == 4)*vdd} 0.55n {(case == 4)*vdd})
-vhold hold 0 {(case == 3)*vdd}
+vhold hold 0 pwl(0 {(case == 3)*vdd} 200n {(case == 3)*vdd} 200.05n {(case == 2 || case == 3)*vdd})
 vpreset preset 0 {(case == 4)*vdd}
-vlock lock 0 {(case == 2)*vdd}
+vlock lock 0 pwl(0 {(case == 2)*vdd} 212.8n {(case == 2)*vdd} 212.85n 0)
 vcode0 icp0 0 {vdd}
 vcode1 icp1 0 0
 vpd pd 0 0
@@ -50,6 +53,13 @@ xcp up upb dn dnb pump_out hold preset lock icp0 icp1 icp_ref pd vdda 0 cp
 vsense vtune pump_out 0
 xfilter vtune 0 loop_filter
 xbias pd icp_ref ipk_ref vbank vdda 0 bias
+
+* load the steering lines with their routing
+* These capacitors stand for the estimated wire load of about 200 um of routing from pfd to cp, 20 fF a line.
+cwire_up up 0 {wire}
+cwire_upb upb 0 {wire}
+cwire_dn dn 0 {wire}
+cwire_dnb dnb 0 {wire}
 
 * load vtune with the varactors, ipk_ref with the peak detector mirror, vbank with 3 uA
 cvaractor vtune 0 0.78p
@@ -117,11 +127,11 @@ echo "mismatch_signed_1v10 = $&mismatch_1v10"
 echo "mismatch_pct = $&mismatch_pct"
 echo "icp_r_product = $&icp_r_product"
 
-* run 2: settle the small loop, then stop the reference with lock high
-echo "pump_check: run 2, small loop and fast hold"
+* run 2: settle the small loop, stop the reference with lock high, then raise hold and drop lock
+echo "pump_check: run 2, small loop and reference loss"
 alterparam case=2
 reset
-tran 5p 260n 0 10p
+tran 5p 240n 0 10p
 let cycle = 16
 let lag = 0
 let overlap = 1
@@ -142,30 +152,60 @@ while cycle < 24
   end
   let cycle = cycle + 1
 end
-meas tran vtune_before avg v(vtune) from=150n to=160n
-meas tran zero_before avg v(xfilter.zero) from=150n to=160n
-meas tran vtune_after avg v(vtune) from=250n to=260n
 let reset_pulse_ps = overlap*1e12
 let fb_lag_ps = lag*1e12
 let offset_ps = abs(fb_lag_ps)
-* Compare the end value with the charge-weighted mean of C1 and vtune before the stop, so that ripple on
-* vtune does not count (C2 is 0.0275 of the total).
-let state_before = zero_before + 0.0275*(vtune_before - zero_before)
-let fasthold_step_mv = abs(vtune_after - state_before)*1000
 echo "reset_pulse_ps = $&reset_pulse_ps"
 echo "fb_lag_ps = $&fb_lag_ps"
 echo "offset_ps = $&offset_ps"
-echo "fasthold_step_mv = $&fasthold_step_mv"
 
-* run 3: hold for 1 us while the detector pulses 1 ns each cycle
+* compare the held state with the state before the stop
+* The state is the charge-weighted mean of C1 and vtune (C2 and the varactors are 0.027 of the total),
+* which vtune reaches once the filter has settled, so the ripple on vtune does not count.
+meas tran vtune_before avg v(vtune) from=150n to=160n
+meas tran zero_before avg v(xfilter.zero) from=150n to=160n
+meas tran vtune_held avg v(vtune) from=190n to=200n
+meas tran zero_held avg v(xfilter.zero) from=190n to=200n
+meas tran vtune_after avg v(vtune) from=230n to=240n
+meas tran zero_after avg v(xfilter.zero) from=230n to=240n
+meas tran fasthold_trip when v(xcp.tristate)=vhalf rise=1
+let state_before = zero_before + 0.027*(vtune_before - zero_before)
+let state_held = zero_held + 0.027*(vtune_held - zero_held)
+let state_after = zero_after + 0.027*(vtune_after - zero_after)
+let fasthold_trip_ns = (fasthold_trip - 160.2e-9)*1e9
+let fasthold_step_mv = abs(state_held - state_before)*1000
+let refloss_step_mv = abs(state_after - state_before)*1000
+echo "fasthold_trip_ns = $&fasthold_trip_ns"
+echo "fasthold_step_mv = $&fasthold_step_mv"
+echo "refloss_step_mv = $&refloss_step_mv"
+
+* look for a current or tristate glitch when lock falls with hold high
+meas tran glitch_high max i(vsense) from=212n to=240n
+meas tran glitch_low min i(vsense) from=212n to=240n
+meas tran tristate_low min v(xcp.tristate) from=200.5n to=240n
+let refloss_glitch_ua = abs(glitch_high)*1e6
+if abs(glitch_low)*1e6 > refloss_glitch_ua
+  let refloss_glitch_ua = abs(glitch_low)*1e6
+end
+echo "refloss_glitch_ua = $&refloss_glitch_ua"
+echo "refloss_tristate_min_v = $&tristate_low"
+
+* run 3: hold for 1 us with lock low while the detector pulses 1 ns each cycle
 echo "pump_check: run 3, hold"
 alterparam case=3
 reset
 tran 10p 1.05u 0 50p
 meas tran hold_start find v(vtune) at=50n
 meas tran hold_end find v(vtune) at=1.05u
+meas tran hold_high max i(vsense) from=50n to=1.05u
+meas tran hold_low min i(vsense) from=50n to=1.05u
 let hold_droop_mv = abs(hold_end - hold_start)*1000
+let hold_current_ua = abs(hold_high)*1e6
+if abs(hold_low)*1e6 > hold_current_ua
+  let hold_current_ua = abs(hold_low)*1e6
+end
 echo "hold_droop_mv = $&hold_droop_mv"
+echo "hold_current_ua = $&hold_current_ua"
 
 * run 4: preset from 0.4 V
 echo "pump_check: run 4, preset"

@@ -81,25 +81,45 @@ xup_to_dummy up_node up_gate_d dummy vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad
 xdn_to_vtune dn_node dn_gate_v vtune vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.1 V drop at 300 uA, keeps vtune 0.4 V usable
 xdn_to_dummy dn_node dn_gate_d dummy vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the vtune switch
 
-* drive the switches, to the dummy while tristate is high
-* A dummy switch opens only once its vtune switch conducts. With a gap between the two, the source pulls
-* the output node away and the vtune switch then refills it from the filter (80 ps of offset at ss).
-* The pull-up of the dn vtune driver sets the balance of up and dn charge and was trimmed for zero offset.
-xdrive_uv_pa up_gate_v up vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-down turns the switch on fast
-xdrive_uv_pb up_gate_v enable vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
-xdrive_uv_na up_gate_v up drive_uv_mid vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
-xdrive_uv_nb drive_uv_mid enable vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
+* receive up and dn
+* Both vtune switches are timed from up and dn alone, through the same receiver, so a slow edge on the
+* lines from pfd shifts both pulses alike. upb and dnb only start the timers.
+xup_receive_p up_in_b up vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ threshold near mid-rail, same as dn_receive
+xup_receive_n up_in_b up vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+xdn_receive_p dn_in_b dn vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ threshold near mid-rail, same as up_receive
+xdn_receive_n dn_in_b dn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+
+* block both pulses while tristate is high
+xup_on_pa up_on_mid tristate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR, same on both sides
+xup_on_pb up_on up_in_b up_on_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
+xup_on_na up_on up_in_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as above
+xup_on_nb up_on tristate vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as above
+xdn_on_pa dn_on_mid tristate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR, same on both sides
+xdn_on_pb dn_on dn_in_b dn_on_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
+xdn_on_na dn_on dn_in_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as above
+xdn_on_nb dn_on tristate vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as above
+
+* drive the vtune switches
+* The pull-up of drive_dv sets the balance of up and dn charge (about 7 fC a cycle for each um) and
+* was trimmed for zero offset.
+xdrive_uv_p up_gate_v up_on vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the up switch off
+xdrive_uv_n up_gate_v up_on vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the up switch on
+xdrive_dn_p dn_on_b dn_on vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, drives drive_dv alone
+xdrive_dn_n dn_on_b dn_on vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as above
+xdrive_dv_p dn_gate_v dn_on_b vdda vdda sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ trimmed for equal up and dn charge
+xdrive_dv_n dn_gate_v dn_on_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ turns the dn switch off
+
+* drive the dummy switches
+* A dummy switch opens only once its vtune switch conducts, and closes one stage before the vtune switch
+* lets go. With a gap between the two, the source pulls the output node away and the vtune switch then
+* refills it from the filter (80 ps of offset at ss).
 xdrive_ud_pa drive_ud_mid up_gate_v vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ low threshold on up_gate_v, waits for the vtune switch
-xdrive_ud_pb up_gate_d upb drive_ud_mid vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as above
-xdrive_ud_na up_gate_d upb vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08 $ as above
-xdrive_ud_nb up_gate_d up_gate_v vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08 $ as above
-xdrive_dv_pa drive_dv_mid tristate vdda vdda sky130_fd_pr__pfet_01v8 w=4.1 l=0.15 ad=1.189 as=1.189 pd=8.78 ps=8.78 $ pull-up trimmed for equal up and dn charge
-xdrive_dv_pb dn_gate_v dnb drive_dv_mid vdda sky130_fd_pr__pfet_01v8 w=4.1 l=0.15 ad=1.189 as=1.189 pd=8.78 ps=8.78 $ as above
-xdrive_dv_na dn_gate_v dnb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as above
-xdrive_dv_nb dn_gate_v tristate vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as above
-xdrive_dd_pa dn_gate_d dn vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ high threshold on dn_gate_v, waits for the vtune switch
+xdrive_ud_pb up_gate_d up_in_b drive_ud_mid vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as above
+xdrive_ud_na up_gate_d up_in_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as above
+xdrive_ud_nb up_gate_d up_gate_v vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ as above
+xdrive_dd_pa dn_gate_d dn_on vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ high threshold on dn_gate_v, waits for the vtune switch
 xdrive_dd_pb dn_gate_d dn_gate_v vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as above
-xdrive_dd_na dn_gate_d dn drive_dd_mid vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as above
+xdrive_dd_na dn_gate_d dn_on drive_dd_mid vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as above
 xdrive_dd_nb drive_dd_mid dn_gate_v vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as above
 
 * hold the dummy at vtune
@@ -115,7 +135,7 @@ xdummy_cap dummy vssa sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 $ 10 pF, a one-si
 * time each pulse for the fast hold
 * A timer charges 53 fF through 21 kOhm while its pulse is high and expires after 1.5 ns at tt
 * (1.0 ns at ff, 2.1 ns at ss). Lock pulses stay under 0.4 ns, and a stopped reference is caught before
-* vtune moves 15 mV.
+* vtune moves 7 mV.
 xup_timer_p up_timer_r upb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small, the resistor sets the time
 xup_timer_res up_timer_r up_timer vssa sky130_fd_pr__res_high_po w=0.35 l=22 $ 21 kOhm
 xup_timer_n up_timer upb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ clears the timer at once
@@ -149,8 +169,6 @@ xtristate_pa tristate quiet vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29
 xtristate_pb tristate fire_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xtristate_na tristate quiet tristate_mid vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xtristate_nb tristate_mid fire_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
-xenable_p enable tristate vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the up vtune driver
-xenable_n enable tristate vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 
 * divide vdda for the preset
 xpreset_top preset_t preset_b vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ L 0.35, off leakage 7 pA at ff and 125 C (270 nA at L 0.15)
