@@ -22,12 +22,14 @@ signoff:
 # closed loop on transistors at one corner, with its lock plot
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) tools/plot_lock.py $(SIM).loop/spec/loop/$(CORNER)/lock.csv doc/lock_transient.png
+	$(PYTHON) tools/plot_lock.py $(SIM).loop/spec/loop/$(CORNER)/lock.csv doc/lock_transient.png \
+		"loop bench settling run at $(CORNER): fitted oscillator and dividers, schematic detector, pump, filter, bias"
 
 # the whole transistor deck settling, over an hour of CPU
 loop-whole: setup
 	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
-	$(PYTHON) tools/plot_lock.py $(SIM).loop_whole/spec/loop_whole/$(CORNER)/lock.csv doc/lock_transient_whole.png
+	$(PYTHON) tools/plot_lock.py $(SIM).loop_whole/spec/loop_whole/$(CORNER)/lock.csv doc/lock_transient_whole.png \
+		"whole transistor loop at $(CORNER), schematic"
 
 # oscillator bands at one corner, with its tuning plot
 vco: setup

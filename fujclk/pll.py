@@ -253,6 +253,8 @@ def oscillate(bench, label, band, tail, vtune, stop=12e-9, dividers=False, relea
         swing = measure.amplitude(time[window], table["v_tank_p"][window])
     except measure.MeasureError as exc:
         raise BenchError(f"{label}: oscillator gave no clean cycles ({exc})") from exc
+    if swing < 0.15 and "vco" not in bench.standins:
+        raise BenchError(f"{label}: the tank swings only {swing * 1000:.0f} mV per side, under the start-up flag")
     result = {"ghz": freq / 1e9, "swing_v": swing}
     if dividers:
         edges = measure.crossings(time, table["v_fb"], bench.vdd / 2, "rise")

@@ -32,10 +32,12 @@ def read(path):
 
 
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_lock.py LOCK_CSV OUTPUT_PNG")
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: plot_lock.py LOCK_CSV OUTPUT_PNG [TITLE]")
     data = read(sys.argv[1])
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True, dpi=100)
+    if len(sys.argv) == 4:
+        top.set_title(sys.argv[3], fontsize=9)
     top.plot(data["time_us"], data["phase_error_ps"], ".-", markersize=2, linewidth=0.8)
     top.axhspan(-20, 20, color="tab:green", alpha=0.15, label="20 ps")
     top.set_ylabel("phase error (ps)")
