@@ -164,20 +164,19 @@ def spacing_error(edges_by_label, period):
 
 # band coverage
 def band_overlap_pct(bands):
-    """Least overlap of adjacent bands in percent of the step between them.
+    """Least overlap of bands adjacent in code, in percent of the step between them.
 
     bands holds (frequency at the low end of the window, frequency at the high end) for each
-    band; they are ordered by frequency here, so the caller's order does not matter.
+    band code in order, and frequency falls as the code rises. A pair out of that order has no
+    usable overlap for a band search and counts as -100 %.
     """
     if len(bands) < 2:
         raise MeasureError("need two or more bands")
-    ordered = sorted((min(low, high), max(low, high)) for low, high in bands)
+    ordered = [(min(low, high), max(low, high)) for low, high in bands]
     worst = math.inf
-    for (low_a, high_a), (low_b, high_b) in zip(ordered, ordered[1:]):
-        step = low_b - low_a
-        if step <= 0:
-            raise MeasureError("two bands start at the same frequency")
-        worst = min(worst, 100 * (high_a - low_b) / step)
+    for (low_a, _), (low_b, high_b) in zip(ordered, ordered[1:]):
+        step = low_a - low_b
+        worst = min(worst, 100 * (high_b - low_a) / step if step > 0 else -100.0)
     return worst
 
 

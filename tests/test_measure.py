@@ -134,22 +134,29 @@ def test_spacing_needs_every_phase():
         measure.spacing_error(phase_edges({"i": 0, "q": 1e-10, "ib": 2e-10}), PERIOD)
 
 
-# band overlap
+# band overlap, codes in order of falling frequency
 def test_overlap_of_known_bands():
-    bands = [(4.60, 4.75), (4.70, 4.85), (4.80, 4.95)]
+    bands = [(4.80, 4.95), (4.70, 4.85), (4.60, 4.75)]
     assert measure.band_overlap_pct(bands) == pytest.approx(50.0)
 
 
 def test_overlap_picks_worst_in_both_orders():
-    narrow_first = [(4.60, 4.72), (4.70, 4.85), (4.80, 4.95)]
-    narrow_last = [(4.60, 4.75), (4.70, 4.82), (4.80, 4.95)]
+    narrow_first = [(4.80, 4.95), (4.70, 4.82), (4.60, 4.75)]
+    narrow_last = [(4.80, 4.95), (4.70, 4.85), (4.60, 4.72)]
     assert measure.band_overlap_pct(narrow_first) == pytest.approx(20.0)
     assert measure.band_overlap_pct(narrow_last) == pytest.approx(20.0)
-    assert measure.band_overlap_pct(list(reversed(narrow_first))) == pytest.approx(20.0)
 
 
 def test_overlap_gap_is_negative():
-    assert measure.band_overlap_pct([(4.6, 4.65), (4.7, 4.8)]) == pytest.approx(-50.0)
+    assert measure.band_overlap_pct([(4.7, 4.8), (4.6, 4.65)]) == pytest.approx(-50.0)
+
+
+def test_overlap_refuses_codes_out_of_order():
+    # the same sixteen frequencies, with the bit weights of the lowest and highest bit swapped
+    nominal = [(5.3 - 0.04 * code, 5.5 - 0.04 * code) for code in range(16)]
+    swapped = [nominal[(code & 6) | (code >> 3 & 1) | (code << 3 & 8)] for code in range(16)]
+    assert measure.band_overlap_pct(nominal) == pytest.approx(400.0)
+    assert measure.band_overlap_pct(swapped) == -100.0
 
 
 def test_overlap_needs_two_bands():
