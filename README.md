@@ -41,7 +41,7 @@ make test
 
 | folder | contents |
 |---|---|
-| blocks/ | one hand-written subcircuit a leaf block, and the assemblies vco.spice and fujclk.spice |
+| blocks/ | one SPICE subcircuit a leaf block with the reason for each size beside the device, and the assemblies vco.spice and fujclk.spice |
 | benches/ | the command benches (vco, loop, power) and the block check decks |
 | fujclk/ | measurements and deck assembly in Python |
 | model/ | the behavioural oscillator and dividers, and the stand-ins used while closing the first loop |
