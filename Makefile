@@ -23,18 +23,19 @@ signoff:
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) tools/plot_lock.py $(SIM).loop/spec/loop/$(CORNER)/lock.csv doc/lock_transient.png \
-		"loop bench settling run at $(CORNER): fitted oscillator and dividers, schematic detector, pump, filter, bias"
+		"loop bench, $(CORNER): fitted oscillator, schematic pump and filter"
 
 # the whole transistor deck settling, over an hour of CPU
 loop-whole: setup
 	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
 	$(PYTHON) tools/plot_lock.py $(SIM).loop_whole/spec/loop_whole/$(CORNER)/lock.csv doc/lock_transient_whole.png \
-		"whole transistor loop at $(CORNER), schematic"
+		"loop_whole bench, $(CORNER): whole schematic"
 
 # oscillator bands at one corner, with its tuning plot
 vco: setup
 	signoff sim $(CONFIG) vco --corner $(CORNER)
-	$(PYTHON) tools/plot_tuning.py $(SIM).vco/spec/vco/$(CORNER)/tuning.csv doc/tuning_curves.png
+	$(PYTHON) tools/plot_tuning.py $(SIM).vco/spec/vco/$(CORNER)/tuning.csv --out doc/tuning_curves.png \
+		--title "$(CORNER), vco bench, schematic"
 
 power: setup
 	signoff sim $(CONFIG) power --corner tt_1v80_27C

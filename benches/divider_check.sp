@@ -1,6 +1,8 @@
 * divider chain from a tank-like drive
 
-.param fnom=5.0e9 fstress={vdd < 1.75 ? 5.8e9 : 6.0e9}
+* The stress rate is 1.1 times the highest oscillator frequency of the corner (5.14, 5.39 and
+* 5.63 GHz at ss, tt and ff), which the corner is told by its supply.
+.param fnom=5.0e9 fstress={vdd < 1.75 ? 5.66e9 : (vdd < 1.85 ? 5.93e9 : 6.2e9)}
 .param freq=fnom amp=0.3
 .param t_reset=2n t_release=5.02n t_settle=6n t_stop=20.5n
 .csparam vdd={vdd} fnom={fnom} fstress={fstress}
@@ -39,17 +41,28 @@ xbuf_n tank_n ckn pd vddd_buf vssd vco_buf
 xqdiv ckp ckn rst i q ib qb vddd_qdiv vssd qdiv
 xdiv16 i div_rst pd fb cclk vddd_div16 vssd div16
 
-* Stand-in for the outgate inputs and the logic, about 10 fF of gate each
+* Stand-in for the logic on fb and cclk, about 10 fF of gate each
 .subckt gate_load in vddd vssd
 xn out in vssd vssd sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xp out in vddd vddd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 .ends gate_load
 
+* Stand-in for one outgate clock input, 12 fF of gate measured as charge per edge
+.subckt phase_load in vddd vssd
+xn out in vssd vssd sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xp out in vddd vddd sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.36 ps=13.36
+.ends phase_load
+
 * loads
-xload_i i vddd vssd gate_load
-xload_q q vddd vssd gate_load
-xload_ib ib vddd vssd gate_load
-xload_qb qb vddd vssd gate_load
+xload_i i vddd vssd phase_load
+xload_q q vddd vssd phase_load
+xload_ib ib vddd vssd phase_load
+xload_qb qb vddd vssd phase_load
+* 150 um of clock wire on each phase, estimated
+cw_i i vssd 15f
+cw_q q vssd 15f
+cw_ib ib vssd 15f
+cw_qb qb vssd 15f
 xload_fb fb vddd vssd gate_load
 xload_cclk cclk vddd vssd gate_load
 xpfd fb vddd vddd vssd vssd vddd vddd pfd_q sky130_fd_sc_hd__dfrtp_1
@@ -84,7 +97,7 @@ foreach pass 0 1
 
 * start every measured time at zero, so a missing edge gives a failing figure and no
 * undefined vector
-  foreach name t_rise t_fall t_first t_i t_q t_ib t_qb t_next t_edge t_sample t_up t_down t_freed t_run t_fb1 t_fb2 t_cclk t_clk
+  foreach name ckp_peak ckp_floor phase_high phase_low t_rise t_fall t_first t_i t_q t_ib t_qb t_next t_edge t_sample t_up t_down t_freed t_run t_fb1 t_fb2 t_cclk t_clk
     let $name = 0
   end
   let t_last = 1
@@ -102,6 +115,32 @@ foreach pass 0 1
   meas tran t_last when v(ckp)=$&half rise=11 from=$&t_settle
   let duty_pct = 100*high_time/(t_last - t_first)
   echo "duty_pct$tag = $&duty_pct"
+
+* clock peak against the local supply, for the gate oxide of the qdiv clock inputs
+  meas tran ckp_peak max v(ckp) from=$&t_settle to=$&t_stop
+  meas tran ckp_floor min v(ckp) from=$&t_settle to=$&t_stop
+  echo "ckp_peak_v$tag = $&ckp_peak"
+  echo "ckp_floor_v$tag = $&ckp_floor"
+
+* duty cycle and swing of each phase over four output periods
+  foreach phase i q ib qb
+    let k = 1
+    let high_time = 0
+    while k <= 4
+      meas tran t_rise when v($phase)=$&half rise=$&k from=$&t_settle
+      meas tran t_fall when v($phase)=$&half fall=1 from=$&t_rise
+      let high_time = high_time + t_fall - t_rise
+      let k = k + 1
+    end
+    meas tran t_first when v($phase)=$&half rise=1 from=$&t_settle
+    meas tran t_last when v($phase)=$&half rise=5 from=$&t_settle
+    let phase_duty = 100*high_time/(t_last - t_first)
+    meas tran phase_high max v($phase) from=$&t_settle to=$&t_stop
+    meas tran phase_low min v($phase) from=$&t_settle to=$&t_stop
+    echo "duty_pct_$phase$tag = $&phase_duty"
+    echo "high_v_$phase$tag = $&phase_high"
+    echo "low_v_$phase$tag = $&phase_low"
+  end
 
 * spacing by label over four output periods, each edge taken after the one before
   let k = 1

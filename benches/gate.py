@@ -17,6 +17,7 @@ PHASES = ("i", "q", "ib", "qb")
 LANES = 4
 PERIOD = 400e-12
 REF_PERIOD = 6.4e-9
+WARM_UP = 6.0e-9
 KIT_CELLS = ("sky130_fd_sc_hd__clkinv_16", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__clkinv_4",
              "sky130_fd_sc_hd__clkinv_8")
 
@@ -58,11 +59,19 @@ class Deck:
     Every deck clears the gate at its start. The dividers start unclear and settled, since
     vco_buf takes nanoseconds to bias itself after power-down, and only the power-down case
     of the gating deck takes them down with the gate.
+
+    With the real vco_buf and qdiv, the tank drive starts WARM_UP before the deck's own time
+    zero: at ss_1v71_125C the buffers' self-bias and the phases' duty cycle take about 4 ns to
+    settle, which a first cut of this bench measured as lanes 30 % high. Every event, the
+    reference and the stop are shifted by WARM_UP, and the table is cut and shifted back, so
+    the decks below speak in their own time. The gate is in power-down at its time zero, so
+    the cut falls where every lane is held low.
     """
 
     def __init__(self, name, stand_in):
         self.name = name
         self.stand_in = stand_in
+        self.t0 = 0.0 if stand_in else WARM_UP
         self.lines = []
 
     def control(self, node, events, edge=40e-12, cell="sky130_fd_sc_hd__inv_1"):
@@ -72,6 +81,7 @@ class Deck:
         for time, new in events[1:]:
             if new == level:
                 continue
+            time += self.t0
             points += [f"{time:.5e}", "0" if level else "{vdd}",
                        f"{time + edge:.5e}", "0" if new else "{vdd}"]
             level = new
@@ -116,7 +126,7 @@ class Deck:
 
     def reference(self, first_rise):
         self.lines += [
-            f"vref ref_source 0 pulse(0 {{vdd}} {first_rise - 25e-12:.5e} 50p 50p "
+            f"vref ref_source 0 pulse(0 {{vdd}} {first_rise + self.t0 - 25e-12:.5e} 50p 50p "
             f"{REF_PERIOD / 2 - 50e-12:.5e} {REF_PERIOD:.5e})",
             "rref ref_source ref 100",
             "* reference routing to the detector and the gate",
@@ -209,7 +219,7 @@ class Bench:
             SAMPLER]
         text += deck.lines
         text += [".options method=trap",
-                 f".tran 1p {stop:.5e} 0 {maxstep}",
+                 f".tran 1p {stop + deck.t0:.5e} 0 {maxstep}",
                  ".control",
                  "run",
                  f"wrdata {deck.name}.txt " + " ".join(self.probes),
@@ -221,8 +231,12 @@ class Bench:
         kit.run(path, self.folder)
         spent = cpu_seconds() - before
         self.cpu += spent
-        print(f"deck {deck.name}: {stop * 1e9:.1f} ns simulated in {spent:.0f} s of CPU", flush=True)
-        return measure.load_table(self.folder / f"{deck.name}.txt", self.names)
+        print(f"deck {deck.name}: {stop * 1e9:.1f} ns simulated after {deck.t0 * 1e9:.1f} ns of warm-up "
+              f"in {spent:.0f} s of CPU", flush=True)
+        table = measure.load_table(self.folder / f"{deck.name}.txt", self.names)
+        keep = table["time"] >= deck.t0
+        return {name: (values[keep] - deck.t0 if name == "time" else values[keep])
+                for name, values in table.items()}
 
     def pulses(self, time, wave):
         """Complete pulses at mid-swing, and excursions past a quarter swing that never reach it."""

@@ -30,24 +30,6 @@ RUN_NS = 8.0
 MEASURE_NS = 2.5
 TRACES = ["tank_p", "tank_n", "tail", "tail_top"]
 
-# stand-ins and wire loads, per tank side
-STAND_INS = """* stand-in for the vco_buf input, until the block is in the netlist
-cbufp tank_p vssa 15f
-cbufn tank_n vssa 15f
-* stand-in for the peak_det input, until the block is in the netlist
-cpeakp tank_p vssa 5f
-cpeakn tank_n vssa 5f
-* wire loads copied from blocks/vco.spice
-cwcorep tank_p vssa 10f
-cwcoren tank_n vssa 10f
-cwbufp tank_p vssa 6f
-cwbufn tank_n vssa 6f
-cwpeakp tank_p vssa 8f
-cwpeakn tank_n vssa 8f
-cwbank vbank vssa 15f
-"""
-
-
 class BenchError(RuntimeError):
     pass
 
@@ -118,27 +100,21 @@ def mosfets(cells, top):
 
 
 # bench deck
-def top_instances(assembly):
-    if assembly:
-        return [["xvco", "tank_p", "tank_n", "tail_top", "tail_bot", "vtune", "b0", "b1", "b2", "b3",
-                 "t0", "t1", "t2", "pd", "vbank", "ipk_ref", "ckp", "ckn", "amp_ok", "amp_high",
-                 "vdda", "vssa", "vddd", "vssd", "vco"]]
-    return [["xcore", "tank_p", "tank_n", "tail_top", "vtune", "vbank", "vdda", "vssa", "vco_core"],
-            ["xbank", "tank_p", "tank_n", "b0", "b1", "b2", "b3", "vbank", "vdda", "vssa", "cap_bank"],
-            ["xdac", "tail_bot", "t0", "t1", "t2", "vdda", "vssa", "tail_dac"]]
+def top_instances():
+    return [["xvco", "tank_p", "tank_n", "tail_top", "tail_bot", "vtune", "b0", "b1", "b2", "b3",
+             "t0", "t1", "t2", "pd", "vbank", "ipk_ref", "ckp", "ckn", "amp_ok", "amp_high",
+             "vdda", "vssa", "vddd", "vssd", "vco"]]
 
 
-def circuit(header, netlist, assembly, q, tune_source=False):
+def circuit(header, netlist, q, tune_source=False):
     lines = ["* vco bench", f".include {header}", f".include {netlist}"]
-    if assembly:
-        lines.append(f".include {ROOT / 'blocks' / 'vco.spice'}")
+    lines.append(f".include {ROOT / 'blocks' / 'vco.spice'}")
     lines += [".options method=trap", "",
               "* supplies through the package",
               "vsupa vdda_pin 0 {vdd}", "rpkga vdda_pin vdda_l 0.2", "lpkga vdda_l vdda 0.5n",
               "vgnda vssa_pin 0 0", "rgnda vssa_pin vssa_l 0.2", "lgnda vssa_l vssa 0.5n",
               "xdeca vdda vssa sky130_fd_pr__cap_mim_m3_1 w=224 l=224"]
-    if assembly:
-        lines += ["vsupd vddd_pin 0 {vdd}", "rpkgd vddd_pin vddd_l 0.2", "lpkgd vddd_l vddd 0.5n",
+    lines += ["vsupd vddd_pin 0 {vdd}", "rpkgd vddd_pin vddd_l 0.2", "lpkgd vddd_l vddd 0.5n",
                   "vgndd vssd_pin 0 0", "rgndd vssd_pin vssd_l 0.2", "lgndd vssd_l vssd 0.5n",
                   "xdecd vddd vssd sky130_fd_pr__cap_mim_m3_1 w=224 l=224"]
     lines += ["", "* bank rail until the bias block is in the bench",
@@ -157,13 +133,10 @@ def circuit(header, netlist, assembly, q, tune_source=False):
               "xtailcoil tail_top tail_coil_bot tail_coil", "vtail tail_coil_bot tail_bot 0", "",
               "* differential kick to start the tank, since .ic on a tank node would fight the coil",
               "ikick tank_n tank_p pulse(0 3m 10p 20p 20p 100p 1)", ""]
-    if assembly:
-        lines += ["* peak detector reference, sunk by the bias block", "iipk ipk_ref vssa 10u",
-                  " ".join(top_instances(True)[0]),
-                  "* qdiv input stand-in", "cckp ckp vssd 5f", "cckn ckn vssd 5f"]
-    else:
-        lines += [" ".join(words) for words in top_instances(False)]
-        lines.append(STAND_INS)
+    lines += ["* peak detector reference, sunk by the bias block", "iipk ipk_ref vssa 10u",
+              " ".join(top_instances()[0]),
+              "* qdiv clock inputs, 13 fF each as measured by charge per edge in the divider check deck",
+              "cckp ckp vssd 13f", "cckn ckn vssd 13f"]
     return "\n".join(lines) + "\n"
 
 
@@ -183,9 +156,9 @@ def vector(trace):
 class Runner:
     """One ngspice deck a batch of transients, each written to its own table."""
 
-    def __init__(self, folder, header, netlist, assembly, vdd):
+    def __init__(self, folder, header, netlist, vdd):
         self.folder, self.header, self.netlist = folder, header, netlist
-        self.assembly, self.vdd = assembly, vdd
+        self.vdd = vdd
         self.decks = 0
 
     def batch(self, name, points, q=10, probes=None, temps=None):
@@ -203,7 +176,7 @@ class Runner:
             control += [f"tran 4p {RUN_NS}n 0 4p", f"wrdata {path} {vectors}", "destroy all"]
         control += [".endc", ".end"]
         deck = self.folder / f"{name}.sp"
-        deck.write_text(circuit(self.header, self.netlist, self.assembly, q) + "\n".join(control) + "\n")
+        deck.write_text(circuit(self.header, self.netlist, q) + "\n".join(control) + "\n")
         for stale in files:
             stale.unlink(missing_ok=True)
         kit.run(deck, self.folder)
@@ -217,7 +190,7 @@ class Runner:
         out.unlink(missing_ok=True)
         control = [".control", *settings(self.vdd, MIDDLE_BAND, 0, PRESET), "ac lin 1 1e6 1e6",
                    f"wrdata {out.name} imag(i(vtune))", ".endc", ".end"]
-        deck.write_text(circuit(self.header, self.netlist, self.assembly, 10, tune_source=True)
+        deck.write_text(circuit(self.header, self.netlist, 10, tune_source=True)
                         + "\n".join(control) + "\n")
         kit.run(deck, self.folder)
         self.decks += 1
@@ -276,13 +249,11 @@ def main():
     header, netlist, folder, vdd = environment()
     folder.mkdir(parents=True, exist_ok=True)
     cells = subcircuits(netlist.read_text())
-    assembly = {"peak_det", "vco_buf"} <= set(cells)
-    if assembly:
-        cells |= subcircuits((ROOT / "blocks" / "vco.spice").read_text())
-        print("vco assembly with peak_det and vco_buf", flush=True)
-    else:
-        print("peak_det or vco_buf not in the netlist: core blocks with stand-in loads", flush=True)
-    runner = Runner(folder, header, netlist, assembly, vdd)
+    missing = {"vco_core", "cap_bank", "tail_dac", "peak_det", "vco_buf", "tank_coil", "tail_coil"} - set(cells)
+    if missing:
+        raise BenchError(f"{', '.join(sorted(missing))} not in the netlist; the vco bench runs the whole oscillator assembly")
+    cells |= subcircuits((ROOT / "blocks" / "vco.spice").read_text())
+    runner = Runner(folder, header, netlist, vdd)
 
     # amplitude and current at every tail code
     codes = range(1, TOP_CODE + 1)
@@ -325,14 +296,18 @@ def main():
     steps = [abs(tuning[band, PRESET] - tuning[band + 1, PRESET]) * 1e3
              for band in (band_5g - 1, band_5g) if 0 <= band < 15]
 
-    # frequency moved by the tail, band and vtune held
-    shift_codes = [start_code, trim_code, TOP_CODE]
+    # frequency moved by the tail, band and vtune held. The sequencer trims the tail before
+    # its final band decision, so after it only a step back of one code (amp_high rechecked)
+    # can move the frequency; the larger moves are printed for the record.
+    back_code = max(trim_code - 1, start_code)
+    shift_codes = [start_code, back_code, trim_code, TOP_CODE]
     tables = runner.batch("shift", [(band_5g, code, vtune_5g) for code in shift_codes])
     shifted = [oscillation(table)[0] for table in tables]
-    shift = (shifted[2] - shifted[0]) * 1e3
-    trim_shift = (shifted[1] - shifted[0]) * 1e3
+    shift = (shifted[3] - shifted[0]) * 1e3
+    trim_shift = (shifted[2] - shifted[0]) * 1e3
+    back_shift = (shifted[2] - shifted[1]) * 1e3
     print(f"tail code {start_code} to {trim_code}: {trim_shift:+.1f} MHz, "
-          f"to {TOP_CODE}: {shift:+.1f} MHz", flush=True)
+          f"to {TOP_CODE}: {shift:+.1f} MHz, {back_code} to {trim_code}: {back_shift:+.1f} MHz", flush=True)
 
     # held codes across the temperature range
     tables = runner.batch("drift", [(band_5g, trim_code, vtune_5g)] * 2, temps=list(TEMPERATURES))
@@ -342,7 +317,7 @@ def main():
           flush=True)
 
     # gate oxide at coil Q 12 and the top code
-    devices = mosfets(cells, top_instances(assembly))
+    devices = mosfets(cells, top_instances())
     nodes = sorted({node for device in devices for node in device[1:]} - {"0"})
     points = [(band, TOP_CODE, vtune) for band in (0, 15) for vtune in WINDOW]
     tables = runner.batch("oxide", points, q=12, probes=TRACES + nodes)
@@ -370,7 +345,7 @@ def main():
     low = min(min(pair) for pair in bands)
     high = max(max(pair) for pair in bands)
     step = max(steps)
-    spare = 0.45 * min(near) - 1.3 * (step / 2 + COUNT_MHZ) - abs(drift) - abs(shift)
+    spare = 0.45 * min(near) - 1.3 * (step / 2 + COUNT_MHZ) - abs(drift) - abs(back_shift)
     # extra load per side that would pull the top band under the coverage
     c_diff = 1 / ((2 * math.pi * high * 1e9) ** 2 * L_DIFF)
     margin = 4 * c_diff * (high - COVER_GHZ[1]) / high * 1e15
@@ -389,6 +364,7 @@ def main():
     measure.emit("step_mhz", step)
     measure.emit("tail_shift_mhz", shift)
     measure.emit("trim_shift_mhz", trim_shift)
+    measure.emit("step_back_shift_mhz", back_shift)
     measure.emit("drift_mhz", drift)
     measure.emit("budget_spare_mhz", spare)
     measure.emit("band_5g", band_5g)

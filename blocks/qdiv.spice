@@ -13,8 +13,8 @@ xrstin rstb rst vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xrstip rstb rst vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice the NMOS for equal edges
 
 * stage A, I rail
-xap1p apa apz vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ toggle input, small to keep the Z load down
-xap1c apx ckp apa vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ equal to the input PMOS, X has a full period
+xap1p apa apz vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ toggle input, full X level by the end of the clock-low half at ss
+xap1c apx ckp apa vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ equal to the input PMOS
 xap1n apx apz vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ half the PMOS, toggle input
 xap2p apy ckp vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ precharges Y within the half period at ss
 xap2c apy ckp apb vssd sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ low-Vt stack, Y must fall early in the half period
@@ -56,46 +56,45 @@ xbnpad bnz vddd vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xbnset bnz rst vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ reset while the clocks rest low
 
 * buffer the four phases
+* Each phase drives 12 fF of outgate input and 15 fF of wire, and i also the div16 input.
 xaptn apt apz vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum load on Z
 xaptp apt apz vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice the NMOS for equal edges
-xapun apu apt vssd vssd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ taper of three
-xapup apu apt vddd vddd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ twice the NMOS for equal edges
-xapon i apu vssd vssd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ drives 10 fF of outgate and the div16 input
-xapop i apu vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ twice the NMOS for equal edges
+xapun apu apt vssd vssd sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ taper of three
+xapup apu apt vddd vddd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ twice the NMOS for equal edges
+xapon i apu vssd vssd sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 nf=2 ad=1.334 as=1.334 pd=10.36 ps=10.36  $ about 35 fF a phase, rail to rail at ss
+xapop i apu vddd vddd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 nf=2 ad=2.088 as=2.088 pd=15.56 ps=15.56  $ 1.6 times the NMOS, trimmed for 50 % duty
 xbptn bpt bpz vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum load on Z
 xbptp bpt bpz vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice the NMOS for equal edges
-xbpun bpu bpt vssd vssd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ taper of three
-xbpup bpu bpt vddd vddd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ twice the NMOS for equal edges
-xbpon q bpu vssd vssd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ drives 10 fF of outgate and the div16 input
-xbpop q bpu vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ twice the NMOS for equal edges
+xbpun bpu bpt vssd vssd sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ taper of three
+xbpup bpu bpt vddd vddd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ twice the NMOS for equal edges
+xbpon q bpu vssd vssd sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 nf=2 ad=1.334 as=1.334 pd=10.36 ps=10.36  $ about 35 fF a phase, rail to rail at ss
+xbpop q bpu vddd vddd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 nf=2 ad=2.088 as=2.088 pd=15.56 ps=15.56  $ 1.6 times the NMOS, trimmed for 50 % duty
 xantn ant anz vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum load on Z
 xantp ant anz vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice the NMOS for equal edges
-xanun anu ant vssd vssd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ taper of three
-xanup anu ant vddd vddd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ twice the NMOS for equal edges
-xanon ib anu vssd vssd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ drives 10 fF of outgate and the div16 input
-xanop ib anu vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ twice the NMOS for equal edges
+xanun anu ant vssd vssd sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ taper of three
+xanup anu ant vddd vddd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ twice the NMOS for equal edges
+xanon ib anu vssd vssd sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 nf=2 ad=1.334 as=1.334 pd=10.36 ps=10.36  $ about 35 fF a phase, rail to rail at ss
+xanop ib anu vddd vddd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 nf=2 ad=2.088 as=2.088 pd=15.56 ps=15.56  $ 1.6 times the NMOS, trimmed for 50 % duty
 xbntn bnt bnz vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum load on Z
 xbntp bnt bnz vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice the NMOS for equal edges
-xbnun bnu bnt vssd vssd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ taper of three
-xbnup bnu bnt vddd vddd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ twice the NMOS for equal edges
-xbnon qb bnu vssd vssd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ drives 10 fF of outgate and the div16 input
-xbnop qb bnu vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ twice the NMOS for equal edges
+xbnun bnu bnt vssd vssd sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ taper of three
+xbnup bnu bnt vddd vddd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ twice the NMOS for equal edges
+xbnon qb bnu vssd vssd sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 nf=2 ad=1.334 as=1.334 pd=10.36 ps=10.36  $ about 35 fF a phase, rail to rail at ss
+xbnop qb bnu vddd vddd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 nf=2 ad=2.088 as=2.088 pd=15.56 ps=15.56  $ 1.6 times the NMOS, trimmed for 50 % duty
 
 * Dummy loads give every Z node and every output the same load as the busiest one,
 * to hold the four spacings equal. Z of ap carries its own toggle input, bn feeds no
-* sampling flop, and i carries the div16 input. The toggle input is copied with its
-* clock device held off, because during a Z edge the real one is off as well.
-xdz0p dz0a bpz vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of the toggle input
-xdz0c dz0x vddd dz0a vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of its clock device, off
-xdz0n dz0x bpz vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ copy of the toggle input
-xdz1p dz1a anz vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of the toggle input
-xdz1c dz1x vddd dz1a vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of its clock device, off
-xdz1n dz1x anz vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ copy of the toggle input
-xdz2p dz2a bnz vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of the toggle input
-xdz2c dz2x vddd dz2a vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of its clock device, off
-xdz2n dz2x bnz vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ copy of the toggle input
-xdx dxd bnz vssd vssd sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ copy of a sampling input, drain left open like the real one
-xdc vddd ckn vddd vddd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ balances the toggle clock gate on ckp, trimmed for equal edges
+* sampling flop, and i carries the div16 input. The copies have their drains tied to the
+* rail of their source, so they show gate charge without Miller charge, like the real
+* toggle input whose clock device is off during a Z edge, and leave no node floating.
+xdz0p vddd bpz vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the toggle input
+xdz0n vssd bpz vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ copy of the toggle input
+xdz1p vddd anz vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the toggle input
+xdz1n vssd anz vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ copy of the toggle input
+xdz2p vddd bnz vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the toggle input
+xdz2n vssd bnz vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ copy of the toggle input
+xdx vssd bnz vssd vssd sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ copy of a sampling input
+xdc vddd ckn vddd vddd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ balances the toggle clock gate on ckp, trimmed for equal edges
 xdlqn dlqo q vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the div16 input
 xdlqp dlqo q vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice the NMOS for equal edges
 xdmqn dmqo dlqo vssd vssd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ copy of the div16 clock buffer
@@ -108,5 +107,19 @@ xdlqbn dlqbo qb vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xdlqbp dlqbo qb vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice the NMOS for equal edges
 xdmqbn dmqbo dlqbo vssd vssd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ copy of the div16 clock buffer
 xdmqbp dmqbo dlqbo vddd vddd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ twice the NMOS for equal edges
+
+* pull each complementary pair together
+* The Z node of a flop rises one stage later than it falls, which made every phase 58 to
+* 62 % high at ss. Cross-coupled inverters between the complementary u nodes move both
+* edges toward their mean. At a third of the u drive they leave about 3 % for the output
+* ratio to trim, and a stronger pair made the operating point fail to converge.
+xcapn apu anu vssd vssd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ half the u stage
+xcapp apu anu vddd vddd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ twice the NMOS
+xcann anu apu vssd vssd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ half the u stage
+xcanp anu apu vddd vddd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ twice the NMOS
+xcbpn bpu bnu vssd vssd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ half the u stage
+xcbpp bpu bnu vddd vddd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ twice the NMOS
+xcbnn bnu bpu vssd vssd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ half the u stage
+xcbnp bnu bpu vddd vddd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ twice the NMOS
 
 .ends qdiv

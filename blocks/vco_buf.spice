@@ -16,6 +16,12 @@ cbottom in vssd 1.9f  $ MIM bottom-plate parasitic (estimate), placed on the tan
 * stages use low-Vt NMOS, because at -40 C on the slow corner the regular devices sit so
 * close to threshold at the trip point that the signal shrinks from stage to stage.
 
+* A plain output inverter lifted the clock 0.12 V over vddd at the fast corner: the channel
+* charge of the PMOS goes to the output as it turns off at the top of the swing. Two
+* resistors hold the clock within 60 mV of the rails. The split resistor between the
+* predriver drains turns each output device on before the other one is off, and the series
+* resistor filters what is left of the kick.
+
 * first gain pair
 xr1 ac amp1 vssd sky130_fd_pr__res_high_po w=0.35 l=30  $ about 28 kohm, bias time constant about 1.3 ns
 xclr1 ac pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls the input to ground in power-down
@@ -61,14 +67,16 @@ xc7 amp6 ac7 sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ about 32 fF, three times the 
 cb7 amp6 vssd 1.2f  $ MIM bottom-plate parasitic (estimate)
 xr7 ac7 amp7 vssd sky130_fd_pr__res_high_po w=0.35 l=30  $ about 28 kohm, bias time constant about 1.3 ns
 xclr7 ac7 pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls the input to ground in power-down
-xs7n amp7 ac7 vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the output stage at fanout two
+xs7n amp7b ac7 vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the output stage at fanout two
 xs7p amp7 ac7 head7 vddd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78  $ trip point near mid-supply
 xs7h head7 pd vddd vddd sky130_fd_pr__pfet_01v8 w=36.8 l=0.15 nf=4 ad=8.004 as=8.004 pd=56.94 ps=56.94  $ header, eight times the PMOS, opens in power-down
-xoff7 amp7 pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the output low in power-down
+xoff7 amp7 pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds both predriver nodes low in power-down
+xsplit amp7 amp7b vssd sky130_fd_pr__res_high_po w=0.69 l=0.5  $ about 730 ohm, delays the turn-off of each output device by about 6 ps
 
-xs8n out amp7 vssd vssd sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.812 as=0.812 pd=6.76 ps=6.76  $ drives the qdiv clock load of about 20 fF
-xs8p out amp7 head8 vddd sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 nf=2 ad=1.856 as=1.856 pd=13.96 ps=13.96  $ ratio set for 50 % duty over the corners at 5.4 GHz
-xs8h head8 pd vddd vddd sky130_fd_pr__pfet_01v8 w=51.2 l=0.15 nf=4 ad=11.136 as=11.136 pd=78.54 ps=78.54  $ header, eight times the PMOS, opens in power-down
+xs8n drive amp7 vssd vssd sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=1.624 as=1.624 pd=12.36 ps=12.36  $ sets the duty cycle to 50 % at 5.4 GHz over the corners
+xs8p drive amp7b head8 vddd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=2 ad=2.784 as=2.784 pd=20.36 ps=20.36  $ drives 13 fF of qdiv clock input through the series resistor
+xs8h head8 pd vddd vddd sky130_fd_pr__pfet_01v8 w=76.8 l=0.15 nf=4 ad=16.704 as=16.704 pd=116.94 ps=116.94  $ header, eight times the PMOS, opens in power-down
+xseries drive out vssd sky130_fd_pr__res_high_po w=1.41 l=2.5  $ about 800 ohm, 13 ps with the qdiv clock input
 xoff8 out pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the output low in power-down
 
 .ends vco_buf

@@ -23,9 +23,12 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
      - At ff_1v89_m40C R·C falls to 0.73 while Icp·R tracking holds the crossover, and with the low
        loop gain of 0.63 peaking reaches 2.2 to 2.3 dB.
      - major
-     - Crossover 2.2 MHz with zero and pole a factor 6 either side (R 19 kOhm, C1 23 pF, C2 0.65 pF
-       with the varactors counted), Kvco at lock held to ±20 %, a 2-bit pump code in reserve, and
-       Icp·R tracking from a reference resistor of the filter's kind.
+     - The filter was rescaled for the measured Kvco of 276 MHz/V at typical: R 8.27 kOhm, C1
+       52.2 pF, C2 0.6 pF of MIM and 1.5 pF with the varactors, pump and wire counted. By hand this
+       gives a crossover of 2.19 MHz, 71° of phase margin, 3.0 MHz bandwidth and 1.0 dB of peaking
+       at typical. Kvco at lock reads 234 to 291 MHz/V over the corners (VCO and loop benches), a
+       2-bit pump code is in reserve, and Icp·R tracks from a reference resistor of the filter's kind
+       (1.57 to 1.67 V over the corners in the pump check deck).
      - Rows bandwidth and peaking at every corner (v0.2, pending ``fujclk:spec:bandwidth``,
        ``fujclk:spec:peaking``); the pump check deck prints icp_r_product at each corner.
    * - DR-2
@@ -44,8 +47,9 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
      - major
      - Static offset at most 10 ps at slow: pump mismatch at most 2 % at the lock point and a reset
        overlap of at most 450 ps at slow, delay added only where the fast corner needs it.
-     - The pump check deck prints mismatch and reset pulse at each corner; row lock_corners (v0.2,
-       pending ``fujclk:spec:lock_corners``).
+     - The pump check deck prints mismatch (0.43 % at tt, 1.53 % at ss and ff), reset pulse (224 ps
+       at ff to 395 ps at ss) and the static offset of a small loop (0.7 to 2.6 ps) at each corner;
+       row lock_corners, from the loop bench at every corner.
    * - DR-4
      - qdiv's stage B has half a VCO period to capture stage A. At slow and hot it can miss, and Q then
        leads I with every spacing still a quarter period, which an edge-sorting measurement reads as
@@ -55,8 +59,10 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
        highest oscillator frequency. Spacings are measured by labelled phase modulo the period, so a
        wrong order shows as an error of a quarter period or more.
      - ``tests/test_measure.py::test_spacing_fails_when_q_leads_i``; the divider check deck prints
-       the timing margin; rows iq_corners and iq_mismatch (pending ``fujclk:spec:iq_corners``,
-       ``fujclk:spec:iq_mismatch``).
+       the timing margin: 0.95 of the half period at 5.0 GHz at ss_1v71_125C, but at 1.1 times that
+       corner's top frequency (5.66 GHz) stage B misses and Ib stops, so the rule is not yet met at
+       slow (doc/notes/div-stress-margin-slow.md; bench_qdiv in v0.2). Rows iq_corners and
+       iq_mismatch (pending ``fujclk:spec:iq_corners``, ``fujclk:spec:iq_mismatch``).
    * - DR-5
      - An off bank switch sees vdda plus the swing on its drain with its gate at 0 V, and the core
        drains peak at 2.34 V against a grounded body.
@@ -64,7 +70,9 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
      - The rule is on gate oxide (\|Vgs\|, \|Vgd\|, \|Vgb\| ≤ 1.95 V), junctions are junctions. The
        bank switches are biased from a 1.2 V rail made in the bias block, the pair sits in an
        isolated p-well with its body on the common source, and the varactors are AC-coupled.
-     - Row oxide_stress (VCO bench at coil Q 12 and the top tail code, every corner).
+     - Row oxide_stress (VCO bench at coil Q 12 and the top tail code, every corner): 1.73 V at ss,
+       1.83 V at tt, 1.93 V at ff, on the vco_buf power-down clamps
+       (doc/notes/buf-output-overshoot.md).
    * - DR-6
      - The top tail code gives about 2.7 mA at slow, at most 0.32 V per side, below the 0.30 V floor
        with a tank Q of 8; amp_high is never reached at typical.
@@ -72,7 +80,9 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
      - The top code gives about 5 mA at typical and at least 3.8 mA at slow. amp_ok is a start-up flag
        at about 0.15 V. The ramp stops on amp_high and steps back one; the top code without amp_high
        is a legal end.
-     - VCO bench, amplitude at every tail code and core current at the top code, every corner.
+     - VCO bench, amplitude at every tail code and core current at the top code, every corner: the
+       top code gives 340 mV and 3.88 mA at ss, 499 mV and 5.11 mA at tt, 663 mV and 6.47 mA at ff;
+       amp_ok is first reached at code 3, 2 and 1.
    * - DR-7
      - The plan loaded each of the sixteen outputs with 100 fF of wire, a load that alone needs
        18.1 mW.
@@ -103,28 +113,38 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
      - The transistor loop's CPU time is measured and printed with every run (loop.cpu_s). Where it
        passes 20 minutes a corner, its settling moves to a run with behavioural oscillator and
        dividers and ten reference cycles on transistors alone.
-     - loop.cpu_s in every CI run.
+     - loop.cpu_s and loop.settle_cpu_s in every CI run. At typical the whole transistor deck takes
+       about 5 s of CPU a simulated nanosecond, over an hour a corner, so the loop bench settles with
+       the fitted oscillator (113 s) and runs ten cycles on transistors (463 s); loop_whole keeps the
+       whole transistor settling as a bench that no row reads.
    * - SR-1
      - The band is chosen once at the start-up temperature. Warming from -40 °C to 125 °C at held codes
        moves the frequency, and the band-choice budget held no term for that drift.
      - critical
-     - See the VCO bench figures for the measured drift at held codes; the budget carries it.
-     - VCO bench (drift at held codes, -40 and 125 °C).
+     - The drift at held band and tail codes from -40 to 125 °C is measured (-49.7 MHz at
+       ss_1v71_125C, -41.2 MHz at typical, -41.6 MHz at ff_1v89_m40C) and counted in the band-choice
+       budget, whose lowest Kvco near 5.0 GHz is 255, 263 and 231 MHz/V at those corners, over twice
+       the 96 MHz/V the case assumed. The budget keeps 19.4, 34.7 and 17.1 MHz spare (VCO bench,
+       schematic).
+     - Project row band_budget (vco.budget_spare_mhz at least 0, every corner).
    * - SR-2
      - When the watchdog clears lock on a reference loss, the pump's fast hold ends with lock while DN
        is still high, and vtune falls out of the window in about 50 ns.
      - major
      - The watchdog sets a latched pump hold before it clears lock, released only after the reference
        returns and div_rst has realigned the divider. The pump's hold input acts regardless of lock.
-     - Logic bench case of a reference loss with vtune checked (v0.2, pending ``logic``).
+     - Project row refloss_hold (pump check deck: the filter's state moves 4.9 to 5.6 mV over the
+       three corners with the fast hold and then the hold); the watchdog and its logic bench case
+       come with v0.2 (pending ``logic``).
    * - SR-3
      - The tail trim raises the amplitude after the band is chosen and moves the frequency, which the
        band-choice budget did not count.
      - major
      - The trim runs before the final 400-cycle band decision, and amp_high is checked again after it.
        The frequency move over the tail codes is measured.
-     - VCO bench figure tail_shift_mhz; the loop bench presets the tail code before the band; logic
-       bench (v0.2, pending ``logic``).
+     - VCO bench figures trim_shift_mhz (start-up to trimmed code: +5.0 MHz at typical, +8.4 MHz at
+       fast) and step_back_shift_mhz, which the project row band_budget counts; the loop bench
+       presets the tail code before the band; logic bench (v0.2, pending ``logic``).
    * - SR-4
      - A 1 µs reference loss during the first band comparison leaves the count window open, the search
        ends about six bands low, and calibration fails with a good reference and oscillator.
@@ -138,4 +158,6 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
      - major
      - Bypass needs only the reference. The output gate clears its PLL side asynchronously whenever
        amp_ok is low and enables the bypass side from ref alone.
-     - Gate bench case of bypass with the oscillator stopped.
+     - Gate bench deck ``stopped``: with the oscillator stopped and run low, the lanes carry ref in
+       bypass and fall low when it ends; the bench fails, and row min_pulse has no value, if they
+       do not.

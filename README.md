@@ -15,7 +15,37 @@ fujclk is a 5.0 GHz integer-N charge-pump PLL for SKY130 at 1.8 V (±5 %, -40 to
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (hand-written subcircuits of kit devices, no layout extracted) and was made by `signoff sim signoff/fujclk.toml BENCH --corner CORNER` on 2026-12-20, one bench at one corner; the corners are ss_1v71_125C, tt_1v80_27C and ff_1v89_m40C. `make test` runs every bench at every corner again and prints the whole table in build/signoff/fujclk/spec/table.md. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off, and v0.1 ends SIGNOFF OPEN: the rows in signoff/pending are not met or not built.
+
+| figure | ss | tt | ff | limit | bench | source |
+|---|---|---|---|---|---|---|
+| lowest band at 0.40 V, GHz | 4.358 | 4.584 | 4.823 | at most 4.85 | vco | schematic |
+| highest band at 1.30 V, GHz | 5.159 | 5.386 | 5.634 | at least 5.03 | vco | schematic |
+| band overlap, % of step | 500 | 602 | 738 | at least 33.4 | vco | schematic |
+| largest gate-oxide voltage, coil Q 12, top tail code, V | 1.729 | 1.828 | 1.930 | at most 1.95 | vco | schematic |
+| swing per side at tail codes 1 and 7, mV | 19, 340 | 123, 499 | 213, 663 | | vco | schematic |
+| core current at the top tail code, mA | 3.88 | 5.11 | 6.47 | | vco | schematic |
+| Kvco at 5.0 GHz, MHz/V | 291 | 275 | 234 | | vco | schematic |
+| drift from -40 to 125 °C at held codes, MHz | -49.7 | -41.2 | -41.6 | | vco | schematic |
+| band-choice budget spare, MHz | 19.4 | 34.7 | 17.1 | at least 0 (project row band_budget) | vco | schematic |
+| loop start error, ps | LSS_START | LTT_START | LFF_START | at least 200 | loop | see below |
+| loop phase error, last ten reference cycles, ps | LSS_ERR | LTT_ERR | LFF_ERR | at most 20 | loop | see below |
+| loop settling to 20 ps, µs | LSS_SET | LTT_SET | LFF_SET | | loop | see below |
+| CPU of the settling run / the ten transistor cycles, s | LSS_CPU | LTT_CPU | LFF_CPU | | loop | |
+| narrowest lane pulse, ps | 184.8 | 188.4 | 188.7 | at least 180 | gate | schematic, real vco_buf and qdiv |
+| output gate and lane buffers, mW | 11.2 | 13.2 | 14.7 | | gate | schematic |
+| pump mismatch at the lock point, % | 1.53 | 0.43 | 1.53 | | pump_check | schematic |
+| static phase offset of a small loop, ps | 2.6 | 1.0 | 0.7 | | pump_check | schematic |
+| filter state moved by a reference loss, mV | 5.6 | 5.1 | 4.9 | at most 10 (project row refloss_hold) | pump_check | schematic |
+| whole IP in lock, sixteen loaded lanes, mW | | 31.5 | | at most 50 | power | schematic |
+
+The loop bench finds its own presets on the transistor oscillator at its corner (tail trim, band by bisection at 0.85 V, vtune), fits the oscillator's tuning curve and the dividers' latency, and settles the loop from a reference 350 ps late with that fitted behavioural oscillator and dividers around the detector, pump, filter and bias on transistors. The start error, phase error and settling time come from that run. It then runs ten reference cycles of the whole transistor deck from the same presets, which shows the divide count of 32 and the sign of the correction; its CPU time is the second figure. The whole transistor deck takes about 5 s of CPU a simulated nanosecond at typical, so its own settling is the bench loop_whole (`make loop-whole`), which no row reads: WHOLE_RESULT
+
+![tuning curves](doc/tuning_curves.png)
+
+![lock transient](doc/lock_transient.png)
+
+Not yet built, and open in signoff/pending: the sequencer and its logic bench, the behavioural model with lock time, bandwidth and peaking, the noise budget and jitter, the detector and pump bench with the reference spur, the divider bench with mismatch, the layout and the flow. Known weaknesses are in doc/design_review.rst and doc/notes/: the divider has under 10 % margin over the top oscillator frequency at ss (doc/notes/div-stress-margin-slow.md), and the tail filter's loaded Q is under 0.5, because the tail resistor is much larger than the coil's reactance at twice the carrier, so it does little for the phase noise yet; the noise budget of v0.2 will measure it.
 
 ## What you need
 
