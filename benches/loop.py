@@ -80,7 +80,7 @@ def main():
             say(f"whole transistor loop: {stop * 1e6:.2f} us, reference {START_ERROR * 1e12:.0f} ps late")
             body = pll.top(vdd, preset["band"], preset["tail"], controls(vdd, close), ref_delay, samplers=False)
             table = bench.run("loop_whole", body + ics, ["v(ref)", "v(fb)", "v(xdut.vtune)"],
-                              f"tran 1p {stop:.4e} 0 {pll.MAXSTEP:.1e}")
+                              f"tran 1p {stop:.4e} 0 {pll.MAXSTEP:.1e}", klu=False)
             table["v_vtune"] = table.pop("v_xdut_vtune")
             label = "whole"
         else:
@@ -101,7 +101,7 @@ def main():
         say(f"transistor run: {cycles} reference cycles from {CHECK_ERROR * 1e12:.0f} ps")
         body = pll.top(vdd, preset["band"], preset["tail"], controls(vdd, close), ref_delay, samplers=False)
         check = bench.run("loop_cycles", body + ics, ["v(ref)", "v(fb)", "v(xdut.vtune)", "v(xdut.ckp)"],
-                          f"tran 1p {stop:.4e} 0 {pll.MAXSTEP:.1e}")
+                          f"tran 1p {stop:.4e} 0 {pll.MAXSTEP:.1e}", klu=False)
         cpu = bench.cpu_s
         say(f"transistor run took {cpu:.0f} s of CPU")
         ref, check_errors, fb = pll.phase_trace(check, vdd, close, least=cycles)

@@ -47,7 +47,7 @@ def main():
         body += f".ic v(xdut.vtune)={preset['vtune']:.4f} {pll.filter_ic(bench, preset['vtune'])}\n"
         say(f"whole IP with sixteen loaded lanes: {stop * 1e9:.1f} ns simulated")
         table = bench.run("power", body, ["i(vdda)", "i(vddd)", "v(clk_i0)", "v(clk_qb3)"],
-                          f"tran 1p {stop:.4e} 0 {pll.MAXSTEP:.1e}")
+                          f"tran 1p {stop:.4e} 0 {pll.MAXSTEP:.1e}", klu=False)
         say(f"run took {bench.cpu_s:.0f} s of CPU")
 
         # average each supply over whole reference periods

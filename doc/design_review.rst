@@ -114,8 +114,9 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
        passes 20 minutes a corner, its settling moves to a run with behavioural oscillator and
        dividers and ten reference cycles on transistors alone.
      - loop.cpu_s and loop.settle_cpu_s in every CI run. At typical the whole transistor deck takes
-       about 5 s of CPU a simulated nanosecond, over an hour a corner, so the loop bench settles with
-       the fitted oscillator (113 s) and runs ten cycles on transistors (463 s); loop_whole keeps the
+       about 8.5 s of CPU a simulated nanosecond with Sparse 1.3 (5 s with KLU, which finds no
+       operating point at ff), over two hours a corner, so the loop bench settles with the fitted
+       oscillator (179 s at typical) and runs ten cycles on transistors (798 s); loop_whole keeps the
        whole transistor settling as a bench that no row reads.
    * - SR-1
      - The band is chosen once at the start-up temperature. Warming from -40 °C to 125 °C at held codes

@@ -85,17 +85,25 @@ class Bench:
                     nodes.add(node)
         return sorted(nodes)
 
-    def run(self, name, body, wave_names, analysis, save=True):
-        """Write and run one deck, return its table of waves, or its log if it saves none."""
+    def run(self, name, body, wave_names, analysis, save=True, klu=True):
+        """Write and run one deck, return its table of waves, or its log if it saves none.
+
+        Decks run with the KLU solver unless klu is False. Whole-IP decks take ngspice's
+        Sparse 1.3 solver: at ff_1v89_m40C their operating point fails with KLU in gmin and
+        source stepping and in the transient fallback, and converges by source stepping with
+        Sparse 1.3, which costs about 1.75 times KLU's CPU in the transient at typical
+        (doc/notes/loop-ff-operating-point.md).
+        """
         self.runs += 1
         deck = self.folder / f"{name}.sp"
         out = self.folder / f"{name}.txt"
         probes = " ".join(wave_names)
+        solver = "klu " if klu else ""
         deck.write_text(
             f"* fujclk {name}\n"
             f".include {self.header}\n"
             f"{self.cells}\n{body}\n"
-            ".options klu method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5\n"
+            f".options {solver}method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5\n"
             ".control\n"
             + (f"save {probes}\n" if save else "") +
             f"{analysis}\n"

@@ -28,10 +28,13 @@ Every figure below comes from the schematic (hand-written subcircuits of kit dev
 | Kvco at 5.0 GHz, MHz/V | 291 | 275 | 234 | | vco | schematic |
 | drift from -40 to 125 °C at held codes, MHz | -49.7 | -41.2 | -41.6 | | vco | schematic |
 | band-choice budget spare, MHz | 19.4 | 34.7 | 17.1 | at least 0 (project row band_budget) | vco | schematic |
-| loop start error, ps | LSS_START | LTT_START | LFF_START | at least 200 | loop | see below |
-| loop phase error, last ten reference cycles, ps | LSS_ERR | LTT_ERR | LFF_ERR | at most 20 | loop | see below |
-| loop settling to 20 ps, µs | LSS_SET | LTT_SET | LFF_SET | | loop | see below |
-| CPU of the settling run / the ten transistor cycles, s | LSS_CPU | LTT_CPU | LFF_CPU | | loop | |
+| loop start error, ps | 356.4 | 356.4 | 356.3 | at least 200 | loop | fitted oscillator, see below |
+| loop phase error, last ten reference cycles, ps | 14.45 | 8.36 | 5.71 | at most 20 | loop | fitted oscillator, see below |
+| loop settling to 20 ps, µs | 0.659 | 0.570 | 0.576 | | loop | fitted oscillator, see below |
+| CPU of the settling run / the ten transistor cycles, s | 167 / 755 | 179 / 798 | 218 / 841 | | loop | |
+| largest error over the ten transistor cycles, ps | 234.6 | 65.1 | 45.2 | | loop | schematic, whole IP |
+| oscillator cycles between feedback edges | 32 | 32 | 32 | | loop | schematic, whole IP |
+| preset band, tail code, vtune (V) | 1, 7, 0.922 | 6, 5, 0.870 | 13, 2, 0.849 | | loop | schematic |
 | narrowest lane pulse, ps | 184.8 | 188.4 | 188.7 | at least 180 | gate | schematic, real vco_buf and qdiv |
 | output gate and lane buffers, mW | 11.2 | 13.2 | 14.7 | | gate | schematic |
 | pump mismatch at the lock point, % | 1.53 | 0.43 | 1.53 | | pump_check | schematic |
@@ -39,7 +42,7 @@ Every figure below comes from the schematic (hand-written subcircuits of kit dev
 | filter state moved by a reference loss, mV | 5.6 | 5.1 | 4.9 | at most 10 (project row refloss_hold) | pump_check | schematic |
 | whole IP in lock, sixteen loaded lanes, mW | | 31.5 | | at most 50 | power | schematic |
 
-The loop bench finds its own presets on the transistor oscillator at its corner (tail trim, band by bisection at 0.85 V, vtune), fits the oscillator's tuning curve and the dividers' latency, and settles the loop from a reference 350 ps late with that fitted behavioural oscillator and dividers around the detector, pump, filter and bias on transistors. The start error, phase error and settling time come from that run. It then runs ten reference cycles of the whole transistor deck from the same presets, which shows the divide count of 32 and the sign of the correction; its CPU time is the second figure. The whole transistor deck takes about 5 s of CPU a simulated nanosecond at typical, so its own settling is the bench loop_whole (`make loop-whole`), which no row reads: WHOLE_RESULT
+The loop bench finds its own presets on the transistor oscillator at its corner (tail trim, band by bisection at 0.85 V, vtune), fits the oscillator's tuning curve and the dividers' latency, and settles the loop from a reference 350 ps late with that fitted behavioural oscillator and dividers around the detector, pump, filter and bias on transistors. The start error, phase error and settling time come from that run. It then runs ten reference cycles of the whole transistor deck from the same presets, aimed to start 60 ps from lock, which shows the divide count of 32 and the sign of the correction; its CPU time is the second figure. At ss the whole deck's first feedback edge comes about 175 ps later than the oscillator-and-divider preset run predicted, so its ten cycles start 235 ps from lock and close to 158 ps; at tt and ff they start 42 ps from lock and drift by 1 to 3 ps a cycle while vtune corrects. The whole transistor deck takes about 8.5 s of CPU a simulated nanosecond at typical with the Sparse 1.3 solver, so its own settling is the bench loop_whole (`make loop-whole`), which no row reads: WHOLE_RESULT
 
 ![tuning curves](doc/tuning_curves.png)
 
@@ -65,7 +68,7 @@ Run the tests, which are the Python tests followed by the whole sign-off (CI run
 make test
 ```
 
-`make vco` runs the oscillator bench at one corner and redraws doc/tuning_curves.png, `make power` the power bench, and `make loop-whole` settles the whole transistor deck, which takes over an hour of CPU. Set `CORNER=ss_1v71_125C` or `CORNER=ff_1v89_m40C` to run another corner.
+`make vco` runs the oscillator bench at one corner and redraws doc/tuning_curves.png, `make power` the power bench, and `make loop-whole` settles the whole transistor deck, which takes about two hours of CPU at typical. Set `CORNER=ss_1v71_125C` or `CORNER=ff_1v89_m40C` to run another corner.
 
 ## Layout of the project
 
