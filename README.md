@@ -1,6 +1,6 @@
 # fujclk
 
-fujclk is a 5.0 GHz integer-N charge-pump PLL for SKY130 at 1.8 V (±5 %, -40 to 125 °C). It multiplies a 156.25 MHz reference by 32 and delivers four phases of 2.5 GHz (I, Q, Ib, Qb) to the data and edge samplers of four half-rate 5 Gb/s receive lanes. The oscillator is an NMOS cross-coupled LC core whose tail carries a low-Q coil resonant at twice the carrier in series with a 3-bit switched resistor that sets the core current and widens that filter. A sequencer starts the oscillator, trims its current, picks one of sixteen bands and closes the loop. This is v0.1: every analog block as first-cut transistors and the loop locking at the typical corner. The logic, the behavioural model and the other corners come with v0.2.
+fujclk is a 5.0 GHz integer-N charge-pump PLL for SKY130 at 1.8 V (±5 %, -40 to 125 °C). It multiplies a 156.25 MHz reference by 32 and delivers four phases of 2.5 GHz (I, Q, Ib, Qb) to the data and edge samplers of four half-rate 5 Gb/s receive lanes. The oscillator is an NMOS cross-coupled LC core whose tail carries a low-Q coil resonant at twice the carrier in series with a 3-bit switched resistor that sets the core current and widens that filter. A sequencer starts the oscillator, trims its current, picks one of sixteen bands and closes the loop. This is v0.1: every analog block as first-cut transistors, and the loop bench locking at the typical corner and, so far, at the two extreme corners too. The logic, the behavioural model and the noise budget come with v0.2, the layout with v0.3 and the logic's flow with v0.4.
 
 ```
  ref ─► pfd ─► cp ─► loop_filter ─► vtune ─┐
