@@ -49,7 +49,9 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
        overlap of at most 450 ps at slow, delay added only where the fast corner needs it.
      - The pump check deck prints mismatch (0.43 % at tt, 1.53 % at ss and ff), reset pulse (224 ps
        at ff to 395 ps at ss) and the static offset of a small loop (0.7 to 2.6 ps) at each corner;
-       row lock_corners, from the loop bench at every corner.
+       row lock_corners, from the loop bench at every corner. The whole transistor loop at typical
+       (loop_whole, one run) drifted to 54.6 ps after 0.91 µs, so the offset in the whole deck is
+       open (pending ``whole_loop_offset``, doc/notes/loop-whole-offset.md).
    * - DR-4
      - qdiv's stage B has half a VCO period to capture stage A. At slow and hot it can miss, and Q then
        leads I with every spacing still a quarter period, which an edge-sorting measurement reads as
@@ -117,7 +119,8 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
        about 8.5 s of CPU a simulated nanosecond with Sparse 1.3 (5 s with KLU, which finds no
        operating point at ff), over two hours a corner, so the loop bench settles with the fitted
        oscillator (179 s at typical) and runs ten cycles on transistors (798 s); loop_whole keeps the
-       whole transistor settling as a bench that no row reads.
+       whole transistor settling as a bench that no row reads. Its one run at typical took 5088 s of
+       CPU with KLU and did not settle to 20 ps (see DR-3).
    * - SR-1
      - The band is chosen once at the start-up temperature. Warming from -40 °C to 125 °C at held codes
        moves the frequency, and the band-choice budget held no term for that drift.

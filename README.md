@@ -1,6 +1,6 @@
 # fujclk
 
-fujclk is a 5.0 GHz integer-N charge-pump PLL for SKY130 at 1.8 V (±5 %, -40 to 125 °C). It multiplies a 156.25 MHz reference by 32 and delivers four phases of 2.5 GHz (I, Q, Ib, Qb) to the data and edge samplers of four half-rate 5 Gb/s receive lanes. The oscillator is an NMOS cross-coupled LC core whose tail carries a low-Q coil resonant at twice the carrier in series with a 3-bit switched resistor that sets the core current and widens that filter. A sequencer starts the oscillator, trims its current, picks one of sixteen bands and closes the loop. This is v0.1: every analog block as first-cut transistors, and the loop bench locking at the typical corner and, so far, at the two extreme corners too. The logic, the behavioural model and the noise budget come with v0.2, the layout with v0.3 and the logic's flow with v0.4.
+fujclk is a 5.0 GHz integer-N charge-pump PLL for SKY130 at 1.8 V (±5 %, -40 to 125 °C). It multiplies a 156.25 MHz reference by 32 and delivers four phases of 2.5 GHz (I, Q, Ib, Qb) to the data and edge samplers of four half-rate 5 Gb/s receive lanes. The oscillator is an NMOS cross-coupled LC core whose tail carries a low-Q coil resonant at twice the carrier in series with a 3-bit switched resistor that sets the core current and widens that filter. A sequencer starts the oscillator, trims its current, picks one of sixteen bands and closes the loop. This is v0.1: every analog block as first-cut transistors, and the loop bench, which settles with an oscillator fitted to the transistors, locking at all three corners; the whole transistor loop does not yet settle within 20 ps (see below). The logic, the behavioural model and the noise budget come with v0.2, the layout with v0.3 and the logic's flow with v0.4.
 
 ```
  ref ─► pfd ─► cp ─► loop_filter ─► vtune ─┐
@@ -42,7 +42,7 @@ Every figure below comes from the schematic (hand-written subcircuits of kit dev
 | filter state moved by a reference loss, mV | 5.6 | 5.1 | 4.9 | at most 10 (project row refloss_hold) | pump_check | schematic |
 | whole IP in lock, sixteen loaded lanes, mW | | 31.5 | | at most 50 | power | schematic |
 
-The loop bench finds its own presets on the transistor oscillator at its corner (tail trim, band by bisection at 0.85 V, vtune), fits the oscillator's tuning curve and the dividers' latency, and settles the loop from a reference 350 ps late with that fitted behavioural oscillator and dividers around the detector, pump, filter and bias on transistors. The start error, phase error and settling time come from that run. It then runs ten reference cycles of the whole transistor deck from the same presets, aimed to start 60 ps from lock, which shows the divide count of 32 and the sign of the correction; its CPU time is the second figure. At ss the whole deck's first feedback edge comes about 175 ps later than the oscillator-and-divider preset run predicted, so its ten cycles start 235 ps from lock and close to 158 ps; at tt and ff they start 42 ps from lock and drift by 1 to 3 ps a cycle while vtune corrects. The whole transistor deck takes about 8.5 s of CPU a simulated nanosecond at typical with the Sparse 1.3 solver, so its own settling is the bench loop_whole (`make loop-whole`), which no row reads: WHOLE_RESULT
+The loop bench finds its own presets on the transistor oscillator at its corner (tail trim, band by bisection at 0.85 V, vtune), fits the oscillator's tuning curve and the dividers' latency, and settles the loop from a reference 350 ps late with that fitted behavioural oscillator and dividers around the detector, pump, filter and bias on transistors. The start error, phase error and settling time come from that run. It then runs ten reference cycles of the whole transistor deck from the same presets, aimed to start 60 ps from lock, which shows the divide count of 32 and the sign of the correction; its CPU time is the second figure. At ss the whole deck's first feedback edge comes about 175 ps later than the oscillator-and-divider preset run predicted, so its ten cycles start 235 ps from lock and close to 158 ps; at tt and ff they start 42 ps from lock and drift by 1 to 3 ps a cycle while vtune corrects. The whole transistor deck takes about 8.5 s of CPU a simulated nanosecond at typical with the Sparse 1.3 solver, so its own settling is the bench loop_whole (`make loop-whole`), which no row reads. It was run once here at tt_1v80_27C (with the KLU solver, before whole decks moved to Sparse 1.3; 5088 s of CPU for 0.92 µs): the whole transistor loop started 332 ps from lock, came within 35 ps after 0.27 µs, and then drifted to 54.6 ps at 0.91 µs, still rising slowly. It did not settle to 20 ps. So lock_typical and lock_corners are met by the loop bench as built, with its fitted oscillator, but are not yet shown on the whole transistor deck; the oscillator alone does not drift, and a steady current of about 1.7 µA on vtune in the whole deck is the likely reading (doc/notes/loop-whole-offset.md, and whole_loop_offset in signoff/pending).
 
 ![tuning curves](doc/tuning_curves.png)
 
