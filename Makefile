@@ -25,7 +25,7 @@ loop: setup
 	$(PYTHON) tools/plot_lock.py $(SIM).loop/spec/loop/$(CORNER)/lock.csv doc/lock_transient.png \
 		"loop bench, $(CORNER): fitted oscillator, schematic pump and filter"
 
-# the whole transistor deck settling, over an hour of CPU
+# the whole transistor deck settling, about two hours of CPU at typical with Sparse 1.3
 loop-whole: setup
 	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
 	$(PYTHON) tools/plot_lock.py $(SIM).loop_whole/spec/loop_whole/$(CORNER)/lock.csv doc/lock_transient_whole.png \

@@ -107,16 +107,16 @@ def top_instances():
 
 
 def circuit(header, netlist, q, tune_source=False):
-    lines = ["* vco bench", f".include {header}", f".include {netlist}"]
-    lines.append(f".include {ROOT / 'blocks' / 'vco.spice'}")
+    lines = ["* vco bench", f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'blocks' / 'vco.spice'}"]
     lines += [".options method=trap", "",
               "* supplies through the package",
               "vsupa vdda_pin 0 {vdd}", "rpkga vdda_pin vdda_l 0.2", "lpkga vdda_l vdda 0.5n",
               "vgnda vssa_pin 0 0", "rgnda vssa_pin vssa_l 0.2", "lgnda vssa_l vssa 0.5n",
               "xdeca vdda vssa sky130_fd_pr__cap_mim_m3_1 w=224 l=224"]
     lines += ["vsupd vddd_pin 0 {vdd}", "rpkgd vddd_pin vddd_l 0.2", "lpkgd vddd_l vddd 0.5n",
-                  "vgndd vssd_pin 0 0", "rgndd vssd_pin vssd_l 0.2", "lgndd vssd_l vssd 0.5n",
-                  "xdecd vddd vssd sky130_fd_pr__cap_mim_m3_1 w=224 l=224"]
+              "vgndd vssd_pin 0 0", "rgndd vssd_pin vssd_l 0.2", "lgndd vssd_l vssd 0.5n",
+              "xdecd vddd vssd sky130_fd_pr__cap_mim_m3_1 w=224 l=224"]
     lines += ["", "* bank rail until the bias block is in the bench",
               "vbank vbank_src 0 1.2", "rbank vbank_src vbank 1k",
               "xdecb vbank vssa sky130_fd_pr__cap_mim_m3_1 w=31 l=31", ""]

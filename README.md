@@ -28,10 +28,10 @@ Every figure below comes from the schematic (hand-written subcircuits of kit dev
 | Kvco at 5.0 GHz, MHz/V | 291 | 275 | 234 | | vco | schematic |
 | drift from -40 to 125 °C at held codes, MHz | -49.7 | -41.2 | -41.6 | | vco | schematic |
 | band-choice budget spare, MHz | 19.4 | 34.7 | 17.1 | at least 0 (project row band_budget) | vco | schematic |
-| loop start error, ps | 356.4 | 356.4 | 356.3 | at least 200 | loop | fitted oscillator, see below |
-| loop phase error, last ten reference cycles, ps | 14.45 | 8.36 | 5.71 | at most 20 | loop | fitted oscillator, see below |
-| loop settling to 20 ps, µs | 0.659 | 0.570 | 0.576 | | loop | fitted oscillator, see below |
-| CPU of the settling run / the ten transistor cycles, s | 167 / 755 | 179 / 798 | 218 / 841 | | loop | |
+| loop start error, ps | 356.4 | 356.4 | 356.3 | at least 200 | loop | model oscillator and dividers, schematic detector, pump, filter, bias; see below |
+| loop phase error, last ten reference cycles, ps | 14.45 | 8.36 | 5.71 | at most 20 | loop | model oscillator and dividers, schematic detector, pump, filter, bias; see below |
+| loop settling to 20 ps, µs | 0.659 | 0.570 | 0.576 | | loop | model oscillator and dividers, schematic detector, pump, filter, bias; see below |
+| CPU of the settling run / the ten transistor cycles, s | 167 / 755 | 179 / 798 | 218 / 841 | | loop | as the two runs above and below |
 | largest error over the ten transistor cycles, ps | 234.6 | 65.1 | 45.2 | | loop | schematic, whole IP |
 | oscillator cycles between feedback edges | 32 | 32 | 32 | | loop | schematic, whole IP |
 | preset band, tail code, vtune (V) | 1, 7, 0.922 | 6, 5, 0.870 | 13, 2, 0.849 | | loop | schematic |
