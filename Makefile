@@ -19,17 +19,21 @@ pytest:
 signoff:
 	signoff run $(CONFIG)
 
-# closed loop on transistors at one corner, with its lock plot
+# closed loop at one corner, with its lock plot and figures whatever the rows' verdict
 loop: setup
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	status=0; signoff sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
 	$(PYTHON) tools/plot_lock.py $(SIM).loop/spec/loop/$(CORNER)/lock.csv doc/lock_transient.png \
-		"loop bench, $(CORNER): fitted oscillator, schematic pump and filter"
+		"loop bench, $(CORNER): fitted oscillator, schematic pump and filter" || status=1; \
+	grep -E '^[a-z0-9_]+ = ' $(SIM).loop/spec/loop/$(CORNER)/command.log || status=1; \
+	exit $$status
 
-# the whole transistor deck settling, about two hours of CPU at typical with Sparse 1.3
+# the whole transistor deck settling, about three hours of CPU at typical with Sparse 1.3
 loop-whole: setup
-	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
-	$(PYTHON) tools/plot_lock.py $(SIM).loop_whole/spec/loop_whole/$(CORNER)/lock.csv doc/lock_transient_whole.png \
-		"loop_whole bench, $(CORNER): whole schematic"
+	status=0; signoff sim $(CONFIG) loop_whole --corner $(CORNER) || status=$$?; \
+	$(PYTHON) tools/plot_lock.py $(SIM).loop_whole/spec/loop_whole/$(CORNER)/lock.csv \
+		doc/lock_transient_whole.png "loop_whole bench, $(CORNER): whole schematic" || status=1; \
+	grep -E '^[a-z0-9_]+ = ' $(SIM).loop_whole/spec/loop_whole/$(CORNER)/command.log || status=1; \
+	exit $$status
 
 # oscillator bands at one corner, with its tuning plot
 vco: setup
@@ -49,3 +53,58 @@ tables:
 
 clean:
 	rm -rf build
+
+# logic: Icarus image for d_cosim, reset and sequence tests, lint and synthesis check
+LOGIC_RTL := $(filter-out logic/fujclk_ctrl_cosim.sv,$(wildcard logic/fujclk_*.sv))
+
+.PHONY: logic-image logic-reset logic-sequence logic-lint logic-synth logic
+
+logic-image: build/logic/fujclk_ctrl.vvp
+
+build/logic/fujclk_ctrl.vvp: $(LOGIC_RTL) logic/fujclk_ctrl_cosim.sv
+	mkdir -p build/logic
+	iverilog -g2012 -s fujclk_ctrl_cosim -o $@ $^
+
+logic-reset:
+	mkdir -p build/logic
+	iverilog -g2012 -s tb_reset -o build/logic/tb_reset.vvp logic/tb_reset.sv $(LOGIC_RTL)
+	vvp -n build/logic/tb_reset.vvp | tee build/logic/reset.log
+	grep -q '^unknown_outputs = 0$$' build/logic/reset.log
+
+logic-sequence:
+	mkdir -p build/logic
+	iverilog -g2012 -s tb_sequence -o build/logic/tb_sequence.vvp logic/tb_sequence.sv $(LOGIC_RTL)
+	vvp -n build/logic/tb_sequence.vvp | tee build/logic/sequence.log
+	grep -q '^failures = 0$$' build/logic/sequence.log
+
+logic-lint:
+	verilator --lint-only -Wall --top-module fujclk_ctrl $(LOGIC_RTL)
+
+logic-synth:
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p "read_slang $(LOGIC_RTL) --top fujclk_ctrl; \
+		synth -top fujclk_ctrl -flatten; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*; tee -o build/logic/synth_stat.txt stat"
+
+logic: logic-image logic-reset logic-sequence logic-lint logic-synth
+
+# behavioural model: OSDI files for ngspice, then the model bench at one corner
+MODEL_OSDI := build/model/fujclk_osc.osdi build/model/fujclk_pfdcp.osdi
+
+.PHONY: model-osdi model
+
+model-osdi: $(MODEL_OSDI)
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+model: setup model-osdi
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# phase noise and jitter budget at one corner, an estimate, with its plot
+.PHONY: noise
+
+noise: setup
+	-signoff sim $(CONFIG) noise --corner $(CORNER)
+	$(PYTHON) tools/plot_noise.py $(SIM).noise/spec/noise/$(CORNER)/phase_noise.csv --out doc/phase_noise.png \
+		--title "noise bench, $(CORNER), schematic: locked L(f) by source, an estimate"

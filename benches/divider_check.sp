@@ -9,12 +9,10 @@
 .csparam t_release={t_release} t_settle={t_settle} t_stop={t_stop}
 
 * supplies through the package
+.include $ROOT/benches/package.spice
 vsupply vddd_pin 0 {vdd}
-rpackage vddd_pin vddd_pkg 0.2
-lpackage vddd_pkg vddd 0.5n
-vground vssd_pin 0 0
-rground vssd_pin vssd_pkg 0.2
-lground vssd_pkg vssd 0.5n
+xpackage vddd_pin vddd package
+vground vssd 0 0
 xdecouple vddd vssd sky130_fd_pr__cap_mim_m3_1 w=224 l=224
 
 * meter each block's supply

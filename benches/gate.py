@@ -56,9 +56,10 @@ def lane_nets():
 class Deck:
     """Sources, the gate, the lane buffers and their loads for one transient run.
 
-    Every deck clears the gate at its start. The dividers start unclear and settled, since
-    vco_buf takes nanoseconds to bias itself after power-down, and only the power-down case
-    of the gating deck takes them down with the gate.
+    Every deck clears the gate at its start. The dividers are held in power-down for the
+    first 0.1 ns of the warm-up only, because with them running the operating point does not
+    converge at ff_1v89_m40C. They wake and settle within the warm-up, and only the power-down
+    case of the gating deck takes them down again with the gate.
 
     With the real vco_buf and qdiv, the tank drive starts WARM_UP before the deck's own time
     zero: at ss_1v71_125C the buffers' self-bias and the phases' duty cycle take about 4 ns to
@@ -92,6 +93,8 @@ class Deck:
     def power_down(self, gate_events, divider_events):
         self.control("pd", gate_events)
         if not self.stand_in:
+            # hold the dividers down for the first 0.1 ns of the warm-up
+            divider_events = [(0, 1), (0.1e-9 - self.t0, 0)] + list(divider_events[1:])
             # vco_buf and qdiv carry over 100 fF of power-down gates, so a larger inverter drives them.
             self.control("pd_div", divider_events, cell="sky130_fd_sc_hd__clkinv_8")
 
@@ -207,9 +210,9 @@ class Bench:
             text.append(f".include {self.extra}")
         text += [
             "* supplies through the package, gate and lane buffers on their own metered rail",
+            f".include {pathlib.Path(__file__).resolve().parent / 'package.spice'}",
             "vsupply supply 0 {vdd}",
-            "rpkg supply supply_l 0.2",
-            "lpkg supply_l vddd 0.5n",
+            "xpackage supply vddd package",
             "xdecap vddd vssd sky130_fd_pr__cap_mim_m3_1 w=224 l=224",
             "vmeter vddd vgate 0",
             "vground vssd 0 0",

@@ -19,9 +19,9 @@
 + min((max(t-t0,0) - floor(max(t-t0,0)/step_time)*step_time)/edge_time, 1), n-1), 0)
 
 * supplies through the package
+.include $ROOT/benches/package.spice
 vsupply vdda_pin 0 {vdd}
-rpackage vdda_pin vdda_pkg 0.2
-lpackage vdda_pkg vdda 0.5n
+xpackage vdda_pin vdda package
 xdecouple vdda 0 sky130_fd_pr__cap_mim_m3_1 w=223 l=223
 
 * stand-in for the bias block, which sinks 10 uA unless pd

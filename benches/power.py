@@ -14,6 +14,20 @@ from fujclk.pll import T_REF, say  # noqa: E402
 VCO_START = 5e-9
 
 
+def ripple_pp(time, volts, start, stop):
+    """Peak-to-peak of a supply between start and stop, in V."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.shape != volts.shape or time.ndim != 1:
+        raise measure.MeasureError("time and voltage differ in shape")
+    if not np.all(np.isfinite(volts)) or not np.all(np.diff(time) > 0):
+        raise measure.MeasureError("supply trace is not finite or not in time order")
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 100:
+        raise measure.MeasureError(f"{np.count_nonzero(window)} points between {start:.3e} and {stop:.3e} s")
+    return float(np.ptp(volts[window]))
+
+
 def main():
     parser = argparse.ArgumentParser(description="Power of the whole IP in lock with all lanes loaded.")
     parser.add_argument("--standin", default="", help="comma-separated blocks to replace by behavioural stand-ins")
@@ -46,7 +60,7 @@ def main():
         body = pll.top(vdd, preset["band"], preset["tail"], controls, first_fb % T_REF, samplers=True)
         body += f".ic v(xdut.vtune)={preset['vtune']:.4f} {pll.filter_ic(bench, preset['vtune'])}\n"
         say(f"whole IP with sixteen loaded lanes: {stop * 1e9:.1f} ns simulated")
-        table = bench.run("power", body, ["i(vdda)", "i(vddd)", "v(clk_i0)", "v(clk_qb3)"],
+        table = bench.run("power", body, ["i(vdda)", "i(vddd)", "v(clk_i0)", "v(clk_qb3)", "v(vdda)"],
                           f"tran 1p {stop:.4e} 0 {pll.MAXSTEP:.1e}", klu=False)
         say(f"run took {bench.cpu_s:.0f} s of CPU")
 
@@ -63,10 +77,15 @@ def main():
         lanes = measure.frequency(time[window], table["v_clk_i0"][window], vdd / 2)
         say(f"lane clock at {lanes / 1e9:.4f} GHz")
 
+        # read the ripple on vdda, which the pump shares with the core
+        ripple = ripple_pp(time, table["v_vdda"], start, stop)
+        say(f"vdda ripple: {ripple * 1e3:.2f} mV peak to peak")
+
         measure.emit("total_mw", sum(powers.values()) * 1e3)
         measure.emit("vdda_mw", powers["vdda"] * 1e3)
         measure.emit("vddd_mw", powers["vddd"] * 1e3)
         measure.emit("lane_ghz", lanes / 1e9)
+        measure.emit("vdda_ripple_mv", ripple * 1e3)
         measure.emit("cpu_s", bench.cpu_s)
     except (pll.BenchError, measure.MeasureError) as exc:
         pll.fail(str(exc))

@@ -1,6 +1,7 @@
 pump_check: detector, pump, filter and bias
 
-* select the run: 1 currents, 2 small loop and reference loss, 3 hold, 4 preset
+* select the run: 1 currents and flag, 2 small loop and reference loss, 3 hold, 4 preset,
+* 5 reference loss with arm alone
 .param case=1
 .param edge=22.7p
 .param period=6.4n
@@ -10,46 +11,49 @@ pump_check: detector, pump, filter and bias
 .param center=0.85
 .param wire=20f
 
-* feed the supplies through the package, 100 pF of MIM on chip
+* feed the supplies through the package to the IP's decoupling
+.include $ROOT/benches/package.spice
 vsupply_a supply_a 0 {vdd}
-rpackage_a supply_a package_a 0.2
-lpackage_a package_a vdda 0.5n
-xdecap_a vdda 0 sky130_fd_pr__cap_mim_m3_1 w=223.5 l=223.5
+xpackage_a supply_a vdda package
 vsupply_d supply_d 0 {vdd}
-rpackage_d supply_d package_d 0.2
-lpackage_d package_d vddd 0.5n
-xdecap_d vddd 0 sky130_fd_pr__cap_mim_m3_1 w=223.5 l=223.5
+xpackage_d supply_d vddd package
+xdecap vdda 0 vddd 0 decap
 
-* drive ref with single edges in run 1, or with a clock that stops at {stop} in run 2
+* drive ref with single edges in run 1, or with a clock that stops at {stop} in runs 2 and 5
 .func step(t) {vdd/2*(1 + tanh(t/edge))}
 .func blip(t) {step(t) - step(t - 1.5n)}
 bref ref_source 0 v = {case == 1} ? blip(time - 2n) + blip(time - 23n) + blip(time - 40n) + blip(time - 61n) + blip(time - 78n) + blip(time - 99n)
-+ : ({case == 2} ? (time < stop) : {case == 3}) * vdd/2*(1 + tanh(sharp*sin(2*pi*(time - 1n)/period)))
++ : ({case == 2 || case == 5} ? (time < stop) : {case == 3}) * vdd/2*(1 + tanh(sharp*sin(2*pi*(time - 1n)/period)))
 rref ref_source ref 100
 
 * stand in for the oscillator and divider
-* In run 2 fb leads by {gain} for each volt on C1 above {center}. This closes a loop around the pump that
+* In runs 2 and 5 fb leads by {gain} for each volt on C1 above {center}. This closes a loop around the pump that
 * removes about a quarter of the phase error each cycle, so the phase settles at the static offset.
 * In run 3 fb lags by 1 ns.
 bfb fb_source 0 v = {case == 1} ? blip(time - 5n) + blip(time - 20n) + blip(time - 43n) + blip(time - 58n) + blip(time - 81n) + blip(time - 96n)
-+ : ({case == 2} ? vdd/2*(1 + tanh(sharp*sin(2*pi*(time - 1n - gain*(center - v(xfilter.zero)))/period)))
++ : ({case == 2 || case == 5} ? vdd/2*(1 + tanh(sharp*sin(2*pi*(time - 1n - gain*(center - v(xfilter.zero)))/period)))
 + : {case == 3} * vdd/2*(1 + tanh(sharp*sin(2*pi*(time - 2n)/period))))
 rfb fb_source fb 100
 
 * set the controls
-* In run 2 the logic raises hold 40 ns after the reference stops and drops lock one lclk cycle later.
-* Lock stays low in run 3, so hold alone must tri-state the pump there.
-vrst rst 0 pwl(0 {(case == 2 || case == 4)*vdd} 0.5n {(case == 2 || case == 4)*vdd} 0.55n {(case == 4)*vdd})
+* In run 2 the logic raises hold 40 ns after the reference stops and drops arm one lclk cycle later,
+* as a new calibration would. In run 5 arm stays high and hold never comes, as during a relock.
+* Arm stays low in run 3, so hold alone must tri-state the pump there.
+* In run 1 late_clr clears the flag between the pulses, and in runs 2 and 5 once the loop has settled.
+vrst rst 0 pwl(0 {(case == 2 || case == 4 || case == 5)*vdd} 0.5n {(case == 2 || case == 4 || case == 5)*vdd} 0.55n {(case == 4)*vdd})
 vhold hold 0 pwl(0 {(case == 3)*vdd} 200n {(case == 3)*vdd} 200.05n {(case == 2 || case == 3)*vdd})
 vpreset preset 0 {(case == 4)*vdd}
-vlock lock 0 pwl(0 {(case == 2)*vdd} 212.8n {(case == 2)*vdd} 212.85n 0)
+varm arm 0 pwl(0 {(case == 2 || case == 5)*vdd} 212.8n {(case == 2 || case == 5)*vdd} 212.85n {(case == 5)*vdd})
+vlate_clr late_clr_source 0 pwl(0 0 10n 0 10.05n {vdd} 11n {vdd} 11.05n 0 100n 0 100.05n {vdd} 101n {vdd} 101.05n 0)
+rlate_clr late_clr_source late_clr 1k
+clate late 0 30f
 vcode0 icp0 0 {vdd}
 vcode1 icp1 0 0
 vpd pd 0 0
 
 * connect the cells
 xpfd ref fb rst up upb dn dnb vddd 0 pfd
-xcp up upb dn dnb pump_out hold preset lock icp0 icp1 icp_ref pd vdda 0 cp
+xcp up upb dn dnb pump_out hold preset arm late_clr late icp0 icp1 icp_ref pd vdda 0 cp
 vsense vtune pump_out 0
 xfilter vtune 0 loop_filter
 xbias pd icp_ref ipk_ref vbank vdda 0 bias
@@ -127,7 +131,36 @@ echo "mismatch_signed_1v10 = $&mismatch_1v10"
 echo "mismatch_pct = $&mismatch_pct"
 echo "icp_r_product = $&icp_r_product"
 
-* run 2: settle the small loop, stop the reference with lock high, then raise hold and drop lock
+* time the pulse timer on the first up and dn pulses, both 3 ns long
+* The window for dn starts at 19 ns, past the reset pulse that ends the first up pulse.
+meas tran up_start when v(up)=vhalf rise=1
+meas tran up_expire when v(xcp.expired)=vhalf rise=1
+meas tran dn_start when v(dn)=vhalf rise=1 from=19n
+meas tran dn_expire when v(xcp.expired)=vhalf rise=1 from=19n
+let late_threshold_up_ns = (up_expire - up_start)*1e9
+let late_threshold_dn_ns = (dn_expire - dn_start)*1e9
+let late_threshold_ns = late_threshold_up_ns
+if late_threshold_dn_ns < late_threshold_ns
+  let late_threshold_ns = late_threshold_dn_ns
+end
+echo "late_threshold_up_ns = $&late_threshold_up_ns"
+echo "late_threshold_dn_ns = $&late_threshold_dn_ns"
+echo "late_threshold_ns = $&late_threshold_ns"
+
+* read the flag after the up pulse, after the clear, and after the dn pulse
+meas tran late_after_up find v(late) at=9.5n
+meas tran late_after_clear find v(late) at=19.5n
+meas tran late_after_dn find v(late) at=30n
+echo "late_after_up_v = $&late_after_up"
+echo "late_after_clear_v = $&late_after_clear"
+echo "late_after_dn_v = $&late_after_dn"
+let flag_run1 = 1
+if late_after_up < 1.8*vhalf | late_after_dn < 1.8*vhalf | late_after_clear > 0.2*vhalf
+  let flag_run1 = 0
+end
+set flag_run1 = "$&flag_run1"
+
+* run 2: settle the small loop, stop the reference with arm high, then raise hold and drop arm
 echo "pump_check: run 2, small loop and reference loss"
 alterparam case=2
 reset
@@ -179,7 +212,20 @@ echo "fasthold_trip_ns = $&fasthold_trip_ns"
 echo "fasthold_step_mv = $&fasthold_step_mv"
 echo "refloss_step_mv = $&refloss_step_mv"
 
-* look for a current or tristate glitch when lock falls with hold high
+* check that lock pulses leave the flag low and that the stopped reference sets it
+meas tran late_lock_max max v(late) from=102n to=160n
+meas tran late_set when v(late)=vhalf rise=1 from=102n
+let late_set_ns = (late_set - 160.2e-9)*1e9
+let late_lock_mv = late_lock_max*1000
+echo "late_lock_mv = $&late_lock_mv"
+echo "late_set_ns = $&late_set_ns"
+let late_flag_ok = $flag_run1
+if late_lock_max > 0.2*vhalf | late_set_ns < 0
+  let late_flag_ok = 0
+end
+echo "late_flag_ok = $&late_flag_ok"
+
+* look for a current or tristate glitch when arm falls with hold high
 meas tran glitch_high max i(vsense) from=212n to=240n
 meas tran glitch_low min i(vsense) from=212n to=240n
 meas tran tristate_low min v(xcp.tristate) from=200.5n to=240n
@@ -190,7 +236,7 @@ end
 echo "refloss_glitch_ua = $&refloss_glitch_ua"
 echo "refloss_tristate_min_v = $&tristate_low"
 
-* run 3: hold for 1 us with lock low while the detector pulses 1 ns each cycle
+* run 3: hold for 1 us with arm low while the detector pulses 1 ns each cycle
 echo "pump_check: run 3, hold"
 alterparam case=3
 reset
@@ -218,6 +264,23 @@ meas tran preset_settle when v(vtune)=$&settled rise=1
 let preset_settle_ns = preset_settle*1e9
 echo "preset_settle_ns = $&preset_settle_ns"
 meas tran vbank_v find v(vbank) at=3u
+
+* run 5: stop the reference with arm high and no hold
+echo "pump_check: run 5, reference loss with arm alone"
+alterparam case=5
+reset
+tran 5p 240n 0 10p
+meas tran arm_vtune_before avg v(vtune) from=150n to=160n
+meas tran arm_zero_before avg v(xfilter.zero) from=150n to=160n
+meas tran arm_vtune_after avg v(vtune) from=230n to=240n
+meas tran arm_zero_after avg v(xfilter.zero) from=230n to=240n
+meas tran arm_trip when v(xcp.tristate)=vhalf rise=1
+let arm_state_before = arm_zero_before + 0.027*(arm_vtune_before - arm_zero_before)
+let arm_state_after = arm_zero_after + 0.027*(arm_vtune_after - arm_zero_after)
+let arm_hold_trip_ns = (arm_trip - 160.2e-9)*1e9
+let arm_hold_step_mv = abs(arm_state_after - arm_state_before)*1000
+echo "arm_hold_trip_ns = $&arm_hold_trip_ns"
+echo "arm_hold_step_mv = $&arm_hold_step_mv"
 .endc
 
 .end

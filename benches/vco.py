@@ -26,7 +26,7 @@ MIDDLE_BAND = 7
 TOP_CODE = 7
 TEMPERATURES = (-40, 125)
 L_DIFF = 1.2e-9
-RUN_NS = 8.0
+RUN_NS = 6.0
 MEASURE_NS = 2.5
 TRACES = ["tank_p", "tank_n", "tail", "tail_top"]
 
@@ -111,12 +111,10 @@ def circuit(header, netlist, q, tune_source=False):
              f".include {ROOT / 'blocks' / 'vco.spice'}"]
     lines += [".options method=trap", "",
               "* supplies through the package",
-              "vsupa vdda_pin 0 {vdd}", "rpkga vdda_pin vdda_l 0.2", "lpkga vdda_l vdda 0.5n",
-              "vgnda vssa_pin 0 0", "rgnda vssa_pin vssa_l 0.2", "lgnda vssa_l vssa 0.5n",
-              "xdeca vdda vssa sky130_fd_pr__cap_mim_m3_1 w=224 l=224"]
-    lines += ["vsupd vddd_pin 0 {vdd}", "rpkgd vddd_pin vddd_l 0.2", "lpkgd vddd_l vddd 0.5n",
-              "vgndd vssd_pin 0 0", "rgndd vssd_pin vssd_l 0.2", "lgndd vssd_l vssd 0.5n",
-              "xdecd vddd vssd sky130_fd_pr__cap_mim_m3_1 w=224 l=224"]
+              f".include {ROOT / 'benches' / 'package.spice'}",
+              "vsupa vdda_pin 0 {vdd}", "xpkga vdda_pin vdda package", "vgnda vssa 0 0"]
+    lines += ["vsupd vddd_pin 0 {vdd}", "xpkgd vddd_pin vddd package", "vgndd vssd 0 0",
+              "xdecap vdda vssa vddd vssd decap"]
     lines += ["", "* bank rail until the bias block is in the bench",
               "vbank vbank_src 0 1.2", "rbank vbank_src vbank 1k",
               "xdecb vbank vssa sky130_fd_pr__cap_mim_m3_1 w=31 l=31", ""]
@@ -274,17 +272,35 @@ def main():
             break
     print(f"start-up at code {start_code}, trimmed to code {trim_code}", flush=True)
 
-    # every band at both ends of the window and at the preset
-    grid = [(band, trim_code, vtune) for band in range(16) for vtune in (WINDOW[0], PRESET, WINDOW[1])]
+    # every band at both ends of the window
+    grid = [(band, trim_code, vtune) for band in range(16) for vtune in WINDOW]
     tuning = {}
     for (band, _, vtune), table in zip(grid, runner.batch("tuning", grid)):
         tuning[band, vtune] = oscillation(table)[0]
         print(f"band {band}: {tuning[band, vtune]:.3f} GHz at {vtune:.2f} V", flush=True)
-    band_5g = min(range(16), key=lambda band: abs(tuning[band, PRESET] - TARGET_GHZ))
 
-    # fine sweep of the band nearest 5 GHz
-    tables = runner.batch("kvco", [(band_5g, trim_code, vtune) for vtune in TUNE_POINTS])
-    curve = [(vtune, oscillation(table)[0]) for vtune, table in zip(TUNE_POINTS, tables)]
+    # the preset only in the bands that can be nearest 5 GHz there
+    # A straight line between the ends ranks the bands, and the simulated preset decides.
+    def preset_points(bands):
+        points = [(band, trim_code, PRESET) for band in bands if (band, PRESET) not in tuning]
+        for (band, _, vtune), table in zip(points, runner.batch(f"preset{len(tuning)}", points) if points else []):
+            tuning[band, vtune] = oscillation(table)[0]
+            print(f"band {band}: {tuning[band, vtune]:.3f} GHz at {vtune:.2f} V", flush=True)
+
+    share = (PRESET - WINDOW[0]) / (WINDOW[1] - WINDOW[0])
+    guess = {band: tuning[band, WINDOW[0]] + share * (tuning[band, WINDOW[1]] - tuning[band, WINDOW[0]])
+             for band in range(16)}
+    nearest = sorted(range(16), key=lambda band: abs(guess[band] - TARGET_GHZ))[:2]
+    preset_points(sorted({band + step for band in nearest for step in (-1, 0, 1)} & set(range(16))))
+    band_5g = min((band for band in range(16) if (band, PRESET) in tuning),
+                  key=lambda band: abs(tuning[band, PRESET] - TARGET_GHZ))
+    preset_points([band for band in (band_5g - 1, band_5g + 1) if 0 <= band < 16])
+
+    # fine sweep of the band nearest 5 GHz, reusing its two window ends
+    inner = [vtune for vtune in TUNE_POINTS if vtune not in WINDOW]
+    tables = runner.batch("kvco", [(band_5g, trim_code, vtune) for vtune in inner])
+    found = {vtune: oscillation(table)[0] for vtune, table in zip(inner, tables)}
+    curve = [(vtune, found[vtune] if vtune in found else tuning[band_5g, vtune]) for vtune in TUNE_POINTS]
     for vtune, frequency in curve:
         print(f"band {band_5g}: {frequency:.4f} GHz at {vtune:.2f} V", flush=True)
     vtune_5g = crossing(curve, TARGET_GHZ)
@@ -301,8 +317,10 @@ def main():
     # can move the frequency; the larger moves are printed for the record.
     back_code = max(trim_code - 1, start_code)
     shift_codes = [start_code, back_code, trim_code, TOP_CODE]
-    tables = runner.batch("shift", [(band_5g, code, vtune_5g) for code in shift_codes])
-    shifted = [oscillation(table)[0] for table in tables]
+    unique = sorted(set(shift_codes))
+    tables = runner.batch("shift", [(band_5g, code, vtune_5g) for code in unique])
+    by_code = {code: oscillation(table)[0] for code, table in zip(unique, tables)}
+    shifted = [by_code[code] for code in shift_codes]
     shift = (shifted[3] - shifted[0]) * 1e3
     trim_shift = (shifted[2] - shifted[0]) * 1e3
     back_shift = (shifted[2] - shifted[1]) * 1e3

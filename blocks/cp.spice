@@ -1,6 +1,6 @@
 * Charge pump
 
-.subckt cp up upb dn dnb vtune hold preset lock icp0 icp1 icp_ref pd vdda vssa
+.subckt cp up upb dn dnb vtune hold preset arm late_clr late icp0 icp1 icp_ref pd vdda vssa
 
 * invert pd, preset and the code
 xpd_inv_p pd_b pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static control, minimum size
@@ -149,16 +149,16 @@ xdn_timer_cap dn_timer vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF
 xdn_expired_p dn_expired_b dn_timer vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ trips near vdda/2
 xdn_expired_n dn_expired_b dn_timer vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
 
-* tristate on hold, preset, pd, or an expired pulse while lock is high
-* Hold, preset and pd enter through quiet alone, so lock can fall while hold is high without a glitch.
-xlate_pa late up_expired_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static logic, minimum size
-xlate_pb late dn_expired_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
-xlate_na late up_expired_b late_mid vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
-xlate_nb late_mid dn_expired_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
-xfire_pa fire_b lock vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static logic, minimum size
-xfire_pb fire_b late vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
-xfire_na fire_b lock fire_mid vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
-xfire_nb fire_mid late vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
+* tristate on hold, preset, pd, or an expired pulse while arm is high
+* Hold, preset and pd enter through quiet alone, so arm can fall while hold is high without a glitch.
+xexpired_pa expired up_expired_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static logic, minimum size
+xexpired_pb expired dn_expired_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
+xexpired_na expired up_expired_b expired_mid vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
+xexpired_nb expired_mid dn_expired_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
+xfire_pa fire_b arm vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static logic, minimum size
+xfire_pb fire_b expired vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
+xfire_na fire_b arm fire_mid vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
+xfire_nb fire_mid expired vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
 xquiet_pa quiet_1 hold vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
 xquiet_pb quiet_2 preset quiet_1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
 xquiet_pc quiet pd quiet_2 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series
@@ -169,6 +169,21 @@ xtristate_pa tristate quiet vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29
 xtristate_pb tristate fire_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xtristate_na tristate quiet tristate_mid vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xtristate_nb tristate_mid fire_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+
+* latch an expired pulse as late until late_clr
+* Set wins over clear, so a pulse that expires while late_clr is high is still reported.
+xclear_inv_p late_clr_b late_clr vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static control, minimum size
+xclear_inv_n late_clr_b late_clr vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
+xflag_pa flag_p1 expired vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ AOI21, set over a held flag
+xflag_pb flag_b flag flag_p1 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as above
+xflag_pc flag_b late_clr_b flag_p1 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as above
+xflag_na flag_b expired vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
+xflag_nb flag_b flag flag_n1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
+xflag_nc flag_n1 late_clr_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
+xflag_inv_p flag flag_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ feedback, minimum size
+xflag_inv_n flag flag_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
+xlate_out_p late flag_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 30 fF of line to the logic
+xlate_out_n late flag_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 
 * divide vdda for the preset
 xpreset_top preset_t preset_b vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ L 0.35, off leakage 7 pA at ff and 125 C (270 nA at L 0.15)

@@ -3,8 +3,8 @@
 .subckt fujclk ref clk_i0 clk_i1 clk_i2 clk_i3 clk_q0 clk_q1 clk_q2 clk_q3
 + clk_ib0 clk_ib1 clk_ib2 clk_ib3 clk_qb0 clk_qb1 clk_qb2 clk_qb3
 + tank_p tank_n tank_ct tail_top tail_bot
-+ band0 band1 band2 band3 tail0 tail1 tail2 icp0 icp1 hold preset lock pfd_rst div_rst gate_en bypass pd
-+ amp_ok amp_high fb cclk vdda vssa vddd vssd
++ band0 band1 band2 band3 tail0 tail1 tail2 icp0 icp1 hold preset arm late_clr pfd_rst div_rst gate_en bypass pd
++ amp_ok amp_high late fb cclk vdda vssa vddd vssd
 
 * centre tap to the analog supply
 rct tank_ct vdda 0.05
@@ -19,9 +19,12 @@ xdiv i div_rst pd fb cclk vddd vssd div16
 
 * detector, pump, filter and bias
 xpfd ref fb pfd_rst up upb dn dnb vddd vssd pfd
-xcp up upb dn dnb vtune hold preset lock icp0 icp1 icp_ref pd vdda vssa cp
+xcp up upb dn dnb vtune hold preset arm late_clr late icp0 icp1 icp_ref pd vdda vssa cp
 xfilter vtune vssa loop_filter
 xbias pd icp_ref ipk_ref vbank vdda vssa bias
+
+* supply decoupling
+xdecap vdda vssa vddd vssd decap
 
 * output gate
 xgate i q ib qb ref gate_en bypass amp_ok pd oi oq oib oqb vddd vssd outgate
@@ -53,6 +56,9 @@ cw_qb qb vssd 15f
 * 300 um of feedback and logic clock routing to the detector corner
 cw_fb fb vssd 30f
 cw_cclk cclk vssd 30f
+* 300 um of pump flag and its clear to the logic
+cw_late late vssd 30f
+cw_late_clr late_clr vssd 30f
 * 200 um of detector outputs to the pump
 cw_up up vssd 20f
 cw_upb upb vssd 20f

@@ -16,7 +16,7 @@ xrstip rstb rst vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xap1p apa apz vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ toggle input, full X level by the end of the clock-low half at ss
 xap1c apx ckp apa vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ equal to the input PMOS
 xap1n apx apz vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ half the PMOS, toggle input
-xap2p apy ckp vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ precharges Y within the half period at ss
+xap2p apy ckp vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ precharges Y within the half period at 5.7 GHz at ss
 xap2c apy ckp apb vssd sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ low-Vt stack, Y must fall early in the half period
 xap2x apb apx vssd vssd sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ same as the clock device of the stack
 xap3p apz apy vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ sets the slow edge of Z, the half-period path
@@ -26,7 +26,7 @@ xapset apz rstb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xappad apz vssd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off, matches the other rail's reset load
 
 * stage B, Q rail
-xbp2p bpy ckn vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ precharges Y within the half period at ss
+xbp2p bpy ckn vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ precharges Y within the half period at 5.7 GHz at ss
 xbp2c bpy ckn bpb vssd sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ low-Vt stack, Y must fall early in the half period
 xbp2x bpb apz vssd vssd sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ same as the clock device of the stack
 xbp3p bpz bpy vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ sets the slow edge of Z, the half-period path
@@ -36,7 +36,7 @@ xbpset bpz rstb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xbppad bpz vssd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off, matches the other rail's reset load
 
 * stage A, Ib rail
-xan2p any ckp vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ precharges Y within the half period at ss
+xan2p any ckp vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ precharges Y within the half period at 5.7 GHz at ss
 xan2c any ckp anb vssd sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ low-Vt stack, Y must fall early in the half period
 xan2x anb bpz vssd vssd sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ same as the clock device of the stack
 xan3p anz any vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ sets the slow edge of Z, the half-period path
@@ -46,7 +46,7 @@ xanpad anz vddd vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xanset anz rst vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ reset while the clocks rest low
 
 * stage B, Qb rail
-xbn2p bny ckn vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ precharges Y within the half period at ss
+xbn2p bny ckn vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ precharges Y within the half period at 5.7 GHz at ss
 xbn2c bny ckn bnb vssd sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ low-Vt stack, Y must fall early in the half period
 xbn2x bnb anz vssd vssd sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ same as the clock device of the stack
 xbn3p bnz bny vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ sets the slow edge of Z, the half-period path

@@ -3,8 +3,19 @@
 .subckt tail_dac tail t0 t1 t2 vdda vssa
 * vdda is not used here, the port stays for the fixed interface.
 
+* series leg inside the resonant loop
+* It sets the tail filter's Q near 2.4 with the coil, so that the filter spans 2 f0 over the band and
+* the corners, and it carries the full core current.
+xrq tail filter sky130_fd_pr__res_generic_po w=8 l=5 $ 30 Ohm
+
+* second-harmonic bypass
+* The filter node must be an AC ground at 2 f0, so that the coil resonates with the common-source
+* capacitance instead of the legs below. Its series resonance with the coil, near 1.8 GHz, is
+* damped by xrq.
+xcb filter vssa sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5.1 pF, 3 Ohm at 10 GHz
+
 * common leg
-xr0 tail mid vssa sky130_fd_pr__res_high_po w=10 l=1.48 $ 90 Ohm, compresses the current steps at the top codes
+xr0 filter mid vssa sky130_fd_pr__res_high_po w=10 l=1.0 $ 71 Ohm, compresses the current steps at the top codes
 
 * binary legs, code 0 opens every leg and stops the core
 xr1 mid d1 vssa sky130_fd_pr__res_high_po w=2 l=2.1 $ 540 Ohm, 1.5 mA at code 1 at tt

@@ -21,4 +21,6 @@ cwbufn tank_n vssa 6f $ 30 um to the buffer input
 cwpeakp tank_p vssa 8f $ 40 um to the peak detector
 cwpeakn tank_n vssa 8f $ 40 um to the peak detector
 cwbank vbank vssa 15f $ 100 um of bank rail from the core to the bank
+cwtailtop tail_top vssa 5f $ 25 um from the pair's common source to the tail coil pin
+cwtailbot tail_bot vssa 5f $ 25 um from the tail coil pin to the resistor dac
 .ends vco

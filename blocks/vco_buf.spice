@@ -23,7 +23,7 @@ cbottom in vssd 1.9f  $ MIM bottom-plate parasitic (estimate), placed on the tan
 * resistor filters what is left of the kick.
 
 * first gain pair
-xr1 ac amp1 vssd sky130_fd_pr__res_high_po w=0.35 l=30  $ about 28 kohm, bias time constant about 1.3 ns
+xr1 ac amp1 vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ about 16 kohm, settles the bias within 4 ns of a start at ss
 xclr1 ac pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls the input to ground in power-down
 xs1n amp1 ac vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ fanout one to the next stage
 xs1p amp1 ac head1 vddd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ PMOS twice NMOS in the first pair, for gain at small swing
@@ -37,7 +37,7 @@ xs2h head2 vssd vddd vddd sky130_fd_pr__pfet_01v8 w=22.4 l=0.15 nf=4 ad=4.872 as
 * second gain pair
 xc3 amp2 ac3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ about 32 fF, three times the next input
 cb3 amp2 vssd 1.2f  $ MIM bottom-plate parasitic (estimate)
-xr3 ac3 amp3 vssd sky130_fd_pr__res_high_po w=0.35 l=30  $ about 28 kohm, bias time constant about 1.3 ns
+xr3 ac3 amp3 vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ about 16 kohm, settles the bias within 4 ns of a start at ss
 xclr3 ac3 pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls the input to ground in power-down
 xs3n amp3 ac3 vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ fanout one, gain about 1.5 at ss
 xs3p amp3 ac3 head3 vddd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ trip point near mid-supply
@@ -51,7 +51,7 @@ xs4h head4 vssd vddd vddd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=6.09 as=6.
 * third gain pair
 xc5 amp4 ac5 sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ about 32 fF, three times the next input
 cb5 amp4 vssd 1.2f  $ MIM bottom-plate parasitic (estimate)
-xr5 ac5 amp5 vssd sky130_fd_pr__res_high_po w=0.35 l=30  $ about 28 kohm, bias time constant about 1.3 ns
+xr5 ac5 amp5 vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ about 16 kohm, settles the bias within 4 ns of a start at ss
 xclr5 ac5 pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls the input to ground in power-down
 xs5n amp5 ac5 vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ fanout one
 xs5p amp5 ac5 head5 vddd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ trip point near mid-supply
@@ -65,7 +65,7 @@ xs6h head6 vssd vddd vddd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=6.09 as=6.
 * output pair
 xc7 amp6 ac7 sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ about 32 fF, three times the next input
 cb7 amp6 vssd 1.2f  $ MIM bottom-plate parasitic (estimate)
-xr7 ac7 amp7 vssd sky130_fd_pr__res_high_po w=0.35 l=30  $ about 28 kohm, bias time constant about 1.3 ns
+xr7 ac7 amp7 vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ about 16 kohm, settles the bias within 4 ns of a start at ss
 xclr7 ac7 pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls the input to ground in power-down
 xs7n amp7b ac7 vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the output stage at fanout two
 xs7p amp7 ac7 head7 vddd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78  $ trip point near mid-supply
@@ -76,7 +76,7 @@ xsplit amp7 amp7b vssd sky130_fd_pr__res_high_po w=0.69 l=0.5  $ about 730 ohm, 
 xs8n drive amp7 vssd vssd sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=1.624 as=1.624 pd=12.36 ps=12.36  $ sets the duty cycle to 50 % at 5.4 GHz over the corners
 xs8p drive amp7b head8 vddd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=2 ad=2.784 as=2.784 pd=20.36 ps=20.36  $ drives 13 fF of qdiv clock input through the series resistor
 xs8h head8 pd vddd vddd sky130_fd_pr__pfet_01v8 w=76.8 l=0.15 nf=4 ad=16.704 as=16.704 pd=116.94 ps=116.94  $ header, eight times the PMOS, opens in power-down
-xseries drive out vssd sky130_fd_pr__res_high_po w=1.41 l=2.5  $ about 800 ohm, 13 ps with the qdiv clock input
+xseries drive out vssd sky130_fd_pr__res_high_po w=1.41 l=0.9  $ about 490 ohm, full clock swing into qdiv at 5.7 GHz at ss
 xoff8 out pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the output low in power-down
 
 .ends vco_buf

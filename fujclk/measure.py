@@ -162,6 +162,52 @@ def spacing_error(edges_by_label, period):
     return max(errors)
 
 
+def worst_spacing_error(groups, period):
+    """Largest spacing error over several groups of four phases, such as the lanes."""
+    if not groups:
+        raise MeasureError("no phase groups")
+    return max(spacing_error(edges, period) for edges in groups)
+
+
+# divider margin
+def toggles(time, wave, period, vdd, tolerance=0.25):
+    """True when wave swings rail to rail and every rising period is within tolerance of period.
+
+    A missed toggle, a runt or a wave stuck at one level returns False.
+    """
+    time, wave = _check(time, wave)
+    if period <= 0 or vdd <= 0:
+        raise MeasureError("period and vdd must be positive")
+    if wave.max() < 0.8 * vdd or wave.min() > 0.2 * vdd:
+        return False
+    rises = crossings(time, wave, vdd / 2, "rise")
+    falls = crossings(time, wave, vdd / 2, "fall")
+    if rises.size < 3:
+        return False
+    for start, stop in zip(rises[:-1], rises[1:]):
+        if np.count_nonzero((falls > start) & (falls < stop)) != 1:
+            return False
+    return bool(np.all(np.abs(np.diff(rises) - period) <= tolerance * period))
+
+
+def margin_ratio(results):
+    """Highest ratio below the first one that fails, from (ratio, passed) pairs.
+
+    The ratios are taken in rising order. If the lowest ratio fails there is no margin to
+    give, and that is an error rather than a figure.
+    """
+    if not results:
+        raise MeasureError("no margin results")
+    best = None
+    for ratio, passed in sorted(results):
+        if not passed:
+            break
+        best = ratio
+    if best is None:
+        raise MeasureError(f"the lowest ratio tried, {min(results)[0]}, already fails")
+    return best
+
+
 # band coverage
 def band_overlap_pct(bands):
     """Least overlap of bands adjacent in code, in percent of the step between them.

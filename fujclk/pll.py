@@ -132,20 +132,20 @@ def say(text):
 
 
 # stimulus around the top
-def supplies(vdd):
-    return f"""* supplies through the package
+def supplies(vdd, decap=True):
+    """Both rails from {vdd} through the package, with the IP's decoupling unless the top brings its own."""
+    text = f"""* supplies through the package
+.include {ROOT / "benches" / "package.spice"}
 vdda vdda_pin 0 {vdd}
-rpkga vdda_pin vdda_l 0.2
-lpkga vdda_l vdda 0.5n
+xpackage_a vdda_pin vdda package
 vddd vddd_pin 0 {vdd}
-rpkgd vddd_pin vddd_l 0.2
-lpkgd vddd_l vddd 0.5n
+xpackage_d vddd_pin vddd package
 vssa vssa 0 0
 vssd vssd 0 0
-* on-chip decoupling
-xdeca vdda vssa sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdecd vddd vssd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 """
+    if decap:
+        text += "* the IP's own decoupling\nxdecap vdda vssa vddd vssd decap\n"
+    return text
 
 
 def level(name, value, vdd):
@@ -209,20 +209,20 @@ def codes(band, tail, vdd):
 
 
 TOP_PORTS = ("ref " + " ".join(LANES) + " tank_p tank_n tank_ct tail_top tail_bot "
-             "band0 band1 band2 band3 tail0 tail1 tail2 icp0 icp1 hold preset lock pfd_rst div_rst "
-             "gate_en bypass pd amp_ok amp_high fb cclk vdda vssa vddd vssd")
+             "band0 band1 band2 band3 tail0 tail1 tail2 icp0 icp1 hold preset arm late_clr pfd_rst div_rst "
+             "gate_en bypass pd amp_ok amp_high late fb cclk vdda vssa vddd vssd")
 
 
 def top(vdd, band, tail, controls, ref_delay, q=10, samplers=True):
     """The whole IP with its coils, supplies, codes, reference and lane loads."""
-    body = supplies(vdd) + coils(q) + codes(band, tail, vdd)
+    body = supplies(vdd, decap=False) + coils(q) + codes(band, tail, vdd)
     body += level("icp0", 1, vdd) + level("icp1", 0, vdd)
-    for name in ("hold", "preset", "lock", "pfd_rst", "div_rst", "gate_en", "bypass", "pd"):
+    for name in ("hold", "preset", "arm", "late_clr", "pfd_rst", "div_rst", "gate_en", "bypass", "pd"):
         body += controls.get(name) or level(name, 0, vdd)
     body += reference(vdd, ref_delay)
     body += lane_loads(samplers)
     body += f"* the IP\nxdut {TOP_PORTS} fujclk\n"
-    for name in ("amp_ok", "amp_high", "fb", "cclk"):
+    for name in ("amp_ok", "amp_high", "late", "fb", "cclk"):
         body += f"cl_{name} {name} vssd 10f\n"
     return body
 
@@ -273,12 +273,12 @@ def oscillate(bench, label, band, tail, vtune, stop=12e-9, dividers=False, relea
     return result
 
 
-def presets(bench, swing_max=0.45, release=6e-9):
+def presets(bench, swing_max=0.45):
     """Tail code, band and tuning voltage for 5.0 GHz, found as the sequencer would.
 
     The tail is trimmed first (highest code below amp_high's 0.45 V), then the band nearest
-    5.0 GHz at the 0.85 V preset is found by bisection, then vtune by a secant step. The last
-    run adds the dividers and gives the latency from div_rst release to the first fb edge.
+    5.0 GHz at the 0.85 V preset is found by bisection, then vtune by a secant step, and the
+    tuning curve is fitted through three points around it.
     """
     middle = 8
     tail = 7
@@ -314,16 +314,14 @@ def presets(bench, swing_max=0.45, release=6e-9):
     vtune = 0.85 + (F_TARGET / 1e9 - points[0][1]) / slope
     if not 0.40 <= vtune <= 1.30:
         raise BenchError(f"5.0 GHz needs vtune {vtune:.3f} V, outside 0.40..1.30 V")
-    last = oscillate(bench, "preset_latency", band, tail, vtune, stop=release + 10e-9,
-                     dividers=True, release=release)
-    points = [(vtune, last["ghz"])]
+    points = [(vtune, oscillate(bench, "preset_fit0", band, tail, vtune)["ghz"])]
     for side in (-0.15, 0.15):
         volts = min(max(vtune + side, 0.40), 1.30)
         points.append((volts, oscillate(bench, f"preset_fit{len(points)}", band, tail, volts)["ghz"]))
     fit = fit_tuning(points, vtune)
-    say(f"band {band}, tail {tail}: 5.0 GHz at {vtune:.3f} V ({last['ghz']:.4f} GHz there), "
-        f"Kvco {fit['kvco'] / 1e6:.0f} MHz/V, divider latency {last['latency_s'] * 1e9:.3f} ns")
-    return {"band": band, "tail": tail, "vtune": vtune, "latency": last["latency_s"], **fit}
+    say(f"band {band}, tail {tail}: 5.0 GHz at {vtune:.3f} V ({points[0][1]:.4f} GHz there), "
+        f"Kvco {fit['kvco'] / 1e6:.0f} MHz/V")
+    return {"band": band, "tail": tail, "vtune": vtune, **fit}
 
 
 def fit_tuning(points, centre):
@@ -355,7 +353,7 @@ def settling(vdd, model, controls, ref_delay, vtune_cap):
     """Detector, pump, filter and bias on transistors around the fitted oscillator and dividers."""
     body = supplies(vdd)
     body += level("icp0", 1, vdd) + level("icp1", 0, vdd)
-    for name in ("hold", "preset", "lock", "pfd_rst", "div_rst", "pd"):
+    for name in ("hold", "preset", "arm", "late_clr", "pfd_rst", "div_rst", "pd"):
         body += controls.get(name) or level(name, 0, vdd)
     body += reference(vdd, ref_delay)
     body += f"""* behavioural oscillator and dividers, fitted at this corner
@@ -366,7 +364,7 @@ xosc vtune div_rst fb vddd vssd osc_div fcentre={model['fcentre']:.6e} vcentre={
 cvaractor vtune vssa {vtune_cap:.4e}
 * detector, pump, filter and bias as in the top
 xpfd ref fb pfd_rst up upb dn dnb vddd vssd pfd
-xcp up upb dn dnb vtune hold preset lock icp0 icp1 icp_ref pd vdda vssa cp
+xcp up upb dn dnb vtune hold preset arm late_clr late icp0 icp1 icp_ref pd vdda vssa cp
 xfilter vtune vssa loop_filter
 xbias pd icp_ref ipk_ref vbank vdda vssa bias
 * the peak detector's bias mirror and the bank rail's load, as in the top
@@ -380,6 +378,7 @@ cw_dn dn vssd 20f
 cw_dnb dnb vssd 20f
 cw_vtune vtune vssa 40f
 cw_ref ref vssd 40f
+cw_late late vssd 30f
 """
     return body
 
@@ -416,3 +415,66 @@ def stats_last(errors, count=10):
     if errors.size < count:
         raise BenchError(f"fewer than {count} reference cycles")
     return float(np.max(np.abs(errors[-count:])))
+
+
+def rise_times(time, wave, low, high):
+    """Time from low to high of every whole rising edge."""
+    starts = measure.crossings(time, wave, low, "rise")
+    ends = measure.crossings(time, wave, high, "rise")
+    falls = measure.crossings(time, wave, low, "fall")
+    widths = []
+    for start in starts:
+        after = ends[ends > start]
+        if after.size == 0:
+            continue
+        # skip a runt that falls back below low before it reaches high
+        if np.any((falls > start) & (falls < after[0])):
+            continue
+        widths.append(after[0] - start)
+    if not widths:
+        raise BenchError(f"no whole rising edge from {low:.3f} V to {high:.3f} V")
+    return np.array(widths)
+
+
+def peak_to_peak(time, wave, start, stop):
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 10:
+        raise BenchError("too few points in the ripple window")
+    return float(np.ptp(wave[window]))
+
+
+def samples_before(time, wave, edges, lead=0.5e-9):
+    """The wave just ahead of each edge, before the detector acts on it."""
+    when = np.asarray(edges) - lead
+    if when.size == 0 or when[0] < time[0] or when[-1] > time[-1]:
+        raise BenchError("edges outside the simulated time")
+    return np.interp(when, time, wave)
+
+
+def correction_sign(errors, vtune):
+    """1 when vtune moves against the phase error cycle by cycle, -1 when it moves with it.
+
+    vtune[k] is sampled ahead of reference edge k, so its step to vtune[k + 1] holds the
+    correction for errors[k]. A late reference (positive error) must lower vtune.
+    """
+    errors = np.asarray(errors, dtype=float)
+    vtune = np.asarray(vtune, dtype=float)
+    if errors.size != vtune.size or errors.size < 2:
+        raise BenchError("errors and vtune samples must be equal, two or more")
+    work = float(np.sum(errors[:-1] * np.diff(vtune)))
+    if work == 0 or not np.isfinite(work):
+        raise BenchError("vtune did not move, so the correction has no sign")
+    return 1.0 if work < 0 else -1.0
+
+
+def model_error_pct(transistor, model, start_error):
+    """Largest difference of the model's cycle errors from the transistors', in % of the start."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.size == 0 or model.size < transistor.size:
+        raise BenchError(f"the model gave {model.size} cycles for {transistor.size} of the transistors")
+    if not np.all(np.isfinite(model)):
+        raise BenchError("the model's phase errors hold nan or inf")
+    if abs(start_error) < 1e-12:
+        raise BenchError(f"start error {start_error * 1e12:.2f} ps is too small to scale the difference")
+    return 100 * float(np.max(np.abs(model[:transistor.size] - transistor))) / abs(start_error)

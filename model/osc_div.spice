@@ -1,13 +1,16 @@
 * oscillator and dividers, behavioural
 
-* The oscillator is fitted at each corner to the transistor tuning curve around the lock point:
-* f = fcentre + kvco (vtune - vcentre) + kcurve (vtune - vcentre)^2. It runs divided by 32, as a
+* The oscillator follows the tuning curve fitted at the corner,
+* f = fcentre + kvco (vtune - vcentre) + kcurve (vtune - vcentre)^2, and runs divided by 32 as a
 * quadrature state held on the unit circle, so no 5 GHz edge sets the time step. While div_rst is
 * high the state is pulled to the angle from which the first fb edge comes `latency` after release,
 * as the transistor dividers do.
+* fb's 10 to 90 % rise takes `edge`, which defaults to the bench's own fb_edge parameter: the
+* transistor divider's edge measured at the corner, so the detector sees the same timing.
 .subckt osc_div vtune div_rst fb vddd vssd
-.param fcentre=5.0e9 vcentre=0.85 kvco=275e6 kcurve=0 latency=7.4e-9 cscale=1e-12
+.param fcentre=5.0e9 vcentre=0.85 kvco=275e6 kcurve=0 latency=7.4e-9 edge={fb_edge} cscale=1e-12
 .param angle={-6.2831853*latency*fcentre/32}
+.param width={edge*6.2831853*fcentre/32/2.1972}
 
 * phase state at f/32
 cx x 0 {cscale}
@@ -24,6 +27,6 @@ rfreq freq 0 1meg
 rreset reset 0 1meg
 
 * feedback clock, rising where the angle passes zero
-bfb fb vssd v = v(vddd,vssd)*0.5*(1+tanh(v(y)/0.02))
+bfb fb vssd v = v(vddd,vssd)*0.5*(1+tanh(v(y)/{width}))
 rtune vtune vssd 1e12
 .ends osc_div

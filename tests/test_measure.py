@@ -169,3 +169,56 @@ def test_emit_refuses_nan(capsys):
     assert capsys.readouterr().out == "kvco_mhz_v = 123.4\n"
     with pytest.raises(measure.MeasureError):
         measure.emit("kvco_mhz_v", float("nan"))
+
+
+# spacing over the lanes
+def test_worst_spacing_over_lanes_in_both_orders():
+    good = phase_edges({"i": 0, "q": 100e-12, "ib": 200e-12, "qb": 300e-12})
+    skewed = phase_edges({"i": 0, "q": 102e-12, "ib": 200e-12, "qb": 300e-12})
+    assert measure.worst_spacing_error([good, skewed], PERIOD) == pytest.approx(2e-12, abs=1e-15)
+    assert measure.worst_spacing_error([skewed, good], PERIOD) == pytest.approx(2e-12, abs=1e-15)
+
+
+def test_worst_spacing_needs_a_lane():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_spacing_error([], PERIOD)
+
+
+# divider toggling and margin
+def test_toggles_at_the_right_period():
+    time = grid(4e-9)
+    wave = square(time, PERIOD, 0.5)
+    assert measure.toggles(time, wave, PERIOD, 1.8)
+    assert not measure.toggles(time, wave, 2 * PERIOD, 1.8)
+    assert not measure.toggles(time, wave, PERIOD / 2, 1.8)
+
+
+def test_toggles_rejects_a_runt_and_a_stuck_wave():
+    time = grid(4e-9)
+    wave = square(time, PERIOD, 0.5)
+    runt = wave.copy()
+    runt[(time > 1.48e-9) & (time < 1.53e-9)] = 1.8
+    assert not measure.toggles(time, runt, PERIOD, 1.8)
+    assert not measure.toggles(time, 0.6 + 0.4 * wave / 1.8, PERIOD, 1.8)
+    assert not measure.toggles(time, np.full(time.size, 1.8), PERIOD, 1.8)
+
+
+def test_toggles_refuses_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.toggles([0, 1e-12, 2e-12], [0, 1.8], PERIOD, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.toggles([0, 1e-12], [0, 1.8], -PERIOD, 1.8)
+
+
+def test_margin_stops_at_the_first_failure_in_any_order():
+    results = [(1.0, True), (1.1, True), (1.2, False), (1.3, True)]
+    assert measure.margin_ratio(results) == 1.1
+    assert measure.margin_ratio(list(reversed(results))) == 1.1
+    assert measure.margin_ratio([(1.0, True), (1.4, True)]) == 1.4
+
+
+def test_margin_fails_without_a_passing_ratio():
+    with pytest.raises(measure.MeasureError, match="already fails"):
+        measure.margin_ratio([(0.9, False), (1.0, True)])
+    with pytest.raises(measure.MeasureError):
+        measure.margin_ratio([])

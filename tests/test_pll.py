@@ -118,3 +118,162 @@ def test_lock_plot_draws(tmp_path):
     subprocess.run([sys.executable, str(ROOT / "tools" / "plot_lock.py"), str(source), str(target)],
                    check=True, capture_output=True, timeout=60)
     assert target.stat().st_size > 1000
+
+
+def ramp_clock(time, starts, rise, vdd=1.8, high=1e-9):
+    wave = np.zeros_like(time)
+    for start in starts:
+        up = np.clip((time - start) / rise, 0, 1)
+        down = np.clip((time - start - high) / rise, 0, 1)
+        wave += vdd * (up - down)
+    return wave
+
+
+def test_rise_times_of_a_linear_edge():
+    time = np.arange(0, 10e-9, 1e-12)
+    wave = ramp_clock(time, [1e-9, 4e-9], 125e-12)
+    assert pll.rise_times(time, wave, 0.18, 1.62) == pytest.approx([100e-12, 100e-12], abs=1e-12)
+    slow = ramp_clock(time, [1e-9, 4e-9], 250e-12)
+    assert pll.rise_times(time, slow, 0.18, 1.62) == pytest.approx([200e-12, 200e-12], abs=1e-12)
+
+
+def test_rise_times_skip_a_runt():
+    time = np.arange(0, 10e-9, 1e-12)
+    wave = ramp_clock(time, [4e-9], 125e-12)
+    wave += np.where((time > 1e-9) & (time < 1.2e-9), 1.0, 0.0)
+    assert pll.rise_times(time, wave, 0.18, 1.62) == pytest.approx([100e-12], abs=1e-12)
+
+
+def test_rise_times_need_a_whole_edge():
+    time = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(pll.BenchError):
+        pll.rise_times(time, np.full(time.size, 0.9), 0.18, 1.62)
+
+
+def test_ripple_peak_to_peak():
+    time = np.arange(0, 20e-9, 1e-12)
+    wave = 1.8 + 0.004 * np.sin(2 * np.pi * 1e9 * time) + np.where(time < 2e-9, 0.1, 0.0)
+    assert pll.peak_to_peak(time, wave, 5e-9, 20e-9) == pytest.approx(8e-3, rel=1e-3)
+    with pytest.raises(pll.BenchError):
+        pll.peak_to_peak(time, wave, 30e-9, 40e-9)
+
+
+def test_samples_before_edges():
+    time = np.arange(0, 10e-9, 1e-12)
+    wave = time * 1e8
+    assert pll.samples_before(time, wave, [2e-9, 5e-9]) == pytest.approx([0.15, 0.45])
+    with pytest.raises(pll.BenchError):
+        pll.samples_before(time, wave, [0.2e-9])
+
+
+def test_correction_sign():
+    late = np.array([15, 12, 10, 8]) * 1e-12
+    falling = np.array([0.870, 0.869, 0.8685, 0.868])
+    assert pll.correction_sign(late, falling) == 1
+    assert pll.correction_sign(late, falling[::-1]) == -1
+    assert pll.correction_sign(-late, falling[::-1]) == 1
+    assert pll.correction_sign(-late, falling) == -1
+    with pytest.raises(pll.BenchError):
+        pll.correction_sign(late, np.full(4, 0.87))
+    with pytest.raises(pll.BenchError):
+        pll.correction_sign(late, falling[:3])
+
+
+def test_model_error_in_percent_of_the_start():
+    transistor = np.array([15, 12, 10, 9]) * 1e-12
+    model = np.array([15, 13, 7, 9]) * 1e-12
+    assert pll.model_error_pct(transistor, model, 15e-12) == pytest.approx(20)
+    assert pll.model_error_pct(model, transistor, 15e-12) == pytest.approx(20)
+    assert pll.model_error_pct(transistor, model, -15e-12) == pytest.approx(20)
+    longer = np.append(model, [1e-9, 2e-9])
+    assert pll.model_error_pct(transistor, longer, 15e-12) == pytest.approx(20)
+
+
+@pytest.mark.parametrize("model", [np.array([15, 13, 7]) * 1e-12, np.array([15, np.nan, 7, 9]) * 1e-12])
+def test_model_error_refuses_short_or_garbled(model):
+    with pytest.raises(pll.BenchError):
+        pll.model_error_pct(np.array([15, 12, 10, 9]) * 1e-12, model, 15e-12)
+
+
+def test_model_error_needs_a_start():
+    with pytest.raises(pll.BenchError):
+        pll.model_error_pct(np.zeros(4), np.zeros(4), 0.0)
+
+
+@pytest.mark.parametrize("edge", [60e-12, 120e-12])
+def test_fitted_oscillator_edge_and_latency(tmp_path, edge):
+    deck = tmp_path / "osc.sp"
+    out = tmp_path / "fb.txt"
+    deck.write_text(f"""* fitted oscillator edge
+.param fb_edge={edge}
+.include {ROOT / "model" / "osc_div.spice"}
+vdd vddd 0 1.8
+vtune vtune 0 0.85
+vrst div_rst 0 pwl(0 1.8 5n 1.8 5.05n 0)
+xosc vtune div_rst fb vddd 0 osc_div fcentre=5e9 vcentre=0.85 kvco=275e6 kcurve=0 latency=7.4e-9
+.control
+tran 1p 25n 0 2p
+wrdata {out} v(fb)
+.endc
+.end
+""")
+    subprocess.run(["ngspice", "-b", str(deck)], check=True, capture_output=True, timeout=120, cwd=tmp_path)
+    from fujclk import measure
+    table = measure.load_table(out, ["v_fb"])
+    time, wave = table["time"], table["v_fb"]
+    later = time > 5.05e-9
+    edges = measure.crossings(time[later], wave[later], 0.9, "rise") - 5.025e-9
+    assert edges[np.argmin(np.abs(edges - 7.4e-9))] == pytest.approx(7.4e-9, abs=20e-12)
+    assert pll.rise_times(time[later], wave[later], 0.18, 1.62)[0] == pytest.approx(edge, rel=0.05)
+
+
+def load_loop_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class FakeModel:
+    class ModelError(RuntimeError):
+        pass
+
+    def __init__(self, drift):
+        self.drift = drift
+        self.calls = []
+
+    def fit_corner(self, bench):
+        return {"fitted": True}
+
+    def run_from_state(self, bench, fit, band, tail, vtune_v, error_s, cycles):
+        self.calls.append(vtune_v)
+        errors = error_s + self.drift[vtune_v] * np.arange(cycles)
+        return np.arange(cycles) * pll.T_REF, errors
+
+
+def test_model_comparison_starts_at_both_voltages(monkeypatch):
+    loop = load_loop_bench()
+    fake = FakeModel({0.856: -0.3e-12, 0.851: -1.5e-12})
+    monkeypatch.setitem(sys.modules, "fujclk.model", fake)
+    monkeypatch.setattr("fujclk.model", fake, raising=False)
+    transistors = 15e-12 - 0.6e-12 * np.arange(10)
+    agreement, held = loop.compare_model(None, {"band": 6, "tail": 5, "vtune": 0.856},
+                                         {"lock": 0.851}, transistors)
+    assert fake.calls == [0.856, 0.851]
+    assert agreement == pytest.approx(100 * 9 * 0.3 / 15)
+    assert held == pytest.approx(100 * 9 * 0.9 / 15)
+
+
+def test_model_failure_stops_the_bench(monkeypatch):
+    loop = load_loop_bench()
+    fake = FakeModel({})
+
+    def broken(bench):
+        raise FakeModel.ModelError("no edge")
+
+    fake.fit_corner = broken
+    monkeypatch.setitem(sys.modules, "fujclk.model", fake)
+    monkeypatch.setattr("fujclk.model", fake, raising=False)
+    with pytest.raises(pll.BenchError, match="model: no edge"):
+        loop.compare_model(None, {"band": 6, "tail": 5, "vtune": 0.856}, {"lock": 0.851}, np.full(10, 15e-12))

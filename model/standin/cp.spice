@@ -1,6 +1,6 @@
 * behavioural charge pump stand-in
 
-.subckt cp up upb dn dnb vtune hold preset lock icp0 icp1 icp_ref pd vdda vssa
+.subckt cp up upb dn dnb vtune hold preset arm late_clr late icp0 icp1 icp_ref pd vdda vssa
 .param icp=200e-6
 * current into vtune, off while held or powered down
 bpump vssa vtune i = {icp}*(1+0.25*(v(icp1)/1.8*2+v(icp0)/1.8-1))*(u(v(up)-0.9)-u(v(dn)-0.9))

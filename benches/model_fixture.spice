@@ -1,0 +1,57 @@
+* Oscillator fixture of the model fits
+
+.subckt model_osc_fixture band0 band1 band2 band3 tail0 tail1 tail2 vtune div_rst divide fb cclk ckp
++ tank_p amp_ok amp_high
+
+* supplies through the package
+xpackage_a vdda_pin vdda package
+xpackage_d vddd_pin vddd package
+vdda vdda_pin 0 {vdd}
+vddd vddd_pin 0 {vdd}
+vssa vssa 0 0
+vssd vssd 0 0
+xdecap vdda vssa vddd vssd decap
+
+* coils, centre tap and start-up kick
+xtank tank_p tank_n tank_ct tank_coil q=10
+xtail tail_top tail_bot tail_coil
+rct tank_ct vdda 0.05
+ikick tank_n tank_p pulse(0 3m 10p 20p 20p 100p 1)
+
+* codes and div_rst from logic drivers
+rband0 band0 band0_in 1k
+rband1 band1 band1_in 1k
+rband2 band2 band2_in 1k
+rband3 band3 band3_in 1k
+rtail0 tail0 tail0_in 1k
+rtail1 tail1 tail1_in 1k
+rtail2 tail2 tail2_in 1k
+rdiv_rst div_rst div_rst_in 1k
+vpd pd 0 0
+
+* hold qdiv in reset unless divide is high
+* Its input load stays, and a fit of the oscillator alone then runs about three times faster.
+xdivide_n qdiv_rst divide vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdivide_p qdiv_rst divide vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* bias block with a resistor for the pump's reference
+xbias pd icp_ref ipk_ref vbank vdda vssa bias
+rcp_ref icp_ref vdda 20k
+
+* oscillator and dividers
+xvco tank_p tank_n tail_top tail_bot vtune band0_in band1_in band2_in band3_in tail0_in tail1_in tail2_in pd vbank
++ ipk_ref ckp ckn amp_ok amp_high vdda vssa vddd vssd vco
+xqdiv ckp ckn qdiv_rst i q ib qb vddd vssd qdiv
+xdiv i div_rst_in pd fb cclk vddd vssd div16
+
+* loads as in the top
+cw_i i vssd 25f
+cw_q q vssd 25f
+cw_ib ib vssd 25f
+cw_qb qb vssd 25f
+cw_fb fb vssd 30f
+cw_cclk cclk vssd 30f
+cl_ok amp_ok vssd 10f
+cl_high amp_high vssd 10f
+xpfd_load vssd fb vddd up upb dn dnb vddd vssd pfd
+.ends model_osc_fixture

@@ -1,0 +1,114 @@
+* quadrature phases from the tank to the lanes
+
+.param freq=5.0e9 swing=0.3
+.param t_stop=7.6n max_step=4p
+.csparam t_stop={t_stop} max_step={max_step}
+
+* supplies through the package
+vsupply vddd_pin 0 {vdd}
+xpackage vddd_pin vddd package
+vground vssd 0 0
+xdecouple vddd vssd sky130_fd_pr__cap_mim_m3_1 w=224 l=224
+vlogic vlogic 0 {vdd}
+
+* tank drive
+vtank_p source_p 0 sin({vdd} {swing} {freq} 0 0 0)
+vtank_n source_n 0 sin({vdd} {swing} {freq} 0 0 180)
+rtank_p source_p tank_p 20
+rtank_n source_n tank_n 20
+
+* Drive each control from a kit inverter, so the sources are the complements. Every block
+* starts in power-down, because with the dividers running the operating point does not
+* converge at ff_1v89_m40C. The buffers and dividers wake first, and the gate one
+* nanosecond later, so that it opens on settled phases.
+vpd pd_source 0 pwl(0 0 1n 0 1.05n {vdd})
+rpd pd_source pd_drive 100
+xpd pd_drive vssd vssd vlogic vlogic pd sky130_fd_sc_hd__inv_1
+vpd_div pd_div_source 0 pwl(0 0 0.1n 0 0.15n {vdd})
+rpd_div pd_div_source pd_div_drive 100
+xpd_div pd_div_drive vssd vssd vlogic vlogic pd_div sky130_fd_sc_hd__clkinv_8
+vgate_en gate_en_source 0 0
+rgate_en gate_en_source gate_en_drive 100
+xgate_en gate_en_drive vssd vssd vlogic vlogic gate_en sky130_fd_sc_hd__inv_1
+vbypass bypass_source 0 {vdd}
+rbypass bypass_source bypass_drive 100
+xbypass bypass_drive vssd vssd vlogic vlogic bypass sky130_fd_sc_hd__inv_1
+vamp_ok amp_ok_source 0 0
+ramp_ok amp_ok_source amp_ok_drive 100
+xamp_ok amp_ok_drive vssd vssd vlogic vlogic amp_ok sky130_fd_sc_hd__inv_1
+
+* reference, 400 um of routing to the gate
+vref ref_source 0 pulse(0 {vdd} 1n 50p 50p 3.15n 6.4n)
+rref ref_source ref 100
+cw_ref ref vssd 40f
+
+* clock buffers and dividers
+xbuf_p tank_p ckp pd_div vddd vssd vco_buf
+xbuf_n tank_n ckn pd_div vddd vssd vco_buf
+xqdiv ckp ckn pd_div i q ib qb vddd vssd qdiv
+xdiv16 i vddd vssd div16_input
+cw_i i vssd 15f
+cw_q q vssd 15f
+cw_ib ib vssd 15f
+cw_qb qb vssd 15f
+
+* output gate, 200 um of wire on each output to the lane buffer row
+xgate i q ib qb ref gate_en bypass amp_ok pd oi oq oib oqb vddd vssd outgate
+cw_oi oi vssd 20f
+cw_oq oq vssd 20f
+cw_oib oib vssd 20f
+cw_oqb oqb vssd 20f
+
+* The divide-by-16 as i sees it, its first two inverters. The whole of div16 with the output
+* gate in one deck finds no operating point at ff_1v89_m40C, and its fb and cclk are read in
+* the drive deck.
+.subckt div16_input clk vddd vssd
+xinn ck1 clk vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinp ck1 clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xck2n ck2 ck1 vssd vssd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xck2p ck2 ck1 vddd vddd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+.ends div16_input
+
+* Each lane sampler is a clkinv_16 with its 20 fingers merged into one device of each type,
+* widened 5.5 % to draw the same charge a cycle. Like the kit cell it has no junction areas.
+.subckt sampler in vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=21.1 l=0.15 nf=20
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=8.86 l=0.15 nf=20
+.ends sampler
+
+* one lane clock: buffer, 25 fF wire branch and sampler
+.subckt lane in out vddd vssd
+xbuf in out vddd vssd lane_buf
+cwa out vssd 12.5f
+rw out far 100
+cwb far vssd 12.5f
+xsmp far vddd vssd sampler
+.ends lane
+
+* lane buffers, four phases by four lanes
+xlane_i0 oi clk_i0 vddd vssd lane
+xlane_i1 oi clk_i1 vddd vssd lane
+xlane_i2 oi clk_i2 vddd vssd lane
+xlane_i3 oi clk_i3 vddd vssd lane
+xlane_q0 oq clk_q0 vddd vssd lane
+xlane_q1 oq clk_q1 vddd vssd lane
+xlane_q2 oq clk_q2 vddd vssd lane
+xlane_q3 oq clk_q3 vddd vssd lane
+xlane_ib0 oib clk_ib0 vddd vssd lane
+xlane_ib1 oib clk_ib1 vddd vssd lane
+xlane_ib2 oib clk_ib2 vddd vssd lane
+xlane_ib3 oib clk_ib3 vddd vssd lane
+xlane_qb0 oqb clk_qb0 vddd vssd lane
+xlane_qb1 oqb clk_qb1 vddd vssd lane
+xlane_qb2 oqb clk_qb2 vddd vssd lane
+xlane_qb3 oqb clk_qb3 vddd vssd lane
+
+.options method=trap
+.control
+set num_threads=1
+save ckp ckn i q ib qb clk_i0 clk_i1 clk_i2 clk_i3 clk_q0 clk_q1 clk_q2 clk_q3 clk_ib0 clk_ib1 clk_ib2 clk_ib3 clk_qb0 clk_qb1 clk_qb2 clk_qb3
+tran 1p $&t_stop 0 $&max_step
+wrdata phases.txt v(ckp) v(ckn) v(i) v(q) v(ib) v(qb)
+wrdata lanes.txt v(clk_i0) v(clk_i1) v(clk_i2) v(clk_i3) v(clk_q0) v(clk_q1) v(clk_q2) v(clk_q3) v(clk_ib0) v(clk_ib1) v(clk_ib2) v(clk_ib3) v(clk_qb0) v(clk_qb1) v(clk_qb2) v(clk_qb3)
+.endc
+.end

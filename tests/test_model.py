@@ -1,0 +1,254 @@
+"""Model fits and figures"""
+
+import importlib.util
+import math
+
+import numpy as np
+import pytest
+
+from fujclk import model
+from fujclk.model import ModelError
+
+ROOT = model.ROOT
+VDD = 1.8
+
+
+def bench_script():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def clock(time, edges, width, vdd=VDD, edge=40e-12):
+    """Pulses rising at each edge time, high for width, with linear edges."""
+    wave = np.zeros_like(time)
+    for start in edges:
+        rise = np.clip((time - start) / edge + 0.5, 0, 1)
+        fall = np.clip((time - start - width) / edge + 0.5, 0, 1)
+        wave = np.maximum(wave, rise - fall)
+    return vdd * wave
+
+
+# deck parameters
+def test_set_params_changes_only_the_named_value():
+    text = "* title\n.param band=0 tail=5 step=3n\nvtail t 0 {tail}\n"
+    out = model.set_params(text, {"tail": 3, "step": 2.5e-9})
+    assert ".param band=0 tail=3 step=2.5e-09" in out
+    assert "vtail t 0 {tail}" in out
+
+
+def test_set_params_refuses_an_unknown_name():
+    with pytest.raises(ModelError):
+        model.set_params("* t\n.param band=0\n", {"tail": 3})
+
+
+# amplitude flags
+ROWS = [{"swing": swing, "ok": swing > 0.2, "high": swing > 0.48, "freq": 5e9}
+        for swing in (0.13, 0.26, 0.35, 0.42, 0.46, 0.50, 0.53)]
+
+
+def test_flag_threshold_between_the_measured_swings():
+    assert model.flag_threshold(ROWS, "ok") == pytest.approx((0.13 + 0.26) / 2)
+    assert model.flag_threshold(ROWS, "high") == pytest.approx((0.46 + 0.50) / 2)
+    assert model.flag_threshold(list(reversed(ROWS)), "high") == pytest.approx((0.46 + 0.50) / 2)
+
+
+def test_flag_threshold_outside_the_measured_range():
+    every = [dict(row, ok=True) for row in ROWS]
+    assert model.flag_threshold(every, "ok") == pytest.approx(0.95 * 0.13)
+    none = [dict(row, high=False) for row in ROWS]
+    assert model.flag_threshold(none, "high") == pytest.approx(1.05 * 0.53)
+
+
+def test_flag_threshold_refuses_a_flag_that_is_not_monotonic():
+    rows = [dict(ROWS[0], ok=True), dict(ROWS[1], ok=False)]
+    with pytest.raises(ModelError):
+        model.flag_threshold(rows, "ok")
+
+
+def test_trim_code_steps_back_from_amp_high():
+    swings = {code: 0.1 * code for code in range(1, 8)}
+    assert model.trim_code(swings.get, 0.15, 0.45) == 4
+    assert model.trim_code(swings.get, 0.15, 0.95) == 7
+    assert model.trim_code(swings.get, 0.35, 0.38) == 4
+    with pytest.raises(ModelError):
+        model.trim_code(swings.get, 0.9, 0.95)
+
+
+def test_steps_read_swing_frequency_and_flags():
+    time = np.arange(0, 6e-9, 2e-12)
+    freq = [5.0e9, 5.2e9]
+    swing = [0.2, 0.4]
+    phase = np.cumsum(np.where(time < 3e-9, freq[0], freq[1])) * 2e-12 * 2 * np.pi
+    amp = np.where(time < 3e-9, swing[0], swing[1])
+    data = {
+        "time": time,
+        "tank_p": 1.8 + amp * np.sin(phase),
+        "ckp": 0.9 + 0.9 * np.tanh(5 * np.sin(phase)),
+        "amp_ok": np.full_like(time, 1.8),
+        "amp_high": np.where(time > 4e-9, 1.8, 0.0),
+    }
+    rows = model.steps(data, VDD, [0, 3e-9], 3e-9, 1.5e-9)
+    assert rows[0]["swing"] == pytest.approx(0.2, rel=0.01)
+    assert rows[1]["swing"] == pytest.approx(0.4, rel=0.01)
+    assert rows[0]["freq"] == pytest.approx(5.0e9, rel=0.002)
+    assert rows[1]["freq"] == pytest.approx(5.2e9, rel=0.002)
+    assert (rows[0]["ok"], rows[0]["high"], rows[1]["high"]) == (True, False, True)
+
+
+# tuning
+def test_lock_voltage_on_a_known_curve():
+    law = lambda volts: 4.9e9 + 0.27e9 * (volts - 0.85) - 0.05e9 * (volts - 0.85) ** 2  # noqa: E731
+    points = [(volts, law(volts)) for volts in (0.85, 0.65, 1.05)]
+    value, slope, curve = model.quadratic(points, 0.85)
+    assert slope == pytest.approx(0.27e9, rel=1e-6)
+    assert curve == pytest.approx(-0.05e9, rel=1e-6)
+    volts = model.lock_voltage(value, slope, curve, 0.85)
+    assert law(volts) == pytest.approx(model.F_TARGET, rel=1e-9)
+    assert volts > 0.85
+
+
+def test_tuning_fit_refuses_a_missing_point():
+    with pytest.raises(ModelError):
+        model.quadratic([(0.85, 5e9), (0.65, math.nan), (1.05, 5.1e9)], 0.85)
+    with pytest.raises(ModelError):
+        model.quadratic([(0.85, 5e9), (0.85, 5e9), (1.05, 5.1e9)], 0.85)
+
+
+# filter
+def admittance(freq, r, c1, c2):
+    omega = 2 * np.pi * freq
+    value = 1j * omega * c2 + 1 / (r + 1 / (1j * omega * c1))
+    return {"time": freq, "real": value.real, "imag": value.imag}
+
+
+def test_filter_values_recover_r_c1_c2():
+    freq = np.logspace(4, 9, 51)
+    r, c1, c2 = model.filter_values(admittance(freq, 8.27e3, 52.2e-12, 0.6e-12))
+    assert r == pytest.approx(8.27e3, rel=0.01)
+    assert c1 == pytest.approx(52.2e-12, rel=0.01)
+    assert c2 == pytest.approx(0.6e-12, rel=0.01)
+
+
+def test_filter_values_refuse_another_network():
+    freq = np.logspace(4, 9, 51)
+    data = admittance(freq, 8.27e3, 52.2e-12, 0.6e-12)
+    data["real"] = data["real"] * (1 + freq / 1e8)
+    with pytest.raises(ModelError):
+        model.filter_values(data)
+
+
+# figures from logs and parameter files
+def test_echoed_value_and_its_absence():
+    assert model.echoed("x\nup_1 = 0.000198615\n", "up_1") == pytest.approx(198.615e-6)
+    with pytest.raises(ModelError):
+        model.echoed("up_1 = nan\n", "up_1")
+    with pytest.raises(ModelError):
+        model.echoed("dn_1 = 1e-4\n", "up_1")
+
+
+def test_param_text_needs_every_value():
+    fit = {name: 1.0 for name in model.NAMES}
+    text = model.param_text(fit, "test")
+    assert text.startswith("* test\n.param model_inv0=1")
+    assert all(f"model_{name}=" in text for name in model.NAMES)
+    del fit["c2"]
+    with pytest.raises(ModelError):
+        model.param_text(fit, "test")
+
+
+# settling
+def test_settle_time_after_the_last_large_error():
+    edges = np.arange(60) * model.T_REF
+    errors = np.where(np.arange(60) < 25, 50e-12, 5e-12)
+    errors[10] = -30e-12
+    assert model.settle_time(edges, errors) == pytest.approx(edges[25])
+    assert model.settle_time(edges, -errors) == pytest.approx(edges[25])
+    assert model.settle_time(edges, np.full(60, 25e-12)) is None
+
+
+def test_lock_and_relock_from_waveforms():
+    period = model.T_REF
+    release = 0.2e-6
+    edges = 1e-9 + np.arange(int(6e-6 / period)) * period
+    gap = (edges > 3e-6) & (edges < 3e-6 + 157 * period)
+    ref = edges[~gap]
+    back = ref[ref > 3e-6][0]
+    # fb settles 1.5 us after release and 0.8 us after the reference returns
+    error = np.where(ref < release + 1.5e-6, 200e-12, 3e-12)
+    error = np.where((ref >= back) & (ref < back + 0.8e-6), -300e-12, error)
+    fb = ref - error
+    time = np.arange(0, 6e-6, 10e-12)
+    data = {
+        "time": time,
+        "ref": clock(time, ref, period / 2),
+        "fb": clock(time, fb, period / 2),
+        "rst_n": np.where(time > release, VDD, 0.0),
+        "pfd_rst": np.where(time > 0.5e-6, 0.0, VDD),
+        "lock": np.where(time > 2.0e-6, VDD, 0.0),
+    }
+    lock, relock, locked = bench_script().lock_and_relock(data, VDD)
+    assert locked
+    assert lock == pytest.approx(2.0e-6 - release, abs=15e-9)
+    assert relock == pytest.approx(0.8e-6, abs=2 * period)
+
+    # a lock flag that comes before the error settles does not count
+    data["lock"] = np.where(time > 1.0e-6, VDD, 0.0)
+    lock, _, _ = bench_script().lock_and_relock(data, VDD)
+    assert lock == pytest.approx(1.5e-6, abs=2 * period)
+
+
+def test_lock_without_flag_is_a_lower_bound():
+    period = model.T_REF
+    edges = 1e-9 + np.arange(int(4e-6 / period)) * period
+    ref = edges[(edges < 2e-6) | (edges > 2e-6 + 157 * period)]
+    time = np.arange(0, 4e-6, 10e-12)
+    data = {"time": time, "ref": clock(time, ref, period / 2), "fb": clock(time, ref - 2e-12, period / 2),
+            "rst_n": np.where(time > 0.2e-6, VDD, 0.0), "pfd_rst": np.where(time > 0.5e-6, 0.0, VDD),
+            "lock": np.zeros_like(time)}
+    lock, _, locked = bench_script().lock_and_relock(data, VDD)
+    assert not locked
+    assert lock == pytest.approx(ref[ref < 2e-6][-1] - 0.2e-6, abs=15e-9)
+
+
+# behavioural loop from a held state
+VALUES = dict(
+    inv0=0.03628, inv1=0.0006, inv2=0.0, flock=5.0e9, vcentre=0.85, kvco=275e6, kcurve=0.0,
+    tail_ref=7.0, tail_slope=0.0, tail_curve=0.0, ok_v=0.2, high_v=0.48, run_v=0.06, amp_tau=4e-9,
+    latency=7.1e-9, cclk_latency=7.6e-9, fb_edge=80e-12, fb_rest=1.0, fb_rest_time=2.3e-9,
+    cclk_rest=0.0, cclk_rest_time=1.0e-9, reset_delay=280e-12, fb_threshold=0.9, late_time=1.5e-9,
+    preset_v=0.85, preset_r=930.0, r=8.27e3, c1=52.2e-12, c2=1.5e-12,
+    **{f"low{code}": 0.07 * code for code in range(1, 8)},
+    **{f"high{code}": 0.07 * code for code in range(1, 8)},
+    **{f"up{code}": 150e-6 + 50e-6 * code for code in range(4)},
+    **{f"dn{code}": 150e-6 + 50e-6 * code for code in range(4)},
+)
+
+
+class StateBench:
+    def __init__(self, folder):
+        self.folder = folder
+        self.vdd = VDD
+        self.header = folder / "header.spice"
+        self.netlist = folder / "netlist.spice"
+        self.header.write_text("* no kit devices in the model deck\n.param vdd=1.8\n")
+        self.netlist.write_text("* none\n")
+
+
+@pytest.mark.parametrize("error", [100e-12, -100e-12])
+def test_run_from_state_starts_at_its_error_and_corrects_it(tmp_path, error):
+    bench = StateBench(tmp_path)
+    ref, errors = model.run_from_state(bench, VALUES, 6, 5, 0.85 + (5.0e9 - 1e9 / math.sqrt(0.03988)) / 275e6,
+                                       error, 40)
+    assert ref.size == errors.size == 40
+    assert np.all(np.diff(ref) == pytest.approx(model.T_REF, rel=1e-3))
+    assert errors[0] == pytest.approx(error, abs=1e-12)
+    assert abs(errors[-1]) < 0.3 * abs(error)
+
+
+def test_run_from_state_refuses_a_missing_value(tmp_path):
+    values = dict(VALUES)
+    del values["kvco"]
+    with pytest.raises(ModelError):
+        model.run_from_state(StateBench(tmp_path), values, 6, 5, 0.85, 0.0, 10)

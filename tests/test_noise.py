@@ -1,0 +1,231 @@
+"""Noise arithmetic"""
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+from fujclk import noise
+from fujclk.loop import Loop
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
+import plot_noise  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+PHASES = 2 * np.pi * np.arange(24) / 24
+
+
+# white noise through a known ISF
+def test_white_source_through_cosine_isf():
+    isf = 1e12 * np.cos(PHASES)
+    harmonic = np.full((24, 8), 1e-22)
+    density = noise.phase_psd(isf, harmonic, [1e6])
+    # rms of the ISF squared is 1e24 / 2
+    expected = 1e24 / 2 * 1e-22 / (2 * math.pi * 1e6) ** 2
+    assert density[0] == pytest.approx(expected, rel=1e-9)
+    assert noise.dbc(density)[0] == pytest.approx(-121.98, abs=0.01)
+
+
+def test_each_harmonic_folds_its_own_band():
+    isf = 1e12 * np.cos(2 * PHASES)
+    at_second = np.zeros((24, 4))
+    at_second[:, 1] = 1e-22
+    at_first = np.zeros((24, 4))
+    at_first[:, 0] = 1e-22
+    expected = 1e24 / 2 * 1e-22 / (2 * math.pi * 1e6) ** 2
+    assert noise.phase_psd(isf, at_second, [1e6])[0] == pytest.approx(expected, rel=1e-9)
+    assert noise.phase_psd(isf, at_first, [1e6])[0] == pytest.approx(0, abs=1e-30)
+
+
+def test_flicker_rides_on_dc_part():
+    offsets = np.array([1e4, 1e6])
+    baseband = np.tile(1e-18 / offsets, (24, 1))
+    harmonic = np.zeros((24, 8))
+    density = noise.phase_psd(1e12 * np.cos(PHASES), harmonic, offsets, baseband, dc=2e11)
+    expected = (2e11) ** 2 * 1e-18 / offsets / (2 * np.pi * offsets) ** 2
+    assert density == pytest.approx(expected, rel=1e-9)
+    assert noise.phase_psd(1e12 * np.cos(PHASES), harmonic, offsets, baseband, dc=0.0) == \
+        pytest.approx([0, 0], abs=1e-30)
+
+
+def test_phase_psd_rejects_bad_input():
+    with pytest.raises(noise.NoiseError):
+        noise.phase_psd(np.ones(24), np.ones((24, 8)), [1e6], np.ones((24, 2)), 1.0)
+    with pytest.raises(noise.NoiseError):
+        noise.phase_psd(np.ones(24), -np.ones((24, 8)), [1e6])
+    with pytest.raises(noise.NoiseError):
+        noise.phase_psd(np.ones(24), np.full((24, 8), np.nan), [1e6])
+    with pytest.raises(noise.NoiseError):
+        noise.phase_psd(np.ones(24), np.ones((24, 12)), [1e6])
+    with pytest.raises(noise.NoiseError):
+        noise.phase_psd(np.ones(24), np.ones((23, 8)), [1e6])
+
+
+# sensitivity from kicks
+def synthetic_edges(steps, kick_phases, period=200e-12, cycles=120, drift=2e-4):
+    """Rising zeros of a slowly drifting oscillator, quiet and jumping at each kick."""
+    count = np.arange(cycles, dtype=float)
+    quiet = count * period * (1 + drift * count / cycles)
+    kicked = quiet.copy()
+    kicks = []
+    for index, (step, phase) in enumerate(zip(steps, kick_phases)):
+        cycle = 6 + 5 * index
+        kicks.append(quiet[cycle] + phase / (2 * np.pi) * period)
+        kicked[cycle + 1:] -= step / (2 * np.pi) * period
+    return kicked, quiet, np.array(kicks)
+
+
+def test_kick_response_recovers_steps():
+    kick_phases = np.linspace(0.2, 6.0, 20)
+    steps = 0.01 * np.cos(kick_phases) + 0.002
+    kicked, quiet, kicks = synthetic_edges(steps, kick_phases)
+    phases, found, period = noise.kick_response(kicked, quiet, kicks)
+    assert period == pytest.approx(200e-12, rel=1e-3)
+    assert phases == pytest.approx(kick_phases, abs=2e-3)
+    assert found == pytest.approx(steps, abs=1e-5)
+
+
+def test_earlier_edges_are_a_phase_advance():
+    kick_phases = np.full(20, 1.0)
+    kicked, quiet, kicks = synthetic_edges(np.full(20, 0.02), kick_phases)
+    assert noise.kick_response(kicked, quiet, kicks)[1] == pytest.approx(np.full(20, 0.02), rel=1e-3)
+    kicked, quiet, kicks = synthetic_edges(np.full(20, -0.02), kick_phases)
+    assert noise.kick_response(kicked, quiet, kicks)[1] == pytest.approx(np.full(20, -0.02), rel=1e-3)
+
+
+def test_kick_response_rejects_bad_runs():
+    kicked, quiet, kicks = synthetic_edges(np.zeros(20), np.full(20, 1.0))
+    with pytest.raises(noise.NoiseError):
+        noise.kick_response(kicked[:50], quiet[:50], kicks)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_response(kicked - 80e-12, quiet, kicks)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_response(kicked, quiet, kicks[:2])
+
+
+def test_fourier_fit_and_value():
+    phases = np.linspace(0, 2 * np.pi, 30, endpoint=False) + 0.1
+    values = 1 + 2 * np.cos(phases) - 0.5 * np.sin(2 * phases)
+    coefficients = noise.fourier_fit(phases, values, 3)
+    assert coefficients == pytest.approx([1, 2, 0, 0, -0.5, 0, 0], abs=1e-9)
+    assert noise.fourier_value(coefficients, [0.0, np.pi / 4]) == pytest.approx([3, 1 + math.sqrt(2) - 0.5])
+    with pytest.raises(noise.NoiseError):
+        noise.fourier_fit(phases[:5], values[:5], 3)
+
+
+def test_odd_fit_drops_even_terms():
+    phases = np.linspace(0, 2 * np.pi, 16, endpoint=False) + 0.2
+    values = 0.3 + 2 * np.cos(phases) + np.sin(2 * phases) - 0.4 * np.cos(3 * phases)
+    coefficients = noise.fourier_fit(phases, values, 3, odd=True)
+    assert coefficients == pytest.approx([0, 2, 0, 0, 0, -0.4, 0], abs=1e-9)
+
+
+# integration
+def test_flat_spectrum_jitter():
+    frequencies = np.array([1e3, 1e8])
+    density = np.full(2, 2e-10)  # L = -100 dBc/Hz
+    assert noise.dbc(density) == pytest.approx([-100, -100])
+    jitter = noise.jitter_s(frequencies, density, 5e9, 1e4, 40e6)
+    assert jitter == pytest.approx(math.sqrt(2e-10 * (40e6 - 1e4)) / (2 * math.pi * 5e9), rel=1e-9)
+    assert jitter * 1e12 == pytest.approx(2.8465, abs=1e-3)
+
+
+def test_power_law_integration():
+    frequencies = np.array([1e3, 1e5, 1e7])
+    assert noise.integrate(frequencies, 1e-2 / frequencies ** 2, 1e4, 1e6) == pytest.approx(1e-2 * (1e-4 - 1e-6))
+    assert noise.integrate(frequencies, 1e-6 / frequencies, 1e4, 1e6) == pytest.approx(1e-6 * math.log(100))
+
+
+def test_integration_rejects_bad_input():
+    with pytest.raises(noise.NoiseError):
+        noise.integrate([1e3, 1e5], [1e-10, 0], 1e3, 1e5)
+    with pytest.raises(noise.NoiseError):
+        noise.integrate([1e5, 1e3], [1e-10, 1e-10], 1e3, 1e5)
+    with pytest.raises(noise.NoiseError):
+        noise.integrate([1e3, 1e5], [1e-10, 1e-10], 1e2, 1e5)
+    with pytest.raises(noise.NoiseError):
+        noise.jitter_s([1e3, 1e5], [1e-10, 1e-10], 0, 1e3, 1e5)
+
+
+# loop
+def test_locked_transfers_at_the_extremes():
+    loop = Loop(200e-6, 276e6, 8.27e3, 52.2e-12, 1.5e-12)
+    result = noise.locked(loop, [1e3, 1e9], {"osc": ("vco", 1e-10), "ref": ("reference", 1e-14)})
+    # the loop passes the reference times N inside its band and the oscillator outside it
+    assert result["ref"][0] == pytest.approx(32 ** 2 * 1e-14, rel=1e-3)
+    assert result["osc"][1] == pytest.approx(1e-10, rel=1e-3)
+    assert result["osc"][0] < 1e-16
+    with pytest.raises(noise.NoiseError):
+        noise.locked(loop, [1e3], {"x": ("divider", 1.0)})
+    with pytest.raises(noise.NoiseError):
+        noise.locked(loop, [1e3], {"x": ("pump", -1.0)})
+
+
+def test_shares_in_both_orders():
+    assert noise.shares({"a": 3.0, "b": 1.0}) == pytest.approx({"a": 75.0, "b": 25.0})
+    assert noise.shares({"b": 1.0, "a": 3.0}) == pytest.approx({"a": 75.0, "b": 25.0})
+    with pytest.raises(noise.NoiseError):
+        noise.shares({"a": 0.0})
+
+
+def test_edge_jitter_to_phase():
+    # 1 ps at 156.25 MHz spread over half the rate
+    assert noise.edge_phase_psd(1e-12, 156.25e6) == pytest.approx(1.2337e-14, rel=1e-4)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_phase_psd(-1e-12, 156.25e6)
+
+
+def test_thermal_noise():
+    assert noise.thermal(1e3, 300) == pytest.approx(1.6568e-17, rel=1e-4)
+
+
+# ngspice raw files
+def test_read_ascii_noise_plot():
+    table = noise.read_raw(CASES / "noise_plot.raw")
+    assert table["frequency"] == pytest.approx([1e4, 1e6])
+    densities = noise.device_densities(table)
+    assert set(densities) == {"m.x1.m1", "r.x1.r2"}
+    assert densities["m.x1.m1"] == pytest.approx([6.5e-8, 6.7e-9])
+
+
+def test_read_binary_transient(tmp_path):
+    path = tmp_path / "wave.raw"
+    header = ("Title: t\nDate: now\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n"
+              "No. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n")
+    values = np.array([[0.0, 1.0], [1e-9, 2.0], [2e-9, -1.0]], dtype="<f8")
+    path.write_bytes(header.encode() + values.tobytes())
+    table = noise.read_raw(path)
+    assert table["v(a)"] == pytest.approx([1.0, 2.0, -1.0])
+    path.write_bytes(header.encode() + values.tobytes()[:40])
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(path)
+
+
+def test_read_raw_rejects_missing_and_garbled(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(tmp_path / "absent.raw")
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(CASES / "noise_garbled.raw")
+    text = tmp_path / "plain.txt"
+    text.write_text("1 2 3\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(text)
+    with pytest.raises(noise.NoiseError):
+        noise.device_densities({"frequency": np.ones(2), "onoise_spectrum": np.ones(2)})
+
+
+# plot table
+def test_plot_table_read_and_rejected(tmp_path):
+    good = tmp_path / "phase_noise.csv"
+    good.write_text("offset_hz,osc_dbc,total_dbc\n1e4,-150,-100\n1e6,-120,-110\n")
+    offsets, columns = plot_noise.read(good)
+    assert offsets == [1e4, 1e6]
+    assert columns["total_dbc"] == [-100, -110]
+    bad = tmp_path / "bad.csv"
+    bad.write_text("offset_hz,osc_dbc,total_dbc\n1e4,-150,x\n1e6,-120,-110\n")
+    with pytest.raises(ValueError):
+        plot_noise.read(bad)
+    with pytest.raises(ValueError):
+        plot_noise.read(tmp_path / "absent.csv")

@@ -1,43 +1,144 @@
 # Sequencer and modes
 
-The sequencer is the logic that brings fujclk from reset to lock and keeps it there. It is written in SystemVerilog and arrives with v0.2. Until then the transistor benches drive its outputs (tail code, band code, hold, preset, div_rst, the detector reset, gate_en, bypass, pd) from sources, starting from the codes that the sequencer would have chosen. This page is the description that the logic and its self-checking bench are built to.
+The sequencer brings fujclk from reset to lock, keeps it there through a loss of the reference, and carries the register block for the modes. It is synthesisable SystemVerilog in logic/, one module a file, with fujclk_ctrl at the top. Icarus 13 (-g2012), Yosys with read_slang and Verilator lint all read it. Registers end in _q and _d, and always_ff and always_comb are kept apart. It has no latch and no initial block.
 
-The logic runs on lclk, the reference divided by two (78.125 MHz). The band counter runs on cclk, the oscillator divided by 64, because a clock of the same rate as lclk cannot be counted by sampling it.
+| module | function |
+|---|---|
+| fujclk_ctrl | top: lclk divider, synchronisers, the delayed pump release, output merging |
+| fujclk_seq | start-up, band search, loop close, lock detection, reference loss and power-down, on lclk |
+| fujclk_meter | count windows on lclk, their settle and drain times, capture of the count |
+| fujclk_counter | band counter on cclk, gated by the window synchronised from lclk |
+| fujclk_watchdog | reference watchdog on cclk |
+| fujclk_regs | register block |
+| fujclk_sync, fujclk_reset_sync | two-stage synchroniser, reset synchroniser |
+| fujclk_ctrl_cosim | d_cosim wrapper with one input and one output vector |
+
+## Clocks and resets
+
+Three clocks are used. The reference clocks the lclk divider and two flip-flops that release the pump one reference period after a loop close. lclk is the reference divided by two (78.125 MHz) and clocks the sequencer, the meter and the registers. cclk is the oscillator divided by 64 (78.125 MHz at 5.0 GHz) and clocks only the band counter and the watchdog. A clock of the same rate as lclk cannot be counted by sampling it, so the counter runs on cclk itself.
+
+rst_n is asserted asynchronously and released through a reset synchroniser in each domain. The cclk domain stays in reset until cclk runs. The watchdog is also held in reset whenever the sequencer is not watching (watch low), because its flags must clear while cclk is stopped by div_rst or power-down.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| ref_clk | in | 156.25 MHz reference (ref in the SPICE views; `ref` is a SystemVerilog keyword) |
+| cclk | in | oscillator divided by 64 |
+| rst_n | in | asynchronous reset, active low |
+| amp_ok, amp_high | in | amplitude flags of the peak detector, asynchronous |
+| late | in | pump flag for an UP or DN pulse longer than about 1.5 ns, asynchronous |
+| reg_we, reg_addr[2:0], reg_wdata[7:0] | in | register write port, sampled on the rising edge of lclk |
+| lclk | out | logic clock, reference divided by two |
+| reg_rdata[7:0] | out | register read data, decoded from reg_addr without a clock |
+| lock, lol | out | lock and sticky loss of lock |
+| tail[2:0], band[3:0] | out | tail current code and band code (1 switches a bank capacitor in) |
+| icp[1:0] | out | pump current code |
+| hold, preset | out | pump hold, vtune preset to 0.85 V |
+| arm | out | enables the pump's fast hold |
+| late_clr | out | clears the pump's late flag |
+| pfd_rst, div_rst | out | detector reset, divider reset |
+| gate_en, bypass, pd | out | lane gates, reference bypass, power-down |
+| cal_fail | out | calibration failure (status, also brought out for benches) |
 
 ## Start-up in PLL mode
 
-| step | what happens | budget |
-|---|---|---|
-| bias | bias and pump powered, tail code 0, pump held, vtune preset to 0.85 V | 0.5 us |
-| ramp | tail code rises one step at a time from 1 until amp_ok is seen | 2 us |
-| coarse search | binary search of the band at vtune 0.85 V, counting cclk in a window timed by lclk | part of 11 us |
-| trim | tail code rises until amp_high and steps back one; the top code without amp_high is a legal end | 1.5 us |
-| final decision | the band nearest 5.0 GHz is chosen from a count over at least 400 lclk cycles, then amp_high is checked once more | rest of 11 us |
-| close | detector held in reset while div_rst is released on a reference edge, pump released one reference period later | |
-| lock | lock is declared when the frequency count agrees and the detector pulses stay short for a set number of cycles | 3 + 3.3 us |
+After reset release, or after a new calibration is requested, the sequencer runs the steps below. Times are in lclk cycles of 12.8 ns.
 
-The trim comes before the final band decision. The trim raises the core current, which changes the average capacitance of the pair and the varactors and so moves the frequency, and a band chosen before the trim would not see that move. If amp_high is set after the final decision, the code steps back one and the decision is counted again.
+| step | what happens | lclk cycles | time |
+|---|---|---|---|
+| bias | tail code 0, pump held, vtune preset, dividers and detector in reset | 40 | 0.51 us |
+| ramp | tail code rises from 1 until amp_ok is seen | 16 a code | up to 1.43 us |
+| trim | tail code rises until amp_high and steps back one; the top code without amp_high is a legal end | 16 a code | up to 1.23 us |
+| coarse search | band bits 3 to 1 by binary search, one 64-cycle window each | 3 x 80 | 3.07 us |
+| fine counts | the odd code left by the search and its neighbour across the target, 400-cycle windows | 2 x 416 | 10.65 us |
+| amplitude check | amp_high steps the tail back one code, without a recount | 9 | 0.12 us |
+| close | detector and dividers in reset, then div_rst and pfd_rst released together on an lclk edge | 4 | 0.05 us |
+| lock | a full 256-cycle window with the right count and no late flag | 268 | 3.43 us |
 
-If no tail code gives amp_ok, the sequencer stops in calibration failure. If lock is not declared within the timeout after the loop closes, the band is counted again with the loop closed and stepped by one, and a second failure is a calibration failure. Loss of lock sets the sticky flag lol.
+The trim runs before the band search, so the band is chosen at the amplitude that the oscillator will run at. The trim raises the core current, which moves the frequency, and a band chosen before it would not see that move. If amp_high is already set at the first code that gives amp_ok, that code is kept. The tail never steps back below it.
+
+The band search runs at the mid band (8) for the ramp and trim, with the pump held and vtune preset to 0.85 V. A higher band code is a lower frequency. Each coarse window of 64 lclk cycles keeps a band bit when the cclk count reaches 64, that is when the oscillator is at or above 5.0 GHz. After three decisions the search leaves an even code and the code above it. The odd code is counted over 400 cycles (12.5 MHz a count). Its neighbour across the target is then counted the same way: the code above when the count reached 400, the code below when it did not. The band whose count is nearer to 400 is kept, and a tie keeps the first. Both counts can fall on the same side of 400 when a band tested in the coarse search lay within one coarse count (78 MHz) of the target and was misjudged. The band then steps on toward the target, without another count, by the remaining error divided by the step between the two counts, rounded and at most two bands. A count window in which amp_ok fell, or in which cclk never echoed the window, is void. The tail then steps up one code and the same band is counted again. A void window at the top tail code is a calibration failure.
+
+The loop closes with the detector held in reset while div_rst is released on a reference edge. hold and preset pass through flip-flops on the reference, so the pump is released one reference period after div_rst. The lock window then starts. The counter's window is synchronised into the cclk domain, and cclk's echo of it comes back through two flip-flops. Lock is declared when a window of 256 lclk cycles counts 256 cclk cycles within one count and no late flag was sampled in it. A late flag restarts the window at once. lock, arm and gate_en rise together.
+
+late is sampled on every rising edge of lclk through two flip-flops. late_clr is high while lclk is high and the reference is low, that is in the second half of the first reference period of each lclk cycle. Each sample therefore covers the detector comparison at the reference edge where lclk falls.
+
+## Loss of lock and timeout
+
+In lock, four late samples in a row or a window count more than two away from 256 clear lock and set lol. The loop stays closed and the lock window runs again. lol is sticky and is cleared only by reset or by the lol_clear command.
+
+If lock is not declared within 768 lclk cycles (9.8 us) of a loop close, the band is counted over 400 cycles with the loop closed. The band steps one code toward the target (up when the count reached 400, down when it did not), vtune is preset again and the loop closes again. A second timeout, a void recount or a step beyond band 0 or 15 is a calibration failure. Lock clears the retry, so a later relock gets its own recount.
+
+In calibration failure the tail code is 0, the pump is held, vtune is preset and cal_fail is set. Reference bypass still works. A recalibration command, power-down and wake-up, or reset starts the sequence again.
 
 ## Reference loss
 
-While locked, the pump stops itself on an UP or DN pulse longer than about 1.5 ns, so vtune moves by less than 25 mV when the reference stops. That fast hold acts only while lock is high. A watchdog on cclk confirms the loss from a ref/8 toggle sampled through two flip-flops, because lclk stops with the reference.
+Reference loss is caught twice. The pump's own fast hold acts first: while arm is high, an UP or DN pulse longer than about 1.5 ns tri-states the pump. arm rises at the first lock and stays high through any later loss and relock. Only reset, power-down and a new calibration clear it, so a second loss during a relock is held too.
 
-On a confirmed loss the watchdog first sets a latched pump hold and only then clears lock and sets lol. The pump's own fast hold ends with lock, and DN stays high while the reference is missing, so without the latched hold the pump would pull vtune out of the window in about 50 ns. The latched hold is released only after the reference has returned and div_rst has realigned the divider. The loop then relocks from the held codes, and relock is judged on the phase error.
+The watchdog confirms the loss in the cclk domain, because lclk stops with the reference. It samples bit 1 of a two-bit lclk counter, a ref/8 toggle that changes every 25.6 ns, through two flip-flops. Four cclk cycles without a change are a loss. The watchdog then sets its latched hold, and one cclk cycle later it clears lock and sets lol on the outputs. The lanes stay clocked, since gate_en and the oscillator are left alone.
 
-A reference loss before the first lock voids the calibration in progress. A count window that stays open while lclk is stopped reads the oscillator far too fast and would steer the search to a band several steps too low. The count is discarded, and the whole calibration starts again when the reference returns.
+When the reference returns, the sequencer sees the watchdog's flag through two lclk flip-flops. After the first lock it keeps the band and tail codes, sets its own hold and lol, and asserts div_rst and pfd_rst. One cycle later it stops watching, which clears the watchdog's flags. After four cycles, and once the flag reads clear, div_rst and pfd_rst are released on an lclk edge and the pump follows one reference period later. vtune is not preset, so the loop relocks from the held codes and the held tuning voltage.
 
-The lane clocks keep running through a reference loss.
+A reference loss before the first lock voids the calibration in progress. A count window that stays open while lclk is stopped reads the oscillator far too fast and would steer the search several bands too low. The count is discarded, and the whole calibration starts again from the bias step when the reference returns. lol is not set, since there was no lock to lose.
 
 ## Modes
 
 | mode | behaviour |
 |---|---|
 | PLL | normal operation after the start-up sequence |
-| reference bypass | I and Q carry ref, Ib and Qb its complement, switched glitch-free in both directions |
-| power-down | tail code 0, pump and bias off, dividers in reset, lane outputs held low, registers kept |
+| reference bypass | bypass is set and the output gate passes the reference; the loop keeps running and stays locked |
+| power-down | gate_en cleared, then tail code 0, pump held, detector and dividers in reset and pd set four lclk cycles later; registers kept |
 
-Reference bypass needs only the reference. It works with the oscillator stopped, after a calibration failure, and before lock. The output gate clears its PLL side asynchronously whenever the oscillator is not running (amp_ok low) and enables the bypass side from ref alone.
+Reference bypass needs only the reference. It works with the oscillator stopped, after a calibration failure and before lock. bypass is low in power-down.
 
-Power-down first clears gate_en and waits four lclk cycles, then sets tail code 0 and turns off the pump and bias. The output gates also clear asynchronously, the clock buffers' inputs are pulled to ground and the dividers reset asynchronously, so every lane rests low. On wake-up the gates open only after lock.
+Power-down first clears gate_en, arm and lock, and waits four lclk cycles (51.2 ns) before it sets pd and tail code 0. The output gates also clear asynchronously, the clock buffers' inputs are pulled to ground and the dividers reset asynchronously, so every lane rests low. When you write PLL or bypass mode again, a full calibration runs, and gate_en opens only at its lock.
+
+## Register map
+
+Writes take effect on the rising edge of lclk while reg_we is high. Unused bits and addresses 5 to 7 read 0. Commands read back as 0.
+
+| address | field | bits | reset | access | effect |
+|---|---|---|---|---|---|
+| 0 | mode | 1:0 | 00 | RW | 00 PLL, 01 reference bypass, 10 or 11 power-down |
+| 0 | icp | 3:2 | 01 | RW | pump current: 00 150 uA, 01 200 uA, 10 250 uA, 11 300 uA |
+| 1 | recal | 0 | 0 | W | 1 starts a new calibration, ignored in power-down |
+| 1 | lol_clear | 1 | 0 | W | 1 clears lol |
+| 2 | lock | 0 | 0 | R | loop locked |
+| 2 | lol | 1 | 0 | R | sticky loss of lock |
+| 2 | cal_fail | 2 | 0 | R | calibration failed |
+| 2 | arm | 3 | 0 | R | fast hold enabled, lanes gated on |
+| 3 | band | 3:0 | 1000 | R | band code in use |
+| 3 | tail | 6:4 | 000 | R | tail code in use |
+| 4 | state | 3:0 | 0000 | R | sequencer state, as in the table below |
+
+The reset values give PLL mode with the 200 uA pump code, so a release of rst_n alone starts the sequence.
+
+| state | name | state | name |
+|---|---|---|---|
+| 0 | bias | 7 | lock wait |
+| 1 | ramp | 8 | locked |
+| 2 | trim | 9 | recount |
+| 3 | coarse search | 10 | gates off |
+| 4 | fine counts | 11 | power-down |
+| 5 | amplitude check | 12 | calibration failure |
+| 6 | close | | |
+
+## Building and checking
+
+`make logic-image` builds the Icarus image build/logic/fujclk_ctrl.vvp that model/ctrl_cosim.spice loads through d_cosim. `make logic-reset` runs the reset test, `make logic-lint` runs Verilator, and `make logic-synth` synthesises the logic with Yosys and fails on any latch. `make logic` runs all four.
+
+The subcircuit ctrl_cosim in model/ctrl_cosim.spice has the ports of fujclk_ctrl as single-bit nets, followed by vdd and vss. Its parameter supply sets the bridge levels (switching at half of it), and image gives the path of the Icarus image, relative to the folder that ngspice runs in unless you give it whole. Note that d_cosim lists the bits of a vector from the top bit down.
+
+The logic bench (`signoff sim signoff/fujclk.toml logic`) closes the sequencer's loops around the behavioural loop of model/pll_analog.spice with the typical corner's fitted values. It builds its own Icarus image and OSDI files, runs the reset test and the synthesis, and runs four decks on the harness benches/logic_harness.sp. It prints each case's failures and the figures failures, cases, unknown_outputs and latches. A latch or an unknown output after reset counts as a failure too.
+
+| deck | cases |
+|---|---|
+| logic_start.sp | normal start; bypass and back in lock; a 1 us reference loss in lock; a second 1 us loss 1 us after the reference returns; power-down and wake-up; amp_high forced after the wake-up calibration's final decision |
+| logic_fail.sp | no tail code starts the oscillator (the bench holds the model's tail inputs at 0), then bypass |
+| logic_early_loss.sp | a 1 us reference loss during the first fine count, before the first lock |
+| logic_no_lock.sp | Kvco cut to 5 MHz/V, so that no band locks: the timeout, the recount with the loop closed, and the loop closed again one band over |
+
+The harness forces amp_high only while the state register reads 5 to 8, that is from the amplitude check to lock, so the force always comes after the final band decision. It measures the held tuning voltage on the loop filter's C1 node, because vtune itself carries the pump's charge on C2 for the 1.5 ns before the fast hold acts.
+
+`make logic-sequence` runs logic/tb_sequence.sv, a short Icarus testbench on an idealised oscillator. It covers the same start, loss and power-down sequence in under a second. It also covers a band that cannot lock, which the recount steps past, and two neighbouring bands that cannot lock, where the second timeout ends in calibration failure. The logic bench stops after the recount, so the second timeout is shown by this testbench only.

@@ -1,10 +1,12 @@
-# Divider margin over the oscillator's top frequency at the slow corner (open)
+# Divider margin over the oscillator's top frequency at the slow corner
 
 ## Seen
-The divider check deck drives the chain at 1.1 times the highest oscillator frequency of each corner. At ss_1v71_125C, 5.66 GHz, the Ib and Qb phases stop toggling (Ib reaches only 0.68 V) and the A-to-B ratio reads 2.3. At 5.0 GHz the same corner gives clean phases and an A-to-B ratio of 0.95.
+The divider check deck drove the chain at 1.1 times the highest oscillator frequency of each corner. At ss_1v71_125C, 5.66 GHz, the Ib and Qb phases stopped toggling (Ib reached only 0.68 V). The divider bench's margin sweep later showed the same corner failing at 1.05 times its top frequency of 5.16 GHz, at both the trimmed swing (0.3 V a side) and the amp_ok swing (0.15 V a side).
 
 ## Cause
-The stage-B flops of qdiv sit near their toggle limit at ss and 125 C. The oscillator's own top frequency at ss is 5.14 GHz, so the divider follows every band the oscillator can reach, but with under 10 % margin.
+Two things ran out at once. The clocks from vco_buf swung only from 0.13 to 1.55 V at 5.7 GHz, because the 850 ohm series resistor at its output and the qdiv clock input made a pole near the clock frequency. With the low clock level at 0.15 V and above, the Y precharge PMOS of each flop (2 um) could not restore Y within the clock-low half, so Z fell only part way and the next toggle was missed.
 
-## Status
-Open. The divider bench of v0.2 (bench_qdiv in signoff/pending) is the place to measure the toggle limit by a frequency sweep and to widen stage B if the margin stays under 10 %.
+## Fix
+The series resistor is now 490 ohm, which still keeps the clock within the rails at ff_1v89_m40C, and the Y precharge PMOS of all four flops is 3 um. Wider stacks, a wider stage-3 PMOS and a wider toggle input were tried and made the margin worse, because their clock and Z loads cost more than their drive gained. The self-bias resistors of vco_buf went from 28 to 16 kohm, so the buffer settles within 4 ns of a start at ss and a short bench reads a settled duty cycle.
+
+Divider bench, margin sweep in steps of 0.1 (schematic): 1.1 at ss_1v71_125C (1.2 fails at both swings), 1.3 at tt_1v80_27C and at ff_1v89_m40C, which is the top of the sweep. The slow corner therefore meets the rule with less than 0.1 to spare.

@@ -8,3 +8,5 @@ With the body on vtune, a gate that swings below vtune accumulates holes and its
 
 ## Fix
 The pieces that tune the low end keep a grounded body, which cannot accumulate at these gate voltages and stays inside the oxide limit at a low bias. The pieces that tune the high end sit in the vtune well on high taps. All four are nfet_01v8_lvt, so the high taps can stay at or below 11/12 of vdda.
+
+The pieces were later changed to nfet_01v8, the specification's device, on a 24-unit ladder with a fifth piece in the well (osc-varactor-tap-oxide.md, osc-varactor-cold-kvco-dip.md). The grounded-body split was kept for the same reason.
