@@ -5,13 +5,15 @@ CONFIG := signoff/fujclk.toml
 CORNER ?= tt_1v80_27C
 SIM := build/signoff/fujclk.sim
 
-.PHONY: setup test pytest signoff loop loop-whole vco power gate tables clean
+.PHONY: setup build test pytest signoff loop loop-whole vco power gate tables clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-# the tests: Python measurements, then the whole sign-off
-test: setup pytest signoff
+# the tests: the logic and the model built from source, Python measurements, then the whole sign-off
+test: setup build pytest signoff
+
+build: logic model-osdi
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -27,7 +29,7 @@ loop: setup
 	grep -E '^[a-z0-9_]+ = ' $(SIM).loop/spec/loop/$(CORNER)/command.log || status=1; \
 	exit $$status
 
-# the whole transistor deck settling, about three hours of CPU at typical with Sparse 1.3
+# the whole transistor deck settling, about two hours of CPU at typical with Sparse 1.3
 loop-whole: setup
 	status=0; signoff sim $(CONFIG) loop_whole --corner $(CORNER) || status=$$?; \
 	$(PYTHON) tools/plot_lock.py $(SIM).loop_whole/spec/loop_whole/$(CORNER)/lock.csv \
@@ -107,4 +109,4 @@ model: setup model-osdi
 noise: setup
 	-signoff sim $(CONFIG) noise --corner $(CORNER)
 	$(PYTHON) tools/plot_noise.py $(SIM).noise/spec/noise/$(CORNER)/phase_noise.csv --out doc/phase_noise.png \
-		--title "noise bench, $(CORNER), schematic: locked L(f) by source, an estimate"
+		--title "noise bench, $(CORNER), schematic, estimate"

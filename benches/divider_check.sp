@@ -1,8 +1,9 @@
 * divider chain from a tank-like drive
 
-* The stress rate is 1.1 times the highest oscillator frequency of the corner (5.14, 5.39 and
-* 5.63 GHz at ss, tt and ff), which the corner is told by its supply.
-.param fnom=5.0e9 fstress={vdd < 1.75 ? 5.66e9 : (vdd < 1.85 ? 5.93e9 : 6.2e9)}
+* The stress rate is 1.1 times the highest oscillator frequency of the corner (5.16, 5.38 and
+* 5.56 GHz at ss, tt and ff in the divider bench), which the corner is told by its supply. The
+* divider bench's margin sweep is the check that a row reads.
+.param fnom=5.0e9 fstress={vdd < 1.75 ? 5.67e9 : (vdd < 1.85 ? 5.92e9 : 6.12e9)}
 .param freq=fnom amp=0.3
 .param t_reset=2n t_release=5.02n t_settle=6n t_stop=20.5n
 .csparam vdd={vdd} fnom={fnom} fstress={fstress}

@@ -311,9 +311,10 @@ def start_cases(trace, params):
     case.check(forced is not None and close is not None and forced < close,
                f"amp_high forced at {us(forced)}, loop closed at {us(close)}")
     if relock is not None and forced is not None:
-        before, after = trace.code("tail", 3, forced - 20e-9), trace.code("tail", 3, relock + 20e-9)
+        # the force begins with the step after the decision, which the decision's band change enters
+        before, after = trace.code("tail", 3, forced + 20e-9), trace.code("tail", 3, relock + 20e-9)
         case.check(after == before - 1, f"tail code {before} before amp_high and {after} at lock, one step back expected")
-        case.check(trace.code("band", 4, relock + 20e-9) == trace.code("band", 4, forced - 20e-9),
+        case.check(trace.code("band", 4, relock + 20e-9) == trace.code("band", 4, forced + 20e-9),
                    "band changed after the final decision")
         extra = (relock - wake) - normal["lock"]
         figures["amp_high_extra_us"] = extra * 1e6
@@ -345,9 +346,9 @@ def early_loss_cases(trace, params, normal_band):
     case.check(not trace.level("lock", start) and not trace.level("arm", start), "locked already when the reference stopped")
     case.check(trace.level("hold", start) and trace.level("preset", start), "pump not held during the search")
     held_tuning(case, trace, start, back, "loss before lock")
-    restart = trace.first("tail0", False, back)
-    case.check(restart is not None and trace.code("tail", 3, restart + 5e-9) == 0 and restart - back < 200e-9,
-               f"calibration not restarted on the return (tail code {trace.code('tail', 3, back + 200e-9)})")
+    before, after = trace.code("tail", 3, start - 10e-9), trace.code("tail", 3, back + 200e-9)
+    case.check(before > 0 and after == 0,
+               f"calibration not restarted on the return (tail code {before} before the loss, {after} after)")
     lock = trace.first("lock", True, back)
     case.check(lock is not None and lock - back <= LOCK_BUDGET, f"lock at {us(lock)}, reference back at {us(back)}")
     if lock is not None:
@@ -358,7 +359,7 @@ def early_loss_cases(trace, params, normal_band):
 
 
 def no_lock_cases(trace, params):
-    """Kvco cut so that no band locks: a timeout, then a recount that closes the loop one band over."""
+    """A leaking filter that no band locks: a timeout, then a recount that closes the loop one band over."""
     reset = params["reset_release"]
     case = Case("band_cannot_lock")
     end = trace.time[-1]

@@ -1,4 +1,4 @@
-* logic bench: no band can lock, so the first timeout recounts and closes the loop one band over
+* logic bench: a leaking filter that no band can lock, so the timeout recounts and closes the loop one band over
 
 .param reset_release=100n tail_works=1
 .param bypass_on=1 bypass_off=1.1 pd_on=1.2 pd_off=1.3
@@ -7,8 +7,8 @@
 
 .include logic_includes.spice
 
-* Kvco cut to 5 MHz/V after the fitted values, so that the loop pulls vtune only a few MHz
-.param model_kvco=5e6
+* a 1 kOhm leak from vtune to ground, more than the pump can hold up, so that no band locks
+rleak vtune 0 1k
 
 .control
 pre_osdi fujclk_osc.osdi

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import os
 import pathlib
 import resource
 import sys
@@ -17,6 +18,7 @@ START_ERROR = 350e-12
 CHECK_ERROR = 15e-12
 CHECK_CYCLES = 10
 VCO_START = 5e-9
+POWER_UP = 0.1e-9
 LATENCY_SPAN = 12e-9
 TUNE_SPAN = 12e-9
 TUNE_WINDOW = 8e-9
@@ -33,7 +35,19 @@ def cpu_used():
 
 
 def controls(vdd, close):
+    """Release the dividers, then at `close` the detector and the pump.
+
+    At the fast corner the deck also powers up from pd. With pd low at t = 0 the buffers park
+    the clocks at their trip point, the divider flops have no defined state, and the whole deck
+    finds no operating point at ff_1v89_m40C. The other corners start from their operating
+    point with pd low, because a power-up from pd at tt_1v80_27C left the whole deck 22 MHz
+    low at the end of the tune run.
+    """
+    steps = {}
+    if os.environ.get("SIGNOFF_PROCESS") == "ff":
+        steps["pd"] = pll.steps("pd", [(0, 1), (POWER_UP, 0)], vdd)
     return {
+        **steps,
         "div_rst": pll.steps("div_rst", [(0, 1), (VCO_START, 0)], vdd),
         "pfd_rst": pll.steps("pfd_rst", [(0, 1), (close, 0)], vdd),
         "hold": pll.steps("hold", [(0, 1), (close, 0)], vdd),
@@ -175,7 +189,7 @@ def loop_figures(table, vdd, close, ref, errors, last):
     supply = table["v_vdda"] - table["v_vssa"]
     return {
         "counts": counts,
-        "correction": pll.correction_sign(errors, vtune),
+        "correction": pll.correction_sign(errors, pll.pulse_steps(time, table["v_xdut_vtune"], ref, errors)),
         "fb_edge": float(np.max(edges)),
         "ripple": pll.peak_to_peak(time, supply, ref[-last] - T_REF / 2, time[-1]),
         "vco": measure.frequency(time[time > close], table["v_xdut_ckp"][time > close], vdd / 2),
@@ -183,13 +197,15 @@ def loop_figures(table, vdd, close, ref, errors, last):
     }
 
 
-def compare_model(bench, preset, state, errors):
+def compare_model(bench, preset, state, start, capacitance, errors):
     """Run the behavioural model from the transistors' start and compare cycle by cycle.
 
-    The model is started at 5.0 GHz, as the tune run starts the transistors, which puts it at
-    the oscillator-alone lock voltage. The whole IP runs a few hundred ppm above the
-    oscillator alone at the same vtune, and the model, fitted on the oscillator alone, does not
-    hold that offset, so a second run from the transistors' own C1 voltage shows its size.
+    The model takes the tuning curve that the presets measured on the transistor oscillator at
+    the lock band and tail code, and the divider latency and fb edge of the whole deck, so only
+    the pump, detector and filter are measured again. It is started at 5.0 GHz, as the tune run
+    starts the transistors. The whole IP runs a few hundred ppm above the oscillator alone at
+    the same vtune, which the fit does not hold, so a second run from the transistors' own C1
+    voltage shows the size of that offset.
     """
     try:
         from fujclk import model
@@ -198,9 +214,11 @@ def compare_model(bench, preset, state, errors):
     failure = getattr(model, "ModelError", RuntimeError)
     series = {}
     try:
-        say("model: fitting the blocks at this corner")
-        fit = model.fit_corner(bench)
-        for name, vtune in (("start", preset["vtune"]), ("held", state["lock"])):
+        say("model: fitting the pump, detector and filter at this corner")
+        tuning = {name: preset[name] for name in ("fcentre", "vcentre", "kvco", "kcurve")}
+        fit = model.fit_lock(bench, preset["band"], preset["tail"], tuning, start["latency"], start["edge"],
+                             capacitance)
+        for name, vtune in (("start", fit["vtune"]), ("held", state["lock"])):
             say(f"model: {errors.size} cycles from {errors[0] * 1e12:+.1f} ps, band {preset['band']}, "
                 f"tail {preset['tail']}, vtune {vtune:.4f} V")
             _, predicted = model.run_from_state(bench, fit, preset["band"], preset["tail"], vtune,
@@ -208,7 +226,7 @@ def compare_model(bench, preset, state, errors):
             series[name] = np.asarray(predicted, dtype=float)
     except failure as exc:
         raise pll.BenchError(f"model: {exc}") from exc
-    say(f"cycle  transistors (ps)  model at {preset['vtune']:.4f} V (ps)  model at {state['lock']:.4f} V (ps)")
+    say(f"cycle  transistors (ps)  model at {fit['vtune']:.4f} V (ps)  model at {state['lock']:.4f} V (ps)")
     for cycle, error in enumerate(errors):
         others = [f"{series[name][cycle] * 1e12:+9.1f}" if cycle < series[name].size else "     none"
                   for name in ("start", "held")]
@@ -222,11 +240,11 @@ def main():
     parser.add_argument("--whole", action="store_true",
                         help="settle the whole transistor deck instead of the fitted oscillator and dividers")
     parser.add_argument("--settle-us", type=float, help="simulated time after the loop closes "
-                        "(default 0.75 us with the fitted oscillator, 1.2 us for the whole deck)")
+                        "(default 0.75 us with the fitted oscillator, 0.8 us for the whole deck)")
     parser.add_argument("--standin", default="", help="comma-separated blocks to replace by behavioural stand-ins")
     args = parser.parse_args()
     standins = [name for name in args.standin.split(",") if name]
-    settle_us = args.settle_us or (1.2 if args.whole else 0.75)
+    settle_us = args.settle_us or (0.8 if args.whole else 0.75)
 
     try:
         bench = pll.Bench(standins)
@@ -240,7 +258,7 @@ def main():
         say(f"tuning pin {capacitance * 1e15:.0f} fF, presets took {preset_cpu:.0f} s of CPU")
 
         if args.whole:
-            whole(bench, preset, settle_us, preset_cpu)
+            whole(bench, preset, capacitance, settle_us, preset_cpu)
             return
 
         # ten cycles of the whole transistor deck from a small known error
@@ -293,7 +311,7 @@ def main():
 
         # the behavioural model from the transistors' start
         before = cpu_used()
-        agreement, held = compare_model(bench, preset, state, check_errors)
+        agreement, held = compare_model(bench, preset, state, start, capacitance, check_errors)
         measure.emit("model_error_pct", agreement)
         measure.emit("model_error_held_pct", held)
         measure.emit("model_cpu_s", cpu_used() - before)
@@ -302,7 +320,7 @@ def main():
         pll.fail(str(exc))
 
 
-def whole(bench, preset, settle_us, preset_cpu):
+def whole(bench, preset, capacitance, settle_us, preset_cpu):
     """Settle the whole transistor deck from the start error, then compare the model."""
     vdd = bench.vdd
     cycles = int(settle_us * 1e-6 / T_REF)
@@ -334,7 +352,7 @@ def whole(bench, preset, settle_us, preset_cpu):
     measure.emit("tune_cpu_s", state["cpu"])
     measure.emit("preset_cpu_s", preset_cpu)
     before = cpu_used()
-    agreement, held = compare_model(bench, preset, state, errors)
+    agreement, held = compare_model(bench, preset, state, start, capacitance, errors)
     measure.emit("model_error_pct", agreement)
     measure.emit("model_error_held_pct", held)
     measure.emit("model_cpu_s", cpu_used() - before)

@@ -137,7 +137,7 @@ def main():
         measure.emit("kvco_mhz_v", fit["kvco_lock"] / 1e6)
         measure.emit("icp_ua", loop.icp * 1e6)
         measure.emit("mismatch_pct", 100 * (fit["up1"] - fit["dn1"]) / loop.icp)
-        measure.emit("reset_pulse_ps", fit["reset_delay"] * 1e12)
+        measure.emit("reset_pulse_ps", fit["reset_pulse"] * 1e12)
         measure.emit("late_ns", fit["late_time"] * 1e9)
         measure.emit("latency_ns", fit["latency"] * 1e9)
         measure.emit("fb_edge_ps", fit["fb_edge"] * 1e12)

@@ -1,4 +1,4 @@
-* model fit: frequency of one band at the top tail code
+* model fit: frequency and swing of one band at the top tail code
 
 .param band=4 stop=3n vtune=0.85
 
@@ -28,8 +28,8 @@ xfixture band0 band1 band2 band3 tail0 tail1 tail2 vtune div_rst divide fb cclk 
 .options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5
 
 .control
-save v(ckp)
+save v(tank_p) v(ckp)
 run
-wrdata model_band.txt v(ckp)
+wrdata model_band.txt v(tank_p) v(ckp)
 .endc
 .end

@@ -16,7 +16,7 @@ xdecap vdda vssa vddd vssd decap
 xtank tank_p tank_n tank_ct tank_coil q=10
 xtail tail_top tail_bot tail_coil
 rct tank_ct vdda 0.05
-ikick tank_n tank_p pulse(0 3m 10p 20p 20p 100p 1)
+ikick tank_n tank_p pulse(0 3m 0.2n 20p 20p 100p 1)
 
 * codes and div_rst from logic drivers
 rband0 band0 band0_in 1k
@@ -27,7 +27,11 @@ rtail0 tail0 tail0_in 1k
 rtail1 tail1 tail1_in 1k
 rtail2 tail2 tail2_in 1k
 rdiv_rst div_rst div_rst_in 1k
-vpd pd 0 0
+
+* start in power-down
+* With the buffers and dividers running, the operating point at ff finds no defined state
+* for the divider flops, so the fixture powers up from pd as the IP does.
+vpd pd 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)
 
 * hold qdiv in reset unless divide is high
 * Its input load stays, and a fit of the oscillator alone then runs about three times faster.

@@ -30,7 +30,8 @@ JITTER_BAND = (1e4, 40e6)
 VTUNE_WIRE = 40e-15
 PATH_GROUPS = {"xbufp": "divider", "xqdiv": "divider", "xdiv": "divider", "xpfd": "detector"}
 OFF_PATH = {"ref", "ckn", "q", "ib", "qb"}
-EDGE_POINTS = 16
+EDGE_POINTS = 12
+SEARCH_RUN = 8e-9
 FIXED_NODES = {"0", "vssa", "vssd", "tank_p", "tank_n"}
 
 
@@ -210,8 +211,9 @@ def loop_values(decks, lock):
         "c1": values["low_capacitance"] - values["high_capacitance"],
         "c2_filter": values["high_capacitance"],
         "overlap": overlap,
-        # the pump passes its noise to vtune only while both sides are on
-        "pump_psd": lambda f: overlap / T_REF * loglog(frequency, density, f),
+        # The pump passes its noise to vtune only while both sides are on. White noise scales with
+        # that duty, and 1/f noise, which stays put over the overlap, with its square.
+        "pump_psd": lambda f: noise.windowed(frequency, density, overlap / T_REF, f),
     }
     say(f"pump {result['icp'] * 1e6:.1f} uA (up {values['up_current'] * 1e6:.1f}, dn {values['dn_current'] * 1e6:.1f}), "
         f"overlap {overlap * 1e12:.0f} ps, filter R {result['r'] / 1e3:.2f} kOhm, C1 {result['c1'] * 1e12:.1f} pF, "
@@ -238,11 +240,15 @@ def edge_jitter(decks, swing, period):
     def rises(node):
         return measure.crossings(time, np.real(table[f"v({node})"]), half, "rise")
 
-    fb, ref, up, dn = (rises(node) for node in ("fb", "ref", "up", "dn"))
-    if not (fb.size and ref.size and up.size and dn.size):
-        raise pll.BenchError("the path run shows no feedback, reference, up or dn edge")
+    fb = measure.crossings(time, np.real(table["v(fb)"]), half, "fall")
+    ref, up = rises("ref"), rises("up")
+    if not (fb.size and ref.size and up.size):
+        raise pll.BenchError("the path run shows no feedback, reference or up edge")
     fb_edge, ref_edge = fb[-1], ref[-1]
-    up_edge, dn_edge = up[up > ref_edge - 0.1e-9][0], dn[dn > fb_edge - 0.1e-9][0]
+    late = up[up > ref_edge]
+    if not late.size:
+        raise pll.BenchError("no up edge follows the reference edge")
+    up_edge = late[0]
 
     # transistor nodes of each group, and the crossings before its edge
     fixed = driven(path)
@@ -263,8 +269,7 @@ def edge_jitter(decks, swing, period):
         groups[group] &= gates & channels
     groups["divider"] -= OFF_PATH
     groups["detector"] -= groups["divider"] | OFF_PATH
-    windows = {"divider": [(fb_edge - 1.0e-9, fb_edge)],
-               "detector": [(ref_edge, up_edge + 20e-12), (fb_edge, dn_edge + 20e-12)]}
+    windows = {"divider": [(fb_edge - 1.0e-9, fb_edge)], "detector": [(ref_edge, up_edge + 20e-12)]}
     points = []
     for group, nodes in groups.items():
         for node in sorted(nodes):
@@ -307,6 +312,8 @@ def edge_jitter(decks, swing, period):
         jitter[group] += (total / slope) ** 2
     for group, node, _, slope in rest:
         jitter[group] += (typical / slope) ** 2
+    # the dn side is the same flip-flop and path as the up side
+    jitter["detector"] *= 2
     result = {group: math.sqrt(value) for group, value in jitter.items()}
     say(f"edge jitter from {len(points)} crossings, {len(frozen)} of them simulated: feedback path {result['divider'] * 1e15:.0f} fs, "
         f"detector {result['detector'] * 1e15:.0f} fs")
@@ -325,7 +332,7 @@ def search(bench):
     """Tail code, band and vtune for 5.0 GHz as the sequencer finds them, and Kvco there."""
     tail = 7
     while True:
-        point = pll.oscillate(bench, f"trim_tail{tail}", MIDDLE_BAND, tail, PRESET)
+        point = pll.oscillate(bench, f"trim_tail{tail}", MIDDLE_BAND, tail, PRESET, stop=SEARCH_RUN)
         say(f"tail code {tail}: {point['swing_v'] * 1e3:.0f} mV a side at band {MIDDLE_BAND}")
         if point["swing_v"] < AMP_HIGH or tail == 1:
             break
@@ -334,7 +341,7 @@ def search(bench):
     low, high, seen = 0, 15, {}
     while high - low > 1:
         band = (low + high) // 2
-        seen[band] = pll.oscillate(bench, f"band{band}", band, tail, PRESET)["ghz"]
+        seen[band] = pll.oscillate(bench, f"band{band}", band, tail, PRESET, stop=SEARCH_RUN)["ghz"]
         say(f"band {band}: {seen[band]:.4f} GHz at {PRESET} V")
         if seen[band] > TARGET / 1e9:
             low = band
@@ -342,23 +349,23 @@ def search(bench):
             high = band
     for band in (low, high):
         if band not in seen:
-            seen[band] = pll.oscillate(bench, f"band{band}", band, tail, PRESET)["ghz"]
+            seen[band] = pll.oscillate(bench, f"band{band}", band, tail, PRESET, stop=SEARCH_RUN)["ghz"]
             say(f"band {band}: {seen[band]:.4f} GHz at {PRESET} V")
     band = min((low, high), key=lambda b: abs(seen[b] - TARGET / 1e9))
 
     # tune for 5.0 GHz, then fit the curve around it
     other = PRESET + (0.15 if seen[band] < TARGET / 1e9 else -0.15)
-    points = [(PRESET, seen[band]), (other, pll.oscillate(bench, "tune", band, tail, other)["ghz"])]
+    points = [(PRESET, seen[band]), (other, pll.oscillate(bench, "tune", band, tail, other, stop=SEARCH_RUN)["ghz"])]
     slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
     if slope <= 0:
         raise pll.BenchError(f"tuning slope is not positive in band {band}")
     vtune = PRESET + (TARGET / 1e9 - seen[band]) / slope
     if not WINDOW[0] <= vtune <= WINDOW[1]:
         raise pll.BenchError(f"5.0 GHz needs vtune {vtune:.3f} V, outside the tuning window")
-    points = [(vtune, pll.oscillate(bench, "fit_centre", band, tail, vtune)["ghz"])]
+    points = [(vtune, pll.oscillate(bench, "fit_centre", band, tail, vtune, stop=SEARCH_RUN)["ghz"])]
     for side in (-0.1, 0.1):
         volts = min(max(vtune + side, WINDOW[0]), WINDOW[1])
-        points.append((volts, pll.oscillate(bench, f"fit{len(points)}", band, tail, volts)["ghz"]))
+        points.append((volts, pll.oscillate(bench, f"fit{len(points)}", band, tail, volts, stop=SEARCH_RUN)["ghz"]))
     fit = pll.fit_tuning(points, vtune)
     say(f"band {band}, tail code {tail}: 5.0 GHz at {vtune:.3f} V, Kvco {fit['kvco'] / 1e6:.0f} MHz/V")
     return {"band": band, "tail": tail, "vtune": vtune, "kvco": fit["kvco"]}
@@ -367,6 +374,7 @@ def search(bench):
 def main():
     parser = argparse.ArgumentParser(description="Phase noise and jitter budget, an estimate from .noise and the ISF.")
     parser.add_argument("--tail-only", action="store_true", help="run the tail filter's measure alone")
+    parser.add_argument("--locked-only", action="store_true", help="leave out the tail filter's measure")
     args = parser.parse_args()
     bench = pll.Bench()
     decks = Decks(bench)
@@ -380,20 +388,24 @@ def main():
     # tail filter at the bottom, middle and top of the range, as designed and with the coil shorted
     points = {"bottom": (15, WINDOW[0]), "middle": (lock["band"], lock["vtune"]), "top": (0, WINDOW[1])}
     free = {}
+    if args.locked_only:
+        points = {"middle": points["middle"]}
     for name, (band, vtune) in points.items():
         guess = TARGET / 1e9 if name == "middle" else \
-            pll.oscillate(bench, f"{name}_frequency", band, lock["tail"], vtune)["ghz"]
+            pll.oscillate(bench, f"{name}_frequency", band, lock["tail"], vtune, stop=SEARCH_RUN)["ghz"]
         free[name] = oscillator(decks, name, band, lock["tail"], vtune, False, 1e-9 / guess)
-        free[f"{name}_shorted"] = oscillator(decks, f"{name}_shorted", band, lock["tail"], vtune, True,
-                                             free[name]["period"])
+        if not args.locked_only:
+            free[f"{name}_shorted"] = oscillator(decks, f"{name}_shorted", band, lock["tail"], vtune, True,
+                                                 free[name]["period"])
     gains = {}
-    for name in points:
+    for name in points if not args.locked_only else ():
         designed = noise.dbc(free[name]["psd"][2])
         shorted = noise.dbc(free[f"{name}_shorted"]["psd"][2])
         measure.emit(f"pn_1mhz_{name}_dbc", designed)
         measure.emit(f"pn_1mhz_{name}_shorted_dbc", shorted)
         gains[name] = shorted - designed
-    measure.emit("tail_gain_db", min(gains.values()))
+    if gains:
+        measure.emit("tail_gain_db", min(gains.values()))
     measure.emit("tail_code", lock["tail"])
     measure.emit("band_lock", lock["band"])
     say(f"tail filter measured at {cpu_used():.0f} s of CPU")

@@ -9,10 +9,10 @@ noise: oscillator charge kicks for the impulse sensitivity function
 .param kick_edge=2p
 .param kick_width=3p
 .param spacing={(3 + 1/8)*period}
-.param push_start=1.8n
+.param push_start=1.5n
 .param push_current=300u
-.param kick_start={push_start + 12*period}
-.param stop={kick_start + (kicks - 0.1)*spacing}
+.param kick_start={push_start + 9*period}
+.param stop={kick_start + (kicks - 1)*spacing + 2.9*period}
 .param keep_from={push_start - 3*period}
 .csparam kick_charge={kick_current*(kick_width + kick_edge)}
 .csparam kick_first={kick_start + kick_edge + kick_width/2}

@@ -9,12 +9,14 @@ noise_edges: node noise at the switching points of the feedback path and detecto
 vinput input 0 dc 0 ac 1
 rinput input 0 1k noisy=0
 
+* Integrate from 1 GHz. A dynamic node is set again every clock cycle, so slower noise never
+* gathers on it, and frozen at its crossing it would collect that noise without limit.
 .control
 let index = 0
 while index < points_count
   alterparam point = $&index
   reset
-  noise v(sense) vinput dec 2 1e6 1e12
+  noise v(sense) vinput dec 3 1e9 1e12
   print onoise_total
   setplot const
   let index = index + 1

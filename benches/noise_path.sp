@@ -1,8 +1,8 @@
 * feedback path and detector for the edge decks
 
 .param release=2n
-.param ref_edge={release + 7.0n}
-.param stop={release + 8.3n}
+.param ref_edge={release + 3.6n}
+.param stop={release + 4.5n}
 .param edge=50p
 
 * supplies through the package, with the IP's own decoupling
@@ -28,7 +28,7 @@ rdiv_rst div_rst_src div_rst 1k
 vpfd_rst pfd_rst_src 0 pwl(0 {vdd} {ref_edge - 1n} {vdd} {ref_edge - 1n + edge} 0)
 rpfd_rst pfd_rst_src pfd_rst 1k
 
-* one reference edge just before the feedback edge
+* one reference edge near the falling feedback edge
 vref ref_src 0 pulse(0 {vdd} {ref_edge} {edge} {edge} 3n 1)
 rref ref_src ref 100
 

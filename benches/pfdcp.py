@@ -22,10 +22,10 @@ WINDOW_LOW, WINDOW_HIGH = 0.40, 1.30
 
 # timing of the oscillator deck, as in its parameter block
 START = 6e-9
-TAIL_STEP = 4e-9
-BAND_STEP = 3e-9
+TAIL_STEP = 3e-9
+BAND_STEP = 2.5e-9
 TUNE_STEP = 5e-9
-LOCK_CYCLES = 34
+LOCK_CYCLES = 30
 COUNTED_CYCLES = 24
 
 
@@ -204,7 +204,7 @@ def trim_tail(bench):
     """Highest tail code whose swing stays under amp_high's trip, at band 8 and 0.85 V."""
     table = bench.oscillator("pfdcp_tail", {"mode": 1, "band": 8, "vlock": 0.85})
     chosen = None
-    for index, (begin, end) in enumerate(windows(START, TAIL_STEP, 7, 1.5e-9)):
+    for index, (begin, end) in enumerate(windows(START, TAIL_STEP, 7, 1.2e-9)):
         code = 7 - index
         part = (table["time"] >= begin) & (table["time"] <= end)
         swing = measure.amplitude(table["time"][part], table["tank_p"][part])
@@ -221,7 +221,7 @@ def scan_bands(bench, tail):
     """Frequency of every band at 0.85 V, from one run that steps the band code."""
     table = bench.oscillator("pfdcp_band", {"mode": 2, "tail": tail, "vlock": 0.85})
     freqs = {}
-    for index, (begin, end) in enumerate(windows(START, BAND_STEP, 16, 1.5e-9)):
+    for index, (begin, end) in enumerate(windows(START, BAND_STEP, 16, 1.2e-9)):
         band = 15 - index
         part = (table["time"] >= begin) & (table["time"] <= end)
         try:

@@ -12,7 +12,7 @@ pfdcp: detector, pump, filter and bias in lock
 * reference and timing
 .param fref=156.25e6
 .param ndiv=32
-.param cycles=34
+.param cycles=30
 .param ref_delay=2n
 .param ref_ramp=50p
 .param wire=20f
@@ -84,6 +84,11 @@ vforce force 0 {vlock}
 rforce force vtune {(case == 1) ? 1 : 1e12}
 
 .ic v(vtune)={vlock} v(xfilter.zero)={vlock} v(theta)=0
+* start the bias loop near its operating point
+* Without these guesses gmin and source stepping fail at ff_1v89_m40C, and ngspice falls back to a
+* transient operating point that takes minutes with the tank in the deck.
+.nodeset v(xbias.mirror)=1.18 v(xbias.sense_gate)=1.44 v(xbias.sense)=0.77 v(xbias.out_gate)=0.8
+
 .options method=trap
 
 .control

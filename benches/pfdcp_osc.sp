@@ -10,8 +10,8 @@ pfdcp_osc: oscillator near 5.0 GHz for the detector and pump bench
 .param vtune_c=0.95
 .param vlock=0.85
 .param start=6n
-.param tail_step=4n
-.param band_step=3n
+.param tail_step=3n
+.param band_step=2.5n
 .param tune_step=5n
 .param edge=50p
 .param stop={start + (mode == 1 ? 7*tail_step : (mode == 2 ? 16*band_step : 3*tune_step))}
@@ -101,6 +101,11 @@ cw_cclk cclk 0 30f
 cl_ok amp_ok 0 10f
 cl_high amp_high 0 10f
 cpfd_clock fb 0 2f
+
+* start the bias loop near its operating point
+* Without these guesses gmin and source stepping fail at ff_1v89_m40C, and ngspice falls back to a
+* transient operating point that takes minutes with the tank in the deck.
+.nodeset v(xbias.mirror)=1.18 v(xbias.sense_gate)=1.44 v(xbias.sense)=0.77 v(xbias.out_gate)=0.8
 
 .options method=trap
 

@@ -132,10 +132,10 @@ xbuffer_diode buffer_mirror buffer_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt 
 xbuffer_load dummy buffer_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches buffer_diode
 xdummy_cap dummy vssa sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 $ 10 pF, a one-sided pulse moves the dummy 10 mV a ns
 
-* time each pulse for the fast hold
-* A timer charges 53 fF through 21 kOhm while its pulse is high and expires after 1.5 ns at tt
-* (1.0 ns at ff, 2.1 ns at ss). Lock pulses stay under 0.4 ns, and a stopped reference is caught before
-* vtune moves 7 mV.
+* time each pulse for the fast hold and the late flag
+* A timer charges 53 fF through 21 kOhm while its pulse is high and expires after 1.35 ns at tt
+* (0.94 ns at ff, 1.98 ns at ss). Lock pulses stay under 0.4 ns, and a stopped reference is caught
+* before the filter's state moves 6 mV.
 xup_timer_p up_timer_r upb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small, the resistor sets the time
 xup_timer_res up_timer_r up_timer vssa sky130_fd_pr__res_high_po w=0.35 l=22 $ 21 kOhm
 xup_timer_n up_timer upb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ clears the timer at once

@@ -18,9 +18,11 @@ cbottom in vssd 1.9f  $ MIM bottom-plate parasitic (estimate), placed on the tan
 
 * A plain output inverter lifted the clock 0.12 V over vddd at the fast corner: the channel
 * charge of the PMOS goes to the output as it turns off at the top of the swing. Two
-* resistors hold the clock within 60 mV of the rails. The split resistor between the
-* predriver drains turns each output device on before the other one is off, and the series
-* resistor filters what is left of the kick.
+* resistors hold the clock within 45 mV of the rails at coil Q 12 and the top tail code. The
+* split resistor between the predriver drains turns each output device on before the other
+* one is off, and the series resistor filters what is left of the kick. A smaller series
+* resistor gives more divider margin at ss but a higher clock peak at ff, so both are set
+* together against the two limits.
 
 * first gain pair
 xr1 ac amp1 vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ about 16 kohm, settles the bias within 4 ns of a start at ss
@@ -71,12 +73,12 @@ xs7n amp7b ac7 vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xs7p amp7 ac7 head7 vddd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78  $ trip point near mid-supply
 xs7h head7 pd vddd vddd sky130_fd_pr__pfet_01v8 w=36.8 l=0.15 nf=4 ad=8.004 as=8.004 pd=56.94 ps=56.94  $ header, eight times the PMOS, opens in power-down
 xoff7 amp7 pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds both predriver nodes low in power-down
-xsplit amp7 amp7b vssd sky130_fd_pr__res_high_po w=0.69 l=0.5  $ about 730 ohm, delays the turn-off of each output device by about 6 ps
+xsplit amp7 amp7b vssd sky130_fd_pr__res_high_po w=0.69 l=1  $ about 960 ohm, delays the turn-off of each output device by about 8 ps
 
 xs8n drive amp7 vssd vssd sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=1.624 as=1.624 pd=12.36 ps=12.36  $ sets the duty cycle to 50 % at 5.4 GHz over the corners
 xs8p drive amp7b head8 vddd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=2 ad=2.784 as=2.784 pd=20.36 ps=20.36  $ drives 13 fF of qdiv clock input through the series resistor
 xs8h head8 pd vddd vddd sky130_fd_pr__pfet_01v8 w=76.8 l=0.15 nf=4 ad=16.704 as=16.704 pd=116.94 ps=116.94  $ header, eight times the PMOS, opens in power-down
-xseries drive out vssd sky130_fd_pr__res_high_po w=1.41 l=0.9  $ about 490 ohm, full clock swing into qdiv at 5.7 GHz at ss
+xseries drive out vssd sky130_fd_pr__res_high_po w=1.41 l=1.5  $ about 620 ohm, full swing into qdiv at 5.7 GHz at ss and under 1.94 V at ff
 xoff8 out pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the output low in power-down
 
 .ends vco_buf

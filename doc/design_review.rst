@@ -165,3 +165,132 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
      - Gate bench deck ``stopped``: with the oscillator stopped and run low, the lanes carry ref in
        bypass and fall low when it ends; the bench fails, and row min_pulse has no value, if they
        do not.
+
+Review of v0.1
+--------------
+
+The first loop on transistors was reviewed as a design is at review, and the plan for the later
+versions was read for faults between its parts. Rows V1-1 to V1-13 give each finding, the fix made
+in v0.2 and the run that covers it. Every figure is from the schematic unless it says model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - V1-1
+     - fb left div16 with a 429 ps edge, so the detector's flip-flop clocked on fb about 55 ps after
+       the pins crossed and the whole transistor loop settled 55 to 75 ps from the pins' lock.
+     - critical
+     - div16 drives fb and cclk through their own tapers from their stage's Z node, so fb no longer
+       shares a node with the cclk stage (that had also made fb's period alternate by 5 ps). fb's
+       edge at the detector is 74.5, 60.5 and 50.3 ps at ss, tt and ff (qdiv bench), and 80.2 and
+       65.1 ps at ss and tt in the whole deck (loop bench). The fitted oscillator takes the measured
+       edge. With the old 428 ps edge the fitted settling run reproduced the drift (46.3 ps after
+       0.92 µs at tt); with 65 ps it settles to 6.9 ps.
+     - Project row fb_edge (loop.fb_edge_ps at most 100 ps, every corner); qdiv.fb_period_step_ps;
+       the whole-deck settling at tt (``make loop-whole``, recorded in the README).
+   * - V1-2
+     - The ten transistor cycles gated nothing, and at ss they started 235 ps from lock because the
+       latency run predicted the first feedback edge 175 ps early.
+     - major
+     - The whole deck places its own start: it runs open until its first fb edge after the divider
+       release, then sets the reference 15 ps after the next fb edge in the same run. An open-loop
+       tune run of the whole deck starts C1 at the voltage for 5.0 GHz and C2 below it by the
+       tank's start-up kick. The cycles start 14.3 ps (tt) and 14.1 ps (ss) from lock.
+     - Project rows fb_count_min, fb_count_max, correction_sign, check_start and check_error (loop
+       bench, every corner).
+   * - V1-3
+     - vco_core used nfet_01v8_lvt MOS varactors where the specification names nfet_01v8.
+     - major
+     - Five nfet_01v8 pieces a side, AC-coupled, on a 24-unit vdda ladder (taps 14 and 15 with a
+       grounded body, 17, 20 and 22 in the vtune well), so the oxide stays under 1.95 V at ff and
+       no Kvco dip opens at -40 °C. Kvco at 5.0 GHz is 277, 284 and 231 MHz/V at tt, ss and ff,
+       with a band-choice spare of 39.5, 9.0 and 36.3 MHz and a tuning pin of 663 to 697 fF.
+     - Rows band_low, band_high, band_overlap, oxide_stress and band_budget, every corner (VCO
+       bench).
+   * - V1-4
+     - The tail coil sat in series with 167 to 630 Ω of tail resistor, so its loaded Q at twice the
+       carrier was under 0.5 and it had no measured effect.
+     - major
+     - The coil (1.5 nH, 9.4 Ω) now returns to a 5.1 pF bypass through a 30 Ω leg that sets the
+       filter's Q near 2.4, and the switched legs below the bypass set the current (1.51 to 5.26 mA
+       at tt). The common source carries about 100 mV at 2 f0, so the filter resonates. The noise
+       estimate still favours the coil shorted at the same code by 1.0 to 1.3 dB, because shorting
+       the coil puts the bypass on the common source and the pair then swings 15 to 20 % more.
+       Four attempts are recorded in doc/notes/osc-tail-filter.md. Open.
+     - Project row tail_filter (noise.tail_gain_db at least 1 dB at typical), pending
+       ``fujclk:spec:tail_filter``.
+   * - V1-5
+     - The IP carried no decoupling, and the bench supply rang near 3.2 GHz with a Q near 50.
+     - major
+     - Leaf block decap (300 pF of MIM on each rail; MOS capacitors there cost the operating point
+       at ff) in the top, and a damped package model (board ESR, lead, a 1 Ω and 4 nF damper, bond
+       wire) in every bench. The supply's Q at the die is 1.61 to 1.65 at every corner, and vdda
+       ripple at the pump in lock is 0.81 mV (tt) and 0.60 mV (ss) peak to peak over the ten
+       transistor cycles.
+     - Project rows vdda_ripple (at most 10 mV), package_q_vdda and package_q_vddd (at most 3),
+       every corner.
+   * - V1-6
+     - At ss stage B of qdiv missed at 5.66 GHz, 1.1 times that corner's top frequency.
+     - major
+     - vco_buf's series resistor went from 850 to 620 Ω for a full clock swing at 5.7 GHz, and the
+       Y precharge PMOS of qdiv from 2 to 3 µm. Both dividers divide at 1.1 times the top frequency
+       at ss and 1.2 times at tt and ff, at the trimmed swing and at the amp_ok swing.
+     - Project row div_margin (qdiv.margin_ratio at least 1.1, every corner).
+   * - V1-7
+     - The oxide margin at ff was 20 mV.
+     - minor
+     - The new varactor taps keep the core under the limit, and vco_buf's split resistor (730 to
+       960 Ω) holds its clamp at 1.934 V at ff, Q 12 and the top code in the divider's own deck.
+       The VCO bench read 1.947 V at ff on the intermediate buffer. Judged at the crossings.
+     - Row oxide_stress; the crossings of v0.3 (pending ``crossings``).
+   * - V1-8
+     - Benches were decks written as Python strings.
+     - minor
+     - The new benches (noise, pfdcp, qdiv, model, logic, package check) are plain decks with their
+       parameters at the top and one .control block, and their scripts write only the include lines.
+       The vco, gate, loop and power benches still build decks in Python.
+     - Reading the benches.
+   * - V1-9
+     - Sampling up or dn on lclk could not tell a locked pulse from an unlocked one.
+     - critical
+     - The pump brings out `late`, set by a pulse longer than its timer and held until the logic's
+       late_clr. The timer's threshold is 0.94, 1.35 and 1.98 ns at ff, tt and ss, above the
+       reset pulse. Lock needs a 256-cycle window whose count is within 1 and which saw no late.
+     - Project rows late_threshold and late_flag (pump check deck); every lock in the logic bench
+       (model, lock 19.29 µs at tt).
+   * - V1-10
+     - The band search ran at the weakest tail code that started the core.
+     - critical
+     - The ramp to amp_ok is followed at once by the trim, and the search runs at the trimmed code.
+       A window in which amp_ok fell is void and recounted one code higher.
+     - Logic bench cases normal start and calibration failure (model).
+   * - V1-11
+     - A recount after amp_high did not fit the lock time, and the model did not fit the flags.
+     - major
+     - amp_high after the final decision steps the tail back one code with no recount. The model
+       fits amp_ok and amp_high against band and tail code (thresholds 0.298 and 0.477 V a side at
+       tt).
+     - Logic bench case amp_high after the decision (tail 6 to 5, same band, no recount); bench
+       model.
+   * - V1-12
+     - A second reference loss during relock was not held, because the fast hold was armed by lock.
+     - major
+     - The logic's `arm` output enables the fast hold from the first lock through every later loss
+       and relock, cleared only by reset, power-down or a new calibration. With arm alone the
+       filter's state moves 5.0 to 5.7 mV after a stopped reference.
+     - Project row refloss_arm (pump check deck); logic bench case second loss (model: 6.0 mV,
+       lock again 3.52 µs after the return).
+   * - V1-13
+     - A model agreement against the fitted settling run compares the model with itself.
+     - major
+     - The loop bench runs the model from the ten transistor cycles' own state (codes, start error
+       matched within 1 ps at the pins), with the tuning curve measured on the transistor
+       oscillator at the lock band and the divider latency and fb edge of the whole deck, and
+       compares the errors cycle by cycle.
+     - Row model_agreement (loop bench, every corner).

@@ -33,7 +33,7 @@ RESET_LAG = 3.5e-12  # the model detector's outputs fall this long after its ove
 # step lengths of the oscillator decks, as set at the top of each deck
 TAIL_STEP = 3e-9
 BAND_STOP = 3e-9
-LAW_BANDS = (4, 8, 11)
+LAW_BANDS = (5, 10, 15)
 TUNE_START = 3e-9
 TUNE_STEP = 1.5e-9
 RELEASE = 4e-9
@@ -317,44 +317,131 @@ def filter_values(data):
     return r, c1, c2
 
 
+def rest_times(fit, period):
+    """How long the model holds fb and cclk at their reset levels after div_rst falls.
+
+    Each hold ends a quarter of its own period before the first edge that leaves the reset level,
+    so the model's free-running square takes over at the level it already shows.
+    """
+    fb_leaves = fit["latency"] - (period / 2 if fit["fb_rest"] else 0)
+    cclk_leaves = fit["cclk_latency"] - (period if fit["cclk_rest"] else 0)
+    fb_time, cclk_time = fb_leaves - period / 4, cclk_leaves - period / 2
+    if fb_time <= 0 or cclk_time <= 0:
+        raise ModelError(f"fb or cclk leaves its reset level within a quarter period of release "
+                         f"(latency {fit['latency'] * 1e9:.3f} ns)")
+    return fb_time, cclk_time
+
+
+def fit_loop_parts(bench, fit, vlock, pin_cap):
+    """Measure the pump, detector and filter at the lock voltage into fit; needs fit['fb_edge']."""
+    vdd = bench.vdd
+
+    # pump currents, output capacitance and preset at the lock voltage
+    log = run_deck(bench, "model_pump", {"vtune": vlock}, (BENCHES / "package.spice",))
+    for code in range(4):
+        fit[f"up{code}"] = echoed(log, f"up_{code}")
+        fit[f"dn{code}"] = echoed(log, f"dn_{code}")
+        if fit[f"up{code}"] <= 0 or fit[f"dn{code}"] <= 0:
+            raise ModelError(f"pump code {code} gives up {fit[f'up{code}']:.3g} A, dn {fit[f'dn{code}']:.3g} A")
+    pump_cap = echoed(log, "out_cap")
+    first, second = echoed(log, "preset_i1"), echoed(log, "preset_i2")
+    if first <= second:
+        raise ModelError("the preset does not pull vtune back")
+    fit["preset_r"] = PRESET_PROBE_V / (first - second)
+    fit["preset_v"] = vlock + first * fit["preset_r"]
+
+    # detector reset pulse, the flip-flop's lag on fb's edge, and the pump's pulse timer
+    lag = 3e-9
+    run_deck(bench, "model_pfd", {"vtune": vlock, "lag": lag, "fb_edge": fit["fb_edge"] / 0.8},
+             (BENCHES / "package.spice",))
+    data = table(bench, "model_pfd", ["ref", "fb", "up", "dn", "late"])
+    time = data["time"]
+    ref = measure.crossings(time, data["ref"], vdd / 2, "rise")
+    fb = measure.crossings(time, data["fb"], vdd / 2, "rise")
+    up_rise = measure.crossings(time, data["up"], vdd / 2, "rise")
+    up_fall = measure.crossings(time, data["up"], vdd / 2, "fall")
+    dn_rise = measure.crossings(time, data["dn"], vdd / 2, "rise")
+    dn_fall = measure.crossings(time, data["dn"], vdd / 2, "fall")
+    if min(ref.size, fb.size, up_rise.size, dn_rise.size) < 4:
+        raise ModelError("the detector run has too few edges")
+    aligned = ref[2]
+    up_start, dn_start = first_after(up_rise, aligned - 0.1e-9), first_after(dn_rise, aligned - 0.1e-9)
+    overlap = min(first_after(up_fall, up_start), first_after(dn_fall, dn_start)) - max(up_start, dn_start)
+    skew = (dn_start - fb[2]) - (up_start - ref[2])
+    late_rise = measure.crossings(time, data["late"], vdd / 2, "rise")
+    long_up = first_after(up_rise, ref[3] - 0.1e-9)
+    late = late_rise[(late_rise > long_up) & (late_rise < long_up + lag)]
+    if late.size == 0:
+        raise ModelError(f"late never rises during a {lag * 1e9:.0f} ns UP pulse")
+    if np.any(late_rise < long_up):
+        raise ModelError("late rises before the long pulse")
+    fit["late_time"] = float(late[0] - long_up)
+    fit["reset_pulse"] = overlap
+    fit["reset_delay"] = overlap - RESET_LAG
+    # the model's fb edge is a tanh, 1.0986 vdd / edge steep at mid-rail
+    fit["fb_threshold"] = vdd / 2 + skew * 1.0986 * vdd / fit["fb_edge"]
+    say(f"detector reset pulse {overlap * 1e12:.0f} ps, fb path {skew * 1e12:+.1f} ps behind ref, "
+        f"late after {fit['late_time'] * 1e9:.2f} ns")
+
+    # filter
+    run_deck(bench, "model_filter", {"vtune": vlock})
+    try:
+        data = measure.load_table(pathlib.Path(bench.folder) / "model_filter.txt", ["real", "imag"])
+    except measure.MeasureError as exc:
+        raise ModelError(str(exc)) from exc
+    fit["r"], fit["c1"], c2 = filter_values(data)
+    fit["c2"] = c2 + pin_cap + pump_cap + WIRE_VTUNE_F
+    say(f"filter R {fit['r'] / 1e3:.2f} kOhm, C1 {fit['c1'] * 1e12:.1f} pF, C2 {c2 * 1e12:.2f} pF "
+        f"+ pin {pin_cap * 1e12:.2f} pF + pump {pump_cap * 1e12:.3f} pF + wire {WIRE_VTUNE_F * 1e12:.2f} pF")
+
+
 def fit_corner(bench):
     """Measure every block at the bench's corner and return the model's fitted values."""
     vdd = bench.vdd
     start_cpu = getattr(bench, "cpu_s", 0.0)
     fit = {}
 
-    # swing and flags against the tail code at both ends of the bank
+    # swing and flags against the tail code at band 0
     low_rows, low_flags = tail_ramp(bench, "model_tail", 0, {"band": 0, "tail_step": TAIL_STEP})
-    high_rows, _ = tail_ramp(bench, "model_tail", 15, {"band": 15, "tail_step": TAIL_STEP})
 
-    # band law at tail code 7, each band from its own start
-    measured = {0: low_rows[-1]["freq"], 15: high_rows[-1]["freq"]}
+    # frequency and swing of other bands at tail code 7, each from its own start
+    measured = {0: low_rows[-1]["freq"]}
+    top_swing = {0: low_rows[-1]["swing"]}
     for band in LAW_BANDS:
         run_deck(bench, "model_band", {"band": band, "stop": BAND_STOP}, OSC_INCLUDES, label=f"model_band{band}")
-        data = table(bench, "model_band", ["ckp"])
+        data = table(bench, "model_band", ["tank_p", "ckp"])
         window = data["time"] > BAND_STOP - 1e-9
         try:
             measured[band] = measure.frequency(data["time"][window], data["ckp"][window], vdd / 2)
         except measure.MeasureError as exc:
             raise ModelError(f"band {band} gave no clean clock: {exc}") from exc
+        top_swing[band] = measure.amplitude(data["time"][window], data["tank_p"][window])
     for band in sorted(measured):
-        say(f"band {band}: {measured[band] / 1e9:.4f} GHz at {PRESET_V} V, tail code 7")
+        say(f"band {band}: {measured[band] / 1e9:.4f} GHz, {top_swing[band] * 1000:.0f} mV per side "
+            f"at {PRESET_V} V, tail code 7")
     codes = np.array(sorted(measured))
     freqs = np.array([measured[band] for band in codes])
     if not np.all(np.isfinite(freqs)):
-        raise ModelError("band 0 or 15 gave no clean clock at tail code 7")
+        raise ModelError("band 0 gave no clean clock at tail code 7")
     if np.any(np.diff(freqs) >= 0):
         raise ModelError("band frequencies do not fall with the band code")
     shape = np.polyfit(codes, (1e9 / freqs) ** 2, 2)
     band_error = float(np.max(np.abs(1e9 / np.sqrt(np.polyval(shape, codes)) - freqs)))
     bands = 1e9 / np.sqrt(np.polyval(shape, np.arange(16)))
 
+    # swing at band 15: the ramp at band 0 scaled by the two bands' swings at code 7
+    scale = top_swing[15] / top_swing[0]
+    inner = [band for band in LAW_BANDS if band != 15]
+    spread = max(abs(top_swing[band] - top_swing[0] * (1 + (scale - 1) * band / 15)) for band in inner)
+    say(f"swing at band 15 is {scale:.3f} of band 0's; the straight line in band is within "
+        f"{spread * 1000:.0f} mV at bands {', '.join(map(str, inner))}")
+    high_rows = [dict(row, swing=row["swing"] * scale) for row in low_rows]
+
     # amplitude law
-    rows = low_rows + high_rows
-    fit["ok_v"] = flag_threshold(rows, "ok")
-    fit["high_v"] = flag_threshold(rows, "high")
-    running = [row["swing"] for row in rows if math.isfinite(row["freq"])]
-    stopped = [row["swing"] for row in rows if not math.isfinite(row["freq"])]
+    fit["ok_v"] = flag_threshold(low_rows, "ok")
+    fit["high_v"] = flag_threshold(low_rows, "high")
+    running = [row["swing"] for row in low_rows if math.isfinite(row["freq"])]
+    stopped = [row["swing"] for row in low_rows if not math.isfinite(row["freq"])]
     if not running:
         raise ModelError("no tail code gives a clock")
     fit["run_v"] = (max(stopped) + min(running)) / 2 if stopped else 0.5 * min(running)
@@ -367,11 +454,10 @@ def fit_corner(bench):
 
     # tail pull on the frequency, relative to code 7
     codes, ratios = [], []
-    for side in (low_rows, high_rows):
-        for code, row in enumerate(side, 1):
-            if math.isfinite(row["freq"]):
-                codes.append(code - 7)
-                ratios.append(row["freq"] / side[-1]["freq"] - 1)
+    for code, row in enumerate(low_rows, 1):
+        if math.isfinite(row["freq"]):
+            codes.append(code - 7)
+            ratios.append(row["freq"] / low_rows[-1]["freq"] - 1)
     if len(set(codes)) < 3:
         raise ModelError("fewer than three running tail codes for the pull fit")
     fit["tail_curve"], fit["tail_slope"], _ = np.polyfit(codes, ratios, 2)
@@ -466,16 +552,7 @@ def fit_corner(bench):
     if not edges:
         raise ModelError("no whole fb edge after release")
     fit["fb_edge"] = float(np.mean(edges))
-    offset = fit["latency"] % period
-    if fit["fb_rest"]:
-        fit["fb_rest_time"] = offset + period / 4
-    else:
-        fit["fb_rest_time"] = offset - period / 4 if offset >= period / 4 else offset + 3 * period / 4
-    offset = fit["cclk_latency"] % (2 * period)
-    if fit["cclk_rest"]:
-        fit["cclk_rest_time"] = offset + period / 2
-    else:
-        fit["cclk_rest_time"] = offset - period / 2 if offset >= period / 2 else offset + 1.5 * period
+    fit["fb_rest_time"], fit["cclk_rest_time"] = rest_times(fit, period)
     say(f"fb {fit['latency'] * 1e9:.3f} ns and cclk {fit['cclk_latency'] * 1e9:.3f} ns after div_rst falls, "
         f"fb edge {fit['fb_edge'] * 1e12:.0f} ps (10 to 90 %)")
 
@@ -483,70 +560,54 @@ def fit_corner(bench):
     log = run_deck(bench, "model_cap", {"band": band, "tail": tail, "vtune": vlock}, OSC_INCLUDES)
     pin_cap = echoed(log, "pin_cap_f")
 
-    # pump currents, output capacitance and preset at the lock voltage
-    log = run_deck(bench, "model_pump", {"vtune": vlock}, (BENCHES / "package.spice",))
-    for code in range(4):
-        fit[f"up{code}"] = echoed(log, f"up_{code}")
-        fit[f"dn{code}"] = echoed(log, f"dn_{code}")
-        if fit[f"up{code}"] <= 0 or fit[f"dn{code}"] <= 0:
-            raise ModelError(f"pump code {code} gives up {fit[f'up{code}']:.3g} A, dn {fit[f'dn{code}']:.3g} A")
-    pump_cap = echoed(log, "out_cap")
-    first, second = echoed(log, "preset_i1"), echoed(log, "preset_i2")
-    if first <= second:
-        raise ModelError("the preset does not pull vtune back")
-    fit["preset_r"] = PRESET_PROBE_V / (first - second)
-    fit["preset_v"] = vlock + first * fit["preset_r"]
-
-    # detector reset pulse, the flip-flop's lag on fb's edge, and the pump's pulse timer
-    lag = 3e-9
-    run_deck(bench, "model_pfd", {"vtune": vlock, "lag": lag, "fb_edge": fit["fb_edge"] / 0.8},
-             (BENCHES / "package.spice",))
-    data = table(bench, "model_pfd", ["ref", "fb", "up", "dn", "late"])
-    time = data["time"]
-    ref = measure.crossings(time, data["ref"], vdd / 2, "rise")
-    fb = measure.crossings(time, data["fb"], vdd / 2, "rise")
-    up_rise = measure.crossings(time, data["up"], vdd / 2, "rise")
-    up_fall = measure.crossings(time, data["up"], vdd / 2, "fall")
-    dn_rise = measure.crossings(time, data["dn"], vdd / 2, "rise")
-    dn_fall = measure.crossings(time, data["dn"], vdd / 2, "fall")
-    if min(ref.size, fb.size, up_rise.size, dn_rise.size) < 4:
-        raise ModelError("the detector run has too few edges")
-    aligned = ref[2]
-    up_start, dn_start = first_after(up_rise, aligned - 0.1e-9), first_after(dn_rise, aligned - 0.1e-9)
-    overlap = min(first_after(up_fall, up_start), first_after(dn_fall, dn_start)) - max(up_start, dn_start)
-    skew = (dn_start - fb[2]) - (up_start - ref[2])
-    late_rise = measure.crossings(time, data["late"], vdd / 2, "rise")
-    long_up = first_after(up_rise, ref[3] - 0.1e-9)
-    late = late_rise[(late_rise > long_up) & (late_rise < long_up + lag)]
-    if late.size == 0:
-        raise ModelError(f"late never rises during a {lag * 1e9:.0f} ns UP pulse")
-    if np.any(late_rise < long_up):
-        raise ModelError("late rises before the long pulse")
-    fit["late_time"] = float(late[0] - long_up)
-    fit["reset_delay"] = overlap - RESET_LAG
-    # the model's fb edge is a tanh, 1.0986 vdd / edge steep at mid-rail
-    fit["fb_threshold"] = vdd / 2 + skew * 1.0986 * vdd / fit["fb_edge"]
-    say(f"detector reset pulse {overlap * 1e12:.0f} ps, fb path {skew * 1e12:+.1f} ps behind ref, "
-        f"late after {fit['late_time'] * 1e9:.2f} ns")
-
-    # filter
-    run_deck(bench, "model_filter", {"vtune": vlock})
-    try:
-        data = measure.load_table(pathlib.Path(bench.folder) / "model_filter.txt", ["real", "imag"])
-    except measure.MeasureError as exc:
-        raise ModelError(str(exc)) from exc
-    fit["r"], fit["c1"], c2 = filter_values(data)
-    fit["c2"] = c2 + pin_cap + pump_cap + WIRE_VTUNE_F
-    say(f"filter R {fit['r'] / 1e3:.2f} kOhm, C1 {fit['c1'] * 1e12:.1f} pF, C2 {c2 * 1e12:.2f} pF "
-        f"+ pin {pin_cap * 1e12:.2f} pF + pump {pump_cap * 1e12:.3f} pF + wire {WIRE_VTUNE_F * 1e12:.2f} pF")
+    fit_loop_parts(bench, fit, vlock, pin_cap)
 
     fit["band"], fit["tail"], fit["vtune"] = band, tail, vlock
     fit["kvco_lock"] = kvco
     fit["band_error"] = band_error
+    fit["swing_spread"] = spread
     fit["fit_cpu_s"] = getattr(bench, "cpu_s", 0.0) - start_cpu
     missing = [name for name in NAMES if name not in fit or not math.isfinite(float(fit[name]))]
     if missing:
         raise ModelError(f"fit left out {', '.join(missing)}")
+    return fit
+
+
+def fit_lock(bench, band, tail, tuning, latency_s, fb_edge_s, vtune_cap_f):
+    """Values for run_from_state at a lock point measured on transistors by the caller.
+
+    tuning holds fcentre, vcentre, kvco and kcurve (Hz, V, Hz/V, Hz/V^2), a quadratic about vcentre
+    at this band and tail code. Only the pump, the detector and the filter are measured here. The
+    band law and tail pull are flat and the swing is held above both flags' thresholds, since a
+    run from held codes never moves the band or the tail code.
+    """
+    try:
+        fcentre, vcentre = float(tuning["fcentre"]), float(tuning["vcentre"])
+        kvco, kcurve = float(tuning["kvco"]), float(tuning["kcurve"])
+        latency_s, fb_edge_s, vtune_cap_f = float(latency_s), float(fb_edge_s), float(vtune_cap_f)
+    except (KeyError, TypeError, ValueError) as exc:
+        raise ModelError(f"tuning, latency, fb edge or pin capacitance missing or not a number ({exc})") from None
+    numbers = (fcentre, vcentre, kvco, kcurve, latency_s, fb_edge_s, vtune_cap_f)
+    if not all(math.isfinite(value) for value in numbers) or min(fcentre, kvco, latency_s, fb_edge_s, vtune_cap_f) <= 0:
+        raise ModelError("tuning, latency, fb edge and pin capacitance must be finite, and positive but kcurve")
+    vlock = lock_voltage(fcentre, kvco, kcurve, vcentre)
+    start_cpu = getattr(bench, "cpu_s", 0.0)
+    period = N_DIV / fcentre
+    fit = {
+        "inv0": (1e9 / fcentre) ** 2, "inv1": 0.0, "inv2": 0.0, "flock": fcentre, "vcentre": vcentre,
+        "kvco": kvco, "kcurve": kcurve, "tail_ref": float(tail), "tail_slope": 0.0, "tail_curve": 0.0,
+        "ok_v": 0.1, "high_v": 1.0, "run_v": 0.05, "amp_tau": 1e-9,
+        # div16 holds fb and cclk high in reset; cclk is not used at held codes
+        "latency": latency_s, "cclk_latency": latency_s + period, "fb_edge": fb_edge_s,
+        "fb_rest": 1.0, "cclk_rest": 1.0,
+    }
+    fit.update({f"low{code}": 0.5 for code in range(1, 8)})
+    fit.update({f"high{code}": 0.5 for code in range(1, 8)})
+    fit["fb_rest_time"], fit["cclk_rest_time"] = rest_times(fit, period)
+    fit_loop_parts(bench, fit, vlock, vtune_cap_f)
+    fit["band"], fit["tail"], fit["vtune"] = band, tail, vlock
+    fit["kvco_lock"] = kvco + 2 * kcurve * (vlock - vcentre)
+    fit["fit_cpu_s"] = getattr(bench, "cpu_s", 0.0) - start_cpu
     return fit
 
 

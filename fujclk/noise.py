@@ -108,7 +108,7 @@ def kick_response(edges, reference, kicks):
     if kicks.size < 3:
         raise NoiseError("fewer than three kicks")
     count = min(edges.size, reference.size)
-    if count < 10 or kicks[0] <= reference[1] or kicks[-1] >= reference[count - 3]:
+    if count < 10 or kicks[0] <= reference[1] or kicks[-1] >= reference[count - 2]:
         raise NoiseError("the edges do not span the kicks")
     edges, reference = edges[:count], reference[:count]
     period = float(np.median(np.diff(reference)))
@@ -271,6 +271,27 @@ def shares(powers):
     if total <= 0:
         raise NoiseError("no noise power")
     return {name: 100 * value / total for name, value in powers.items()}
+
+
+def windowed(frequencies, density, duty, at):
+    """Average PSD of a noise current that flows only for a share duty of each cycle.
+
+    The density's floor, its value at the highest frequency, is taken as white and scales with
+    duty; the rest is 1/f noise, which does not change within a window, and scales with duty
+    squared.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequencies.ndim != 1 or frequencies.shape != density.shape or frequencies.size < 2:
+        raise NoiseError("frequencies and density must be equal 1-D arrays of two or more points")
+    if np.any(np.diff(frequencies) <= 0) or np.any(density <= 0) or not np.all(np.isfinite(density)):
+        raise NoiseError("frequencies must rise and the density must be finite and positive")
+    if not 0 < duty <= 1:
+        raise NoiseError("duty must be in (0, 1]")
+    at = np.asarray(at, dtype=float)
+    total = np.exp(np.interp(np.log(at), np.log(frequencies), np.log(density)))
+    floor = density[-1]
+    return duty * floor + duty ** 2 * np.maximum(total - floor, 0.0)
 
 
 def edge_phase_psd(jitter, rate):

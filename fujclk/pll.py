@@ -443,6 +443,44 @@ def peak_to_peak(time, wave, start, stop):
     return float(np.ptp(wave[window]))
 
 
+def window_mean(time, wave, start, stop):
+    """Time average of the wave from start to stop."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, wave)
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def pulse_steps(time, wave, edges, errors, settle=2e-9, margin=0.5e-9, span=0.4e-9):
+    """Step of the wave across each detector pulse, from before it starts to after reset.
+
+    A pulse starts at the earlier of the two edges, so the step is taken from the mean over
+    `span` ending |error| and 0.5 ns ahead of the reference edge to the mean over `span`
+    starting 2 ns after it, because at ss_1v71_125C the pump acts 0.7 to 1.1 ns after the
+    reference edge. The means remove the 10 GHz ripple of up to 20 mV peak to peak that the
+    tank leaves on vtune. C2 still drifts towards C1 with the filter's 12 ns, so the drift
+    measured between pulses is taken off each step.
+    """
+    edges = np.asarray(edges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if edges.size == 0 or edges.size != errors.size:
+        raise BenchError("edges and errors must be equal, one or more")
+    before = edges - np.abs(errors) - margin
+    after = edges + settle
+    if before[0] - span < time[0] or after[-1] + span > time[-1]:
+        raise BenchError("a detector pulse lies outside the simulated time")
+    opening = np.array([window_mean(time, wave, start - span, start) for start in before])
+    closing = np.array([window_mean(time, wave, stop, stop + span) for stop in after])
+    steps = closing - opening
+    if edges.size < 2:
+        return steps
+
+    # take off the drift between pulses, from the quiet stretch after each pulse
+    quiet = (opening[1:] - closing[:-1]) / ((before[1:] - span / 2) - (after[:-1] + span / 2))
+    quiet = np.append(quiet, quiet[-1])
+    return steps - quiet * ((after + span / 2) - (before - span / 2))
+
+
 def samples_before(time, wave, edges, lead=0.5e-9):
     """The wave just ahead of each edge, before the detector acts on it."""
     when = np.asarray(edges) - lead
@@ -451,19 +489,18 @@ def samples_before(time, wave, edges, lead=0.5e-9):
     return np.interp(when, time, wave)
 
 
-def correction_sign(errors, vtune):
-    """1 when vtune moves against the phase error cycle by cycle, -1 when it moves with it.
+def correction_sign(errors, steps):
+    """1 when vtune steps against the phase error at the detector's pulses, -1 when with it.
 
-    vtune[k] is sampled ahead of reference edge k, so its step to vtune[k + 1] holds the
-    correction for errors[k]. A late reference (positive error) must lower vtune.
+    A late reference (positive error) must step vtune down.
     """
     errors = np.asarray(errors, dtype=float)
-    vtune = np.asarray(vtune, dtype=float)
-    if errors.size != vtune.size or errors.size < 2:
-        raise BenchError("errors and vtune samples must be equal, two or more")
-    work = float(np.sum(errors[:-1] * np.diff(vtune)))
+    steps = np.asarray(steps, dtype=float)
+    if errors.size != steps.size or errors.size == 0:
+        raise BenchError("errors and vtune steps must be equal, one or more")
+    work = float(np.sum(errors * steps))
     if work == 0 or not np.isfinite(work):
-        raise BenchError("vtune did not move, so the correction has no sign")
+        raise BenchError("vtune did not step, so the correction has no sign")
     return 1.0 if work < 0 else -1.0
 
 

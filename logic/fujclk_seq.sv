@@ -119,9 +119,7 @@ module fujclk_seq (
 
   // count error against a target
   function automatic logic [9:0] distance(logic [9:0] count, logic [9:0] target);
-    logic [10:0] error;
-    error = {1'b0, count} - {1'b0, target};
-    return error[10] ? 10'(-error) : error[9:0];
+    return (count >= target) ? count - target : target - count;
   endfunction
 
   assign below_target   = meter_count < FineWindow;

@@ -8,13 +8,14 @@
 * oscillator, dividers and amplitude flags
 nosc vtune band0 band1 band2 band3 tail0 tail1 tail2 div_rst pd fb cclk amp_ok amp_high vdd vss oscillator
 .model oscillator fujclk_osc
-* band law at tail code 7 and vcentre: model_tail.sp at bands 0 and 15, model_band.sp at 4, 8 and 11
+* band law at tail code 7 and vcentre: model_tail.sp at band 0, model_band.sp at 5, 10 and 15
 + inv0={model_inv0} inv1={model_inv1} inv2={model_inv2}
 * tuning at the lock band: model_tune.sp
 + flock={model_flock} vcentre={model_vcentre} kvco={model_kvco} kcurve={model_kcurve}
 * pull of the tail code on the frequency: model_tail.sp
 + tail_ref={model_tail_ref} tail_slope={model_tail_slope} tail_curve={model_tail_curve}
-* swing per side and the flags' thresholds and lag: model_tail.sp at bands 0 and 15
+* swing per side and the flags' thresholds and lag: model_tail.sp at band 0, and scaled to band 15 by
+* model_band.sp's swing at code 7
 + low1={model_low1} low2={model_low2} low3={model_low3} low4={model_low4} low5={model_low5}
 + low6={model_low6} low7={model_low7} high1={model_high1} high2={model_high2} high3={model_high3}
 + high4={model_high4} high5={model_high5} high6={model_high6} high7={model_high7}

@@ -252,3 +252,98 @@ def test_run_from_state_refuses_a_missing_value(tmp_path):
     del values["kvco"]
     with pytest.raises(ModelError):
         model.run_from_state(StateBench(tmp_path), values, 6, 5, 0.85, 0.0, 10)
+
+
+# lock point measured by the caller
+PUMP_LOG = """up_0 = 0.000149
+dn_0 = 0.000150
+up_1 = 0.000198
+dn_1 = 0.000202
+up_2 = 0.000248
+dn_2 = 0.000249
+up_3 = 0.000297
+dn_3 = 0.000298
+out_cap = 5.7e-14
+preset_i1 = 1.0e-05
+preset_i2 = -9.0e-05
+"""
+
+
+def fake_decks(monkeypatch, folder, late=True):
+    """Stand in for the pump, detector and filter decks with outputs of known values."""
+    period = model.T_REF
+    time = np.arange(0, 35e-9, 2e-12)
+    ref = 3e-9 + np.arange(5) * period
+    fb = ref + 10e-12
+    fb[3] += 3e-9
+    up_start, dn_start = ref + 300e-12, fb + 312e-12
+    ends = np.maximum(up_start, dn_start) + 280e-12
+    columns = {
+        "ref": clock(time, ref, period / 2), "fb": clock(time, fb, period / 2),
+        "up": np.maximum.reduce([clock(time, [start], end - start) for start, end in zip(up_start, ends)]),
+        "dn": np.maximum.reduce([clock(time, [start], end - start) for start, end in zip(dn_start, ends)]),
+    }
+    columns["late"] = clock(time, [up_start[3] + 1.5e-9], 10e-9) if late else np.zeros_like(time)
+    freq = np.logspace(4, 9, 51)
+    filt = admittance(freq, 8.27e3, 52.2e-12, 0.6e-12)
+
+    def run_deck(bench, name, params=None, includes=(), osdi=(), label=None):
+        if name == "model_pfd":
+            rows = np.column_stack([np.column_stack([time, columns[key]]) for key in ("ref", "fb", "up", "dn", "late")])
+            np.savetxt(folder / "model_pfd.txt", rows)
+        if name == "model_filter":
+            np.savetxt(folder / "model_filter.txt",
+                       np.column_stack([freq, filt["real"], freq, filt["imag"]]))
+        return PUMP_LOG if name == "model_pump" else ""
+
+    monkeypatch.setattr(model, "run_deck", run_deck)
+
+
+TUNING = {"fcentre": 4.98e9, "vcentre": 0.85, "kvco": 250e6, "kcurve": 0.0}
+
+
+def test_fit_lock_measures_pump_detector_and_filter(tmp_path, monkeypatch):
+    fake_decks(monkeypatch, tmp_path)
+    fit = model.fit_lock(StateBench(tmp_path), 5, 6, TUNING, 7.37e-9, 54e-12, 0.65e-12)
+    assert fit["vtune"] == pytest.approx(0.85 + 20e6 / 250e6)
+    assert (fit["up1"], fit["dn1"]) == (pytest.approx(198e-6), pytest.approx(202e-6))
+    assert fit["preset_r"] == pytest.approx(0.1 / 100e-6)
+    assert fit["preset_v"] == pytest.approx(fit["vtune"] + 10e-6 * 1000)
+    assert fit["reset_pulse"] == pytest.approx(280e-12, abs=3e-12)
+    assert fit["late_time"] == pytest.approx(1.5e-9, abs=3e-12)
+    # fb's path is 12 ps slower than ref's, so the model's fb threshold sits above mid-rail
+    assert fit["fb_threshold"] == pytest.approx(0.9 + 12e-12 * 1.0986 * 1.8 / 54e-12, abs=0.01)
+    assert fit["r"] == pytest.approx(8.27e3, rel=0.01)
+    assert fit["c2"] == pytest.approx(0.6e-12 + 0.65e-12 + 57e-15 + 40e-15, rel=0.01)
+    assert set(model.NAMES) <= set(fit)
+    assert model.loop_of(fit).kvco == pytest.approx(250e6)
+
+
+def test_fit_lock_refuses_a_garbled_input(tmp_path, monkeypatch):
+    fake_decks(monkeypatch, tmp_path)
+    bench = StateBench(tmp_path)
+    with pytest.raises(ModelError):
+        model.fit_lock(bench, 5, 6, {"fcentre": 4.98e9, "vcentre": 0.85, "kvco": 250e6}, 7.37e-9, 54e-12, 0.65e-12)
+    with pytest.raises(ModelError):
+        model.fit_lock(bench, 5, 6, TUNING, "x", 54e-12, 0.65e-12)
+    with pytest.raises(ModelError):
+        model.fit_lock(bench, 5, 6, TUNING, 7.37e-9, -54e-12, 0.65e-12)
+
+
+def test_fit_lock_fails_without_the_late_flag(tmp_path, monkeypatch):
+    fake_decks(monkeypatch, tmp_path, late=False)
+    with pytest.raises(ModelError):
+        model.fit_lock(StateBench(tmp_path), 5, 6, TUNING, 7.37e-9, 54e-12, 0.65e-12)
+
+
+def test_rest_times_for_either_reset_level():
+    period = 6.4e-9
+    fb, cclk = model.rest_times({"latency": 7.37e-9, "cclk_latency": 13.88e-9, "fb_rest": 1.0,
+                                 "cclk_rest": 1.0}, period)
+    assert fb == pytest.approx(7.37e-9 - 0.75 * period)
+    assert cclk == pytest.approx(13.88e-9 - 1.5 * period)
+    fb, _ = model.rest_times({"latency": 7.37e-9, "cclk_latency": 13.88e-9, "fb_rest": 0.0,
+                              "cclk_rest": 1.0}, period)
+    assert fb == pytest.approx(7.37e-9 - 0.25 * period)
+    with pytest.raises(ModelError):
+        model.rest_times({"latency": 4.0e-9, "cclk_latency": 13.88e-9, "fb_rest": 1.0, "cclk_rest": 1.0}, period)

@@ -170,6 +170,19 @@ def test_shares_in_both_orders():
         noise.shares({"a": 0.0})
 
 
+def test_windowed_pump_noise():
+    frequencies = np.array([1e4, 1e6, 1e8])
+    white = np.full(3, 1e-22)
+    assert noise.windowed(frequencies, white, 0.05, [1e5]) == pytest.approx([0.05 * 1e-22])
+    flicker = np.array([1e-18 + 1e-22, 1e-20 + 1e-22, 1e-22])
+    assert noise.windowed(frequencies, flicker, 0.05, [1e4])[0] == pytest.approx(0.05 * 1e-22 + 0.0025 * 1e-18,
+                                                                                    rel=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.windowed(frequencies, white, 0.0, [1e5])
+    with pytest.raises(noise.NoiseError):
+        noise.windowed(frequencies[::-1], white, 0.05, [1e5])
+
+
 def test_edge_jitter_to_phase():
     # 1 ps at 156.25 MHz spread over half the rate
     assert noise.edge_phase_psd(1e-12, 156.25e6) == pytest.approx(1.2337e-14, rel=1e-4)

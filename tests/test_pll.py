@@ -168,15 +168,40 @@ def test_samples_before_edges():
 
 def test_correction_sign():
     late = np.array([15, 12, 10, 8]) * 1e-12
-    falling = np.array([0.870, 0.869, 0.8685, 0.868])
-    assert pll.correction_sign(late, falling) == 1
-    assert pll.correction_sign(late, falling[::-1]) == -1
-    assert pll.correction_sign(-late, falling[::-1]) == 1
-    assert pll.correction_sign(-late, falling) == -1
+    down = np.array([-1.7, -1.4, -1.2, -0.9]) * 1e-3
+    assert pll.correction_sign(late, down) == 1
+    assert pll.correction_sign(late, -down) == -1
+    assert pll.correction_sign(-late, -down) == 1
+    assert pll.correction_sign(-late, down) == -1
     with pytest.raises(pll.BenchError):
-        pll.correction_sign(late, np.full(4, 0.87))
+        pll.correction_sign(late, np.zeros(4))
     with pytest.raises(pll.BenchError):
-        pll.correction_sign(late, falling[:3])
+        pll.correction_sign(late, down[:3])
+
+
+def test_pulse_steps_ignore_a_slow_drift_and_ripple():
+    time = np.arange(0, 40e-9, 1e-12)
+    edges = np.array([10e-9, 16.4e-9, 22.8e-9])
+    errors = np.array([15e-12, 300e-12, -20e-12])
+    # a rising drift of 0.5 mV/ns, 10 GHz ripple and a 2 mV drop during each pulse
+    wave = 0.8 + 0.5e6 * time + 0.01 * np.sin(2 * np.pi * 10e9 * time)
+    for edge, error in zip(edges, errors):
+        wave -= 2e-3 * np.clip((time - (edge - abs(error))) / (abs(error) + 0.2e-9), 0, 1)
+    steps = pll.pulse_steps(time, wave, edges, errors)
+    assert steps == pytest.approx(np.full(3, -2e-3), abs=2e-5)
+    single = pll.pulse_steps(time, wave, edges[:1], errors[:1])
+    assert single == pytest.approx(-2e-3 + 0.5e6 * (2e-9 + 15e-12 + 0.5e-9 + 0.4e-9), abs=2e-5)
+    assert pll.correction_sign(errors, steps) == 1
+    assert pll.correction_sign(-errors, steps) == -1
+    with pytest.raises(pll.BenchError):
+        pll.pulse_steps(time, wave, [39.9e-9], [0.0])
+
+
+def test_window_mean():
+    time = np.arange(0, 10e-9, 1e-12)
+    wave = 1.0 + 0.02 * np.sin(2 * np.pi * 10e9 * time)
+    assert pll.window_mean(time, wave, 2e-9, 2.4e-9) == pytest.approx(1.0, abs=1e-5)
+    assert pll.window_mean(time, 2 * time, 2e-9, 4e-9) == pytest.approx(6e-9)
 
 
 def test_model_error_in_percent_of_the_start():
@@ -235,6 +260,11 @@ def load_loop_bench():
     return module
 
 
+TUNING = {"fcentre": 5.0e9, "vcentre": 0.856, "kvco": 276e6, "kcurve": -40e6}
+PRESET = {"band": 6, "tail": 5, "vtune": 0.856, **TUNING}
+START = {"latency": 7.6e-9, "edge": 65e-12}
+
+
 class FakeModel:
     class ModelError(RuntimeError):
         pass
@@ -243,8 +273,9 @@ class FakeModel:
         self.drift = drift
         self.calls = []
 
-    def fit_corner(self, bench):
-        return {"fitted": True}
+    def fit_lock(self, bench, band, tail, tuning, latency_s, fb_edge_s, vtune_cap_f):
+        self.fitted = (band, tail, tuning, latency_s, fb_edge_s, vtune_cap_f)
+        return {"vtune": tuning["vcentre"]}
 
     def run_from_state(self, bench, fit, band, tail, vtune_v, error_s, cycles):
         self.calls.append(vtune_v)
@@ -258,8 +289,8 @@ def test_model_comparison_starts_at_both_voltages(monkeypatch):
     monkeypatch.setitem(sys.modules, "fujclk.model", fake)
     monkeypatch.setattr("fujclk.model", fake, raising=False)
     transistors = 15e-12 - 0.6e-12 * np.arange(10)
-    agreement, held = loop.compare_model(None, {"band": 6, "tail": 5, "vtune": 0.856},
-                                         {"lock": 0.851}, transistors)
+    agreement, held = loop.compare_model(None, PRESET, {"lock": 0.851}, START, 0.7e-12, transistors)
+    assert fake.fitted == (6, 5, TUNING, 7.6e-9, 65e-12, 0.7e-12)
     assert fake.calls == [0.856, 0.851]
     assert agreement == pytest.approx(100 * 9 * 0.3 / 15)
     assert held == pytest.approx(100 * 9 * 0.9 / 15)
@@ -269,11 +300,11 @@ def test_model_failure_stops_the_bench(monkeypatch):
     loop = load_loop_bench()
     fake = FakeModel({})
 
-    def broken(bench):
+    def broken(*args):
         raise FakeModel.ModelError("no edge")
 
-    fake.fit_corner = broken
+    fake.fit_lock = broken
     monkeypatch.setitem(sys.modules, "fujclk.model", fake)
     monkeypatch.setattr("fujclk.model", fake, raising=False)
     with pytest.raises(pll.BenchError, match="model: no edge"):
-        loop.compare_model(None, {"band": 6, "tail": 5, "vtune": 0.856}, {"lock": 0.851}, np.full(10, 15e-12))
+        loop.compare_model(None, PRESET, {"lock": 0.851}, START, 0.7e-12, np.full(10, 15e-12))

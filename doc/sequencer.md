@@ -23,7 +23,7 @@ rst_n is asserted asynchronously and released through a reset synchroniser in ea
 
 | port | direction | description |
 |---|---|---|
-| ref_clk | in | 156.25 MHz reference (ref in the SPICE views; `ref` is a SystemVerilog keyword) |
+| ref_clk | in | 156.25 MHz reference, named ref in the SPICE views (`ref` is a SystemVerilog keyword) |
 | cclk | in | oscillator divided by 64 |
 | rst_n | in | asynchronous reset, active low |
 | amp_ok, amp_high | in | amplitude flags of the peak detector, asynchronous |
@@ -49,7 +49,7 @@ After reset release, or after a new calibration is requested, the sequencer runs
 |---|---|---|---|
 | bias | tail code 0, pump held, vtune preset, dividers and detector in reset | 40 | 0.51 us |
 | ramp | tail code rises from 1 until amp_ok is seen | 16 a code | up to 1.43 us |
-| trim | tail code rises until amp_high and steps back one; the top code without amp_high is a legal end | 16 a code | up to 1.23 us |
+| trim | tail code rises until amp_high and steps back one, or ends at the top code | 16 a code | up to 1.23 us |
 | coarse search | band bits 3 to 1 by binary search, one 64-cycle window each | 3 x 80 | 3.07 us |
 | fine counts | the odd code left by the search and its neighbour across the target, 400-cycle windows | 2 x 416 | 10.65 us |
 | amplitude check | amp_high steps the tail back one code, without a recount | 9 | 0.12 us |
@@ -87,8 +87,8 @@ A reference loss before the first lock voids the calibration in progress. A coun
 | mode | behaviour |
 |---|---|
 | PLL | normal operation after the start-up sequence |
-| reference bypass | bypass is set and the output gate passes the reference; the loop keeps running and stays locked |
-| power-down | gate_en cleared, then tail code 0, pump held, detector and dividers in reset and pd set four lclk cycles later; registers kept |
+| reference bypass | bypass is set and the output gate passes the reference, while the loop keeps running and stays locked |
+| power-down | gate_en cleared, and four lclk cycles later tail code 0, pump held, detector and dividers in reset and pd set, with the registers kept |
 
 Reference bypass needs only the reference. It works with the oscillator stopped, after a calibration failure and before lock. bypass is low in power-down.
 
@@ -124,6 +124,36 @@ The reset values give PLL mode with the 200 uA pump code, so a release of rst_n 
 | 5 | amplitude check | 12 | calibration failure |
 | 6 | close | | |
 
+## Results
+
+These figures come from the logic bench (`signoff sim signoff/fujclk.toml logic --corner tt_1v80_27C`), which runs the sequencer in Icarus around the behavioural model with the typical corner's fitted values of the schematic blocks. They are model figures, not transistor figures.
+
+| case | result |
+|---|---|
+| normal start | lock 19.29 us after reset release, band 5, tail code 6, vtune 0.792 V |
+| bypass and back | bypass follows each write within four lclk cycles, lock and gate_en stay high |
+| 1 us reference loss in lock | hold raised before lock drops, filter state moved 5.7 mV, cclk kept running, divider realigned before the pump is released |
+| second 1 us loss, 1 us after the return | arm still high, filter state moved 6.0 mV, lock flag back 3.52 us after the return, codes unchanged |
+| power-down and wake-up | pd four lclk cycles after gate_en falls, lock 19.28 us after wake-up, gate_en only at lock |
+| amp_high after the final decision | tail steps back from 6 to 5, same band, lock 0.01 us earlier than the normal start, so no recount |
+| no tail code starts the oscillator | cal_fail within the ramp, tail code 0, pump held, bypass still works |
+| reference loss before the first lock | a loss in the first coarse window restarts the calibration on the return, which locks 19.3 us later on the same band |
+| no band can lock (1 kOhm leak on vtune) | timeout, recount with the loop closed, loop closed again one band over (band 2 to 1) |
+
+The reset test gives no unknown output, and Yosys finds no latch in 1276 generic cells. Mapped to sky130_fd_sc_hd with the typical Liberty, outside the bench, the logic takes 1038 cells, 145 of them flip-flops, and 8758 um².
+
+The phases of the normal start against the lock-time budget are listed below. The band search takes 2.9 us more than its share, which the faster ramp, trim and lock count make up.
+
+| phase | budget | model, tt_1v80_27C |
+|---|---|---|
+| bias | 0.5 us | 0.54 us |
+| tail ramp | 2 us | 0.61 us (amp_ok at code 3) |
+| trim | 1.5 us | 0.82 us (amp_high at code 7, back to 6) |
+| band search, amplitude check and close | 11 us | 13.87 us |
+| settling and lock count | 3 us + 3.3 us | 3.43 us |
+| margin | 3.7 us | 5.71 us |
+| total | 25 us | 19.29 us |
+
 ## Building and checking
 
 `make logic-image` builds the Icarus image build/logic/fujclk_ctrl.vvp that model/ctrl_cosim.spice loads through d_cosim. `make logic-reset` runs the reset test, `make logic-lint` runs Verilator, and `make logic-synth` synthesises the logic with Yosys and fails on any latch. `make logic` runs all four.
@@ -134,10 +164,10 @@ The logic bench (`signoff sim signoff/fujclk.toml logic`) closes the sequencer's
 
 | deck | cases |
 |---|---|
-| logic_start.sp | normal start; bypass and back in lock; a 1 us reference loss in lock; a second 1 us loss 1 us after the reference returns; power-down and wake-up; amp_high forced after the wake-up calibration's final decision |
+| logic_start.sp | normal start, bypass and back in lock, a 1 us reference loss in lock, a second 1 us loss 1 us after the reference returns, power-down and wake-up, and amp_high forced after the wake-up calibration's final decision |
 | logic_fail.sp | no tail code starts the oscillator (the bench holds the model's tail inputs at 0), then bypass |
 | logic_early_loss.sp | a 1 us reference loss during the first fine count, before the first lock |
-| logic_no_lock.sp | Kvco cut to 5 MHz/V, so that no band locks: the timeout, the recount with the loop closed, and the loop closed again one band over |
+| logic_no_lock.sp | a 1 kOhm leak from vtune to ground that the pump cannot hold up, so that no band locks: the timeout, the recount with the loop closed, and the loop closed again one band over |
 
 The harness forces amp_high only while the state register reads 5 to 8, that is from the amplitude check to lock, so the force always comes after the final band decision. It measures the held tuning voltage on the loop filter's C1 node, because vtune itself carries the pump's charge on C2 for the 1.5 ns before the fast hold acts.
 

@@ -12,5 +12,8 @@ The bench loop_whole at tt_1v80_27C, run once here on 2026-12-20 (the whole tran
 ## Reading
 A phase error that grows towards a constant with about the filter zero's time constant is what a type-II pump loop shows for a steady current on vtune: 55 ps of 6.4 ns at 200 uA is about 1.7 uA, or a pump mismatch near 0.9 %. The pump check deck gives 1.0 ps of static offset at typical with clean supplies, and the settling run also has clean supplies. In the whole deck the pump shares vdda with the oscillator's 4.4 mA through 0.5 nH and 5 pF of decoupling, and vssa with its tail; supply and ground ripple rectified in the pump's mirrors is the first suspect, the coupling of the tank or the dividers into the filter the second.
 
+## Cause
+The second review traced the offset to fb's edge: div16 drove fb with a 10 to 90 % rise of 429 ps, so the detector's flip-flop clocked on fb well after the pins' crossing, and the loop locked the detector's inner edges rather than the pins' (doc/notes/loop-fitted-fb-edge.md).
+
 ## Status
-Open, on the pending list as whole_loop_offset. Next: the pump's average output current at a fixed phase inside the whole deck, the vdda and vssa ripple at the pump, and the same run with the decoupling of the vco bench (100 pF).
+div16 now drives fb through a buffer. In the loop bench the edge at the detector's input is 65.0 ps at tt_1v80_27C and 80.2 ps at ss_1v71_125C, and the ten transistor cycles stay within 13.4 ps and 14.1 ps of lock there. The settling of the whole deck itself is to be shown again by the bench loop_whole at tt_1v80_27C.
