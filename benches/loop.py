@@ -34,17 +34,22 @@ def cpu_used():
     return total
 
 
-def controls(vdd, close):
-    """Release the dividers, then at `close` the detector and the pump.
+def power_up():
+    """True where the whole deck must power up from pd.
 
-    At the fast corner the deck also powers up from pd. With pd low at t = 0 the buffers park
-    the clocks at their trip point, the divider flops have no defined state, and the whole deck
-    finds no operating point at ff_1v89_m40C. The other corners start from their operating
-    point with pd low, because a power-up from pd at tt_1v80_27C left the whole deck 22 MHz
-    low at the end of the tune run.
+    With pd low at t = 0 the buffers park the clocks at their trip point, the divider flops have
+    no defined state, and the whole deck finds no operating point at ff_1v89_m40C, so there it
+    starts in power-down. The other corners start from their operating point with pd low,
+    because a power-up from pd left the whole deck 22 MHz low at the end of the tune run at
+    tt_1v80_27C, while the bank rail was still settling.
     """
+    return os.environ.get("SIGNOFF_PROCESS") == "ff"
+
+
+def controls(vdd, close, from_pd=False):
+    """Release the dividers, then at `close` the detector and the pump."""
     steps = {}
-    if os.environ.get("SIGNOFF_PROCESS") == "ff":
+    if from_pd:
         steps["pd"] = pll.steps("pd", [(0, 1), (POWER_UP, 0)], vdd)
     return {
         **steps,
@@ -62,9 +67,16 @@ def timing(start, error):
 
 def whole_deck(bench, preset, state, close, ref_delay):
     vdd = bench.vdd
-    body = pll.top(vdd, preset["band"], preset["tail"], controls(vdd, close), ref_delay, samplers=False)
+    from_pd = power_up()
+    body = pll.top(vdd, preset["band"], preset["tail"], controls(vdd, close, from_pd), ref_delay, samplers=False)
     filter_nodes = pll.filter_ic(bench, state["zero"])
-    return body + f".ic v(xdut.vtune)={state['vtune']:.5f} {filter_nodes}\n"
+    body += f".ic v(xdut.vtune)={state['vtune']:.5f} {filter_nodes}\n"
+    if from_pd:
+        # start the slow nodes where pd leaves them far off
+        # The pump's follower needs about 80 ns to bring its 10 pF dummy to vtune, and the bank rail
+        # (10 pF behind about 13 kOhm) settles at two thirds of vdda with a time constant near 130 ns.
+        body += f".ic v(xdut.xcp.dummy)={state['vtune']:.5f} v(xdut.vbank)={2 * vdd / 3:.4f}\n"
+    return body
 
 
 def tune_run(bench, preset):

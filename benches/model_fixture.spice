@@ -28,10 +28,10 @@ rtail1 tail1 tail1_in 1k
 rtail2 tail2 tail2_in 1k
 rdiv_rst div_rst div_rst_in 1k
 
-* start in power-down
-* With the buffers and dividers running, the operating point at ff finds no defined state
-* for the divider flops, so the fixture powers up from pd as the IP does.
-vpd pd 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)
+* start in power-down at the fast corner
+* With the buffers and dividers running, the operating point at ff_1v89_m40C finds no defined
+* state for the divider flops, so there the fixture powers up from pd (pd_start is vdd).
+vpd pd 0 pwl(0 {pd_start} 0.1n {pd_start} 0.15n 0)
 
 * hold qdiv in reset unless divide is high
 * Its input load stays, and a fit of the oscillator alone then runs about three times faster.

@@ -141,6 +141,8 @@ def run_deck(bench, name, params=None, includes=(), osdi=(), label=None):
     title, _, body = source.read_text().partition("\n")
     lines = [title, f".include {bench.header}", f".include {bench.netlist}"]
     lines += [f".include {path}" for path in includes]
+    # power the oscillator fixture up from pd at the fast corner, where it finds no operating point otherwise
+    lines.append(f".param pd_start={'{vdd}' if os.environ.get('SIGNOFF_PROCESS') == 'ff' else 0}")
     text = set_params("\n".join(lines) + "\n" + body, params or {})
     label = label or name
     deck = pathlib.Path(bench.folder) / f"{label}.sp"
