@@ -29,8 +29,10 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
        at typical. Kvco at lock reads 234 to 291 MHz/V over the corners (VCO and loop benches), a
        2-bit pump code is in reserve, and Icp·R tracks from a reference resistor of the filter's kind
        (1.57 to 1.67 V over the corners in the pump check deck).
-     - Rows bandwidth and peaking at every corner (v0.2, pending ``fujclk:spec:bandwidth``,
-       ``fujclk:spec:peaking``); the pump check deck prints icp_r_product at each corner.
+     - Rows bandwidth and peaking at every corner from bench model, with the loop's values fitted to
+       the schematic blocks at each corner; its log prints the nine combinations of loop gain 0.72,
+       1 and 1.32 and R·C 0.73, 1 and 1.33 around each fitted loop. The pump check deck prints
+       icp_r_product at each corner.
    * - DR-2
      - A band up to 48 MHz off at the 0.85 V preset cannot be pulled to 5.0 GHz when Kvco is 30 % low,
        so vtune rails and no failure is flagged.
@@ -39,8 +41,9 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
        0.45 V × Kvco_min ≥ 1.3 × (largest step / 2 + count resolution) is held at every corner. A
        timeout recounts with the loop closed and steps one band; a second failure is a calibration
        failure.
-     - The VCO bench prints kvco and step figures at each corner; row lock_time and the logic bench
-       cases come with v0.2 (pending ``fujclk:spec:lock_time``, ``logic``).
+     - The VCO bench prints kvco and step figures at each corner; row lock_time (bench model, every
+       corner); logic bench cases normal start and band that cannot lock (model, typical). A second
+       timeout is shown by logic/tb_sequence.sv alone.
    * - DR-3
      - The kit flip-flops' reset path is about 395 ps at slow, and with 5 % pump mismatch the static
        offset is 20 to 25 ps, over lock_corners' 20 ps.
@@ -49,9 +52,9 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
        overlap of at most 450 ps at slow, delay added only where the fast corner needs it.
      - The pump check deck prints mismatch (0.43 % at tt, 1.53 % at ss and ff), reset pulse (224 ps
        at ff to 395 ps at ss) and the static offset of a small loop (0.7 to 2.6 ps) at each corner;
-       row lock_corners, from the loop bench at every corner. The whole transistor loop at typical
-       (loop_whole, one run) drifted to 54.6 ps after 0.91 µs, so the offset in the whole deck is
-       open (pending ``whole_loop_offset``, doc/notes/loop-whole-offset.md).
+       row lock_corners, from the loop bench at every corner. The whole transistor loop of v0.1
+       drifted to 54.6 ps because of fb's slow edge (V1-1); the whole-deck settling of v0.2 is
+       recorded in the README.
    * - DR-4
      - qdiv's stage B has half a VCO period to capture stage A. At slow and hot it can miss, and Q then
        leads I with every spacing still a quarter period, which an edge-sorting measurement reads as
@@ -62,9 +65,9 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
        wrong order shows as an error of a quarter period or more.
      - ``tests/test_measure.py::test_spacing_fails_when_q_leads_i``; the divider check deck prints
        the timing margin: 0.95 of the half period at 5.0 GHz at ss_1v71_125C, but at 1.1 times that
-       corner's top frequency (5.66 GHz) stage B misses and Ib stops, so the rule is not yet met at
-       slow (doc/notes/div-stress-margin-slow.md; bench_qdiv in v0.2). Rows iq_corners and
-       iq_mismatch (pending ``fujclk:spec:iq_corners``, ``fujclk:spec:iq_mismatch``).
+       corner's top frequency (5.66 GHz) stage B missed in v0.1. The project row div_margin now holds
+       1.1 times the top frequency at every corner (V1-6). Row iq_corners (bench qdiv, every corner)
+       and row iq_mismatch (20 samples at typical, pending ``fujclk:spec:iq_mismatch``).
    * - DR-5
      - An off bank switch sees vdda plus the swing on its drain with its gate at 0 V, and the core
        drains peak at 2.34 V against a grounded body.
@@ -99,8 +102,8 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
      - While locked, an UP or DN pulse over about 1.5 ns tri-states the pump in the pump itself. A
        watchdog confirms the loss from a ref/8 toggle sampled on cclk and clears lock in the cclk
        domain. The detector is held in reset during div_rst and the pump released one period later.
-     - The pump check deck prints fasthold_step_mv; the logic bench case of a 1 µs reference loss and
-       row relock come with v0.2 (pending ``logic``, ``model``).
+     - The pump check deck prints fasthold_step_mv; logic bench case loss in lock (model, typical);
+       stretch row relock (bench model, every corner).
    * - DR-9
      - In power-down the core stops and a synchronous div_rst never acts, the AC-coupled buffers rest
        at their trip point, and the tank decays before the gates close, so the lanes stop at random
@@ -138,8 +141,8 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
      - The watchdog sets a latched pump hold before it clears lock, released only after the reference
        returns and div_rst has realigned the divider. The pump's hold input acts regardless of lock.
      - Project row refloss_hold (pump check deck: the filter's state moves 4.9 to 5.6 mV over the
-       three corners with the fast hold and then the hold); the watchdog and its logic bench case
-       come with v0.2 (pending ``logic``).
+       three corners with the fast hold and then the hold); logic bench case loss in lock (model,
+       typical): the latched hold rises before lock falls.
    * - SR-3
      - The tail trim raises the amplitude after the band is chosen and moves the frequency, which the
        band-choice budget did not count.
@@ -148,14 +151,14 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
        The frequency move over the tail codes is measured.
      - VCO bench figures trim_shift_mhz (start-up to trimmed code: +5.0 MHz at typical, +8.4 MHz at
        fast) and step_back_shift_mhz, which the project row band_budget counts; the loop bench
-       presets the tail code before the band; logic bench (v0.2, pending ``logic``).
+       presets the tail code before the band; logic bench case normal start (model, typical).
    * - SR-4
      - A 1 µs reference loss during the first band comparison leaves the count window open, the search
        ends about six bands low, and calibration fails with a good reference and oscillator.
      - major
      - A reference loss before the first lock discards the count and restarts the calibration when the
        reference returns.
-     - Logic bench case (v0.2, pending ``logic``).
+     - Logic bench case loss before the first lock (model, typical).
    * - SR-5
      - With no tail code giving amp_ok there is no 2.5 GHz clock, so a synchroniser or a glitch-free mux
        that waits for it leaves the lanes silent when the user selects reference bypass.

@@ -1,109 +1,134 @@
 # fujclk
 
-fujclk is a 5.0 GHz integer-N charge-pump PLL for SKY130 at 1.8 V (±5 %, -40 to 125 °C). It multiplies a 156.25 MHz reference by 32 and delivers four phases of 2.5 GHz (I, Q, Ib, Qb) to the data and edge samplers of four half-rate 5 Gb/s receive lanes. The oscillator is an NMOS cross-coupled LC core whose tail carries a low-Q coil resonant at twice the carrier in series with a 3-bit switched resistor that sets the core current and widens that filter. A sequencer starts the oscillator, trims its current, picks one of sixteen bands and closes the loop. This is v0.1: every analog block as first-cut transistors, and the loop bench, which settles with an oscillator fitted to the transistors, locking at all three corners; the whole transistor loop does not yet settle within 20 ps (see below). The logic, the behavioural model and the noise budget come with v0.2, the layout with v0.3 and the logic's flow with v0.4.
+fujclk is a 5.0 GHz integer-N charge-pump PLL for SKY130 at 1.8 V (±5 %, -40 to 125 °C). It multiplies a 156.25 MHz reference by 32 and delivers four phases of 2.5 GHz (I, Q, Ib, Qb) to the data and edge samplers of four half-rate 5 Gb/s receive lanes. The oscillator is an NMOS cross-coupled LC core with nfet_01v8 MOS varactors and a 4-bit MIM bank. Its tail carries a low-Q coil resonant at twice the carrier, returned to a bypass capacitor through a small resistor that degenerates the filter's Q, with a 3-bit switched resistor below it that sets the core current. A sequencer in SystemVerilog starts the oscillator, trims its current, picks one of sixteen bands, closes the loop, declares lock and holds the tuning voltage through a loss of the reference. A behavioural model of the loop, fitted to the transistor blocks at each corner and running the sequencer through d_cosim, gives lock time, relock, bandwidth and peaking.
+
+This is v0.2. Every analog block is hand-written SPICE of kit devices, and the IP carries its own supply decoupling. The quadrature divider and the output gate are drawn in v0.3, and the logic goes through the OpenROAD flow in v0.4.
 
 ```
  ref ─► pfd ─► cp ─► loop_filter ─► vtune ─┐
-        ▲                                   ▼
-        │            tank_coil ══ vco_core + cap_bank ══ tail_coil ─ tail_dac
-        │                           │  ╲ peak_det ─► amp_ok, amp_high
-        │                        vco_buf (P, N)
-        │                           ▼
+        ▲      │late                          ▼
+        │      ▼          tank_coil ══ vco_core + cap_bank ══ tail_coil ─ tail_dac
+        │  sequencer (lclk = ref/2)  │  ╲ peak_det ─► amp_ok, amp_high
+        │                         vco_buf (P, N)
+        │                            ▼
         └── fb 156.25 MHz ◄─ div16 ◄─ qdiv ─► I Q Ib Qb 2.5 GHz ─► outgate ─► lane_buf ×16
-                    cclk 78.125 MHz ┘                           ref (bypass) ┘
+                     cclk 78.125 MHz ┘                           ref (bypass) ┘
 ```
 
 ## Results
 
-Every figure below comes from the schematic (hand-written subcircuits of kit devices, no layout extracted) and was made by `signoff sim signoff/fujclk.toml BENCH --corner CORNER` on 2026-12-20, one bench at one corner; the corners are ss_1v71_125C, tt_1v80_27C and ff_1v89_m40C. `make test` runs every bench at every corner again and prints the whole table in build/signoff/fujclk/spec/table.md. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off, and v0.1 ends SIGNOFF OPEN: the rows in signoff/pending are not met or not built.
+Every figure below was made by the CI run of `make test` (`signoff run signoff/fujclk.toml`) on 2026-12-21 at commit 87b5c28, one bench at each corner (ss_1v71_125C, tt_1v80_27C, ff_1v89_m40C); build/signoff/fujclk/spec/table.md holds the same figures after a run. The source column says whether a figure comes from the schematic (hand-written subcircuits of kit devices with estimated wire loads, no layout extracted), from the behavioural model fitted to the schematic blocks at that corner, or from an estimate of the noise budget. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. v0.2 ends SIGNOFF OPEN: the rows in signoff/pending are not met or not built, each with its reason.
 
-| figure | ss | tt | ff | limit | bench | source |
+| row | ss | tt | ff | limit | bench | source |
 |---|---|---|---|---|---|---|
-| lowest band at 0.40 V, GHz | 4.358 | 4.584 | 4.823 | at most 4.85 | vco | schematic |
-| highest band at 1.30 V, GHz | 5.159 | 5.386 | 5.634 | at least 5.03 | vco | schematic |
-| band overlap, % of step | 500 | 602 | 738 | at least 33.4 | vco | schematic |
-| largest gate-oxide voltage, coil Q 12, top tail code, V | 1.729 | 1.828 | 1.930 | at most 1.95 | vco | schematic |
-| swing per side at tail codes 1 and 7, mV | 19, 340 | 123, 499 | 213, 663 | | vco | schematic |
-| core current at the top tail code, mA | 3.88 | 5.11 | 6.47 | | vco | schematic |
-| Kvco at 5.0 GHz, MHz/V | 291 | 275 | 234 | | vco | schematic |
-| drift from -40 to 125 °C at held codes, MHz | -49.7 | -41.2 | -41.6 | | vco | schematic |
-| band-choice budget spare, MHz | 19.4 | 34.7 | 17.1 | at least 0 (project row band_budget) | vco | schematic |
-| loop start error, ps | 356.4 | 356.4 | 356.3 | at least 200 | loop | model oscillator and dividers, schematic detector, pump, filter, bias; see below |
-| loop phase error, last ten reference cycles, ps | 14.45 | 8.36 | 5.71 | at most 20 | loop | model oscillator and dividers, schematic detector, pump, filter, bias; see below |
-| loop settling to 20 ps, µs | 0.659 | 0.570 | 0.576 | | loop | model oscillator and dividers, schematic detector, pump, filter, bias; see below |
-| CPU of the settling run / the ten transistor cycles, s | 167 / 755 | 179 / 798 | 218 / 841 | | loop | as the two runs above and below |
-| largest error over the ten transistor cycles, ps | 234.6 | 65.1 | 45.2 | | loop | schematic, whole IP |
-| oscillator cycles between feedback edges | 32 | 32 | 32 | | loop | schematic, whole IP |
-| preset band, tail code, vtune (V) | 1, 7, 0.922 | 6, 5, 0.870 | 13, 2, 0.849 | | loop | schematic |
-| narrowest lane pulse, ps | 184.8 | 188.4 | 188.7 | at least 180 | gate | schematic, real vco_buf and qdiv |
-| output gate and lane buffers, mW | 11.2 | 13.2 | 14.7 | | gate | schematic |
-| pump mismatch at the lock point, % | 1.53 | 0.43 | 1.53 | | pump_check | schematic |
-| static phase offset of a small loop, ps | 2.6 | 1.0 | 0.7 | | pump_check | schematic |
-| filter state moved by a reference loss, mV | 5.6 | 5.1 | 4.9 | at most 10 (project row refloss_hold) | pump_check | schematic |
-| whole IP in lock, sixteen loaded lanes, mW | | 31.5 | | at most 50 | power | schematic |
+| lowest band at 0.40 V, GHz | 4.346 | 4.570 | 4.809 | at most 4.85 | vco | schematic |
+| highest band at 1.30 V, GHz | 5.124 | 5.357 | 5.618 | at least 5.03 | vco | schematic |
+| band overlap, % of step | 457 | 554 | 709 | at least 33.4 | vco | schematic |
+| largest gate-oxide voltage, coil Q 12, top tail code, V | 1.729 | 1.830 | 1.934 | at most 1.95 | vco | schematic |
+| band-choice budget spare, MHz (project row band_budget) | 9.0 | 39.6 | 36.3 | at least 0 | vco | schematic |
+| Kvco at 5.0 GHz, MHz/V | 284 | 277 | 231 | | vco | schematic |
+| lock after reset release, µs | 19.30 | 19.30 | 19.14 | at most 25 | model | model |
+| closed-loop bandwidth, MHz | 2.63 | 2.76 | 2.47 | 2 to 5 | model | model |
+| peaking, dB | 0.89 | 1.06 | 1.47 | at most 2 | model | model |
+| relock after a 1 µs reference loss, µs (stretch) | 1.56 | 1.20 | 0.98 | at most 3 | model | model |
+| integrated jitter 10 kHz to 40 MHz, ps rms | | 0.34 | | at most 1.5 (stretch 1.0) | noise | estimate |
+| locked phase noise at 1 MHz, dBc/Hz | | -108.2 | | | noise | estimate |
+| tail filter gain at 1 MHz, least of bottom, middle, top, dB (project row tail_filter) | | -1.26 | | at least 1 | noise | estimate, open |
+| reference spur, dBc | -66.7 | -70.6 | -76.0 | at most -42 | pfdcp | schematic, fitted Kvco |
+| I/Q spacing error, nominal, ps | 1.67 | 0.45 | 0.11 | at most 3 | qdiv | schematic |
+| I/Q spacing error, 20 mismatch samples, ps | | 2.21 to 8.19 | | at most 3 | qdiv | schematic, open |
+| lane I/Q spacing error, 20 mismatch samples, ps (stretch) | | 5.56 to 12.25 | | at most 3 | qdiv | schematic |
+| divider margin over the top oscillator frequency (project row div_margin) | 1.1 | 1.2 | 1.2 | at least 1.1 | qdiv | schematic |
+| narrowest lane pulse, ps | 181.7 | 188.5 | 188.7 | at least 180 | gate | schematic |
+| power in lock, sixteen loaded lanes, mW | | 30.8 | | at most 50 | power | schematic |
+| phase error over the last ten cycles of the settling run, ps | 7.41 | 6.88 | 8.76 | at most 20 | loop | schematic detector, pump, filter, bias; fitted oscillator and dividers |
+| start error of the settling run, ps | 327.3 | 327.2 | 327.1 | at least 200 | loop | as above |
+| settling to 20 ps, µs | 0.33 | 0.42 | 0.54 | | loop | as above |
+| ten whole-deck cycles: start and largest error, ps | 14.3, 14.3 | 14.3, 14.3 | 14.3, 14.3 | at most 20 | loop | schematic, whole IP |
+| ten whole-deck cycles: oscillator cycles between fb edges | 32 | 32 | 32 | exactly 32 | loop | schematic, whole IP |
+| ten whole-deck cycles: sign of the correction | +1 | +1 | +1 | +1 | loop | schematic, whole IP |
+| fb's 10 to 90 % edge at the detector, ps | 80.2 | 65.1 | 53.2 | at most 100 | loop | schematic, whole IP |
+| vdda ripple at the pump in lock, mV peak to peak | 0.66 | 0.81 | 0.93 | at most 10 | loop | schematic, whole IP |
+| model against the ten whole-deck cycles, % of the start error | 3.4 | 9.3 | 17.6 | at most 20 | loop | model against schematic |
+| supply Q at the die, vdda / vddd | 1.61 / 1.61 | 1.62 / 1.61 | 1.65 / 1.64 | at most 3 | package_check | schematic |
+| filter state moved by a reference loss, with hold / with arm alone, mV | 5.74 / 5.74 | 5.26 / 5.26 | 5.00 / 5.00 | at most 10 | pump_check | schematic |
+| late threshold, ns | 1.98 | 1.35 | 0.94 | at least 0.45 | pump_check | schematic |
+| logic bench: cases, failures, unknown outputs after reset | | 9, 0, 0 | | at least 6, 0, 0 | logic | model with the typical fit, Icarus |
+| CPU of the loop bench (presets, tune, ten cycles, settling, model), s | 967 | 1044 | 1157 | | loop | |
 
-The loop bench finds its own presets on the transistor oscillator at its corner (tail trim, band by bisection at 0.85 V, vtune), fits the oscillator's tuning curve and the dividers' latency, and settles the loop from a reference 350 ps late with that fitted behavioural oscillator and dividers around the detector, pump, filter and bias on transistors. The start error, phase error and settling time come from that run. It then runs ten reference cycles of the whole transistor deck from the same presets, aimed to start 60 ps from lock, which shows the divide count of 32 and the sign of the correction; its CPU time is the second figure. At ss the whole deck's first feedback edge comes about 175 ps later than the oscillator-and-divider preset run predicted, so its ten cycles start 235 ps from lock and close to 158 ps; at tt and ff they start 42 ps from lock and drift by 1 to 3 ps a cycle while vtune corrects. The whole transistor deck takes about 8.5 s of CPU a simulated nanosecond at typical with the Sparse 1.3 solver, so its own settling is the bench loop_whole (`make loop-whole`), which no row reads. It was run once here at tt_1v80_27C (with the KLU solver, before whole decks moved to Sparse 1.3; 5088 s of CPU for 0.92 µs): the whole transistor loop started 332 ps from lock, came within 35 ps after 0.27 µs, and then drifted to 54.6 ps at 0.91 µs, still rising slowly. It did not settle to 20 ps. So lock_typical and lock_corners are met by the loop bench as built, with its fitted oscillator, but are not yet shown on the whole transistor deck; the oscillator alone does not drift, and a steady current of about 1.7 µA on vtune in the whole deck is the likely reading (doc/notes/loop-whole-offset.md, and whole_loop_offset in signoff/pending).
+The loop bench finds its presets on the transistor oscillator at its corner (tail trim, band at 0.85 V, vtune for 5.0 GHz), then runs the whole transistor deck open for 17 ns to measure the tank's start-up kick on C2 and the whole IP's frequency, which runs 1 to 1.5 MHz above the oscillator alone at the same vtune. Ten reference cycles of the whole transistor deck then start 15 ps from lock: the deck runs until its own first feedback edge after the divider release and places the reference in the same run. These cycles give the count, the sign of the correction, fb's edge at the detector and the ripple of vdda at the pump. Settling from a reference 350 ps late runs with the oscillator and dividers fitted at the corner (with the transistor divider's measured latency and fb edge) around the detector, pump, filter and bias on transistors, because the whole deck takes about 9 s of CPU a simulated nanosecond. Last, the behavioural model runs from the ten cycles' own state, with the tuning curve measured on the transistor oscillator at the lock band and the latency and fb edge of the whole deck, and model_error_pct compares the two cycle by cycle. At ff_1v89_m40C the whole deck powers up from pd, because with the dividers running it finds no operating point there (doc/notes/loop-ff-operating-point.md).
+
+The model bench fits the oscillator (band law, tail pull, tuning curve, amp_ok and amp_high against band and code), the dividers, the pump, the detector and the filter at its corner, and runs the behavioural loop with the sequencer through d_cosim from reset release to lock, then through a 1 µs loss of the reference. Bandwidth and peaking come from the loop equations with the fitted values (fujclk/loop.py). The logic bench closes the sequencer's loops around the model with the typical corner's fitted values (model/params/tt_1v80_27C.spice) through nine cases: a normal start, bypass and back, a 1 µs loss in lock, a second loss 1 µs after the return, power-down and wake-up, amp_high after the final decision, a calibration that cannot succeed, a loss before the first lock and a band that cannot lock.
+
+The noise bench is an estimate. It combines .noise at the oscillator's bias points over the cycle with the impulse sensitivity function from charge kicks, and the pump, filter resistor, detector and divider noise through the loop's transfer functions with the values measured at the corner. It is not a noise simulation of the loop. The pump sets most of the jitter. The same bench compares the free-running oscillator with the tail as designed and with the tail coil shorted at the same code, and there the filter loses: the tail coil resonates at twice the carrier, but shorting it puts the bypass on the common source and the tank then swings 15 to 20 % more, which wins while the tank coil's loss sets most of the noise (doc/notes/osc-tail-filter.md). The row tail_filter is open after four recorded attempts.
+
+The whole transistor deck's own settling (`make loop-whole`, bench loop_whole, which no row reads) was started once at tt_1v80_27C on the blocks of commit 0dc4dff (the new fb and cclk drivers, nfet_01v8 varactors and the decoupling block, before the last divider and buffer changes), from a reference 350 ps late for 0.8 µs of loop. It had used over two hours of CPU when this version was committed and had not finished, so v0.2 records no figure from it; doc/notes/loop-whole-offset.md keeps the history of the offset that v0.1's whole deck showed.
 
 ![tuning curves](doc/tuning_curves.png)
 
 ![lock transient](doc/lock_transient.png)
 
-Not yet built, and open in signoff/pending: the sequencer and its logic bench, the behavioural model with lock time, bandwidth and peaking, the noise budget and jitter, the detector and pump bench with the reference spur, the divider bench with mismatch, the layout and the flow. Known weaknesses are in doc/design_review.rst and doc/notes/: the divider has under 10 % margin over the top oscillator frequency at ss (doc/notes/div-stress-margin-slow.md), and the tail filter's loaded Q is under 0.5, because the tail resistor is much larger than the coil's reactance at twice the carrier, so it does little for the phase noise yet; the noise budget of v0.2 will measure it.
+![phase noise by source](doc/phase_noise.png)
+
+Open, and listed in signoff/pending with their reasons: the tail filter's gain (above, four recorded attempts), the I/Q spacing over mismatch samples (16 of 20 samples over 3 ps, the flop stacks of qdiv dominate, and widening them costs the divider margin at ss), the logic's OpenROAD flow (v0.4), the layout of qdiv and outgate with its fault (v0.3), the crossings of the specification's ranges (v0.3), and the CPU time of CI, whose benches take more than the 180 minutes that a machine of 2 cores allows. Known weaknesses and each failure met on the way are in doc/design_review.rst and doc/notes/.
 
 ## What you need
 
-The sign-off tool `signoff` must be on PATH. It is the project's sign-off: it runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list in signoff/pending. You also need ngspice 45, the SKY130 kit under `$PDK_ROOT` (default /opt/pdk), GNU make and Python 3.11. The Makefile installs the pinned Python packages of requirements.txt.
+The sign-off tool `signoff` must be on PATH. It is the project's sign-off: it runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending. You also need ngspice 45, the SKY130 kit under `$PDK_ROOT` (default /opt/pdk), OpenVAF, Icarus Verilog 13, Verilator, Yosys with read_slang, GNU make and Python 3.11. The Makefile installs the pinned Python packages of requirements.txt and builds the Icarus image of the sequencer and the model's Verilog-A under build/.
 
 ## Running it
 
-Run the closed loop at the typical corner and write the lock transient plot to doc/lock_transient.png:
+Run the closed loop at the typical corner, print its figures and write the lock transient plot to doc/lock_transient.png (about 30 minutes of CPU):
 
 ```
 make loop
 ```
 
-Run the tests, which are the Python tests followed by the whole sign-off (CI runs exactly this):
+Run the tests, which build the logic and the model, run the Python tests and then the whole sign-off (CI runs exactly this):
 
 ```
 make test
 ```
 
-`make vco` runs the oscillator bench at one corner and redraws doc/tuning_curves.png, `make power` the power bench, and `make loop-whole` settles the whole transistor deck, which takes about two hours of CPU at typical. Set `CORNER=ss_1v71_125C` or `CORNER=ff_1v89_m40C` to run another corner.
+Other targets run one bench at one corner: `make vco` (and doc/tuning_curves.png), `make noise` (and doc/phase_noise.png), `make model`, `make power`, `make gate`, and `make loop-whole`, which settles the whole transistor deck (about two hours of CPU at typical). Set `CORNER=ss_1v71_125C` or `CORNER=ff_1v89_m40C` to run another corner. `make logic` builds the sequencer's Icarus image and runs its reset test, its own testbench, the Verilator lint and the Yosys synthesis check.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | blocks/ | one SPICE subcircuit a leaf block with the reason for each size beside the device, and the assemblies vco.spice and fujclk.spice |
-| benches/ | the command benches (vco, loop, power) and the block check decks |
-| fujclk/ | measurements and deck assembly in Python |
-| model/ | the behavioural oscillator and dividers, and the stand-ins used while closing the first loop |
+| logic/ | the sequencer and register block in SystemVerilog, one module a file, and its testbenches |
+| benches/ | the command benches with their decks, the package model and the block check decks |
+| fujclk/ | measurements, loop equations, the model's fit and deck assembly in Python |
+| model/ | the behavioural loop (Verilog-A oscillator and pump, d_cosim wrapper of the sequencer), the fitted values of the typical corner, the fitted oscillator of the loop bench's settling run |
 | tables/ | gm/ID and delay tables, generated by tools/sizing_tables.py |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, sequencer description, design notes and plots |
-| tests/ | Python tests |
+| doc/ | design review, sequencer and register map, design notes and plots |
+| tests/ | Python tests, the planted faults and their inputs |
 
 ## Top-level ports
 
-The top is blocks/fujclk.spice. Until the sequencer arrives in v0.2, the nets that it drives and reads are ports of the top, and a testbench drives them from sources through 1 kOhm. The register port, rst_n, lclk, lock and lol of the final top belong to the sequencer.
+The top is blocks/fujclk.spice, the analog IP. Its control ports are driven by the sequencer's outputs of the same names (doc/sequencer.md gives the sequencer's own ports and the register map), and the transistor benches drive them from sources through 1 kOhm.
 
 | port | direction | description |
 |---|---|---|
 | ref | in | 156.25 MHz CMOS reference |
 | clk_i0..3, clk_q0..3, clk_ib0..3, clk_qb0..3 | out | 2.5 GHz lane clocks, each for 40 fF of sampler and a 25 fF wire branch |
 | tank_p, tank_n, tank_ct | analog | tank coil (1.2 nH differential, centre tap to vdda inside) |
-| tail_top, tail_bot | analog | tail coil between the pair's common source and the tail resistor |
+| tail_top, tail_bot | analog | tail coil between the pair's common source and the tail network |
 | band0..band3 | in | oscillator band, 1 switches a bank capacitor in |
 | tail0..tail2 | in | tail resistor code, 0 stops the core |
 | icp0, icp1 | in | pump current code, 150 to 300 uA in 50 uA steps (01 is 200 uA) |
 | hold | in | tri-states the pump, vtune held |
 | preset | in | ties vtune to 0.85 V |
-| lock | in | enables the pump's fast hold on a pulse over about 1.5 ns |
+| arm | in | enables the pump's fast hold on an UP or DN pulse longer than its timer |
+| late_clr | in | clears the late flag |
+| late | out | set by an UP or DN pulse longer than the timer (0.94 to 1.98 ns over the corners), held until late_clr |
 | pfd_rst | in | holds the detector in reset |
 | div_rst | in | holds the dividers in their aligned reset state |
 | gate_en | in | opens the lane clocks |
 | bypass | in | lanes carry ref on I and Q and its complement on Ib and Qb |
 | pd | in | power-down |
-| amp_ok, amp_high | out | tank swing over about 0.15 V and 0.45 V per side |
+| amp_ok, amp_high | out | tank swing over about 0.15 V (start-up) and 0.45 V (stress) per side |
 | fb, cclk | out | feedback clock (156.25 MHz) and counter clock (78.125 MHz) |
 | vdda, vssa, vddd, vssd | supply | 1.8 V analog and digital supplies |
