@@ -16,4 +16,4 @@ A phase error that grows towards a constant with about the filter zero's time co
 The second review traced the offset to fb's edge: div16 drove fb with a 10 to 90 % rise of 429 ps, so the detector's flip-flop clocked on fb well after the pins' crossing, and the loop locked the detector's inner edges rather than the pins' (doc/notes/loop-fitted-fb-edge.md).
 
 ## Status
-div16 now drives fb through a buffer. In the loop bench the edge at the detector's input is 65.0 ps at tt_1v80_27C and 80.2 ps at ss_1v71_125C, and the ten transistor cycles stay within 13.4 ps and 14.1 ps of lock there. The settling of the whole deck itself is to be shown again by the bench loop_whole at tt_1v80_27C.
+Closed. div16 now drives fb through its own buffer. The bench loop_whole at tt_1v80_27C, run once on 2026-12-21 on the blocks of commit 0dc4dff (7719 s of CPU for 0.8 us with Sparse 1.3), started 349 ps from lock, came within 20 ps after 0.47 us and held at most 5.1 ps over its last ten reference cycles, with fb's edge at 65 ps at the detector.
