@@ -1,7 +1,7 @@
 * quadrature phases from the tank to the lanes
 
 .param freq=5.0e9 swing=0.3
-.param t_stop=7.6n max_step=4p
+.param t_wake=10p t_stop=4.4n max_step=4p
 .csparam t_stop={t_stop} max_step={max_step}
 
 * supplies through the package
@@ -17,16 +17,17 @@ vtank_n source_n 0 sin({vdd} {swing} {freq} 0 0 180)
 rtank_p source_p tank_p 20
 rtank_n source_n tank_n 20
 
-* Drive each control from a kit inverter, so the sources are the complements. Every block
-* starts in power-down, because with the dividers running the operating point does not
-* converge at ff_1v89_m40C. The buffers and dividers wake first, and the gate one
-* nanosecond later, so that it opens on settled phases.
-vpd pd_source 0 pwl(0 0 1n 0 1.05n {vdd})
+* Drive each control from a kit inverter, so the sources are the complements. The clock
+* buffers run from the operating point and the gate wakes just after it. qdiv is held in
+* reset there, because with the dividers running the operating point does not converge at
+* ff_1v89_m40C. Starting the buffers awake skips the nanoseconds their coupling nodes take
+* to rebias after power-down.
+vpd pd_source 0 pwl(0 0 {t_wake} 0 {t_wake+50p} {vdd})
 rpd pd_source pd_drive 100
 xpd pd_drive vssd vssd vlogic vlogic pd sky130_fd_sc_hd__inv_1
-vpd_div pd_div_source 0 pwl(0 0 0.1n 0 0.15n {vdd})
-rpd_div pd_div_source pd_div_drive 100
-xpd_div pd_div_drive vssd vssd vlogic vlogic pd_div sky130_fd_sc_hd__clkinv_8
+vrst rst_source 0 pwl(0 0 0.1n 0 0.15n {vdd})
+rrst rst_source rst_drive 100
+xrst rst_drive vssd vssd vlogic vlogic rst sky130_fd_sc_hd__clkinv_8
 vgate_en gate_en_source 0 0
 rgate_en gate_en_source gate_en_drive 100
 xgate_en gate_en_drive vssd vssd vlogic vlogic gate_en sky130_fd_sc_hd__inv_1
@@ -43,9 +44,9 @@ rref ref_source ref 100
 cw_ref ref vssd 40f
 
 * clock buffers and dividers
-xbuf_p tank_p ckp pd_div vddd vssd vco_buf
-xbuf_n tank_n ckn pd_div vddd vssd vco_buf
-xqdiv ckp ckn pd_div i q ib qb vddd vssd qdiv
+xbuf_p tank_p ckp pd_buf vddd vssd vco_buf
+xbuf_n tank_n ckn pd_buf vddd vssd vco_buf
+xqdiv ckp ckn rst i q ib qb vddd vssd qdiv
 xdiv16 i vddd vssd div16_input
 cw_i i vssd 15f
 cw_q q vssd 15f
@@ -103,7 +104,26 @@ xlane_qb1 oqb clk_qb1 vddd vssd lane
 xlane_qb2 oqb clk_qb2 vddd vssd lane
 xlane_qb3 oqb clk_qb3 vddd vssd lane
 
-.options method=trap
+* Hold the clocks low for the operating point only. With the buffers awake and qdiv's
+* stacks at mid-supply it needed source stepping at ff_1v89_m40C.
+.ic v(ckp)=0 v(ckn)=0
+
+* Place the parts below last, so that a mismatch sample draws the same values for every
+* device above as it did before they were added.
+
+* buffer power-down, held low
+vpd_buf pd_buf_source 0 {vdd}
+rpd_buf pd_buf_source pd_buf_drive 100
+xpd_buf pd_buf_drive vssd vssd vlogic vlogic pd_buf sky130_fd_sc_hd__inv_1
+
+* The decoupling block holds vddd with 300 pF. With 100 pF alone the bond wire rang for
+* nanoseconds after the lanes started, and the spacing moved by about 1 ps with it.
+xdecouple2 vddd vssd sky130_fd_pr__cap_mim_m3_1 w=224 l=224
+xdecouple3 vddd vssd sky130_fd_pr__cap_mim_m3_1 w=224 l=224
+
+* Go from a few gmin steps straight to source stepping. At ff_1v89_m40C the default
+* dynamic gmin stepping fails first, and that costs 15 s of CPU.
+.options method=trap gminsteps=20
 .control
 set num_threads=1
 save ckp ckn i q ib qb clk_i0 clk_i1 clk_i2 clk_i3 clk_q0 clk_q1 clk_q2 clk_q3 clk_ib0 clk_ib1 clk_ib2 clk_ib3 clk_qb0 clk_qb1 clk_qb2 clk_qb3

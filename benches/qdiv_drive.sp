@@ -1,7 +1,7 @@
 * feedback and counter clock drive
 
 .param freq=5.0e9 amp=0.3
-.param t_release=1.02n t_stop=24n
+.param t_release=1.02n t_stop=22.4n
 .csparam vdd={vdd} freq={freq} t_release={t_release} t_stop={t_stop}
 
 * supplies through the package
@@ -57,7 +57,8 @@ xn out in vssd vssd sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.
 xp out in vddd vddd sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.36 ps=13.36
 .ends phase_load
 
-.options method=trap
+* Go from a few gmin steps straight to source stepping, which is quicker at ff_1v89_m40C.
+.options method=trap gminsteps=20
 .control
 set num_threads=1
 tran 1p $&t_stop 0 4p

@@ -1,11 +1,11 @@
 * divider margin above the oscillator's top frequency
 
-* f_top is the oscillator's top frequency at this corner, measured by the oscillator deck
-* and written to top.spice in the run folder.
-.include top.spice
-.param freq={1.1*f_top} swing=0.3
+* The bench sets f_top to the oscillator's top frequency at the corner, measured by the
+* oscillator deck, and runs the deck once for each ratio and swing.
+.param f_top=5.4e9 ratio=1.1 swing=0.3
+.param freq={ratio*f_top}
 .param t_release=1n t_stop=7n
-.csparam f_top={f_top} t_stop={t_stop}
+.csparam t_stop={t_stop}
 
 * supplies through the package
 vsupply vddd_pin 0 {vdd}
@@ -20,7 +20,9 @@ rtank_p source_p tank_p 20
 rtank_n source_n tank_n 20
 
 * Keep power-down low from time zero, since vco_buf takes nanoseconds to rebias after it
-* and qdiv rebuilds its state within one period.
+* and qdiv rebuilds its state within one period. The clocks are held low for the operating
+* point only, which spares the source stepping that qdiv's stacks at mid-supply needed at
+* ff_1v89_m40C.
 vpd pd_source 0 0
 rpd pd_source pd 150
 vdiv_rst div_rst_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+50p} 0)
@@ -54,24 +56,12 @@ xn out in vssd vssd sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.
 xp out in vddd vddd sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.36 ps=13.36
 .ends phase_load
 
+.ic v(ckp)=0 v(ckn)=0
 .options method=trap
 .control
 set num_threads=1
-save i q ib qb xdiv16.c1z ckp ckn
-
-* sweep the drive from the top frequency upward, at the trimmed swing and at the amp_ok swing
-foreach swing 0.3 0.15
-  foreach ratio 1.0 1.1 1.2
-    let drive = $ratio*f_top
-    alterparam freq=$&drive
-    alterparam swing=$swing
-    reset
-    tran 1p $&t_stop 0 2p
-    set table = "margin_{$swing}_{$ratio}.txt"
-    wrdata $table v(i) v(q) v(ib) v(qb) v(xdiv16.c1z)
-    echo "ran $swing V at $ratio times f_top"
-    destroy all
-  end
-end
+save i q ib qb xdiv16.c1z
+tran 1p $&t_stop 0 2p
+wrdata margin.txt v(i) v(q) v(ib) v(qb) v(xdiv16.c1z)
 .endc
 .end

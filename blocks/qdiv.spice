@@ -57,28 +57,31 @@ xbnset bnz rst vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 
 * buffer the four phases
 * Each phase drives 12 fF of outgate input and 15 fF of wire, and i also the div16 input.
-xaptn apt apz vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum load on Z
-xaptp apt apz vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice the NMOS for equal edges
-xapun apu apt vssd vssd sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ taper of three
-xapup apu apt vddd vddd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ twice the NMOS for equal edges
+* The t and u stages set most of the spacing spread under mismatch, so they are sized
+* for area at a taper of two rather than for the least load on Z. A wider Z pull-up to
+* carry them loaded Y and cost the divider margin at ss.
+xaptn apt apz vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the PMOS, trims the phases to 50 % high at ss
+xaptp apt apz vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ at 0.84 um its threshold spread set most of the rail's delay spread
+xapun apu apt vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fanout two from the t stage
+xapup apu apt vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice the NMOS for equal edges
 xapon i apu vssd vssd sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 nf=2 ad=1.334 as=1.334 pd=10.36 ps=10.36  $ about 35 fF a phase, rail to rail at ss
 xapop i apu vddd vddd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 nf=2 ad=2.088 as=2.088 pd=15.56 ps=15.56  $ 1.6 times the NMOS, trimmed for 50 % duty
-xbptn bpt bpz vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum load on Z
-xbptp bpt bpz vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice the NMOS for equal edges
-xbpun bpu bpt vssd vssd sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ taper of three
-xbpup bpu bpt vddd vddd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ twice the NMOS for equal edges
+xbptn bpt bpz vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the PMOS, trims the phases to 50 % high at ss
+xbptp bpt bpz vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ at 0.84 um its threshold spread set most of the rail's delay spread
+xbpun bpu bpt vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fanout two from the t stage
+xbpup bpu bpt vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice the NMOS for equal edges
 xbpon q bpu vssd vssd sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 nf=2 ad=1.334 as=1.334 pd=10.36 ps=10.36  $ about 35 fF a phase, rail to rail at ss
 xbpop q bpu vddd vddd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 nf=2 ad=2.088 as=2.088 pd=15.56 ps=15.56  $ 1.6 times the NMOS, trimmed for 50 % duty
-xantn ant anz vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum load on Z
-xantp ant anz vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice the NMOS for equal edges
-xanun anu ant vssd vssd sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ taper of three
-xanup anu ant vddd vddd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ twice the NMOS for equal edges
+xantn ant anz vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the PMOS, trims the phases to 50 % high at ss
+xantp ant anz vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ at 0.84 um its threshold spread set most of the rail's delay spread
+xanun anu ant vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fanout two from the t stage
+xanup anu ant vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice the NMOS for equal edges
 xanon ib anu vssd vssd sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 nf=2 ad=1.334 as=1.334 pd=10.36 ps=10.36  $ about 35 fF a phase, rail to rail at ss
 xanop ib anu vddd vddd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 nf=2 ad=2.088 as=2.088 pd=15.56 ps=15.56  $ 1.6 times the NMOS, trimmed for 50 % duty
-xbntn bnt bnz vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum load on Z
-xbntp bnt bnz vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice the NMOS for equal edges
-xbnun bnu bnt vssd vssd sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ taper of three
-xbnup bnu bnt vddd vddd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ twice the NMOS for equal edges
+xbntn bnt bnz vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the PMOS, trims the phases to 50 % high at ss
+xbntp bnt bnz vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ at 0.84 um its threshold spread set most of the rail's delay spread
+xbnun bnu bnt vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fanout two from the t stage
+xbnup bnu bnt vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice the NMOS for equal edges
 xbnon qb bnu vssd vssd sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 nf=2 ad=1.334 as=1.334 pd=10.36 ps=10.36  $ about 35 fF a phase, rail to rail at ss
 xbnop qb bnu vddd vddd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 nf=2 ad=2.088 as=2.088 pd=15.56 ps=15.56  $ 1.6 times the NMOS, trimmed for 50 % duty
 
@@ -113,13 +116,13 @@ xdmqbp dmqbo dlqbo vddd vddd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.
 * 62 % high at ss. Cross-coupled inverters between the complementary u nodes move both
 * edges toward their mean. At a third of the u drive they leave about 3 % for the output
 * ratio to trim, and a stronger pair made the operating point fail to converge.
-xcapn apu anu vssd vssd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ half the u stage
-xcapp apu anu vddd vddd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ twice the NMOS
-xcann anu apu vssd vssd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ half the u stage
-xcanp anu apu vddd vddd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ twice the NMOS
-xcbpn bpu bnu vssd vssd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ half the u stage
-xcbpp bpu bnu vddd vddd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ twice the NMOS
-xcbnn bnu bpu vssd vssd sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ half the u stage
-xcbnp bnu bpu vddd vddd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ twice the NMOS
+xcapn apu anu vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the u stage
+xcapp apu anu vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the NMOS
+xcann anu apu vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the u stage
+xcanp anu apu vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the NMOS
+xcbpn bpu bnu vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the u stage
+xcbpp bpu bnu vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the NMOS
+xcbnn bnu bpu vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the u stage
+xcbnp bnu bpu vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the NMOS
 
 .ends qdiv

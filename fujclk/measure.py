@@ -132,14 +132,14 @@ def phase_errors(ref_edges, fb_edges):
 PHASE_ORDER = ("i", "q", "ib", "qb")
 
 
-def spacing_error(edges_by_label, period):
-    """Largest error of the four spacings I->Q->Ib->Qb->I from a quarter period.
+def spacing_errors(edges_by_label, period):
+    """Signed error of each spacing I->Q, Q->Ib, Ib->Qb and Qb->I from a quarter period.
 
     Each label's phase is taken modulo the period from its mean rising-edge time, so a
     phase out of order (Q leading I) shows as a three-quarter spacing, an error of a
     quarter period or more, and never as a good spacing.
     """
-    if period <= 0:
+    if not period > 0:
         raise MeasureError("period must be positive")
     missing = [label for label in PHASE_ORDER if label not in edges_by_label]
     if missing:
@@ -150,6 +150,8 @@ def spacing_error(edges_by_label, period):
         edges = np.asarray(edges_by_label[label], dtype=float)
         if edges.size == 0:
             raise MeasureError(f"phase {label} has no edges")
+        if not np.all(np.isfinite(edges)):
+            raise MeasureError(f"phase {label} has an edge that is not a number")
         if reference is None:
             reference = edges[0]
         # unwrap about the first edge of I before averaging
@@ -158,8 +160,13 @@ def spacing_error(edges_by_label, period):
     errors = []
     for first, second in zip(PHASE_ORDER, PHASE_ORDER[1:] + PHASE_ORDER[:1]):
         spacing = math.fmod(phase[second] - phase[first] + 2 * period, period)
-        errors.append(abs(spacing - period / 4))
-    return max(errors)
+        errors.append(spacing - period / 4)
+    return errors
+
+
+def spacing_error(edges_by_label, period):
+    """Largest error of the four spacings I->Q->Ib->Qb->I from a quarter period."""
+    return max(abs(error) for error in spacing_errors(edges_by_label, period))
 
 
 def worst_spacing_error(groups, period):

@@ -134,6 +134,33 @@ def test_spacing_needs_every_phase():
         measure.spacing_error(phase_edges({"i": 0, "q": 1e-10, "ib": 2e-10}), PERIOD)
 
 
+def test_spacing_errors_carry_their_sign_in_both_orders():
+    late = phase_edges({"i": 0, "q": 102e-12, "ib": 200e-12, "qb": 300e-12})
+    early = phase_edges({"i": 0, "q": 98e-12, "ib": 200e-12, "qb": 300e-12})
+    assert measure.spacing_errors(late, PERIOD) == pytest.approx([2e-12, -2e-12, 0, 0], abs=1e-15)
+    assert measure.spacing_errors(early, PERIOD) == pytest.approx([-2e-12, 2e-12, 0, 0], abs=1e-15)
+
+
+def test_spacing_errors_follow_a_late_last_phase():
+    edges = phase_edges({"i": 0, "q": 100e-12, "ib": 200e-12, "qb": 304e-12})
+    assert measure.spacing_errors(edges, PERIOD) == pytest.approx([0, 0, 4e-12, -4e-12], abs=1e-15)
+
+
+@pytest.mark.parametrize("period", [0.0, -PERIOD, float("nan")])
+def test_spacing_errors_refuse_a_bad_period(period):
+    with pytest.raises(measure.MeasureError, match="period"):
+        measure.spacing_errors(phase_edges({"i": 0, "q": 1e-10, "ib": 2e-10, "qb": 3e-10}), period)
+
+
+def test_spacing_errors_refuse_a_garbled_edge():
+    edges = phase_edges({"i": 0, "q": 1e-10, "ib": 2e-10, "qb": 3e-10})
+    edges["ib"][3] = float("nan")
+    with pytest.raises(measure.MeasureError, match="ib"):
+        measure.spacing_errors(edges, PERIOD)
+    with pytest.raises(measure.MeasureError, match="no edges"):
+        measure.spacing_errors({**edges, "q": []}, PERIOD)
+
+
 # band overlap, codes in order of falling frequency
 def test_overlap_of_known_bands():
     bands = [(4.80, 4.95), (4.70, 4.85), (4.60, 4.75)]
