@@ -1,17 +1,15 @@
 #!/usr/bin/env python3
 """Detector and pump bench"""
 
-import os
 import pathlib
-import re
-import resource
 import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from fujclk import kit, measure  # noqa: E402
+from fujclk import measure  # noqa: E402
+from fujclk.bench import Bench, BenchError, printed, say  # noqa: E402
 
 F_REF = 156.25e6
 N_DIV = 32
@@ -19,22 +17,26 @@ F_TARGET = F_REF * N_DIV
 SWING_HIGH = 0.45
 SWING_OK = 0.15
 WINDOW_LOW, WINDOW_HIGH = 0.40, 1.30
+VCO = ROOT / "blocks" / "vco.spice"
 
-# timing of the oscillator deck, as in its parameter block
-START = 6e-9
+# timing of the oscillator decks
+SCAN_START = 4e-9
 TAIL_STEP = 3e-9
 BAND_STEP = 2.5e-9
-TUNE_STEP = 5e-9
-LOCK_CYCLES = 30
-COUNTED_CYCLES = 24
+TUNE_START = 6e-9
+DIV_RELEASE = 1e-9
+TUNE_FIRST = 4e-9
+TUNE_STEP = 3.5e-9
 
+# band scan around the band that the trim run predicts
+# 1/f^2 grows by 1.32 to 1.52 % of band 8's value for each band code at the three corners.
+TRIM_BAND = 8
+BAND_SLOPE = 0.0142
+BAND_REACH = 1
 
-class BenchError(RuntimeError):
-    pass
-
-
-def say(text):
-    print(text, flush=True)
+# closed loop in lock
+LOCK_CYCLES = 23
+COUNTED_CYCLES = 20
 
 
 # measurements
@@ -72,6 +74,19 @@ def tuning_fit(points, target=F_TARGET):
     if kvco <= 0:
         raise BenchError(f"tuning slope is not positive at {vlock:.3f} V: {kvco / 1e6:.1f} MHz/V")
     return vlock, kvco
+
+
+def even_frequency(time, wave, level):
+    """Mean frequency over the largest even number of whole periods.
+
+    qdiv loads its clock differently on alternate cycles, so an odd count of periods is biased.
+    """
+    edges = measure.crossings(time, wave, level, "rise")
+    count = edges.size - 1
+    count -= count % 2
+    if count < 2:
+        raise BenchError(f"fewer than two whole periods cross {level}")
+    return count / (edges[-1] - edges[-1 - count])
 
 
 def rise_times(time, wave, vdd):
@@ -136,93 +151,73 @@ def overlaps(time, up, dn, vdd, start):
     return np.array(widths)
 
 
-def read_figures(log, names):
-    """Figures that a deck echoed as `name = number`."""
-    found = {}
-    for name in names:
-        match = re.search(rf"^{re.escape(name)} = (\S+)\s*$", log, re.M)
-        if not match:
-            raise BenchError(f"the log has no {name}")
-        try:
-            found[name] = float(match.group(1))
-        except ValueError:
-            raise BenchError(f"{name} is not a number: {match.group(1)!r}") from None
-        if not np.isfinite(found[name]):
-            raise BenchError(f"{name} is not finite")
-    return found
+def predicted_band(freq, band=TRIM_BAND, slope=BAND_SLOPE):
+    """Band code, as a real number, at which a band of freq would reach 5.0 GHz, from 1/f^2 linear in the code."""
+    if not np.isfinite(freq) or freq <= 0:
+        raise BenchError(f"no band prediction from a frequency of {freq!r}")
+    return band + ((freq / F_TARGET) ** 2 - 1) / slope
 
 
-# decks
-class Bench:
-    def __init__(self):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                   if not os.environ.get(name)]
-        if missing:
-            raise BenchError(f"not set: {', '.join(missing)} (run through `signoff sim`)")
-        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise BenchError(f"{path}: no such file")
-        try:
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except ValueError:
-            raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-        self.corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-        self.cpu_s = 0.0
-        os.environ["ROOT"] = str(ROOT)
+def band_window(predicted, reach=BAND_REACH):
+    """Top code and count of a downward scan that covers the predicted band with reach codes on each side."""
+    if not np.isfinite(predicted):
+        raise BenchError("the predicted band is not a number")
+    count = 2 * reach + 1
+    top = int(round(predicted)) + reach
+    top = min(max(top, count - 1), 15)
+    return top, count
 
-    def run(self, deck, label, params, extra=()):
-        """Run a deck of benches/ with the corner's includes and the given parameters, return its log."""
-        lines = (ROOT / "benches" / deck).read_text().splitlines()
-        includes = [f".include {self.header}", f".include {self.netlist}"]
-        includes += [f".include {path}" for path in extra]
-        settings = self.folder / f"{label}.param"
-        settings.write_text("".join(f".param {name}={value:.6g}\n" for name, value in params.items()))
-        control = lines.index(".control")
-        text = lines[:1] + includes + lines[1:control] + [f".include {settings}"] + lines[control:]
-        path = self.folder / f"{label}.sp"
-        path.write_text("\n".join(text) + "\n")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            log = kit.run(path, self.folder)
-        except kit.KitError as exc:
-            raise BenchError(str(exc)) from exc
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        used = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        self.cpu_s += used
-        say(f"{label}: {used:.0f} s of CPU")
-        return log
 
-    def oscillator(self, label, params):
-        self.run("pfdcp_osc.sp", label, params, [ROOT / "blocks" / "vco.spice"])
-        return measure.load_table(self.folder / "pfdcp_osc.txt", ["tank_p", "tank_n", "ckp", "fb"])
+def nearest_band(freqs, shift=0.0):
+    """Band whose frequency, moved by shift, lies nearest 5.0 GHz."""
+    if not freqs:
+        raise BenchError("no band was measured")
+    return min(freqs, key=lambda band: (abs(freqs[band] + shift - F_TARGET), band))
+
+
+def inside_window(band, freqs):
+    """True unless band lies on an edge of the scanned codes that is not an end of the range."""
+    return (band != min(freqs) or band == 0) and (band != max(freqs) or band == 15)
+
+
+def pump_currents(log):
+    """Up and dn currents and their mismatch, as the lock deck printed them."""
+    return {name: printed(log, name) for name in ("icp_up_ua", "icp_dn_ua", "mismatch_lock_pct")}
+
+
+# oscillator runs
+def oscillator(bench, label, params):
+    bench.run_deck("pfdcp_osc.sp", label, params, includes=[VCO])
+    return bench.table("pfdcp_osc.txt", ["tank_p", "ckp"])
 
 
 def trim_tail(bench):
-    """Highest tail code whose swing stays under amp_high's trip, at band 8 and 0.85 V."""
-    table = bench.oscillator("pfdcp_tail", {"mode": 1, "band": 8, "vlock": 0.85})
+    """Highest tail code whose swing stays under amp_high's trip at band 8 and 0.85 V, and its frequency there."""
+    table = oscillator(bench, "pfdcp_tail", {"mode": 1, "band": TRIM_BAND, "tail": 7, "count": 7, "vlock": 0.85,
+                                             "start": SCAN_START, "tail_step": TAIL_STEP})
     chosen = None
-    for index, (begin, end) in enumerate(windows(START, TAIL_STEP, 7, 1.2e-9)):
+    for index, (begin, end) in enumerate(windows(SCAN_START, TAIL_STEP, 7, 1.2e-9)):
         code = 7 - index
         part = (table["time"] >= begin) & (table["time"] <= end)
         swing = measure.amplitude(table["time"][part], table["tank_p"][part])
         say(f"tail code {code}: {swing * 1e3:.0f} mV per side")
         if chosen is None and (swing < SWING_HIGH or code == 1):
-            chosen = (code, swing)
-    code, swing = chosen
+            freq = measure.frequency(table["time"][part], table["ckp"][part], bench.vdd / 2)
+            chosen = (code, swing, freq)
+    code, swing, freq = chosen
     if swing < SWING_OK:
         raise BenchError(f"tail code {code} swings {swing * 1e3:.0f} mV per side, under the start-up flag")
-    return code
+    say(f"band {TRIM_BAND} at tail code {code}: {freq / 1e9:.4f} GHz")
+    return code, freq
 
 
-def scan_bands(bench, tail):
-    """Frequency of every band at 0.85 V, from one run that steps the band code."""
-    table = bench.oscillator("pfdcp_band", {"mode": 2, "tail": tail, "vlock": 0.85})
+def scan_bands(bench, tail, top, count):
+    """Frequency of bands top down to top - count + 1 at 0.85 V, from one run that steps the band code."""
+    table = oscillator(bench, "pfdcp_band", {"mode": 2, "band": top, "tail": tail, "count": count, "vlock": 0.85,
+                                             "start": SCAN_START, "band_step": BAND_STEP})
     freqs = {}
-    for index, (begin, end) in enumerate(windows(START, BAND_STEP, 16, 1.2e-9)):
-        band = 15 - index
+    for index, (begin, end) in enumerate(windows(SCAN_START, BAND_STEP, count, 1.2e-9)):
+        band = top - index
         part = (table["time"] >= begin) & (table["time"] <= end)
         try:
             freqs[band] = measure.frequency(table["time"][part], table["ckp"][part], bench.vdd / 2)
@@ -237,36 +232,32 @@ def tune(bench, band, tail, f_preset):
     guess = 0.85 + (F_TARGET - f_preset) / 275e6
     guess = min(max(guess, WINDOW_LOW + 0.1), WINDOW_HIGH - 0.1)
     levels = (guess - 0.1, guess, guess + 0.1)
-    table = bench.oscillator("pfdcp_tune", {"mode": 3, "band": band, "tail": tail, "vtune_a": levels[0],
-                                            "vtune_b": levels[1], "vtune_c": levels[2], "vlock": guess})
+    params = {"band": band, "tail": tail, "vtune_a": levels[0], "vtune_b": levels[1], "vtune_c": levels[2],
+              "start": TUNE_START, "release": DIV_RELEASE, "first": TUNE_FIRST, "step": TUNE_STEP}
+    bench.run_deck("pfdcp_tune.sp", "pfdcp_tune", params, includes=[VCO])
+    table = bench.table("pfdcp_tune.txt", ["ckp", "fb"])
+    spans = windows(TUNE_START, TUNE_FIRST, 1, 2e-9) + windows(TUNE_START + TUNE_FIRST, TUNE_STEP, 2, 2e-9)
     points = []
-    for volts, (begin, end) in zip(levels, windows(START, TUNE_STEP, 3, 2.5e-9)):
+    for volts, (begin, end) in zip(levels, spans):
         part = (table["time"] >= begin) & (table["time"] <= end)
         try:
-            freq = measure.frequency(table["time"][part], table["ckp"][part], bench.vdd / 2)
-        except measure.MeasureError as exc:
+            freq = even_frequency(table["time"][part], table["ckp"][part], bench.vdd / 2)
+        except (BenchError, measure.MeasureError) as exc:
             raise BenchError(f"{volts:.3f} V: no clean cycles ({exc})") from exc
         say(f"band {band}, {volts:.3f} V: {freq / 1e9:.4f} GHz")
         points.append((volts, freq))
     vlock, kvco = tuning_fit(points)
     if not WINDOW_LOW <= vlock <= WINDOW_HIGH:
         raise BenchError(f"5.0 GHz needs vtune {vlock:.3f} V, outside the tuning window")
-    after = table["time"] > START
+    after = table["time"] > TUNE_START
     edges = rise_times(table["time"][after], table["fb"][after], bench.vdd)
     return vlock, kvco, float(edges.max()), float(np.polyval(tuning_curve(points), 0.85))
 
 
-def nearest_band(freqs, shift=0.0):
-    """Band whose frequency, moved by shift, lies nearest 5.0 GHz."""
-    if not freqs:
-        raise BenchError("no band was measured")
-    return min(freqs, key=lambda band: (abs(freqs[band] + shift - F_TARGET), band))
-
-
 def pin_capacitance(bench, band, tail, vlock):
-    log = bench.run("pfdcp_osc.sp", "pfdcp_pin", {"mode": 4, "band": band, "tail": tail, "vlock": vlock},
-                    [ROOT / "blocks" / "vco.spice"])
-    return read_figures(log, ["vtune_cap_f"])["vtune_cap_f"]
+    log = bench.run_deck("pfdcp_osc.sp", "pfdcp_pin", {"mode": 4, "band": band, "tail": tail, "vlock": vlock},
+                         includes=[VCO])
+    return printed(log, "vtune_cap_f")
 
 
 def main():
@@ -274,9 +265,12 @@ def main():
         bench = Bench()
         say(f"pfdcp bench at {bench.corner}")
 
-        # find the oscillator's codes, lock point and gain at this corner
-        tail = trim_tail(bench)
-        freqs = scan_bands(bench, tail)
+        # trim the tail, then scan the bands around the one the trim run predicts
+        tail, f_trim = trim_tail(bench)
+        predicted = predicted_band(f_trim)
+        top, count = band_window(predicted)
+        say(f"5.0 GHz predicted near band {predicted:.1f}, scanning bands {top} to {top - count + 1}")
+        freqs = scan_bands(bench, tail, top, count)
         band = nearest_band(freqs)
         vlock, kvco, fb_edge, f_held = tune(bench, band, tail, freqs[band])
 
@@ -285,6 +279,10 @@ def main():
         shift = f_held - freqs[band]
         say(f"band {band} held reads {shift / 1e6:.1f} MHz above its scan")
         nearer = nearest_band(freqs, shift)
+        while not inside_window(nearer, freqs):
+            say(f"band {nearer} lies on the edge of the scan, scanning around it")
+            freqs.update(scan_bands(bench, tail, *band_window(nearer)))
+            nearer = nearest_band(freqs, shift)
         if nearer != band:
             band = nearer
             vlock, kvco, fb_edge, f_held = tune(bench, band, tail, freqs[band] + shift)
@@ -296,10 +294,9 @@ def main():
 
         # run the pump at the lock point, then the closed loop
         params = {"kvco": kvco, "vlock": vlock, "cvar": cvar, "fb_edge": fb_edge, "cycles": LOCK_CYCLES}
-        log = bench.run("pfdcp.sp", "pfdcp_lock", params)
-        pump = read_figures(log, ["icp_up_ua", "icp_dn_ua", "mismatch_lock_pct"])
-        names = ["vtune", "up", "dn", "ref", "fb", "late"]
-        table = measure.load_table(bench.folder / "pfdcp.txt", names)
+        log = bench.run_deck("pfdcp.sp", "pfdcp_lock", params)
+        pump = pump_currents(log)
+        table = bench.table("pfdcp.txt", ["vtune", "up", "dn", "ref", "fb", "late"])
 
         # take the ripple over the last counted cycles, aligned to the reference
         start = 2e-9 + (LOCK_CYCLES - COUNTED_CYCLES - 1) / F_REF

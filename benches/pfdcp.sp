@@ -46,12 +46,13 @@ rfb fb_source fb 100
 
 * set the controls
 * The detector starts from reset. The fast hold is armed in lock, and off in run 1 so that the 3 ns
-* pulses reach the filter. late_clr clears the flag once, three cycles in, since the latch can power up set.
+* pulses reach the filter. late_clr clears the flag once, between the second and third reference edges,
+* since the latch can power up set.
 vrst rst 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 vhold hold 0 0
 vpreset preset 0 0
 varm arm 0 {(case == 2)*vdd}
-vlate_clr late_clr_source 0 pwl(0 0 20n 0 20.05n {vdd} 21n {vdd} 21.05n 0)
+vlate_clr late_clr_source 0 pwl(0 0 11n 0 11.05n {vdd} 12n {vdd} 12.05n 0)
 rlate_clr late_clr_source late_clr 1k
 vcode0 icp0 0 {vdd}
 vcode1 icp1 0 0
@@ -84,12 +85,8 @@ vforce force 0 {vlock}
 rforce force vtune {(case == 1) ? 1 : 1e12}
 
 .ic v(vtune)={vlock} v(xfilter.zero)={vlock} v(theta)=0
-* start the bias loop near its operating point
-* Without these guesses gmin and source stepping fail at ff_1v89_m40C, and ngspice falls back to a
-* transient operating point that takes minutes with the tank in the deck.
-.nodeset v(xbias.mirror)=1.18 v(xbias.sense_gate)=1.44 v(xbias.sense)=0.77 v(xbias.out_gate)=0.8
 
-.options method=trap
+.options klu method=trap
 
 .control
 set num_threads=1

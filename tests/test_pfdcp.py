@@ -1,4 +1,4 @@
-"""Detector and pump bench measurements, and the power bench's ripple"""
+"""Detector and pump bench, power ripple and the top deck"""
 
 import importlib.util
 import pathlib
@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from fujclk import measure, pll
+from fujclk import bench, measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -83,6 +83,33 @@ def test_tuning_fit_refuses_repeated_or_garbled_points():
         pfdcp.tuning_fit([(0.7, float("nan")), (0.8, 5.0e9), (0.9, 5.1e9)])
 
 
+# frequency over whole divider cycles
+def alternating_clock(periods, count, vdd=1.8):
+    edges = np.cumsum([periods[k % 2] for k in range(count)])
+    time = np.linspace(0, edges[-1] + 50e-12, 200001)
+    phase = np.interp(time, np.concatenate(([0.0], edges)), np.arange(count + 1))
+    return time, vdd / 2 * (1 - np.cos(2 * np.pi * phase))
+
+
+def test_even_frequency_averages_alternating_periods():
+    # 201 and 199 ps alternate, so the true mean is 5.0 GHz whatever the window holds
+    for count in (11, 12):
+        time, wave = alternating_clock((201e-12, 199e-12), count)
+        assert pfdcp.even_frequency(time, wave, 0.9) == pytest.approx(5.0e9, rel=1e-5)
+        swapped_time, swapped = alternating_clock((199e-12, 201e-12), count)
+        assert pfdcp.even_frequency(swapped_time, swapped, 0.9) == pytest.approx(5.0e9, rel=1e-5)
+    time, wave = alternating_clock((201e-12, 199e-12), 12)
+    assert abs(measure.frequency(time, wave, 0.9) - 5.0e9) > 0.5e6
+
+
+def test_even_frequency_refuses_a_short_or_flat_trace():
+    time, wave = alternating_clock((201e-12, 199e-12), 2)
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.even_frequency(time[time < 250e-12], wave[time < 250e-12], 0.9)
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.even_frequency(time, np.zeros_like(time), 0.9)
+
+
 # edges and pulses
 def ramp_pulses(time, starts, widths, rise, vdd=1.8):
     wave = np.zeros_like(time)
@@ -133,20 +160,20 @@ def test_windows_end_each_step():
 
 
 # deck figures
-def test_read_figures_from_a_log():
+def test_pump_currents_read_the_lock_log():
     log = (CASES / "pfdcp_lock.log").read_text()
-    found = pfdcp.read_figures(log, ["icp_up_ua", "icp_dn_ua", "mismatch_lock_pct"])
+    found = pfdcp.pump_currents(log)
     assert found == {"icp_up_ua": 199.2, "icp_dn_ua": 197.6, "mismatch_lock_pct": 0.806}
 
 
-def test_read_figures_refuses_missing_and_garbled_values():
+def test_pump_currents_refuse_missing_and_garbled_values():
     log = (CASES / "pfdcp_lock.log").read_text()
     with pytest.raises(pfdcp.BenchError):
-        pfdcp.read_figures(log, ["vtune_cap_f"])
+        pfdcp.pump_currents(log.replace("icp_up_ua = 199.2\n", ""))
     with pytest.raises(pfdcp.BenchError):
-        pfdcp.read_figures(log.replace("icp_dn_ua = 197.6", "icp_dn_ua = "), ["icp_dn_ua"])
+        pfdcp.pump_currents(log.replace("icp_dn_ua = 197.6", "icp_dn_ua = "))
     with pytest.raises(pfdcp.BenchError):
-        pfdcp.read_figures(log.replace("197.6", "nan"), ["icp_dn_ua"])
+        pfdcp.pump_currents(log.replace("197.6", "nan"))
 
 
 # power bench ripple
@@ -167,22 +194,22 @@ def test_ripple_refuses_an_empty_window_and_garbled_input():
         power.ripple_pp(time, volts, 0, 40e-9)
 
 
-# supplies through the package
-def test_supplies_feed_both_rails_through_the_package():
-    text = pll.supplies(1.8)
-    assert "xpackage_a vdda_pin vdda package" in text
-    assert "xpackage_d vddd_pin vddd package" in text
-    assert "decap" in text
-    assert "xdecap" not in pll.supplies(1.8, decap=False)
+# whole-IP deck
+def test_top_deck_feeds_both_rails_through_the_package():
+    top = (ROOT / "benches" / "top.sp").read_text()
+    assert "xpackage_a vdda_pin vdda package" in top
+    assert "xpackage_d vddd_pin vddd package" in top
+    assert "xdecap vdda vssa vddd vssd decap" in (ROOT / "blocks" / "fujclk.spice").read_text()
 
 
-def test_top_drives_the_pump_controls():
-    text = pll.top(1.8, 6, 5, {}, 1e-9)
-    ports = pll.TOP_PORTS.split()
-    assert "arm" in ports and "late_clr" in ports and "late" in ports and "lock" not in ports
-    assert "varm arm_src 0 0" in text and "vlate_clr late_clr_src 0 0" in text
+def test_top_deck_drives_the_pump_controls():
+    top = (ROOT / "benches" / "top.sp").read_text()
+    assert "varm arm_src 0 0" in top and "rarm arm_src arm 1k" in top
+    assert "vlate_clr late_clr_src 0 0" in top and "rlate_clr late_clr_src late_clr 1k" in top
+    assert "cl_late late vssd" in top
 
 
+# band choice
 def test_nearest_band_applies_the_shift_and_breaks_ties_low():
     freqs = {4: 5.06e9, 5: 5.018e9, 6: 4.978e9}
     assert pfdcp.nearest_band(freqs) == 5
@@ -197,3 +224,54 @@ def test_tuning_curve_reads_a_known_quadratic():
     coefficients = pfdcp.tuning_curve(points)
     assert np.polyval(coefficients, 0.8) == pytest.approx(5.02e9, rel=1e-12)
     assert np.polyval(coefficients, 0.85) == pytest.approx(5.0335e9, rel=1e-9)
+
+
+def test_predicted_band_follows_the_inverse_square_law():
+    # a band 8 that reads 5.0 GHz predicts band 8, and one that is 2 % slow predicts about 2.8 codes lower
+    assert pfdcp.predicted_band(pfdcp.F_TARGET) == pytest.approx(8.0)
+    slow = pfdcp.F_TARGET * 0.98
+    assert pfdcp.predicted_band(slow) == pytest.approx(8 + (0.98**2 - 1) / pfdcp.BAND_SLOPE)
+    assert pfdcp.predicted_band(slow) == pytest.approx(5.21, abs=0.01)
+    assert pfdcp.predicted_band(pfdcp.F_TARGET * 1.02) == pytest.approx(10.84, abs=0.01)
+
+
+def test_predicted_band_refuses_a_garbled_frequency():
+    for freq in (0.0, -5e9, float("nan")):
+        with pytest.raises(pfdcp.BenchError):
+            pfdcp.predicted_band(freq)
+
+
+def test_band_window_centres_and_stays_inside_the_range():
+    assert pfdcp.band_window(5.3) == (6, 3)
+    assert pfdcp.band_window(11.6) == (13, 3)
+    assert pfdcp.band_window(-2.1) == (2, 3)
+    assert pfdcp.band_window(14.8) == (15, 3)
+    assert pfdcp.band_window(5.3, reach=2) == (7, 5)
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.band_window(float("nan"))
+
+
+def test_inside_window_flags_an_inner_edge_only():
+    freqs = {band: 5.0e9 + 40e6 * (7 - band) for band in range(3, 8)}
+    assert pfdcp.inside_window(5, freqs)
+    assert not pfdcp.inside_window(3, freqs)
+    assert not pfdcp.inside_window(7, freqs)
+    low_end = {band: 5.0e9 for band in range(0, 5)}
+    assert pfdcp.inside_window(0, low_end) and not pfdcp.inside_window(4, low_end)
+    high_end = {band: 5.0e9 for band in range(11, 16)}
+    assert pfdcp.inside_window(15, high_end) and not pfdcp.inside_window(11, high_end)
+
+
+# decks against the script
+@pytest.mark.parametrize("deck, names", [
+    ("pfdcp_osc.sp", ["mode", "band", "tail", "count", "vlock", "start", "tail_step", "band_step"]),
+    ("pfdcp_tune.sp", ["band", "tail", "vtune_a", "vtune_b", "vtune_c", "start", "first", "step"]),
+    ("pfdcp.sp", ["kvco", "vlock", "cvar", "fb_edge", "cycles"]),
+])
+def test_decks_hold_every_parameter_the_script_sets(deck, names):
+    text = (ROOT / "benches" / deck).read_text()
+    out = bench.set_params(text, {name: 1 for name in names})
+    for name in names:
+        assert f" {name}=1\n" in out
+    with pytest.raises(bench.BenchError):
+        bench.set_params(text, {"gain": 1})

@@ -8,3 +8,5 @@ The bank and its bias nodes have not settled within a step of the scan. A copy o
 
 ## Fix
 The bench keeps the single scan, reads the chosen band again while it is held (the run that measures the gain), moves every scanned band by the difference, and measures the gain again at the nearer band when the choice changes. Stepping the code more slowly would cost about 40 s of CPU for each nanosecond added to the step.
+
+The bench now scans only three bands around the band that its tail scan predicts (pump-pfdcp-cpu.md). The scan then reads the chosen band within 5 MHz of its held value at the three corners, and the held reading still corrects it.

@@ -9,4 +9,4 @@ Op-only copies of the loop bench's ff deck were run for 150 s each. The failure 
 A bisection from a converging copy (the blocks of the previous commit, the old supply lines, no decap, the latch's feedback cut, at band 13) brought the failure back with the new qdiv alone, whose only change is four wider precharge devices, and not with the new oscillator blocks or the new div16. The current deck at band 12 with the old qdiv still failed, so the operating point depends on the codes and on more than one block.
 
 ## Status
-The cause is not found, and the bias block is unchanged. Its start-up circuit (a 0.5 uA pull-up on kick, cleared by the output diode's gate) already keeps the zero-current state from being an equilibrium. The pfdcp decks keep their .nodeset guesses, which a chip does not have, so the fast corner's operating point stays open for the whole top and for those decks.
+For the pfdcp decks the cause is div16, not the bias block (pump-ff-divider-operating-point.md). The bias block alone has one operating point at ff_1v89_m40C, reached from a guess at zero current as well, and its start-up circuit (a 0.5 uA pull-up on kick, cleared by the output diode's gate) keeps the zero-current state from being an equilibrium. The bias block is unchanged. The whole top was not run again.

@@ -9,4 +9,4 @@ One large nfet in place of the eleven, the same as pfets in their own n-well (el
 ## Fix
 The block holds MIM capacitors alone, 300 pF on each rail. A capacitor is open at DC and leaves the operating point as it was without the block. The package check deck reads a Q of 1.62 on vdda at tt_1v80_27C, against 1.59 with the MOS capacitors.
 
-The detector, placed in the pfdcp bench's oscillator deck as the load on fb, stopped the operating point at ff_1v89_m40C in the same way with the MIM-only block, and so did a 1 kOhm driver on the dividers' power-down input. With the oscillator and dividers taken out, gmin stepping still failed, so the bias block's self-biased loop is where the solver loses its way. The pfdcp decks therefore give .nodeset guesses for the bias loop's four nodes (the values it settles to at ff), and with them source stepping converges in about 12 s. A 2 fF capacitor stands for the detector's clock pin in the oscillator deck, and the detector itself runs in the lock deck.
+The detector, placed in the pfdcp bench's oscillator deck as the load on fb, stopped the operating point at ff_1v89_m40C in the same way with the MIM-only block, and so did a 1 kOhm driver on the dividers' power-down input. With the oscillator and dividers taken out, gmin stepping still failed at the time, and the pfdcp decks were given .nodeset guesses for the bias loop's four nodes (the values it settles to at ff), with which source stepping converges in about 12 s. With the blocks of v0.2 the lock deck converges without them, and the decks that still fail hold div16 (pump-ff-divider-operating-point.md). A 2 fF capacitor stands for the detector's clock pin in the oscillator deck, and the detector itself runs in the lock deck.

@@ -8,3 +8,5 @@ The first of the three tuning points was read before the oscillator and the divi
 
 ## Fix
 The start stays at 6 ns, and the first window ends 11 ns into the run. The shorter tail and band steps, which saved about 40 s of CPU at tt, were kept.
+
+The tuning run now releases div16 at 1 ns and reads every point over an even number of periods, and its first window ends 10 ns into the run (pump-tune-alternate-periods.md).
