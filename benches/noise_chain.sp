@@ -1,9 +1,8 @@
 noise_chain: feedback path and detector edges, for their jitter
 
-* The script adds the include lines: corner, cells, benches/package.spice, benches/noise_path.sp
-* and the point (f0, swing).
+.param f0=5e9 swing=0.4
 
-.options method=trap
+.options klu method=trap
 .tran 2p {stop} {release} 2p
 
 .control

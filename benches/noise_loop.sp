@@ -1,12 +1,9 @@
-noise_loop: detector overlap, pump current and noise, filter admittance
+noise_loop: pump current and noise, filter admittance
 
-* The script adds the include lines: corner, cells, benches/package.spice and the point (vtune).
-
+.param vtune=0.85
 .param edge=50p
 .param period=6.4n
 .csparam supply={vdd}
-.csparam half_supply={vdd/2}
-.csparam lock_vtune={vtune}
 
 * supplies through the package, with the IP's own decoupling
 vsupply_a supply_a 0 {vdd}
@@ -25,25 +22,6 @@ varm arm 0 0
 vlate_clr late_clr 0 0
 vicp0 icp0 0 {vdd}
 vicp1 icp1 0 0
-
-* detector with coincident reference and feedback edges, loaded by its pump
-vref ref_src 0 pulse(0 {vdd} 1n {edge} {edge} {period/2 - edge} {period})
-rref ref_src ref 100
-vfb fb_src 0 pulse(0 {vdd} 1n {edge} {edge} {period/2 - edge} {period})
-rfb fb_src fb 100
-vpfd_rst pfd_rst 0 0
-xpfd ref fb pfd_rst up upb dn dnb vddd vssd pfd
-cwire_up up vssd 20f
-cwire_upb upb vssd 20f
-cwire_dn dn vssd 20f
-cwire_dnb dnb vssd 20f
-xbias_switched pd icp_ref_switched ipk_ref_switched vbank_switched vdda vssa bias
-xcp_switched up upb dn dnb vtune_switched hold preset arm late_clr late_switched icp0 icp1 icp_ref_switched
-+ pd vdda vssa cp
-vtune_switched vtune_switched 0 {vtune}
-xpeak_mirror_switched ipk_ref_switched ipk_ref_switched vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
-+ ad=2.32 as=2.32 pd=17.16 ps=17.16
-rbank_switched vbank_switched 0 400k
 
 * pump held on at the lock point, with its own bias
 * The drivers are noiseless, because a switch held fully on passes no gate noise.
@@ -69,14 +47,7 @@ rinput input 0 1k noisy=0
 vfilter filter_in 0 dc {vtune} ac 1
 xfilter filter_in vssa loop_filter
 
-.options method=trap
 .control
-* overlap of up and dn on the second edge pair
-tran 1p 10n 0 2p
-meas tran up_width trig v(up) val=$&half_supply rise=2 targ v(up) val=$&half_supply fall=2
-meas tran dn_width trig v(dn) val=$&half_supply rise=2 targ v(dn) val=$&half_supply fall=2
-print up_width dn_width
-
 * pump current one side at a time
 alter vdn dc=0
 alter vdnb dc=$&supply

@@ -2,7 +2,7 @@
 
 .param release=2n
 .param ref_edge={release + 3.6n}
-.param stop={release + 4.5n}
+.param stop={release + 5.5n}
 .param edge=50p
 
 * supplies through the package, with the IP's own decoupling

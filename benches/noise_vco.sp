@@ -2,7 +2,7 @@
 
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k + 1))}
 
-.subckt noise_vco tank_p tank_n band=0 tail=0 vtune=0.85 short=0
+.subckt noise_vco tank_p tank_n band=0 tail=0 vtune=0.85 short=0 tune_ac=0
 
 * supplies through the package, with the IP's own decoupling
 vsupply_a supply_a 0 {vdd}
@@ -39,7 +39,7 @@ rpd pd_src pd 200
 
 * tuning voltage
 * The feed is noiseless, because the filter's own noise is counted in the loop budget.
-vtune tune_src 0 {vtune}
+vtune tune_src 0 dc {vtune} ac {tune_ac}
 rtune tune_src vtune 1k noisy=0
 xtune vtune vssa sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
 

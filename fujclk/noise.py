@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import re
 
 import numpy as np
 
@@ -75,7 +76,9 @@ def read_raw(path):
 def device_densities(table):
     """Noise density of each device (V/rtHz) from an ngspice noise plot, its parts left out."""
     names = [name for name in table if name.startswith("onoise_") and name != "onoise_spectrum"]
-    totals = [name for name in names if not any(name != other and name.startswith(other + "_") for other in names)]
+    known = set(names)
+    totals = [name for name in names
+              if not any(name[:index] in known for index, letter in enumerate(name) if letter == "_" and index > 6)]
     if not totals:
         raise NoiseError("the noise plot holds no device contributions")
     return {name[len("onoise_"):]: np.abs(np.asarray(table[name])) for name in totals}
@@ -93,14 +96,15 @@ def rising_zeros(time, wave):
     return t0 - v0 * (t1 - t0) / (v1 - v0)
 
 
-def kick_response(edges, reference, kicks):
+def kick_response(edges, reference, kicks, lead=0.0):
     """Phase step (rad) and phase (rad after a rising zero) of each kick.
 
     edges are the rising zeros of the kicked oscillator and reference those of a quiet copy
     solved on the same time steps. A kick's step is the change of their offset from the last
     edge before it to the last edge before the next kick (or the end), so the amplitude's slow
     return is counted with the kick that caused it. Edges that move earlier are a phase advance,
-    taken as positive.
+    taken as positive. lead is the time from a kick's start to its centre: an edge of either copy
+    that falls inside the kick belongs to that kick's window.
     """
     edges = np.asarray(edges, dtype=float)
     reference = np.asarray(reference, dtype=float)
@@ -115,7 +119,7 @@ def kick_response(edges, reference, kicks):
     offset = edges - reference
     if np.any(np.abs(offset) > period / 4):
         raise NoiseError("the kicked and quiet oscillators lost step: kicks too large")
-    last = np.searchsorted(reference, kicks) - 1
+    last = np.searchsorted(np.maximum(edges, reference), kicks - lead) - 1
     if np.any(np.diff(last) < 2):
         raise NoiseError("kicks closer than two cycles")
     ends = np.append(last[1:], count - 1)
@@ -303,3 +307,129 @@ def edge_phase_psd(jitter, rate):
 
 def thermal(resistance, kelvin):
     return 4 * BOLTZMANN * kelvin * resistance
+
+
+def push_sensitivity(edges, reference, push, first, charge):
+    """DC part (rad/C) of the tail node's sensitivity from a push of charge held over whole cycles.
+
+    The phase is read at the last edge before the push and at the last edge before the first
+    kick, on the kicked copy against the quiet one, with the same sign as kick_response.
+    """
+    edges = np.asarray(edges, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    count = min(edges.size, reference.size)
+    if count < 10 or charge == 0:
+        raise NoiseError("too few edges or no charge for the tail push")
+    edges, reference = edges[:count], reference[:count]
+    period = float(np.median(np.diff(reference)))
+    before = np.searchsorted(reference, push) - 1
+    after = np.searchsorted(reference, first) - 1
+    if before < 0 or after <= before + 4:
+        raise NoiseError("too few edges around the tail push")
+    offset = edges - reference
+    return -2 * np.pi * (offset[after] - offset[before]) / period / charge
+
+
+def tuning_slope(points, centre):
+    """Slope (Hz/V) at centre of a quadratic through three (vtune, GHz) points."""
+    volts = np.array([point[0] for point in points], dtype=float) - centre
+    freqs = np.array([point[1] for point in points], dtype=float) * 1e9
+    if volts.size != 3 or len(set(np.round(volts, 6))) != 3:
+        raise NoiseError("the tuning fit needs three distinct tuning voltages")
+    if not np.all(np.isfinite(freqs)):
+        raise NoiseError("the tuning points hold nan or inf")
+    return float(np.polyfit(volts, freqs, 2)[1])
+
+
+# netlists for the held nodes
+def subcircuits(text):
+    """Map each subcircuit name to its ports and element lines as word lists."""
+    found = {}
+    current = None
+    for raw in re.sub(r"\n\+", " ", text).splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            if len(words) < 2:
+                raise NoiseError("a .subckt line without a name")
+            ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            current = words[1].lower()
+            found[current] = (ports, [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current:
+            found[current][1].append(words)
+    return found
+
+
+def mosfets(cells, top):
+    """Flatten instances down to kit MOSFETs: (name, d, g, s, b) as ngspice node names."""
+    result = []
+
+    def walk(path, words, mapping):
+        nodes = [word for word in words[1:] if "=" not in word]
+        if len(nodes) < 2:
+            raise NoiseError(f"instance {words[0]} has no nodes")
+        model = nodes[-1].lower()
+        nodes = [mapping(node) for node in nodes[:-1]]
+        name = f"{path}.{words[0]}" if path else words[0]
+        if re.match(r"sky130_fd_pr__[np]fet_", model):
+            if len(nodes) != 4:
+                raise NoiseError(f"{name} has {len(nodes)} terminals, not 4")
+            result.append((name, *nodes))
+        elif model in cells:
+            ports, body = cells[model]
+            if len(ports) != len(nodes):
+                raise NoiseError(f"{name} has {len(nodes)} nodes for the {len(ports)} ports of {model}")
+            table = dict(zip((port.lower() for port in ports), nodes))
+
+            def inner(node, table=table, name=name):
+                node = node.lower()
+                return "0" if node == "0" else table.get(node, f"{name}.{node}")
+            for element in body:
+                if element[0].lower().startswith("x"):
+                    walk(name, element, inner)
+
+    for words in top:
+        walk("", words, str.lower)
+    return result
+
+
+def instances(text, cells):
+    """Top-level instances of known subcircuits in a netlist, as word lists."""
+    found = []
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("x") and words[-1].lower() in cells:
+            found.append(words)
+    return found
+
+
+def driven_nodes(text):
+    """Nodes tied to a voltage source in a netlist, with ground."""
+    nodes = {"0"}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("v") and len(words) > 2:
+            nodes |= {words[1].lower(), words[2].lower()}
+    return nodes
+
+
+def selector(values):
+    """pwl table of v(select) that takes each value at its own bias point 0, 1, 2 ..."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise NoiseError("a hold needs one finite value at each bias point")
+    if values.size == 1:
+        values = np.repeat(values, 2)
+    return "pwl(v(select), " + ", ".join(f"{index}, {value:.6g}" for index, value in enumerate(values)) + ")"
+
+
+def choice(values):
+    """Parameter expression that takes the value of the bias point selected by the parameter point."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise NoiseError("a hold needs one finite value at each point")
+    return "{" + "+".join(f"{value:.6g}*(point=={index})" for index, value in enumerate(values)) + "}"

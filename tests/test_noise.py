@@ -95,6 +95,22 @@ def test_earlier_edges_are_a_phase_advance():
     assert noise.kick_response(kicked, quiet, kicks)[1] == pytest.approx(np.full(20, -0.02), rel=1e-3)
 
 
+def test_kick_across_an_edge_counts_in_its_own_window():
+    # each kick starts 2 ps before a rising zero and is centred 1.5 ps after it, so it moves that edge
+    quiet = np.arange(120) * 200e-12
+    kicked = quiet.copy()
+    kicks = []
+    for index, step in enumerate([0.02, -0.01, 0.015]):
+        cycle = 10 + 20 * index
+        kicks.append(quiet[cycle] + 1.5e-12)
+        kicked[cycle:] -= step / (2 * np.pi) * 200e-12
+    phases, steps, _ = noise.kick_response(kicked, quiet, kicks, lead=3.5e-12)
+    assert steps == pytest.approx([0.02, -0.01, 0.015], rel=1e-6)
+    assert phases == pytest.approx(np.full(3, 2 * np.pi * 201.5 / 200 - 2 * np.pi), abs=1e-9)
+    # read from the kicks' centres, each window takes the next kick's step
+    assert noise.kick_response(kicked, quiet, kicks)[1] == pytest.approx([-0.01, 0.015, 0], abs=1e-9)
+
+
 def test_kick_response_rejects_bad_runs():
     kicked, quiet, kicks = synthetic_edges(np.zeros(20), np.full(20, 1.0))
     with pytest.raises(noise.NoiseError):
@@ -120,6 +136,104 @@ def test_odd_fit_drops_even_terms():
     values = 0.3 + 2 * np.cos(phases) + np.sin(2 * phases) - 0.4 * np.cos(3 * phases)
     coefficients = noise.fourier_fit(phases, values, 3, odd=True)
     assert coefficients == pytest.approx([0, 2, 0, 0, 0, -0.4, 0], abs=1e-9)
+
+
+# tail push
+def test_push_sensitivity_reads_the_step_over_the_push():
+    quiet = np.arange(60) * 200e-12
+    kicked = quiet.copy()
+    kicked[21:] -= 0.01 / (2 * np.pi) * 200e-12
+    found = noise.push_sensitivity(kicked, quiet, push=10.5 * 200e-12, first=30.5 * 200e-12, charge=1e-13)
+    assert found == pytest.approx(0.01 / 1e-13, rel=1e-6)
+    later = kicked.copy()
+    later[21:] += 0.02 / (2 * np.pi) * 200e-12
+    assert noise.push_sensitivity(later, quiet, 10.5 * 200e-12, 30.5 * 200e-12, 1e-13) == \
+        pytest.approx(-0.01 / 1e-13, rel=1e-6)
+
+
+def test_push_sensitivity_rejects_short_runs():
+    quiet = np.arange(60) * 200e-12
+    with pytest.raises(noise.NoiseError):
+        noise.push_sensitivity(quiet, quiet, 10.5 * 200e-12, 12.5 * 200e-12, 1e-13)
+    with pytest.raises(noise.NoiseError):
+        noise.push_sensitivity(quiet[:5], quiet[:5], 1.5 * 200e-12, 4.5 * 200e-12, 1e-13)
+    with pytest.raises(noise.NoiseError):
+        noise.push_sensitivity(quiet, quiet, 10.5 * 200e-12, 30.5 * 200e-12, 0.0)
+
+
+# tuning fit
+def test_tuning_slope_of_a_known_curve():
+    def curve(volts):
+        return 5.0 + 0.276 * (volts - 0.8) + 0.05 * (volts - 0.8) ** 2
+    points = [(0.8, curve(0.8)), (0.7, curve(0.7)), (0.9, curve(0.9))]
+    assert noise.tuning_slope(points, 0.8) == pytest.approx(276e6, rel=1e-9)
+    assert noise.tuning_slope(points[::-1], 0.8) == pytest.approx(276e6, rel=1e-9)
+    assert noise.tuning_slope(points, 0.7) == pytest.approx(266e6, rel=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.tuning_slope([(0.8, 5.0), (0.8, 5.0), (0.9, 5.1)], 0.8)
+    with pytest.raises(noise.NoiseError):
+        noise.tuning_slope([(0.8, 5.0), (0.7, float("nan")), (0.9, 5.1)], 0.8)
+
+
+# netlists
+NETLIST = """* two cells
+.subckt inv a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1
++ l=0.15 $ continued line
+rload y vss 1k
+.ends inv
+.subckt pair in out vdd vss
+x1 in mid vdd vss inv
+x2 mid out vdd vss inv
+.ends pair
+"""
+
+
+def test_mosfets_flatten_to_top_nodes():
+    cells = noise.subcircuits(NETLIST)
+    assert cells["inv"][0] == ["a", "y", "vdd", "vss"]
+    devices = noise.mosfets(cells, [["xbuf", "d_in", "d_out", "vdd", "0", "pair"]])
+    assert ("xbuf.x1.xp", "xbuf.mid", "d_in", "vdd", "vdd") in devices
+    assert ("xbuf.x2.xn", "d_out", "xbuf.mid", "0", "0") in devices
+    assert len(devices) == 4
+
+
+def test_mosfets_reject_garbled_instances():
+    cells = noise.subcircuits(NETLIST)
+    with pytest.raises(noise.NoiseError):
+        noise.mosfets(cells, [["xbuf", "d_in", "d_out", "pair"]])
+    broken = noise.subcircuits(NETLIST.replace("xn y a vss vss", "xn y a vss"))
+    with pytest.raises(noise.NoiseError):
+        noise.mosfets(broken, [["xbuf", "d_in", "d_out", "vdd", "0", "pair"]])
+
+
+def test_instances_and_driven_nodes():
+    cells = noise.subcircuits(NETLIST)
+    deck = "vsup vdd 0 1.8\nxa in out vdd 0 pair\nrx out 0 1k\nxb out\n+ far vdd 0 inv\n"
+    assert [words[0] for words in noise.instances(deck, cells)] == ["xa", "xb"]
+    assert noise.driven_nodes(deck) == {"0", "vdd"}
+
+
+def test_choice_picks_each_point():
+    text = noise.choice([1.5, -0.25, 2e-3])
+    assert text == "{1.5*(point==0)+-0.25*(point==1)+0.002*(point==2)}"
+    for point, value in enumerate([1.5, -0.25, 2e-3]):
+        assert eval(text.strip("{}").replace("point", str(point))) == pytest.approx(value)
+    with pytest.raises(noise.NoiseError):
+        noise.choice([])
+    with pytest.raises(noise.NoiseError):
+        noise.choice([1.0, float("nan")])
+
+
+def test_selector_lists_each_point_in_order():
+    assert noise.selector([1.5, -0.25, 2e-3]) == "pwl(v(select), 0, 1.5, 1, -0.25, 2, 0.002)"
+    assert noise.selector([0.7]) == "pwl(v(select), 0, 0.7, 1, 0.7)"
+    assert noise.selector(np.arange(3) == 1) == "pwl(v(select), 0, 0, 1, 1, 2, 0)"
+    with pytest.raises(noise.NoiseError):
+        noise.selector([])
+    with pytest.raises(noise.NoiseError):
+        noise.selector([1.0, float("nan")])
 
 
 # integration
