@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from fujclk import measure, model  # noqa: E402
+from fujclk.bench import Bench, BenchError  # noqa: E402
 from fujclk.loop import LoopError  # noqa: E402
 from fujclk.model import T_REF, say  # noqa: E402
 
@@ -18,8 +19,8 @@ RELEASE = 0.2e-6
 GAP_TIME = 25.5e-6
 GAP_CYCLES = 157
 STOP = 30e-6
-WAVES = ["ref", "fb", "vtune", "lock", "lol", "hold", "pfd_rst", "rst_n", "cal_fail",
-         "band0", "band1", "band2", "band3", "tail0", "tail1", "tail2"]
+WAVES = ["ref", "fb", "lock", "pfd_rst", "rst_n", "cal_fail", "band0", "band1", "band2", "band3",
+         "tail0", "tail1", "tail2"]
 
 
 def code_at(data, names, when, vdd):
@@ -83,7 +84,7 @@ def lock_and_relock(data, vdd):
 
 def main():
     try:
-        bench = model.Bench()
+        bench = Bench()
         say(f"model bench at {bench.corner}")
 
         # fit the blocks at this corner
@@ -148,7 +149,7 @@ def main():
         measure.emit("fit_cpu_s", fit["fit_cpu_s"])
         measure.emit("loop_cpu_s", loop_cpu)
         measure.emit("cpu_s", bench.cpu_s)
-    except (model.ModelError, measure.MeasureError, LoopError) as exc:
+    except (BenchError, measure.MeasureError, LoopError) as exc:
         print(f"error: {exc}", file=sys.stderr, flush=True)
         sys.exit(1)
 

@@ -10,12 +10,11 @@ vband3 band3 0 {vdd*floor(band/8)}
 vtail0 tail0 0 {vdd*(tail-2*floor(tail/2))}
 vtail1 tail1 0 {vdd*(floor(tail/2)-2*floor(tail/4))}
 vtail2 tail2 0 {vdd*floor(tail/4)}
-vdiv_rst div_rst 0 {vdd}
 vdivide divide 0 0
 
 * drive the pin alone
 vtune vtune 0 dc {vtune} ac 1
-xfixture band0 band1 band2 band3 tail0 tail1 tail2 vtune div_rst divide fb cclk ckp tank_p amp_ok amp_high
+xfixture band0 band1 band2 band3 tail0 tail1 tail2 vtune divide ckp tank_p amp_ok amp_high i pd vddd vssd
 + model_osc_fixture
 
 .control

@@ -22,7 +22,7 @@ xc2 vtune 0 sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
 cw_vtune vtune 0 40f
 
 xfixture band0 band1 band2 band3 tail0 tail1 tail2 vtune div_rst divide fb cclk ckp tank_p amp_ok amp_high
-+ model_osc_fixture
++ model_div_fixture
 
 * end half a step past a whole number of steps, since a run that ends on one can stop on a step too small
 .tran 4p {release+after+2p} 0 4p

@@ -1,7 +1,8 @@
-* Oscillator fixture of the model fits
+* Oscillator fixtures of the model fits
 
-.subckt model_osc_fixture band0 band1 band2 band3 tail0 tail1 tail2 vtune div_rst divide fb cclk ckp
-+ tank_p amp_ok amp_high
+* oscillator with qdiv, its dividers left out
+.subckt model_osc_fixture band0 band1 band2 band3 tail0 tail1 tail2 vtune divide ckp tank_p amp_ok amp_high
++ i pd vddd vssd
 
 * supplies through the package
 xpackage_a vdda_pin vdda package
@@ -18,7 +19,7 @@ xtail tail_top tail_bot tail_coil
 rct tank_ct vdda 0.05
 ikick tank_n tank_p pulse(0 3m 0.2n 20p 20p 100p 1)
 
-* codes and div_rst from logic drivers
+* codes from logic drivers
 rband0 band0 band0_in 1k
 rband1 band1 band1_in 1k
 rband2 band2 band2_in 1k
@@ -26,7 +27,6 @@ rband3 band3 band3_in 1k
 rtail0 tail0 tail0_in 1k
 rtail1 tail1 tail1_in 1k
 rtail2 tail2 tail2_in 1k
-rdiv_rst div_rst div_rst_in 1k
 
 * start in power-down at the fast corner
 * With the buffers and dividers running, the operating point at ff_1v89_m40C finds no defined
@@ -42,20 +42,30 @@ xdivide_p qdiv_rst divide vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 xbias pd icp_ref ipk_ref vbank vdda vssa bias
 rcp_ref icp_ref vdda 20k
 
-* oscillator and dividers
+* oscillator and quadrature divider
 xvco tank_p tank_n tail_top tail_bot vtune band0_in band1_in band2_in band3_in tail0_in tail1_in tail2_in pd vbank
 + ipk_ref ckp ckn amp_ok amp_high vdda vssa vddd vssd vco
 xqdiv ckp ckn qdiv_rst i q ib qb vddd vssd qdiv
-xdiv i div_rst_in pd fb cclk vddd vssd div16
 
 * loads as in the top
 cw_i i vssd 25f
 cw_q q vssd 25f
 cw_ib ib vssd 25f
 cw_qb qb vssd 25f
-cw_fb fb vssd 30f
-cw_cclk cclk vssd 30f
 cl_ok amp_ok vssd 10f
 cl_high amp_high vssd 10f
-xpfd_load vssd fb vddd up upb dn dnb vddd vssd pfd
 .ends model_osc_fixture
+
+* oscillator with both dividers and the detector's fb input
+* Only the divider deck runs qdiv, so div16 and its load are placed in this fixture alone. Held in
+* reset they still doubled the load time of every other oscillator deck.
+.subckt model_div_fixture band0 band1 band2 band3 tail0 tail1 tail2 vtune div_rst divide fb cclk ckp
++ tank_p amp_ok amp_high
+xosc band0 band1 band2 band3 tail0 tail1 tail2 vtune divide ckp tank_p amp_ok amp_high i pd vddd vssd
++ model_osc_fixture
+rdiv_rst div_rst div_rst_in 1k
+xdiv i div_rst_in pd fb cclk vddd vssd div16
+cw_fb fb vssd 30f
+cw_cclk cclk vssd 30f
+xpfd_load vssd fb vddd up upb dn dnb vddd vssd pfd
+.ends model_div_fixture

@@ -19,16 +19,13 @@ vfb fb_src 0 pwl(0 0
 + {first+period} 0 {first+period+fb_edge} {vdd} {first+1.5*period} {vdd} {first+1.5*period+fb_edge} 0
 + {first+2*period} 0 {first+2*period+fb_edge} {vdd} {first+2.5*period} {vdd} {first+2.5*period+fb_edge} 0
 + {first+3*period+lag} 0 {first+3*period+lag+fb_edge} {vdd} {first+3.5*period+lag} {vdd}
-+ {first+3.5*period+lag+fb_edge} 0
-+ {first+4*period} 0 {first+4*period+fb_edge} {vdd} {first+4.5*period} {vdd} {first+4.5*period+fb_edge} 0)
++ {first+3.5*period+lag+fb_edge} 0)
 rfb fb_src fb 100
 
-* controls from logic drivers: detector released, late cleared before the first edge and after the long pulse
+* controls from logic drivers: detector released, late cleared before the first edge
 * The flag's latch can power up set, so it is cleared before the pulses that time it.
 vpfd_rst pfd_rst 0 pwl(0 {vdd} 1n {vdd} {1n+ref_edge} 0)
-vlate_clr late_clr 0 pwl(0 0 0.5n 0 {0.5n+ref_edge} {vdd} 1.5n {vdd} {1.5n+ref_edge} 0
-+ {first+4.5*period} 0 {first+4.5*period+ref_edge} {vdd} {first+4.5*period+1n} {vdd}
-+ {first+4.5*period+1n+ref_edge} 0)
+vlate_clr late_clr 0 pwl(0 0 0.5n 0 {0.5n+ref_edge} {vdd} 1.5n {vdd} {1.5n+ref_edge} 0)
 vicp0 icp0 0 {vdd}
 vicp1 icp1 0 0
 vpreset preset 0 0
@@ -55,8 +52,9 @@ cw_late_clr late_clr vssd 30f
 cpin vtune vssa 0.8p
 
 .ic v(vtune)={vtune} v(xfilter.zero)={vtune}
-* end half a step past a whole number of steps, since a run that ends on one can stop on a step too small
-.tran 1p {first+5*period+2.5p} 0 5p
+* stop 1 ns after the late fb edge, half a step past a whole number of steps, since a run that ends on
+* one can stop on a step too small
+.tran 1p {first+3*period+lag+1n+5p} 0 10p
 .options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5
 
 .control

@@ -38,8 +38,8 @@ xpll ref tail0 tail1 tail2 band0 band1 band2 band3 icp0 icp1 hold preset arm lat
 .options method=trap reltol=1e-4 abstol=1e-12
 
 .control
-save ref fb vtune
+save ref fb cclk vtune
 run
-wrdata model_state.txt ref fb vtune
+wrdata model_state.txt ref fb cclk vtune
 .endc
 .end

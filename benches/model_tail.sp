@@ -14,7 +14,6 @@ vband2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 vband3 band3 0 {vdd*floor(band/8)}
 
 vtune vtune_src 0 {vtune}
-vdiv_rst div_rst 0 {vdd}
 vdivide divide 0 0
 
 * tuning through the filter's C2 and the wire
@@ -22,7 +21,7 @@ rtune vtune_src vtune 100
 xc2 vtune 0 sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
 cw_vtune vtune 0 40f
 
-xfixture band0 band1 band2 band3 tail0 tail1 tail2 vtune div_rst divide fb cclk ckp tank_p amp_ok amp_high
+xfixture band0 band1 band2 band3 tail0 tail1 tail2 vtune divide ckp tank_p amp_ok amp_high i pd vddd vssd
 + model_osc_fixture
 
 * end half a step past a whole number of steps, since a run that ends on one can stop on a step too small

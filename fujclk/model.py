@@ -1,16 +1,15 @@
 """Behavioural loop model: block fits and model runs"""
 
 import math
-import os
 import pathlib
-import re
-import resource
 import subprocess
 
 import numpy as np
 
 from fujclk import measure
+from fujclk.bench import BenchError, printed, say
 from fujclk.loop import Loop
+from fujclk.pll import starts_from_pd
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -51,34 +50,8 @@ NAMES = (
 )
 
 
-class ModelError(RuntimeError):
+class ModelError(BenchError):
     pass
-
-
-def say(text):
-    print(text, flush=True)
-
-
-class Bench:
-    """The corner's header and netlist, a work folder, and the CPU time of every ngspice run."""
-
-    def __init__(self):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                   if not os.environ.get(name)]
-        if missing:
-            raise ModelError(f"not set: {', '.join(missing)} (run through `signoff sim`)")
-        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise ModelError(f"{path}: no such file")
-        try:
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except ValueError:
-            raise ModelError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-        self.corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-        self.cpu_s = 0.0
 
 
 # ngspice runs
@@ -114,76 +87,31 @@ def compile_logic(folder):
     return target
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def set_params(text, params):
-    """Set values on the deck's .param lines; every name must be there."""
-    lines = text.splitlines()
-    for name, value in params.items():
-        pattern = re.compile(rf"(\s){name}=\S+")
-        for index, line in enumerate(lines):
-            if line.lower().startswith(".param") and pattern.search(line):
-                lines[index] = pattern.sub(lambda match: f"{match.group(1)}{name}={value:.6g}", line, count=1)
-                break
-        else:
-            raise ModelError(f"no parameter {name} at the top of the deck")
-    return "\n".join(lines) + "\n"
-
-
 def run_deck(bench, name, params=None, includes=(), osdi=(), label=None):
-    """Run benches/NAME.sp with the corner's header, netlist and the given project files; return its log."""
-    source = BENCHES / f"{name}.sp"
-    if not source.is_file():
-        raise ModelError(f"{source}: no such deck")
-    title, _, body = source.read_text().partition("\n")
-    lines = [title, f".include {bench.header}", f".include {bench.netlist}"]
-    lines += [f".include {path}" for path in includes]
-    # power the oscillator fixture up from pd at the fast corner, where it finds no operating point otherwise
-    lines.append(f".param pd_start={'{vdd}' if os.environ.get('SIGNOFF_PROCESS') == 'ff' else 0}")
-    text = set_params("\n".join(lines) + "\n" + body, params or {})
-    label = label or name
-    deck = pathlib.Path(bench.folder) / f"{label}.sp"
-    deck.write_text(text)
-    init = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    init += "".join(f"osdi {path}\n" for path in osdi)
-    (pathlib.Path(bench.folder) / ".spiceinit").write_text(init)
-    start = cpu_seconds()
+    """Run benches/NAME.sp through the bench's runner; return its log."""
+    lines = []
+    if any(path.name == "model_fixture.spice" for path in map(pathlib.Path, includes)):
+        # power the oscillator fixture up from pd where the operating point needs it
+        lines.append(f".param pd_start={'{vdd}' if starts_from_pd(bench.process) else 0}")
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=bench.folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise ModelError("ngspice is not on PATH") from None
-    spent = cpu_seconds() - start
-    bench.cpu_s = getattr(bench, "cpu_s", 0.0) + spent
-    log = result.stdout + result.stderr
-    (pathlib.Path(bench.folder) / f"{label}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.match(r"\s*(error|fatal)", line, re.I) or "simulation(s) aborted" in line
-           or "timestep too small" in line.lower()]
-    if result.returncode != 0 or bad:
-        raise ModelError(f"ngspice failed on {label}: " + "; ".join(bad[:3] or [f"exit {result.returncode}"]))
-    say(f"{label}: {spent:.0f} s of CPU")
-    return log
+        return bench.run_deck(f"{name}.sp", label=label, params=params or {}, includes=includes,
+                              lines=lines, osdi=osdi)
+    except BenchError as exc:
+        raise ModelError(str(exc)) from exc
 
 
 def table(bench, label, names):
     try:
-        return measure.load_table(pathlib.Path(bench.folder) / f"{label}.txt", names)
-    except measure.MeasureError as exc:
+        return bench.table(f"{label}.txt", names)
+    except BenchError as exc:
         raise ModelError(str(exc)) from exc
 
 
 def echoed(log, name):
-    match = re.search(rf"^{name} = (\S+)\s*$", log, re.M)
     try:
-        value = float(match.group(1))
-    except (AttributeError, ValueError):
-        raise ModelError(f"no {name} in the log") from None
-    if not math.isfinite(value):
-        raise ModelError(f"{name} is not finite")
-    return value
+        return printed(log, name)
+    except BenchError as exc:
+        raise ModelError(str(exc)) from exc
 
 
 OSC_INCLUDES = (ROOT / "blocks" / "vco.spice", BENCHES / "package.spice", BENCHES / "model_fixture.spice")
@@ -387,10 +315,7 @@ def fit_loop_parts(bench, fit, vlock, pin_cap):
 
     # filter
     run_deck(bench, "model_filter", {"vtune": vlock})
-    try:
-        data = measure.load_table(pathlib.Path(bench.folder) / "model_filter.txt", ["real", "imag"])
-    except measure.MeasureError as exc:
-        raise ModelError(str(exc)) from exc
+    data = table(bench, "model_filter", ["real", "imag"])
     fit["r"], fit["c1"], c2 = filter_values(data)
     fit["c2"] = c2 + pin_cap + pump_cap + WIRE_VTUNE_F
     say(f"filter R {fit['r'] / 1e3:.2f} kOhm, C1 {fit['c1'] * 1e12:.1f} pF, C2 {c2 * 1e12:.2f} pF "
@@ -664,7 +589,7 @@ def run_from_state(bench, fit, band, tail, vtune_v, error_s, cycles):
         run_deck(bench, "model_state", {"band": band, "tail": tail, "vtune": vtune_v, "release": RELEASE,
                                         "close": close, "ref_delay": ref_delay, "stop": stop},
                  model_includes(params), osdi)
-        data = table(bench, "model_state", ["ref", "fb", "vtune"])
+        data = table(bench, "model_state", ["ref", "fb", "cclk", "vtune"])
         ref = measure.crossings(data["time"], data["ref"], bench.vdd / 2, "rise")
         fb = measure.crossings(data["time"], data["fb"], bench.vdd / 2, "rise")
         ref = ref[ref > close]

@@ -42,6 +42,7 @@ module fujclk_osc(vtune, band0, band1, band2, band3, tail0, tail1, tail2, div_rs
 
     real rail, half, b, t, f0, ratio, f, w, r2, rst, off, run, swing, sb, sc;
     real angle, period, s2, c1, width, fb_level, cclk_level, held, fb_held, cclk_held, lead;
+    real norm, cos2, sin2, cos4, sin4;
 
     analog function real level;
         input v, mid;
@@ -89,11 +90,14 @@ module fujclk_osc(vtune, band0, band1, band2, band3, tail0, tail1, tail2, div_rs
         I(amp) <+ -1e-12 * (swing - V(amp)) / amp_tau;
         run = level(V(amp), run_v);
 
-        // phase state at f/64 on the unit circle
-        w = `M_TWO_PI * f / 64 * run;
+        // phase state at f/256 on the unit circle
+        // Trapezoidal steps slow a turning state by (w h)^2 / 12, so the state turns at a quarter of
+        // cclk's rate and fb and cclk are taken from multiples of its angle. With 200 ps steps the
+        // error stays near 5e-5, which would otherwise shift the phase across a reference loss.
+        w = `M_TWO_PI * f / 256 * run;
         r2 = V(x) * V(x) + V(y) * V(y);
         period = 32 / flock;
-        angle = -`M_PI * latency / period;
+        angle = -`M_PI * latency / period / 4;
         I(x) <+ ddt(1e-12 * V(x));
         // The last term lifts the state off the origin, where a start from zero would leave it.
         I(x) <+ -1e-12 * ((1 - rst) * (-w * V(y) + 3e8 * (1 - r2) * V(x)) + rst * 2e10 * (cos(angle) - V(x))
@@ -107,12 +111,17 @@ module fujclk_osc(vtune, band0, band1, band2, band3, tail0, tail1, tail2, div_rs
         fb_held = sharp(V(mask), exp(-1.0));
         cclk_held = sharp(V(mask), exp(-cclk_rest_time / fb_rest_time));
 
-        // fb at twice the state angle, cclk at the angle itself
-        s2 = 2 * V(x) * V(y) / max(r2, 0.01);
+        // fb at eight times the state angle, cclk at four times
+        norm = max(r2, 0.01);
+        cos2 = (V(x) * V(x) - V(y) * V(y)) / norm;
+        sin2 = 2 * V(x) * V(y) / norm;
+        cos4 = cos2 * cos2 - sin2 * sin2;
+        sin4 = 2 * sin2 * cos2;
+        s2 = 2 * sin4 * cos4;
         width = fb_edge * `M_TWO_PI * flock / 32 / 2.197;
         fb_level = 0.5 * (1 + tanh(s2 / width));
         lead = `M_PI * (cclk_latency - latency) / period;
-        c1 = (V(y) * cos(lead) - V(x) * sin(lead)) / sqrt(max(r2, 0.01));
+        c1 = sin4 * cos(lead) - cos4 * sin(lead);
         cclk_level = 0.5 * (1 + tanh(c1 / width));
         V(fb, vss) <+ rail * (fb_held * fb_rest + (1 - fb_held) * fb_level);
         V(cclk, vss) <+ rail * (cclk_held * cclk_rest + (1 - cclk_held) * cclk_level);

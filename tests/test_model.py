@@ -6,7 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from fujclk import model
+from fujclk import bench as runner
+from fujclk import measure, model
 from fujclk.model import ModelError
 
 ROOT = model.ROOT
@@ -30,17 +31,41 @@ def clock(time, edges, width, vdd=VDD, edge=40e-12):
     return vdd * wave
 
 
-# deck parameters
-def test_set_params_changes_only_the_named_value():
-    text = "* title\n.param band=0 tail=5 step=3n\nvtail t 0 {tail}\n"
-    out = model.set_params(text, {"tail": 3, "step": 2.5e-9})
-    assert ".param band=0 tail=3 step=2.5e-09" in out
-    assert "vtail t 0 {tail}" in out
+# deck runs
+class RecordingBench:
+    def __init__(self, process, failure=None):
+        self.process = process
+        self.failure = failure
+        self.calls = []
+
+    def run_deck(self, deck, label=None, params=None, includes=(), lines=(), osdi=()):
+        self.calls.append({"deck": deck, "label": label, "params": params, "lines": list(lines)})
+        if self.failure:
+            raise runner.BenchError(self.failure)
+        return "pin_cap_f = 6.3e-13\n"
 
 
-def test_set_params_refuses_an_unknown_name():
-    with pytest.raises(ModelError):
-        model.set_params("* t\n.param band=0\n", {"tail": 3})
+@pytest.mark.parametrize("process, level", [("ff", "{vdd}"), ("tt", "0"), ("ss", "0")])
+def test_fixture_decks_power_up_from_pd_only_at_the_fast_corner(process, level):
+    bench = RecordingBench(process)
+    log = model.run_deck(bench, "model_cap", {"band": 6}, model.OSC_INCLUDES)
+    call = bench.calls[0]
+    assert (call["deck"], call["params"]) == ("model_cap.sp", {"band": 6})
+    assert call["lines"] == [f".param pd_start={level}"]
+    assert model.echoed(log, "pin_cap_f") == pytest.approx(0.63e-12)
+
+
+def test_decks_without_the_fixture_get_no_power_up_line():
+    bench = RecordingBench("ff")
+    model.run_deck(bench, "model_filter", {"vtune": 0.9})
+    assert bench.calls[0]["lines"] == []
+
+
+def test_a_failed_run_is_a_model_error_and_a_bench_error():
+    bench = RecordingBench("tt", failure="ngspice failed on model_pump.sp: exit 1")
+    with pytest.raises(ModelError, match="model_pump"):
+        model.run_deck(bench, "model_pump", {"vtune": 0.9})
+    assert issubclass(ModelError, runner.BenchError)
 
 
 # amplitude flags
@@ -226,32 +251,54 @@ VALUES = dict(
 )
 
 
-class StateBench:
-    def __init__(self, folder):
-        self.folder = folder
-        self.vdd = VDD
-        self.header = folder / "header.spice"
-        self.netlist = folder / "netlist.spice"
-        self.header.write_text("* no kit devices in the model deck\n.param vdd=1.8\n")
-        self.netlist.write_text("* none\n")
+@pytest.fixture
+def state_bench(tmp_path, monkeypatch):
+    """The shared runner on a folder with a header and netlist that hold no kit devices."""
+    header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
+    header.write_text("* no kit devices in the model deck\n.param vdd=1.8\n")
+    netlist.write_text("* none\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    return runner.Bench()
+
+
+LOCK_VTUNE = 0.85 + (5.0e9 - 1e9 / math.sqrt(0.03988)) / 275e6
+
+
+def test_model_oscillator_keeps_latency_and_divider_rates(state_bench):
+    values = dict(VALUES)
+    values["fb_rest_time"], values["cclk_rest_time"] = model.rest_times(values, 32 / 5.0e9)
+    model.run_from_state(state_bench, values, 6, 5, LOCK_VTUNE, 0.0, 3)
+    data = model.table(state_bench, "model_state", ["ref", "fb", "cclk", "vtune"])
+    released = model.RELEASE + 50e-12 / 2
+    fb = measure.crossings(data["time"], data["fb"], VDD / 2, "rise")
+    fb = fb[fb > released]
+    # The first edge follows the fitted latency and then every 32 oscillator cycles at 5.0 GHz.
+    assert fb[0] - released == pytest.approx(VALUES["latency"], abs=20e-12)
+    assert np.diff(fb[:3]) == pytest.approx([32 / 5.0e9] * 2, rel=2e-3)
+    cclk = measure.crossings(data["time"], data["cclk"], VDD / 2, "rise")
+    cclk = cclk[cclk > released]
+    assert cclk[0] - released == pytest.approx(VALUES["cclk_latency"], abs=20e-12)
+    assert cclk[1] - cclk[0] == pytest.approx(64 / 5.0e9, rel=2e-3)
 
 
 @pytest.mark.parametrize("error", [100e-12, -100e-12])
-def test_run_from_state_starts_at_its_error_and_corrects_it(tmp_path, error):
-    bench = StateBench(tmp_path)
-    ref, errors = model.run_from_state(bench, VALUES, 6, 5, 0.85 + (5.0e9 - 1e9 / math.sqrt(0.03988)) / 275e6,
-                                       error, 40)
+def test_run_from_state_starts_at_its_error_and_corrects_it(state_bench, error):
+    ref, errors = model.run_from_state(state_bench, VALUES, 6, 5, LOCK_VTUNE, error, 40)
     assert ref.size == errors.size == 40
     assert np.all(np.diff(ref) == pytest.approx(model.T_REF, rel=1e-3))
     assert errors[0] == pytest.approx(error, abs=1e-12)
     assert abs(errors[-1]) < 0.3 * abs(error)
 
 
-def test_run_from_state_refuses_a_missing_value(tmp_path):
+def test_run_from_state_refuses_a_missing_value(state_bench):
     values = dict(VALUES)
     del values["kvco"]
     with pytest.raises(ModelError):
-        model.run_from_state(StateBench(tmp_path), values, 6, 5, 0.85, 0.0, 10)
+        model.run_from_state(state_bench, values, 6, 5, 0.85, 0.0, 10)
 
 
 # lock point measured by the caller
@@ -302,9 +349,9 @@ def fake_decks(monkeypatch, folder, late=True):
 TUNING = {"fcentre": 4.98e9, "vcentre": 0.85, "kvco": 250e6, "kcurve": 0.0}
 
 
-def test_fit_lock_measures_pump_detector_and_filter(tmp_path, monkeypatch):
+def test_fit_lock_measures_pump_detector_and_filter(tmp_path, monkeypatch, state_bench):
     fake_decks(monkeypatch, tmp_path)
-    fit = model.fit_lock(StateBench(tmp_path), 5, 6, TUNING, 7.37e-9, 54e-12, 0.65e-12)
+    fit = model.fit_lock(state_bench, 5, 6, TUNING, 7.37e-9, 54e-12, 0.65e-12)
     assert fit["vtune"] == pytest.approx(0.85 + 20e6 / 250e6)
     assert (fit["up1"], fit["dn1"]) == (pytest.approx(198e-6), pytest.approx(202e-6))
     assert fit["preset_r"] == pytest.approx(0.1 / 100e-6)
@@ -319,9 +366,9 @@ def test_fit_lock_measures_pump_detector_and_filter(tmp_path, monkeypatch):
     assert model.loop_of(fit).kvco == pytest.approx(250e6)
 
 
-def test_fit_lock_refuses_a_garbled_input(tmp_path, monkeypatch):
+def test_fit_lock_refuses_a_garbled_input(tmp_path, monkeypatch, state_bench):
     fake_decks(monkeypatch, tmp_path)
-    bench = StateBench(tmp_path)
+    bench = state_bench
     with pytest.raises(ModelError):
         model.fit_lock(bench, 5, 6, {"fcentre": 4.98e9, "vcentre": 0.85, "kvco": 250e6}, 7.37e-9, 54e-12, 0.65e-12)
     with pytest.raises(ModelError):
@@ -330,10 +377,10 @@ def test_fit_lock_refuses_a_garbled_input(tmp_path, monkeypatch):
         model.fit_lock(bench, 5, 6, TUNING, 7.37e-9, -54e-12, 0.65e-12)
 
 
-def test_fit_lock_fails_without_the_late_flag(tmp_path, monkeypatch):
+def test_fit_lock_fails_without_the_late_flag(tmp_path, monkeypatch, state_bench):
     fake_decks(monkeypatch, tmp_path, late=False)
     with pytest.raises(ModelError):
-        model.fit_lock(StateBench(tmp_path), 5, 6, TUNING, 7.37e-9, 54e-12, 0.65e-12)
+        model.fit_lock(state_bench, 5, 6, TUNING, 7.37e-9, 54e-12, 0.65e-12)
 
 
 def test_rest_times_for_either_reset_level():
