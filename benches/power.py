@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Supply power in lock"""
 
-import argparse
 import pathlib
 import sys
 
@@ -11,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from fujclk import measure, pll  # noqa: E402
 from fujclk.pll import T_REF, say  # noqa: E402
 
-VCO_START = 5e-9
+LEAD = 0.5e-9
 
 
 def ripple_pp(time, volts, start, stop):
@@ -29,56 +28,46 @@ def ripple_pp(time, volts, start, stop):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Power of the whole IP in lock with all lanes loaded.")
-    parser.add_argument("--standin", default="", help="comma-separated blocks to replace by behavioural stand-ins")
-    args = parser.parse_args()
-    standins = [name for name in args.standin.split(",") if name]
-
     try:
-        bench = pll.Bench(standins)
-        say(f"power bench at {bench.corner}")
-
-        # find the presets at this corner
-        preset = pll.presets(bench)
-        release = 6e-9
-        probe = pll.oscillate(bench, "preset_latency", preset["band"], preset["tail"], preset["vtune"],
-                              stop=release + 10e-9, dividers=True, release=release)
-        latency = probe["latency_s"]
-
-        # start in lock with the lanes open, then average two reference periods
-        first_fb = VCO_START + latency
-        close = first_fb - 1e-9
-        start = first_fb + T_REF
-        stop = start + 2 * T_REF
+        bench = pll.Bench()
         vdd = bench.vdd
-        controls = {
-            "div_rst": pll.steps("div_rst", [(0, 1), (VCO_START, 0)], vdd),
-            "pfd_rst": pll.steps("pfd_rst", [(0, 1), (close, 0)], vdd),
-            "hold": pll.steps("hold", [(0, 1), (close, 0)], vdd),
-            "gate_en": pll.steps("gate_en", [(0, 0), (VCO_START, 1)], vdd),
-        }
-        body = pll.top(vdd, preset["band"], preset["tail"], controls, first_fb % T_REF, samplers=True)
-        body += f".ic v(xdut.vtune)={preset['vtune']:.4f} {pll.filter_ic(bench, preset['vtune'])}\n"
-        say(f"whole IP with sixteen loaded lanes: {stop * 1e9:.1f} ns simulated")
-        table = bench.run("power", body, ["i(vdda)", "i(vddd)", "v(clk_i0)", "v(clk_qb3)", "v(vdda)"],
-                          f"tran 1p {stop:.4e} 0 {pll.MAXSTEP:.1e}", klu=False)
-        say(f"run took {bench.cpu_s:.0f} s of CPU")
+        say(f"power bench at {bench.corner}" + (", powering up from pd" if bench.from_pd else ""))
 
-        # average each supply over whole reference periods
+        # find the codes for 5.0 GHz at this corner
+        preset = pll.presets(bench, fit=False)
+
+        # Close the loop in lock with the lanes open and average over the second reference period,
+        # which starts just before a detector edge, since every block repeats at the reference
+        # rate. The lanes start near 10 ns and vddd needs about 8 ns to settle, so the first
+        # period after the close reads up to 5 % high. The deck aims at fb's first rise half a
+        # period after its fall, which puts the first error near 0.1 ns.
+        say("whole IP with sixteen loaded lanes, the second reference period in lock")
+        log, table = pll.run_top(bench, "power", preset, preset["vtune"], preset["vtune"], lanes="sampled",
+                                 gate_level=vdd, error=0, cycles=2, last_span=-LEAD)
+        placed = pll.placed(log)
+        start = placed["ref_start"] + T_REF - LEAD
+        stop = start + T_REF
         time = table["time"]
-        window = (time >= start) & (time <= stop)
-        if np.count_nonzero(window) < 100:
-            raise pll.BenchError("too few points in the averaging window")
+        ref = measure.crossings(time, table["ref"], vdd / 2, "rise")
+        ref = ref[ref > placed["close"]]
+        _, rise = pll.first_rise(table, vdd)
+        if ref.size == 0:
+            raise pll.BenchError("no reference edge after the detector's release")
+        say(f"first reference edge {(ref[0] - rise) * 1e12:+.0f} ps from fb's")
+        if time[-1] < stop - 1e-12:
+            raise pll.BenchError(f"the run ended at {time[-1]:.4e} s, before the window's end at {stop:.4e} s")
+
+        # average each supply over the period
         powers = {}
         for name in ("vdda", "vddd"):
-            current = -np.trapezoid(table[f"i_{name}"][window], time[window]) / (time[window][-1] - time[window][0])
-            powers[name] = current * vdd
-            say(f"{name}: {current * 1e3:.2f} mA, {powers[name] * 1e3:.2f} mW")
-        lanes = measure.frequency(time[window], table["v_clk_i0"][window], vdd / 2)
+            powers[name] = pll.supply_power(time, table[f"i_{name}"], vdd, start, stop)
+            say(f"{name}: {powers[name] / vdd * 1e3:.2f} mA, {powers[name] * 1e3:.2f} mW")
+        window = (time >= start) & (time <= stop)
+        lanes = measure.frequency(time[window], table["clk_i0"][window], vdd / 2)
         say(f"lane clock at {lanes / 1e9:.4f} GHz")
 
         # read the ripple on vdda, which the pump shares with the core
-        ripple = ripple_pp(time, table["v_vdda"], start, stop)
+        ripple = ripple_pp(time, table["vdda"], start, stop)
         say(f"vdda ripple: {ripple * 1e3:.2f} mV peak to peak")
 
         measure.emit("total_mw", sum(powers.values()) * 1e3)
@@ -86,7 +75,8 @@ def main():
         measure.emit("vddd_mw", powers["vddd"] * 1e3)
         measure.emit("lane_ghz", lanes / 1e9)
         measure.emit("vdda_ripple_mv", ripple * 1e3)
-        measure.emit("cpu_s", bench.cpu_s)
+        measure.emit("cpu_s", bench.last_cpu_s)
+        measure.emit("total_cpu_s", bench.cpu_s)
     except (pll.BenchError, measure.MeasureError) as exc:
         pll.fail(str(exc))
 

@@ -134,7 +134,7 @@ class Bench:
         (self.folder / f"{path.stem}.log").write_text(log)
         bad = [line for line in log.splitlines()
                if re.match(r"\s*(error|fatal)", line, re.I) or "simulation(s) aborted" in line
-               or "timestep too small" in line.lower()]
+               or "timestep too small" in line.lower() or "unable to open input file" in line.lower()]
         if result.returncode != 0 or bad:
             raise BenchError(f"ngspice failed on {path.name}: " + "; ".join(bad[:3] or [f"exit {result.returncode}"]))
         say(f"{path.stem}: {self.last_cpu_s:.0f} s of CPU")

@@ -59,7 +59,7 @@ def test_phase_trace_from_waves():
 
     fb = clock(0)
     ref = clock(100e-12)
-    table = {"time": time, "v_ref": ref, "v_fb": fb}
+    table = {"time": time, "ref": ref, "fb": fb}
     _, errors, _ = pll.phase_trace(table, 1.8, 1e-9, least=8)
     assert errors == pytest.approx(np.full(errors.size, 100e-12), abs=0.5e-12)
 
@@ -85,16 +85,21 @@ def test_bench_refuses_a_garbled_supply(tmp_path, monkeypatch):
         pll.Bench()
 
 
-def test_bench_refuses_an_unknown_standin(tmp_path, monkeypatch):
+def signoff_env(tmp_path, monkeypatch, process):
     header = tmp_path / "header.spice"
-    header.write_text("* corner\n")
+    header.write_text("* corner\n.param vdd=1.8\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
-    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist),
-                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.8")):
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", tmp_path),
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_PROCESS", process)):
         monkeypatch.setenv(name, str(value))
-    with pytest.raises(pll.BenchError, match="no stand-in"):
-        pll.Bench(["nokit_block"])
+
+
+@pytest.mark.parametrize("process, expected", [("ff", True), ("tt", False), ("ss", False), ("nokit", False)])
+def test_power_up_from_pd_only_at_the_fast_process(tmp_path, monkeypatch, process, expected):
+    signoff_env(tmp_path, monkeypatch, process)
+    assert pll.Bench().from_pd is expected
+    assert pll.starts_from_pd(process) is expected
 
 
 def test_lock_plot_refuses_garbled_csv(tmp_path):
@@ -308,3 +313,163 @@ def test_model_failure_stops_the_bench(monkeypatch):
     monkeypatch.setattr("fujclk.model", fake, raising=False)
     with pytest.raises(pll.BenchError, match="model: no edge"):
         loop.compare_model(None, PRESET, {"lock": 0.851}, START, 0.7e-12, np.full(10, 15e-12))
+
+
+# whole-deck runs
+PLACED_LOG = """first_fb = 1.26e-08
+ref_lag = 2.94e-11
+close = 1.16e-08
+ref_start = 1.26156e-08
+"""
+
+
+def test_placed_timing_from_the_log():
+    start = pll.placed(PLACED_LOG)
+    assert start["ref_lag"] == pytest.approx(29.4e-12)
+    assert start["first_fb"] - start["close"] == pytest.approx(1e-9)
+    assert start["ref_start"] - start["first_fb"] == pytest.approx(15.6e-12)
+
+
+def test_placed_timing_refuses_garbled_or_missing():
+    with pytest.raises(pll.BenchError, match="out of order"):
+        pll.placed(PLACED_LOG.replace("close = 1.16e-08", "close = 1.27e-08"))
+    with pytest.raises(pll.BenchError, match="printed no ref_start"):
+        pll.placed(PLACED_LOG.replace("ref_start", "ref_begin"))
+    with pytest.raises(pll.BenchError, match="not a number"):
+        pll.placed(PLACED_LOG.replace("2.94e-11", "nan%"))
+
+
+def test_supply_power_over_a_window():
+    time = np.linspace(0, 20e-9, 2001)
+    current = np.where(time < 10e-9, -10e-3, -30e-3)
+    assert pll.supply_power(time, current, 1.8, 0, 10e-9) == pytest.approx(18e-3, rel=2e-3)
+    assert pll.supply_power(time, current, 1.8, 10e-9, 20e-9) == pytest.approx(54e-3, rel=2e-3)
+    assert pll.supply_power(time, current, 1.8, 5e-9, 15e-9) == pytest.approx(36e-3, rel=2e-3)
+    with pytest.raises(pll.BenchError, match="points between"):
+        pll.supply_power(time, current, 1.8, 30e-9, 40e-9)
+
+
+class FakeBench:
+    def __init__(self, folder, from_pd):
+        self.folder = folder
+        self.vdd = 1.89
+        self.from_pd = from_pd
+        self.blocks = []
+        self.runs = []
+
+    def run_deck(self, deck, label, params, includes):
+        self.runs.append((deck, label, params, includes))
+        (self.folder / "top.txt").write_text("".join(f"{k * 1e-12:.3e} {k * 1e-3:.4f} " * 10 + "\n" for k in range(5)))
+        return "log"
+
+    def table(self, name, columns):
+        from fujclk import measure
+        return measure.load_table(self.folder / name, columns)
+
+
+@pytest.mark.parametrize("from_pd", [True, False])
+def test_whole_deck_powers_up_from_pd_where_asked(tmp_path, from_pd):
+    bench = FakeBench(tmp_path, from_pd)
+    _, table = pll.run_top(bench, "loop_tune", {"band": 12, "tail": 2}, 0.80, 0.81, tune_stop=17e-9)
+    deck, label, params, includes = bench.runs[0]
+    assert (deck, label) == ("top.sp", "loop_tune")
+    assert params["pd_start"] == (1.89 if from_pd else 0)
+    assert (params["band"], params["tail"], params["vtune_start"], params["vtune_zero"]) == (12, 2, 0.80, 0.81)
+    assert any(path.name == "top_from_pd.sp" for path in includes) is from_pd
+    assert any(path.name == "top_lanes_gated.sp" for path in includes)
+    assert table["vtune"][-1] == pytest.approx(4e-3)
+
+
+def test_whole_deck_refuses_unknown_lanes(tmp_path):
+    with pytest.raises(pll.BenchError, match="lane loads"):
+        pll.run_top(FakeBench(tmp_path, False), "power", {"band": 5, "tail": 5}, 0.8, 0.8, lanes="nokit")
+
+
+@pytest.mark.parametrize("deck, params", [
+    ("top.sp", {"band": 5, "tail": 5, "vtune_start": 0.8, "vtune_zero": 0.8, "div_release": 5e-9, "maxstep": 5e-12,
+                "pd_start": 0, "tune_stop": 17e-9, "error": 15e-12, "cycles": 10, "last_span": 3e-10,
+                "gate_level": 1.8}),
+    ("loop_vco.sp", {"band": 5, "tail": 5, "vtune": 0.8, "stop": 12e-9}),
+    ("loop_vtune_cap.sp", {"band": 5, "tail": 5, "vtune": 0.8}),
+    ("loop_settle.sp", {"fcentre": 5e9, "vcentre": 0.8, "kvco": 2.7e8, "kcurve": -4e7, "latency": 7.6e-9,
+                        "fb_edge": 65e-12, "vtune_cap": 0.7e-12, "vtune_start": 0.8, "div_release": 5e-9,
+                        "close": 11.6e-9, "ref_delay": 3e-9, "stop": 0.76e-6}),
+])
+def test_decks_hold_every_parameter_the_scripts_set(deck, params):
+    from fujclk import bench
+    text = bench.set_params((ROOT / "benches" / deck).read_text(), params)
+    assert ".control" in text
+    with pytest.raises(pll.BenchError, match="no parameter nokit"):
+        bench.set_params((ROOT / "benches" / deck).read_text(), {"nokit": 1})
+
+
+def tune_table(freq, kick=0.02, held=0.81):
+    time = np.arange(0, 17e-9, 2e-12)
+    vtune = held + kick * np.exp(-np.clip(time - 1e-9, 0, None) / 12e-9) * (time > 1e-9)
+    fb = 1.8 - ramp_clock(time, [9.4e-9], 50e-12, high=3.2e-9)
+    return {"time": time, "vtune": vtune, "zero": np.full(time.size, held), "fb": fb,
+            "ckp": 0.9 + 0.9 * np.sin(2 * np.pi * freq * time)}
+
+
+def test_first_rise_after_the_release():
+    table = tune_table(5e9)
+    fall, rise = pll.first_rise(table, 1.8)
+    assert (fall, rise) == (pytest.approx(9.425e-9, abs=1e-12), pytest.approx(12.625e-9, abs=1e-12))
+    with pytest.raises(pll.BenchError, match="neither fell"):
+        pll.first_rise(table, 1.8, after=13e-9)
+
+
+@pytest.mark.parametrize("offset", [2e6, -2e6])
+def test_tune_run_reads_kick_and_lock_voltage(monkeypatch, offset):
+    loop = load_loop_bench()
+    table = tune_table(5e9 + offset)
+    monkeypatch.setattr(pll, "run_top", lambda *args, **values: ("log", table))
+    bench = type("FakeBench", (), {"vdd": 1.8})()
+    state = loop.tune_run(bench, {**PRESET, "vtune": 0.81})
+    assert state["kick"] == pytest.approx(0.02, rel=1e-3)
+    assert state["lock"] == pytest.approx(0.81 - loop.TUNE_SHIFT - offset / PRESET["kvco"], abs=0.05e-3)
+    assert state["vtune"] == pytest.approx(state["lock"] - loop.KICK_GUESS)
+    assert state["zero"] == state["lock"]
+    assert state["fall_to_rise"] == pytest.approx(3.2e-9 * (1 + offset / 5e9), abs=0.1e-12)
+
+
+def test_tune_run_refuses_a_lock_far_from_the_preset(monkeypatch):
+    loop = load_loop_bench()
+    monkeypatch.setattr(pll, "run_top", lambda *args, **values: ("log", tune_table(5.02e9)))
+    bench = type("FakeBench", (), {"vdd": 1.8})()
+    with pytest.raises(pll.BenchError, match="over 50 mV"):
+        loop.tune_run(bench, {**PRESET, "vtune": 0.81})
+
+
+def whole_table(step=-1e-3, rise=60e-12):
+    time = np.arange(0, 80e-9, 2e-12)
+    fb_edges = 10.1e-9 + pll.T_REF * np.arange(11)
+    errors = 15e-12 * 0.9 ** np.arange(11)
+    fb = ramp_clock(time, fb_edges - rise / 2, rise, high=3.2e-9)
+    ref = ramp_clock(time, fb_edges + errors - 25e-12, 50e-12, high=3.2e-9)
+    vtune = 0.81 + step * np.sum([(time > edge + 1e-9) for edge in fb_edges], axis=0)
+    return {"time": time, "ref": ref, "fb": fb, "vtune": vtune, "ckp": 0.9 + 0.9 * np.sin(2 * np.pi * 5e9 * time),
+            "vdda": 1.8 + 1e-3 * np.sin(2 * np.pi * 1e9 * time), "vssa": np.zeros(time.size)}, errors
+
+
+@pytest.mark.parametrize("step, sign", [(-1e-3, 1), (1e-3, -1)])
+def test_loop_figures_of_a_known_run(step, sign):
+    loop = load_loop_bench()
+    table, aimed = whole_table(step)
+    ref, errors, _ = pll.phase_trace(table, 1.8, 9.5e-9, least=10)
+    ref, errors = ref[:10], errors[:10]
+    assert errors == pytest.approx(aimed[:10], abs=0.5e-12)
+    found = loop.loop_figures(table, 1.8, 9.5e-9, ref, errors, 10)
+    assert found["counts"].tolist() == [32] * 10
+    assert found["correction"] == sign
+    assert found["fb_edge"] == pytest.approx(48e-12, abs=1e-12)
+    assert found["ripple"] == pytest.approx(2e-3, rel=1e-2)
+    assert found["vco"] == pytest.approx(5e9, rel=1e-6)
+
+
+def test_loop_figures_see_a_slow_fb_edge():
+    loop = load_loop_bench()
+    table, _ = whole_table(rise=120e-12)
+    ref, errors, _ = pll.phase_trace(table, 1.8, 9.5e-9, least=10)
+    found = loop.loop_figures(table, 1.8, 9.5e-9, ref[:10], errors[:10], 10)
+    assert found["fb_edge"] == pytest.approx(96e-12, abs=1e-12)

@@ -15,3 +15,6 @@ Whole-IP decks (the loop bench's ten transistor cycles, loop_whole and the power
 
 ## Again in v0.2
 After the divider and output-gate changes of v0.2, the whole deck at ff_1v89_m40C found no operating point with Sparse 1.3 either. Swapping every leaf block back to its v0.1 version, dropping the decoupling block or going back to the old supply feed each still failed within 7 minutes. With pd high through the operating point it converges at once, because the buffers' inputs are grounded and the dividers reset, so every flop has a defined state. At ff the whole deck now powers up from pd (released after 0.1 ns) and starts the two slow nodes where pd leaves them far off: the pump's 10 pF dummy at vtune and the bank rail at two thirds of vdda. The first try without those two initial conditions drifted from 13.7 to 18.8 ps over the ten cycles with vtune rising, and its settling run, which powered up from pd too, slipped cycles. The settling run has behavioural dividers and starts from its operating point with pd low at every corner, and the other corners keep pd low as before, because a power-up from pd left the whole deck 22 MHz low at the end of the tune run at tt_1v80_27C.
+
+## KLU again
+With the power-up from pd, the whole deck at ff_1v89_m40C finds its operating point with KLU too (gmin stepping fails, source stepping converges), and tt_1v80_27C and ss_1v71_125C converge by dynamic gmin stepping. Every whole-IP deck (benches/top.sp) therefore runs with KLU again. At typical the ten transistor cycles took 465 s of CPU against 978 s with Sparse 1.3 on the same loaded machine, of which about 8 % comes from the shorter open run.
