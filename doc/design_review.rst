@@ -66,8 +66,10 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
      - ``tests/test_measure.py::test_spacing_fails_when_q_leads_i``; the divider check deck prints
        the timing margin: 0.95 of the half period at 5.0 GHz at ss_1v71_125C, but at 1.1 times that
        corner's top frequency (5.66 GHz) stage B missed in v0.1. The project row div_margin now holds
-       1.1 times the top frequency at every corner (V1-6). Row iq_corners (bench qdiv, every corner)
-       and row iq_mismatch (20 samples at typical, pending ``fujclk:spec:iq_mismatch``).
+       1.1 times the top frequency at every corner (V1-6). Row iq_corners (bench qdiv, every corner:
+       0.96, 0.84 and 0.60 ps at ss, tt and ff) and row iq_mismatch (20 samples at typical: 1.16 to
+       5.45 ps, 8 over 3 ps, pending ``fujclk:spec:iq_mismatch`` after three recorded attempts); both
+       from the CI run at commit 311142e, schematic.
    * - DR-5
      - An off bank switch sees vdda plus the swing on its drain with its gate at 0 V, and the core
        drains peak at 2.34 V against a grounded body.
@@ -118,21 +120,22 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
      - The transistor loop's CPU time is measured and printed with every run (loop.cpu_s). Where it
        passes 20 minutes a corner, its settling moves to a run with behavioural oscillator and
        dividers and ten reference cycles on transistors alone.
-     - loop.cpu_s and loop.settle_cpu_s in every CI run. At typical the whole transistor deck takes
-       about 8.5 s of CPU a simulated nanosecond with Sparse 1.3 (5 s with KLU, which finds no
-       operating point at ff), over two hours a corner, so the loop bench settles with the fitted
-       oscillator (179 s at typical) and runs ten cycles on transistors (798 s); loop_whole keeps the
-       whole transistor settling as a bench that no row reads. Its one run at typical took 5088 s of
-       CPU with KLU and did not settle to 20 ps (see DR-3).
+     - loop.cpu_s and loop.settle_cpu_s in every CI run. The whole transistor deck takes about 6 s
+       of CPU a simulated nanosecond with KLU, which since the fast corner powers up from pd finds
+       the operating point at every corner, so the loop bench settles with the fitted oscillator
+       (153 s at typical) and runs ten cycles on transistors (461 s); the whole loop bench takes
+       717, 784 and 873 s at ss, tt and ff (CI run at commit 311142e, 153.0 minutes of CPU in
+       33.6 minutes for the whole of CI). loop_whole keeps the whole transistor settling as a bench
+       that no row reads; its runs are recorded in the README.
    * - SR-1
      - The band is chosen once at the start-up temperature. Warming from -40 °C to 125 °C at held codes
        moves the frequency, and the band-choice budget held no term for that drift.
      - critical
-     - The drift at held band and tail codes from -40 to 125 °C is measured (-49.7 MHz at
-       ss_1v71_125C, -41.2 MHz at typical, -41.6 MHz at ff_1v89_m40C) and counted in the band-choice
-       budget, whose lowest Kvco near 5.0 GHz is 255, 263 and 231 MHz/V at those corners, over twice
-       the 96 MHz/V the case assumed. The budget keeps 19.4, 34.7 and 17.1 MHz spare (VCO bench,
-       schematic).
+     - The drift at held band and tail codes from -40 to 125 °C is measured (-39.8 MHz at
+       ss_1v71_125C, -30.8 MHz at typical, -25.3 MHz at ff_1v89_m40C) and counted in the band-choice
+       budget, whose lowest Kvco near 5.0 GHz is 210, 250 and 230 MHz/V at those corners, over twice
+       the 96 MHz/V the case assumed. The budget keeps 8.9, 39.9 and 37.3 MHz spare (VCO bench,
+       schematic, CI run at commit 311142e).
      - Project row band_budget (vco.budget_spare_mhz at least 0, every corner).
    * - SR-2
      - When the watchdog clears lock on a reference loss, the pump's fast hold ends with lock while DN
@@ -149,8 +152,8 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
      - major
      - The trim runs before the final 400-cycle band decision, and amp_high is checked again after it.
        The frequency move over the tail codes is measured.
-     - VCO bench figures trim_shift_mhz (start-up to trimmed code: +5.0 MHz at typical, +8.4 MHz at
-       fast) and step_back_shift_mhz, which the project row band_budget counts; the loop bench
+     - VCO bench figures trim_shift_mhz (start-up to trimmed code: +3.2, +3.2 and +3.3 MHz at ss, tt
+       and ff, CI run at commit 311142e) and step_back_shift_mhz, which the project row band_budget counts; the loop bench
        presets the tail code before the band; logic bench case normal start (model, typical).
    * - SR-4
      - A 1 µs reference loss during the first band comparison leaves the count window open, the search
@@ -191,8 +194,8 @@ in v0.2 and the run that covers it. Every figure is from the schematic unless it
      - critical
      - div16 drives fb and cclk through their own tapers from their stage's Z node, so fb no longer
        shares a node with the cclk stage (that had also made fb's period alternate by 5 ps). fb's
-       edge at the detector is 74.5, 60.5 and 50.3 ps at ss, tt and ff (qdiv bench), and 80.2 and
-       65.1 ps at ss and tt in the whole deck (loop bench). The fitted oscillator takes the measured
+       edge at the detector is 74.5, 60.5 and 50.3 ps at ss, tt and ff (qdiv bench), and 80.2, 65.0
+       and 53.2 ps in the whole deck (loop bench, CI run at commit 311142e). The fitted oscillator takes the measured
        edge. With the old 428 ps edge the fitted settling run reproduced the drift (46.3 ps after
        0.92 µs at tt); with 65 ps it settles to 6.9 ps.
      - Project row fb_edge (loop.fb_edge_ps at most 100 ps, every corner); qdiv.fb_period_step_ps;
@@ -205,7 +208,8 @@ in v0.2 and the run that covers it. Every figure is from the schematic unless it
      - The whole deck places its own start: it runs open until its first fb edge after the divider
        release, then sets the reference 15 ps after the next fb edge in the same run. An open-loop
        tune run of the whole deck starts C1 at the voltage for 5.0 GHz and C2 below it by the
-       tank's start-up kick. The cycles start 14.3 ps (tt) and 14.1 ps (ss) from lock.
+       tank's start-up kick. The cycles start 15.0 ps from lock at every corner and the largest
+       error over them is the start (CI run at commit 311142e).
      - Project rows fb_count_min, fb_count_max, correction_sign, check_start and check_error (loop
        bench, every corner).
    * - V1-3
@@ -224,9 +228,11 @@ in v0.2 and the run that covers it. Every figure is from the schematic unless it
      - The coil (1.5 nH, 9.4 Ω) now returns to a 5.1 pF bypass through a 30 Ω leg that sets the
        filter's Q near 2.4, and the switched legs below the bypass set the current (1.51 to 5.26 mA
        at tt). The common source carries about 100 mV at 2 f0, so the filter resonates. The noise
-       estimate still favours the coil shorted at the same code by 1.0 to 1.3 dB, because shorting
-       the coil puts the bypass on the common source and the pair then swings 15 to 20 % more.
-       Four attempts are recorded in doc/notes/osc-tail-filter.md. Open.
+       estimate still favours the coil shorted at the same code: the least gain over the bottom,
+       middle and top of the range is -1.26 dB at tt_1v80_27C (the noise bench in CI), and -1.14 dB
+       at ss_1v71_125C and -1.60 dB at ff_1v89_m40C, each run once outside CI with the same bench.
+       Shorting the coil puts the bypass on the common source and the pair then swings 15 to 24 %
+       more. Four attempts are recorded in doc/notes/osc-tail-filter.md. Open.
      - Project row tail_filter (noise.tail_gain_db at least 1 dB at typical), pending
        ``fujclk:spec:tail_filter``.
    * - V1-5
@@ -235,8 +241,8 @@ in v0.2 and the run that covers it. Every figure is from the schematic unless it
      - Leaf block decap (300 pF of MIM on each rail; MOS capacitors there cost the operating point
        at ff) in the top, and a damped package model (board ESR, lead, a 1 Ω and 4 nF damper, bond
        wire) in every bench. The supply's Q at the die is 1.61 to 1.65 at every corner, and vdda
-       ripple at the pump in lock is 0.81 mV (tt) and 0.60 mV (ss) peak to peak over the ten
-       transistor cycles.
+       ripple at the pump in lock is 0.66, 0.80 and 0.95 mV peak to peak at ss, tt and ff over the
+       ten transistor cycles (loop bench, CI run at commit 311142e).
      - Project rows vdda_ripple (at most 10 mV), package_q_vdda and package_q_vddd (at most 3),
        every corner.
    * - V1-6
@@ -244,7 +250,9 @@ in v0.2 and the run that covers it. Every figure is from the schematic unless it
      - major
      - vco_buf's series resistor went from 850 to 620 Ω for a full clock swing at 5.7 GHz, and the
        Y precharge PMOS of qdiv from 2 to 3 µm. Both dividers divide at 1.1 times the top frequency
-       at ss and 1.2 times at tt and ff, at the trimmed swing and at the amp_ok swing.
+       at ss and 1.2 times at tt and ff, at the trimmed swing and at the amp_ok swing, and still do
+       with qdiv's output taper and cross pair widened for the spacing in v0.2 (qdiv bench, CI run at
+       commit 311142e).
      - Project row div_margin (qdiv.margin_ratio at least 1.1, every corner).
    * - V1-7
      - The oxide margin at ff was 20 mV.
@@ -256,10 +264,13 @@ in v0.2 and the run that covers it. Every figure is from the schematic unless it
    * - V1-8
      - Benches were decks written as Python strings.
      - minor
-     - The new benches (noise, pfdcp, qdiv, model, logic, package check) are plain decks with their
-       parameters at the top and one .control block, and their scripts write only the include lines.
-       The vco, gate, loop and power benches still build decks in Python.
-     - Reading the benches.
+     - Every bench is a plain deck in benches/ with its parameters at the top and one .control
+       block, run through the shared runner fujclk/bench.py. The scripts write the corner's include
+       lines and the run's parameters into a copy of the deck; the noise bench also adds .save lines
+       and hold sources whose values come from an earlier run, and the vco bench .save lines for its
+       probes.
+     - Reading the benches and fujclk/bench.py; ``tests/test_pll.py::test_decks_hold_every_parameter_the_scripts_set``
+       and the runner's own tests (tests/test_bench.py).
    * - V1-9
      - Sampling up or dn on lclk could not tell a locked pulse from an unlocked one.
      - critical
@@ -296,5 +307,6 @@ in v0.2 and the run that covers it. Every figure is from the schematic unless it
      - The loop bench runs the model from the ten transistor cycles' own state (codes, start error
        matched within 1 ps at the pins), with the tuning curve measured on the transistor
        oscillator at the lock band and the divider latency and fb edge of the whole deck, and
-       compares the errors cycle by cycle.
+       compares the errors cycle by cycle: 14.0, 6.7 and 8.6 % of the start error at ss, tt and ff
+       (CI run at commit 311142e).
      - Row model_agreement (loop bench, every corner).

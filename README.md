@@ -17,50 +17,50 @@ This is v0.2. Every analog block is hand-written SPICE of kit devices, and the I
 
 ## Results
 
-Every figure below was made by the CI run of `make test` (`signoff run signoff/fujclk.toml`) on 2026-12-21 at commit 87b5c28, one bench at each corner (ss_1v71_125C, tt_1v80_27C, ff_1v89_m40C); build/signoff/fujclk/spec/table.md holds the same figures after a run. The source column says whether a figure comes from the schematic (hand-written subcircuits of kit devices with estimated wire loads, no layout extracted), from the behavioural model fitted to the schematic blocks at that corner, or from an estimate of the noise budget. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. v0.2 ends SIGNOFF OPEN: the rows in signoff/pending are not met or not built, each with its reason.
+Every figure below was made by the CI run of `make test` (`signoff run signoff/fujclk.toml`) on 2026-12-21 at commit 311142e, one bench at each corner (ss_1v71_125C, tt_1v80_27C, ff_1v89_m40C); build/signoff/fujclk/spec/table.md holds the same figures after a run. The source column says whether a figure comes from the schematic (hand-written subcircuits of kit devices with estimated wire loads, no layout extracted), from the behavioural model fitted to the schematic blocks at that corner, or from an estimate of the noise budget. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. v0.2 ends SIGNOFF OPEN: the rows in signoff/pending are not met or not built, each with its reason.
 
 | row | ss | tt | ff | limit | bench | source |
 |---|---|---|---|---|---|---|
-| lowest band at 0.40 V, GHz | 4.346 | 4.570 | 4.809 | at most 4.85 | vco | schematic |
-| highest band at 1.30 V, GHz | 5.124 | 5.357 | 5.618 | at least 5.03 | vco | schematic |
-| band overlap, % of step | 457 | 554 | 709 | at least 33.4 | vco | schematic |
-| largest gate-oxide voltage, coil Q 12, top tail code, V | 1.729 | 1.830 | 1.934 | at most 1.95 | vco | schematic |
-| band-choice budget spare, MHz (project row band_budget) | 9.0 | 39.6 | 36.3 | at least 0 | vco | schematic |
-| Kvco at 5.0 GHz, MHz/V | 284 | 277 | 231 | | vco | schematic |
-| lock after reset release, µs | 19.30 | 19.30 | 19.14 | at most 25 | model | model |
-| closed-loop bandwidth, MHz | 2.63 | 2.76 | 2.47 | 2 to 5 | model | model |
-| peaking, dB | 0.89 | 1.06 | 1.47 | at most 2 | model | model |
-| relock after a 1 µs reference loss, µs (stretch) | 1.56 | 1.20 | 0.98 | at most 3 | model | model |
-| integrated jitter 10 kHz to 40 MHz, ps rms | | 0.34 | | at most 1.5 (stretch 1.0) | noise | estimate |
-| locked phase noise at 1 MHz, dBc/Hz | | -108.2 | | | noise | estimate |
+| lowest band at 0.40 V, GHz | 4.346 | 4.570 | 4.810 | at most 4.85 | vco | schematic |
+| highest band at 1.30 V, GHz | 5.123 | 5.357 | 5.619 | at least 5.03 | vco | schematic |
+| band overlap, % of step | 460 | 555 | 706 | at least 33.4 | vco | schematic |
+| largest gate-oxide voltage, coil Q 12, top tail code, V | 1.730 | 1.830 | 1.934 | at most 1.95 | vco | schematic |
+| band-choice budget spare, MHz (project row band_budget) | 8.9 | 39.9 | 37.3 | at least 0 | vco | schematic |
+| Kvco at 5.0 GHz, MHz/V | 283 | 277 | 233 | | vco | schematic |
+| lock after reset release, µs | 19.30 | 19.30 | 19.09 | at most 25 | model | model |
+| closed-loop bandwidth, MHz | 2.65 | 2.72 | 2.48 | 2 to 5 | model | model |
+| peaking, dB | 0.88 | 1.08 | 1.47 | at most 2 | model | model |
+| relock after a 1 µs reference loss, µs (stretch) | 1.56 | 1.20 | 0.95 | at most 3 | model | model |
+| integrated jitter 10 kHz to 40 MHz, ps rms | | 0.35 | | at most 1.5 (stretch 1.0) | noise | estimate |
+| locked phase noise at 1 MHz, dBc/Hz | | -108.0 | | | noise | estimate |
 | tail filter gain at 1 MHz, least of bottom, middle, top, dB (project row tail_filter) | | -1.26 | | at least 1 | noise | estimate, open |
-| reference spur, dBc | -66.7 | -70.6 | -76.0 | at most -42 | pfdcp | schematic, fitted Kvco |
-| I/Q spacing error, nominal, ps | 1.67 | 0.45 | 0.11 | at most 3 | qdiv | schematic |
-| I/Q spacing error, 20 mismatch samples, ps | | 2.21 to 8.19 | | at most 3 | qdiv | schematic, open |
-| lane I/Q spacing error, 20 mismatch samples, ps (stretch) | | 5.56 to 12.25 | | at most 3 | qdiv | schematic |
+| reference spur, dBc | -66.8 | -70.1 | -76.1 | at most -42 | pfdcp | schematic, fitted Kvco |
+| I/Q spacing error, nominal, ps | 0.96 | 0.84 | 0.60 | at most 3 | qdiv | schematic |
+| I/Q spacing error, 20 mismatch samples, ps | | 1.16 to 5.45 | | at most 3 | qdiv | schematic, open (8 of 20 over) |
+| lane I/Q spacing error, 20 mismatch samples, ps (stretch) | | 3.67 to 8.72 | | at most 3 | qdiv | schematic, missed |
 | divider margin over the top oscillator frequency (project row div_margin) | 1.1 | 1.2 | 1.2 | at least 1.1 | qdiv | schematic |
-| narrowest lane pulse, ps | 181.7 | 188.5 | 188.7 | at least 180 | gate | schematic |
-| power in lock, sixteen loaded lanes, mW | | 30.8 | | at most 50 | power | schematic |
-| phase error over the last ten cycles of the settling run, ps | 7.41 | 6.88 | 8.76 | at most 20 | loop | schematic detector, pump, filter, bias; fitted oscillator and dividers |
-| start error of the settling run, ps | 327.3 | 327.2 | 327.1 | at least 200 | loop | as above |
-| settling to 20 ps, µs | 0.33 | 0.42 | 0.54 | | loop | as above |
-| ten whole-deck cycles: start and largest error, ps | 14.3, 14.3 | 14.3, 14.3 | 14.3, 14.3 | at most 20 | loop | schematic, whole IP |
+| narrowest lane pulse, ps | 188.9 | 193.2 | 193.4 | at least 180 | gate | schematic |
+| power in lock, sixteen loaded lanes, mW | | 30.7 | | at most 50 | power | schematic |
+| phase error over the last ten cycles of the settling run, ps | 7.36 | 6.76 | 8.77 | at most 20 | loop | schematic detector, pump, filter, bias; fitted oscillator and dividers |
+| start error of the settling run, ps | 327.3 | 327.3 | 327.1 | at least 200 | loop | as above |
+| settling to 20 ps, µs | 0.32 | 0.42 | 0.54 | | loop | as above |
+| ten whole-deck cycles: start and largest error, ps | 15.0, 15.0 | 15.0, 15.0 | 15.0, 15.0 | at most 20 | loop | schematic, whole IP |
 | ten whole-deck cycles: oscillator cycles between fb edges | 32 | 32 | 32 | exactly 32 | loop | schematic, whole IP |
 | ten whole-deck cycles: sign of the correction | +1 | +1 | +1 | +1 | loop | schematic, whole IP |
-| fb's 10 to 90 % edge at the detector, ps | 80.2 | 65.1 | 53.2 | at most 100 | loop | schematic, whole IP |
-| vdda ripple at the pump in lock, mV peak to peak | 0.66 | 0.81 | 0.93 | at most 10 | loop | schematic, whole IP |
-| model against the ten whole-deck cycles, % of the start error | 3.4 | 9.3 | 17.6 | at most 20 | loop | model against schematic |
+| fb's 10 to 90 % edge at the detector, ps | 80.2 | 65.0 | 53.2 | at most 100 | loop | schematic, whole IP |
+| vdda ripple at the pump in lock, mV peak to peak | 0.66 | 0.80 | 0.95 | at most 10 | loop | schematic, whole IP |
+| model against the ten whole-deck cycles, % of the start error | 14.0 | 6.7 | 8.6 | at most 20 | loop | model against schematic |
 | supply Q at the die, vdda / vddd | 1.61 / 1.61 | 1.62 / 1.61 | 1.65 / 1.64 | at most 3 | package_check | schematic |
 | filter state moved by a reference loss, with hold / with arm alone, mV | 5.74 / 5.74 | 5.26 / 5.26 | 5.00 / 5.00 | at most 10 | pump_check | schematic |
 | late threshold, ns | 1.98 | 1.35 | 0.94 | at least 0.45 | pump_check | schematic |
 | logic bench: cases, failures, unknown outputs after reset | | 9, 0, 0 | | at least 6, 0, 0 | logic | model with the typical fit, Icarus |
-| CPU of the loop bench (presets, tune, ten cycles, settling, model), s | 967 | 1044 | 1157 | | loop | |
+| CPU of the loop bench (presets, tune, ten cycles, settling, model), s | 717 | 784 | 873 | | loop | |
 
-The loop bench finds its presets on the transistor oscillator at its corner (tail trim, band at 0.85 V, vtune for 5.0 GHz), then runs the whole transistor deck open for 17 ns to measure the tank's start-up kick on C2 and the whole IP's frequency, which runs 1 to 1.5 MHz above the oscillator alone at the same vtune. Ten reference cycles of the whole transistor deck then start 15 ps from lock: the deck runs until its own first feedback edge after the divider release and places the reference in the same run. These cycles give the count, the sign of the correction, fb's edge at the detector and the ripple of vdda at the pump. Settling from a reference 350 ps late runs with the oscillator and dividers fitted at the corner (with the transistor divider's measured latency and fb edge) around the detector, pump, filter and bias on transistors, because the whole deck takes about 9 s of CPU a simulated nanosecond. Last, the behavioural model runs from the ten cycles' own state, with the tuning curve measured on the transistor oscillator at the lock band and the latency and fb edge of the whole deck, and model_error_pct compares the two cycle by cycle. At ff_1v89_m40C the whole deck powers up from pd, because with the dividers running it finds no operating point there (doc/notes/loop-ff-operating-point.md).
+The loop bench finds its presets on the transistor oscillator at its corner (tail trim, band at 0.85 V, vtune for 5.0 GHz), then runs the whole transistor deck open for 17 ns to measure the tank's start-up kick on C2 and the whole IP's frequency, which runs 1 to 1.5 MHz above the oscillator alone at the same vtune. Ten reference cycles of the whole transistor deck then start 15 ps from lock: the deck runs until its own first feedback edge after the divider release and places the reference in the same run. These cycles give the count, the sign of the correction, fb's edge at the detector and the ripple of vdda at the pump. Settling from a reference 350 ps late runs with the oscillator and dividers fitted at the corner (with the transistor divider's measured latency and fb edge) around the detector, pump, filter and bias on transistors, because the whole deck takes about 6 s of CPU a simulated nanosecond even with KLU. Last, the behavioural model runs from the ten cycles' own state, with the tuning curve measured on the transistor oscillator at the lock band and the latency and fb edge of the whole deck, and model_error_pct compares the two cycle by cycle. At ff_1v89_m40C the whole deck powers up from pd, because with the dividers running it finds no operating point there (doc/notes/loop-ff-operating-point.md).
 
 The model bench fits the oscillator (band law, tail pull, tuning curve, amp_ok and amp_high against band and code), the dividers, the pump, the detector and the filter at its corner, and runs the behavioural loop with the sequencer through d_cosim from reset release to lock, then through a 1 µs loss of the reference. Bandwidth and peaking come from the loop equations with the fitted values (fujclk/loop.py). The logic bench closes the sequencer's loops around the model with the typical corner's fitted values (model/params/tt_1v80_27C.spice) through nine cases: a normal start, bypass and back, a 1 µs loss in lock, a second loss 1 µs after the return, power-down and wake-up, amp_high after the final decision, a calibration that cannot succeed, a loss before the first lock and a band that cannot lock.
 
-The noise bench is an estimate. It combines .noise at the oscillator's bias points over the cycle with the impulse sensitivity function from charge kicks, and the pump, filter resistor, detector and divider noise through the loop's transfer functions with the values measured at the corner. It is not a noise simulation of the loop. The pump sets most of the jitter. The same bench compares the free-running oscillator with the tail as designed and with the tail coil shorted at the same code, and there the filter loses: the tail coil resonates at twice the carrier, but shorting it puts the bypass on the common source and the tank then swings 15 to 20 % more, which wins while the tank coil's loss sets most of the noise (doc/notes/osc-tail-filter.md). The row tail_filter is open after four recorded attempts.
+The noise bench is an estimate. It combines .noise at the oscillator's bias points over the cycle with the impulse sensitivity function from charge kicks, and the pump, filter resistor, detector and divider noise through the loop's transfer functions with the values measured at the corner. It is not a noise simulation of the loop. The pump sets most of the jitter. The same bench compares the free-running oscillator with the tail as designed and with the tail coil shorted at the same code, and there the filter loses: the tail coil resonates at twice the carrier, but shorting it puts the bypass on the common source and the tank then swings 15 to 24 % more, which wins while the tank coil's loss sets most of the noise (doc/notes/osc-tail-filter.md). The row tail_filter is open after four recorded attempts.
 
 The whole transistor deck's own settling was run once at tt_1v80_27C (`make loop-whole`, bench loop_whole, which no row reads) on the blocks of commit 0dc4dff, which already hold div16's fb and cclk drivers, the nfet_01v8 varactors, the present tail and the decoupling block, but not the later changes to div16's fb branch, vco_buf and qdiv. Started with the reference 349 ps late, the whole transistor loop came within 20 ps of lock after 0.47 µs and held a largest error of 5.1 ps over its last ten reference cycles, with 32 oscillator cycles between feedback edges, a correction of the right sign, fb's edge at 65 ps at the detector and 0.79 mV of ripple on vdda (schematic, whole IP, 7719 s of CPU for 0.8 µs). The offset of v0.1's whole deck, which drifted to 54.6 ps, is gone with fb's edge. The model run from the same start differed from it by at most 24.2 % of the start error when started at the oscillator-alone lock voltage and 18.6 % when started at the whole deck's C1 voltage; that run used the model fitted by fit_corner, not the loop bench's present fit_lock. The plot is doc/lock_transient_whole.png.
 
@@ -72,7 +72,9 @@ The whole transistor deck's own settling was run once at tt_1v80_27C (`make loop
 
 ![phase noise by source](doc/phase_noise.png)
 
-Open, and listed in signoff/pending with their reasons: the tail filter's gain (above, four recorded attempts), the I/Q spacing over mismatch samples (16 of 20 samples over 3 ps, the flop stacks of qdiv dominate, and widening them costs the divider margin at ss), the logic's OpenROAD flow (v0.4), the layout of qdiv and outgate with its fault (v0.3), the crossings of the specification's ranges (v0.3), and the CPU time of CI, whose benches take more than the 180 minutes that a machine of 2 cores allows. Known weaknesses and each failure met on the way are in doc/design_review.rst and doc/notes/.
+Open, and listed in signoff/pending with their reasons: the tail filter's gain (above, four recorded attempts), the I/Q spacing over mismatch samples (8 of 20 samples over 3 ps after three recorded attempts; the two vco_buf chains now spread the phases about as much as qdiv, and widening their first stages loads the tank), the logic's OpenROAD flow (v0.4), the layout of qdiv and outgate with its fault (v0.3), and the crossings of the specification's ranges (v0.3). The stretch row lane_iq is missed (3.67 to 8.72 ps over the 20 samples); signoff prints it as a note. Known weaknesses and each failure met on the way are in doc/design_review.rst and doc/notes/.
+
+The CI run that made the table (.ci/run on a clean clone with an empty HOME, 8 cores, commit 311142e) ended SIGNOFF OPEN with exit 0 and printed 153.0 minutes of CPU in 33.6 minutes; a `make loop` from another fresh clone shared the machine for its first 12 minutes. signoff's spec group took 1368 s and its faults group 598 s, and the three planted faults were caught: swapped_bank_weights by band_overlap, search_direction by logic_bench and pump_mirror by bandwidth (1.32 to 1.43 MHz). The benches' CPU at ss, tt and ff as they printed it: loop 717, 784 and 873 s; model 256, 274 and 291 s; qdiv 149, 123 and 156 s and about 26 s for each of the 20 samples; pfdcp 148, 177 and 160 s; vco 127, 139 and 158 s of ngspice; gate 95, 112 and 113 s; noise 396 s, power 259 s and logic 491 s at typical alone. The faults run the model, vco and logic benches again.
 
 ## What you need
 
@@ -80,7 +82,7 @@ The sign-off tool `signoff` must be on PATH. It is the project's sign-off: it ru
 
 ## Running it
 
-Run the closed loop at the typical corner, print its figures and write the lock transient plot to doc/lock_transient.png (about 30 minutes of CPU):
+Run the closed loop at the typical corner, print its figures and write the lock transient plot to doc/lock_transient.png (732 s of CPU at typical when run from a fresh clone at commit 21b4356 with an empty HOME, where it drew the plot, printed its figures and exited 0):
 
 ```
 make loop
@@ -92,7 +94,7 @@ Run the tests, which build the logic and the model, run the Python tests and the
 make test
 ```
 
-Other targets run one bench at one corner: `make vco` (and doc/tuning_curves.png), `make noise` (and doc/phase_noise.png), `make model`, `make power`, `make gate`, and `make loop-whole`, which settles the whole transistor deck (about 2.3 hours of CPU at typical). Set `CORNER=ss_1v71_125C` or `CORNER=ff_1v89_m40C` to run another corner. `make logic` builds the sequencer's Icarus image and runs its reset test, its own testbench, the Verilator lint and the Yosys synthesis check.
+Other targets run one bench at one corner: `make vco` (and doc/tuning_curves.png), `make noise` (and doc/phase_noise.png), `make model`, `make power`, `make gate`, and `make loop-whole`, which settles the whole transistor deck (7719 s of CPU in its one recorded run, with Sparse 1.3; the whole-IP decks have used KLU since, which halved the ten cycles' CPU, and loop_whole has not been run again). Set `CORNER=ss_1v71_125C` or `CORNER=ff_1v89_m40C` to run another corner. `make logic` builds the sequencer's Icarus image and runs its reset test, its own testbench, the Verilator lint and the Yosys synthesis check.
 
 ## Layout of the project
 
