@@ -29,7 +29,7 @@ loop: setup
 	grep -E '^[a-z0-9_]+ = ' $(SIM).loop/spec/loop/$(CORNER)/command.log || status=1; \
 	exit $$status
 
-# the whole transistor deck settling, over an hour of CPU at typical (7719 s in its one recorded run, with Sparse 1.3)
+# the whole transistor deck settling, about 73 minutes of CPU at typical (4380 s at commit de388e7)
 loop-whole: setup
 	status=0; signoff sim $(CONFIG) loop_whole --corner $(CORNER) || status=$$?; \
 	$(PYTHON) tools/plot_lock.py $(SIM).loop_whole/spec/loop_whole/$(CORNER)/lock.csv \

@@ -199,8 +199,9 @@ in v0.2 and the run that covers it. Every figure is from the schematic unless it
        edge. With the old 428 ps edge the fitted settling run reproduced the drift (46.3 ps after
        0.92 µs at tt); with 65 ps it settles to 6.9 ps.
      - Project row fb_edge (loop.fb_edge_ps at most 100 ps, every corner); qdiv.fb_period_step_ps;
-       the whole-deck settling at tt (``make loop-whole``, one run): from 349 ps to within 20 ps in
-       0.47 µs, at most 5.1 ps over the last ten cycles (README).
+       the whole-deck settling at tt (``make loop-whole``, run at commit de388e7): from 350 ps to
+       within 20 ps in 0.467 µs, at most 5.5 ps over the last ten cycles, and the model from the
+       same start within 4.4 % of the start error (README).
    * - V1-2
      - The ten transistor cycles gated nothing, and at ss they started 235 ps from lock because the
        latency run predicted the first feedback edge 175 ps early.

@@ -62,7 +62,7 @@ The model bench fits the oscillator (band law, tail pull, tuning curve, amp_ok a
 
 The noise bench is an estimate. It combines .noise at the oscillator's bias points over the cycle with the impulse sensitivity function from charge kicks, and the pump, filter resistor, detector and divider noise through the loop's transfer functions with the values measured at the corner. It is not a noise simulation of the loop. The pump sets most of the jitter. The same bench compares the free-running oscillator with the tail as designed and with the tail coil shorted at the same code, and there the filter loses: the tail coil resonates at twice the carrier, but shorting it puts the bypass on the common source and the tank then swings 15 to 24 % more, which wins while the tank coil's loss sets most of the noise (doc/notes/osc-tail-filter.md). The row tail_filter is open after four recorded attempts.
 
-The whole transistor deck's own settling was run once at tt_1v80_27C (`make loop-whole`, bench loop_whole, which no row reads) on the blocks of commit 0dc4dff, which already hold div16's fb and cclk drivers, the nfet_01v8 varactors, the present tail and the decoupling block, but not the later changes to div16's fb branch, vco_buf and qdiv. Started with the reference 349 ps late, the whole transistor loop came within 20 ps of lock after 0.47 µs and held a largest error of 5.1 ps over its last ten reference cycles, with 32 oscillator cycles between feedback edges, a correction of the right sign, fb's edge at 65 ps at the detector and 0.79 mV of ripple on vdda (schematic, whole IP, 7719 s of CPU for 0.8 µs). The offset of v0.1's whole deck, which drifted to 54.6 ps, is gone with fb's edge. The model run from the same start differed from it by at most 24.2 % of the start error when started at the oscillator-alone lock voltage and 18.6 % when started at the whole deck's C1 voltage; that run used the model fitted by fit_corner, not the loop bench's present fit_lock. The plot is doc/lock_transient_whole.png.
+The whole transistor deck's own settling was run again at tt_1v80_27C (`make loop-whole` from a fresh clone with an empty HOME, bench loop_whole, which no row reads) at commit de388e7, whose blocks and benches are those of the CI run above. Started with the reference 350 ps late, the whole transistor loop came within 20 ps of lock after 0.467 µs and held a largest error of 5.5 ps over its last ten reference cycles, with 32 oscillator cycles between feedback edges, a correction of the right sign, fb's edge at 65 ps at the detector and 0.79 mV of ripple on vdda (schematic, whole IP, 4160 s of CPU for the 0.8 µs run with KLU, 4380 s for the bench). The offset of v0.1's whole deck, which drifted to 54.6 ps, is gone with fb's edge. The behavioural model, run from the same start with the loop bench's fit, differed from the whole deck by at most 4.4 % of the start error when started at the oscillator-alone lock voltage and 8.3 % when started at the whole deck's C1 voltage. The plot is doc/lock_transient_whole.png. The run before it, on the blocks of commit 0dc4dff with Sparse 1.3, settled the same way in 0.47 µs to 5.1 ps and took 7719 s of CPU.
 
 ![tuning curves](doc/tuning_curves.png)
 
@@ -94,7 +94,7 @@ Run the tests, which build the logic and the model, run the Python tests and the
 make test
 ```
 
-Other targets run one bench at one corner: `make vco` (and doc/tuning_curves.png), `make noise` (and doc/phase_noise.png), `make model`, `make power`, `make gate`, and `make loop-whole`, which settles the whole transistor deck (7719 s of CPU in its one recorded run, with Sparse 1.3; the whole-IP decks have used KLU since, which halved the ten cycles' CPU, and loop_whole has not been run again). Set `CORNER=ss_1v71_125C` or `CORNER=ff_1v89_m40C` to run another corner. `make logic` builds the sequencer's Icarus image and runs its reset test, its own testbench, the Verilator lint and the Yosys synthesis check.
+Other targets run one bench at one corner: `make vco` (and doc/tuning_curves.png), `make noise` (and doc/phase_noise.png), `make model`, `make power`, `make gate`, and `make loop-whole`, which settles the whole transistor deck (4380 s of CPU at typical with KLU, at commit de388e7). Set `CORNER=ss_1v71_125C` or `CORNER=ff_1v89_m40C` to run another corner. `make logic` builds the sequencer's Icarus image and runs its reset test, its own testbench, the Verilator lint and the Yosys synthesis check.
 
 ## Layout of the project
 
