@@ -12,9 +12,10 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from fujclk import measure, noise  # noqa: E402
+from fujclk import measure, netlist, noise  # noqa: E402
 from fujclk.bench import Bench, BenchError, printed, say  # noqa: E402
 from fujclk.loop import Loop, LoopError  # noqa: E402
+from fujclk.pll import nearest_band  # noqa: E402
 
 F_REF = 156.25e6
 T_REF = 1 / F_REF
@@ -47,9 +48,9 @@ class Oscillator:
 
     def __init__(self, bench):
         self.bench = bench
-        self.cells = noise.subcircuits(bench.netlist.read_text())
-        self.cells |= noise.subcircuits((ROOT / "blocks" / "vco.spice").read_text())
-        devices = noise.mosfets(self.cells, [OSCILLATOR_PORTS])
+        self.cells = netlist.subcircuits(bench.netlist.read_text())
+        self.cells |= netlist.subcircuits((ROOT / "blocks" / "vco.spice").read_text())
+        devices = netlist.mosfets(self.cells, [OSCILLATOR_PORTS])
         if not devices:
             raise BenchError("no transistors found in the oscillator")
         self.held = sorted({node for device in devices for node in device[1:]} - FIXED_NODES)
@@ -89,21 +90,13 @@ def search(oscillator):
         tail -= 1
 
     # bisect the bands at the preset, starting from the trim's own band
+    def at_band(band):
+        ghz = oscillator.frequency(f"band{band}", band, tail, PRESET)[0]
+        say(f"band {band}: {ghz:.4f} GHz at {PRESET} V")
+        return ghz
+
     seen = {MIDDLE_BAND: ghz}
-    low, high = (MIDDLE_BAND, 15) if ghz > TARGET / 1e9 else (0, MIDDLE_BAND)
-    while high - low > 1:
-        band = (low + high) // 2
-        seen[band] = oscillator.frequency(f"band{band}", band, tail, PRESET)[0]
-        say(f"band {band}: {seen[band]:.4f} GHz at {PRESET} V")
-        if seen[band] > TARGET / 1e9:
-            low = band
-        else:
-            high = band
-    for band in (low, high):
-        if band not in seen:
-            seen[band] = oscillator.frequency(f"band{band}", band, tail, PRESET)[0]
-            say(f"band {band}: {seen[band]:.4f} GHz at {PRESET} V")
-    band = min((low, high), key=lambda b: abs(seen[b] - TARGET / 1e9))
+    band = nearest_band(at_band, seen, TARGET / 1e9)
 
     # tune for 5.0 GHz, then fit the curve around it
     other = PRESET + (0.15 if seen[band] < TARGET / 1e9 else -0.15)
@@ -246,11 +239,11 @@ def edge_jitter(bench, cells, swing, period):
 
     # transistor nodes of each group, and the crossings before its edge
     path = ROOT / "benches" / "noise_path.sp"
-    fixed = noise.driven_nodes(path.read_text())
+    fixed = netlist.driven_nodes(path.read_text())
     groups = {"divider": set(), "detector": set()}
     held, gates, channels = set(), set(), set()
-    for words in noise.instances(path.read_text(), cells):
-        devices = noise.mosfets(cells, [words])
+    for words in netlist.instances(path.read_text(), cells):
+        devices = netlist.mosfets(cells, [words])
         nodes = {node for device in devices for node in device[1:]} - fixed
         held |= nodes
         gates |= {device[2] for device in devices}

@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from fujclk import measure  # noqa: E402
 from fujclk.bench import Bench, BenchError, printed, say  # noqa: E402
+from fujclk.netlist import mosfets, subcircuits  # noqa: E402
 
 WINDOW = (0.40, 1.30)
 PRESET = 0.85
@@ -43,53 +44,6 @@ CELLS = {"vco_core", "cap_bank", "tail_dac", "peak_det", "vco_buf", "tank_coil",
 
 
 # netlist reading
-def subcircuits(text):
-    """Map each subcircuit name to its ports and element lines."""
-    found = {}
-    current = None
-    for raw in re.sub(r"\n\+", " ", text).splitlines():
-        line = raw.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
-            current = words[1].lower()
-            found[current] = (ports, [])
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current:
-            found[current][1].append(words)
-    return found
-
-
-def mosfets(cells, top):
-    """Flatten instances down to kit MOSFETs: (name, d, g, s, b) as ngspice node names."""
-    result = []
-
-    def walk(path, words, mapping):
-        nodes = [word for word in words[1:] if "=" not in word]
-        model = nodes[-1].lower()
-        nodes = [mapping(node) for node in nodes[:-1]]
-        name = f"{path}.{words[0]}" if path else words[0]
-        if re.match(r"sky130_fd_pr__[np]fet_", model):
-            result.append((name, *nodes[:4]))
-        elif model in cells:
-            ports, body = cells[model]
-            table = dict(zip((port.lower() for port in ports), nodes))
-
-            def inner(node, table=table, name=name):
-                node = node.lower()
-                return "0" if node == "0" else table.get(node, f"{name}.{node}")
-            for element in body:
-                if element[0].lower().startswith("x"):
-                    walk(name, element, inner)
-
-    for words in top:
-        walk("", words, str.lower)
-    return result
-
-
 def top_instances():
     """The oscillator instance of benches/vco.sp, as subcircuits() splits it."""
     text = (ROOT / "benches" / "vco.sp").read_text()

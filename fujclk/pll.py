@@ -84,22 +84,13 @@ def presets(bench, swing_max=0.45, fit=True):
         tail -= 1
 
     # bisect the bands, starting from the trim's own run at the middle band
+    def at_band(band):
+        ghz = oscillate(bench, f"preset_band{band}", band, tail, 0.85, stop=PRESET_RUN)["ghz"]
+        say(f"band {band}: {ghz:.4f} GHz at 0.85 V")
+        return ghz
+
     seen = {middle: point["ghz"]}
-    low, high = 0, 15
-    while high - low > 1:
-        band = (low + high + 1) // 2
-        if band not in seen:
-            seen[band] = oscillate(bench, f"preset_band{band}", band, tail, 0.85, stop=PRESET_RUN)["ghz"]
-            say(f"band {band}: {seen[band]:.4f} GHz at 0.85 V")
-        if seen[band] > F_TARGET / 1e9:
-            low = band
-        else:
-            high = band
-    for band in (low, high):
-        if band not in seen:
-            seen[band] = oscillate(bench, f"preset_band{band}", band, tail, 0.85, stop=PRESET_RUN)["ghz"]
-            say(f"band {band}: {seen[band]:.4f} GHz at 0.85 V")
-    band = min((low, high), key=lambda b: abs(seen[b] - F_TARGET / 1e9))
+    band = nearest_band(at_band, seen, F_TARGET / 1e9)
 
     # secant step to 5.0 GHz
     points = [(0.85, seen[band])]
@@ -125,6 +116,27 @@ def presets(bench, swing_max=0.45, fit=True):
     say(f"band {band}, tail {tail}: 5.0 GHz at {vtune:.3f} V ({points[0][1]:.4f} GHz there), "
         f"Kvco {curve['kvco'] / 1e6:.0f} MHz/V")
     return {"band": band, "tail": tail, "vtune": vtune, **curve}
+
+
+def nearest_band(at_band, seen, target_ghz, bands=16):
+    """Band whose frequency is nearest the target, by bisection over the band codes.
+
+    A higher code is a lower frequency. at_band(band) runs one band and returns its GHz, and
+    seen holds the bands already run (band: GHz), which are not run again and gain the new runs.
+    """
+    low, high = 0, bands - 1
+    while high - low > 1:
+        band = (low + high + 1) // 2
+        if band not in seen:
+            seen[band] = at_band(band)
+        if seen[band] > target_ghz:
+            low = band
+        else:
+            high = band
+    for band in (low, high):
+        if band not in seen:
+            seen[band] = at_band(band)
+    return min((low, high), key=lambda b: abs(seen[b] - target_ghz))
 
 
 def fit_tuning(points, centre):

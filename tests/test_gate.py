@@ -1,12 +1,12 @@
 """Output gate bench measurements and checks"""
 
-import importlib.util
 import pathlib
 
 import numpy as np
 import pytest
 
 from fujclk import bench
+from scripts import bench_script
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 VDD = 1.8
@@ -14,14 +14,7 @@ PERIOD = 400e-12
 EDGE = 40e-12
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-gate = load("gate")
+gate = bench_script("gate")
 TIME = np.arange(0, 6e-9, 2e-12)
 
 

@@ -1,16 +1,15 @@
 # logic bench measurements
 
-import importlib.util
 import pathlib
 
 import pytest
 
+from scripts import bench_script
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
-spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
-logic = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(logic)
+logic = bench_script("logic")
 
 STAT = """
 === fujclk_ctrl ===

@@ -1,6 +1,5 @@
 """Model fits and figures"""
 
-import importlib.util
 import math
 
 import numpy as np
@@ -9,16 +8,9 @@ import pytest
 from fujclk import bench as runner
 from fujclk import measure, model
 from fujclk.model import ModelError
+from scripts import bench_script
 
-ROOT = model.ROOT
 VDD = 1.8
-
-
-def bench_script():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def clock(time, edges, width, vdd=VDD, edge=40e-12):
@@ -213,14 +205,14 @@ def test_lock_and_relock_from_waveforms():
         "pfd_rst": np.where(time > 0.5e-6, 0.0, VDD),
         "lock": np.where(time > 2.0e-6, VDD, 0.0),
     }
-    lock, relock, locked = bench_script().lock_and_relock(data, VDD)
+    lock, relock, locked = bench_script("model").lock_and_relock(data, VDD)
     assert locked
     assert lock == pytest.approx(2.0e-6 - release, abs=15e-9)
     assert relock == pytest.approx(0.8e-6, abs=2 * period)
 
     # a lock flag that comes before the error settles does not count
     data["lock"] = np.where(time > 1.0e-6, VDD, 0.0)
-    lock, _, _ = bench_script().lock_and_relock(data, VDD)
+    lock, _, _ = bench_script("model").lock_and_relock(data, VDD)
     assert lock == pytest.approx(1.5e-6, abs=2 * period)
 
 
@@ -232,7 +224,7 @@ def test_lock_without_flag_is_a_lower_bound():
     data = {"time": time, "ref": clock(time, ref, period / 2), "fb": clock(time, ref - 2e-12, period / 2),
             "rst_n": np.where(time > 0.2e-6, VDD, 0.0), "pfd_rst": np.where(time > 0.5e-6, 0.0, VDD),
             "lock": np.zeros_like(time)}
-    lock, _, locked = bench_script().lock_and_relock(data, VDD)
+    lock, _, locked = bench_script("model").lock_and_relock(data, VDD)
     assert not locked
     assert lock == pytest.approx(ref[ref < 2e-6][-1] - 0.2e-6, abs=15e-9)
 

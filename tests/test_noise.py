@@ -175,46 +175,6 @@ def test_tuning_slope_of_a_known_curve():
         noise.tuning_slope([(0.8, 5.0), (0.7, float("nan")), (0.9, 5.1)], 0.8)
 
 
-# netlists
-NETLIST = """* two cells
-.subckt inv a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=1
-+ l=0.15 $ continued line
-rload y vss 1k
-.ends inv
-.subckt pair in out vdd vss
-x1 in mid vdd vss inv
-x2 mid out vdd vss inv
-.ends pair
-"""
-
-
-def test_mosfets_flatten_to_top_nodes():
-    cells = noise.subcircuits(NETLIST)
-    assert cells["inv"][0] == ["a", "y", "vdd", "vss"]
-    devices = noise.mosfets(cells, [["xbuf", "d_in", "d_out", "vdd", "0", "pair"]])
-    assert ("xbuf.x1.xp", "xbuf.mid", "d_in", "vdd", "vdd") in devices
-    assert ("xbuf.x2.xn", "d_out", "xbuf.mid", "0", "0") in devices
-    assert len(devices) == 4
-
-
-def test_mosfets_reject_garbled_instances():
-    cells = noise.subcircuits(NETLIST)
-    with pytest.raises(noise.NoiseError):
-        noise.mosfets(cells, [["xbuf", "d_in", "d_out", "pair"]])
-    broken = noise.subcircuits(NETLIST.replace("xn y a vss vss", "xn y a vss"))
-    with pytest.raises(noise.NoiseError):
-        noise.mosfets(broken, [["xbuf", "d_in", "d_out", "vdd", "0", "pair"]])
-
-
-def test_instances_and_driven_nodes():
-    cells = noise.subcircuits(NETLIST)
-    deck = "vsup vdd 0 1.8\nxa in out vdd 0 pair\nrx out 0 1k\nxb out\n+ far vdd 0 inv\n"
-    assert [words[0] for words in noise.instances(deck, cells)] == ["xa", "xb"]
-    assert noise.driven_nodes(deck) == {"0", "vdd"}
-
-
 def test_choice_picks_each_point():
     text = noise.choice([1.5, -0.25, 2e-3])
     assert text == "{1.5*(point==0)+-0.25*(point==1)+0.002*(point==2)}"

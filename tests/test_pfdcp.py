@@ -1,26 +1,19 @@
 """Detector and pump bench, power ripple and the top deck"""
 
-import importlib.util
 import pathlib
 
 import numpy as np
 import pytest
 
 from fujclk import bench, measure
+from scripts import bench_script
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-pfdcp = load("pfdcp")
-power = load("power")
+pfdcp = bench_script("pfdcp")
+power = bench_script("power")
 
 
 # spur from the tuning ripple

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from fujclk import pll
+from scripts import bench_script
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -257,14 +258,6 @@ wrdata {out} v(fb)
     assert pll.rise_times(time[later], wave[later], 0.18, 1.62)[0] == pytest.approx(edge, rel=0.05)
 
 
-def load_loop_bench():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 TUNING = {"fcentre": 5.0e9, "vcentre": 0.856, "kvco": 276e6, "kcurve": -40e6}
 PRESET = {"band": 6, "tail": 5, "vtune": 0.856, **TUNING}
 START = {"latency": 7.6e-9, "edge": 65e-12}
@@ -289,7 +282,7 @@ class FakeModel:
 
 
 def test_model_comparison_starts_at_both_voltages(monkeypatch):
-    loop = load_loop_bench()
+    loop = bench_script("loop")
     fake = FakeModel({0.856: -0.3e-12, 0.851: -1.5e-12})
     monkeypatch.setitem(sys.modules, "fujclk.model", fake)
     monkeypatch.setattr("fujclk.model", fake, raising=False)
@@ -302,7 +295,7 @@ def test_model_comparison_starts_at_both_voltages(monkeypatch):
 
 
 def test_model_failure_stops_the_bench(monkeypatch):
-    loop = load_loop_bench()
+    loop = bench_script("loop")
     fake = FakeModel({})
 
     def broken(*args):
@@ -421,7 +414,7 @@ def test_first_rise_after_the_release():
 
 @pytest.mark.parametrize("offset", [2e6, -2e6])
 def test_tune_run_reads_kick_and_lock_voltage(monkeypatch, offset):
-    loop = load_loop_bench()
+    loop = bench_script("loop")
     table = tune_table(5e9 + offset)
     monkeypatch.setattr(pll, "run_top", lambda *args, **values: ("log", table))
     bench = type("FakeBench", (), {"vdd": 1.8})()
@@ -434,7 +427,7 @@ def test_tune_run_reads_kick_and_lock_voltage(monkeypatch, offset):
 
 
 def test_tune_run_refuses_a_lock_far_from_the_preset(monkeypatch):
-    loop = load_loop_bench()
+    loop = bench_script("loop")
     monkeypatch.setattr(pll, "run_top", lambda *args, **values: ("log", tune_table(5.02e9)))
     bench = type("FakeBench", (), {"vdd": 1.8})()
     with pytest.raises(pll.BenchError, match="over 50 mV"):
@@ -454,7 +447,7 @@ def whole_table(step=-1e-3, rise=60e-12):
 
 @pytest.mark.parametrize("step, sign", [(-1e-3, 1), (1e-3, -1)])
 def test_loop_figures_of_a_known_run(step, sign):
-    loop = load_loop_bench()
+    loop = bench_script("loop")
     table, aimed = whole_table(step)
     ref, errors, _ = pll.phase_trace(table, 1.8, 9.5e-9, least=10)
     ref, errors = ref[:10], errors[:10]
@@ -468,8 +461,23 @@ def test_loop_figures_of_a_known_run(step, sign):
 
 
 def test_loop_figures_see_a_slow_fb_edge():
-    loop = load_loop_bench()
+    loop = bench_script("loop")
     table, _ = whole_table(rise=120e-12)
     ref, errors, _ = pll.phase_trace(table, 1.8, 9.5e-9, least=10)
     found = loop.loop_figures(table, 1.8, 9.5e-9, ref[:10], errors[:10], 10)
     assert found["fb_edge"] == pytest.approx(96e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("target, expected", [(5.0, 10), (5.03, 9), (5.17, 6), (4.4, 15), (5.6, 0)])
+def test_nearest_band_by_bisection(target, expected):
+    # 5.40 GHz at band 0, 40 MHz lower each code; band 8 already run
+    ran = []
+
+    def at_band(band):
+        ran.append(band)
+        return 5.40 - 0.04 * band
+
+    seen = {8: 5.40 - 0.32}
+    assert pll.nearest_band(at_band, seen, target) == expected
+    assert 8 not in ran and len(ran) == len(set(ran)) <= 4
+    assert all(seen[band] == pytest.approx(5.40 - 0.04 * band) for band in ran)

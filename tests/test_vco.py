@@ -1,6 +1,5 @@
 """VCO bench measurements"""
 
-import importlib.util
 import math
 import pathlib
 
@@ -9,13 +8,12 @@ import pytest
 
 from fujclk import measure
 from fujclk.bench import BenchError
+from scripts import bench_script
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
-spec = importlib.util.spec_from_file_location("vco", ROOT / "benches" / "vco.py")
-vco = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(vco)
+vco = bench_script("vco")
 
 
 def run(frequency=5.0e9, amplitude=0.4, current=4.5e-3, stop=3.0e-9, step=4e-12):
@@ -190,18 +188,6 @@ def test_read_named_refuses_a_garbled_table(tmp_path, text):
 def test_read_named_refuses_a_missing_file(tmp_path):
     with pytest.raises(BenchError, match="no such file"):
         vco.read_named(tmp_path / "vco_0.dat")
-
-
-# netlist reading, shared with the noise bench
-def test_mosfets_flatten_the_hierarchy_to_node_names():
-    text = (".subckt pair a b tail\nxm1 a b tail 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
-            "xm2 b a tail 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"
-            ".subckt core p n\nxpair p n mid pair\nxr mid 0 0 sky130_fd_pr__res_high_po w=0.35 l=1\n.ends\n")
-    cells = vco.subcircuits(text)
-    assert cells["pair"][0] == ["a", "b", "tail"]
-    found = vco.mosfets(cells, [["xcore", "tank_p", "tank_n", "core"]])
-    assert found == [("xcore.xpair.xm1", "tank_p", "tank_n", "xcore.mid", "0"),
-                     ("xcore.xpair.xm2", "tank_n", "tank_p", "xcore.mid", "0")]
 
 
 def test_top_instances_match_the_deck():

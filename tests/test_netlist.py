@@ -1,0 +1,55 @@
+"""Reading subcircuits and their kit MOSFETs, shared by the vco and noise benches"""
+
+import pytest
+
+from fujclk import netlist
+from fujclk.bench import BenchError
+
+NETLIST = """* two cells
+.subckt inv a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1
++ l=0.15 $ continued line
+rload y vss 1k
+.ends inv
+.subckt pair in out vdd vss
+x1 in mid vdd vss inv
+x2 mid out vdd vss inv
+.ends pair
+"""
+
+
+def test_mosfets_flatten_to_top_nodes():
+    cells = netlist.subcircuits(NETLIST)
+    assert cells["inv"][0] == ["a", "y", "vdd", "vss"]
+    devices = netlist.mosfets(cells, [["xbuf", "d_in", "d_out", "vdd", "0", "pair"]])
+    assert ("xbuf.x1.xp", "xbuf.mid", "d_in", "vdd", "vdd") in devices
+    assert ("xbuf.x2.xn", "d_out", "xbuf.mid", "0", "0") in devices
+    assert len(devices) == 4
+
+
+def test_mosfets_reject_garbled_instances():
+    cells = netlist.subcircuits(NETLIST)
+    with pytest.raises(BenchError):
+        netlist.mosfets(cells, [["xbuf", "d_in", "d_out", "pair"]])
+    broken = netlist.subcircuits(NETLIST.replace("xn y a vss vss", "xn y a vss"))
+    with pytest.raises(BenchError):
+        netlist.mosfets(broken, [["xbuf", "d_in", "d_out", "vdd", "0", "pair"]])
+
+
+def test_mosfets_flatten_the_hierarchy_to_node_names():
+    text = (".subckt pair a b tail\nxm1 a b tail 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+            "xm2 b a tail 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"
+            ".subckt core p n\nxpair p n mid pair\nxr mid 0 0 sky130_fd_pr__res_high_po w=0.35 l=1\n.ends\n")
+    cells = netlist.subcircuits(text)
+    assert cells["pair"][0] == ["a", "b", "tail"]
+    found = netlist.mosfets(cells, [["xcore", "tank_p", "tank_n", "core"]])
+    assert found == [("xcore.xpair.xm1", "tank_p", "tank_n", "xcore.mid", "0"),
+                     ("xcore.xpair.xm2", "tank_n", "tank_p", "xcore.mid", "0")]
+
+
+def test_instances_and_driven_nodes():
+    cells = netlist.subcircuits(NETLIST)
+    deck = "vsup vdd 0 1.8\nxa in out vdd 0 pair\nrx out 0 1k\nxb out\n+ far vdd 0 inv\n"
+    assert [words[0] for words in netlist.instances(deck, cells)] == ["xa", "xb"]
+    assert netlist.driven_nodes(deck) == {"0", "vdd"}
