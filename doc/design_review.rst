@@ -195,7 +195,7 @@ in v0.2 and the run that covers it. Every figure is from the schematic unless it
      - div16 drives fb and cclk through their own tapers from their stage's Z node, so fb no longer
        shares a node with the cclk stage (that had also made fb's period alternate by 5 ps). fb's
        edge at the detector is 74.5, 60.5 and 50.3 ps at ss, tt and ff (qdiv bench), and 80.2, 65.0
-       and 53.2 ps in the whole deck (loop bench, CI run at commit 311142e). The fitted oscillator takes the measured
+       and 53.2 ps in the whole deck (loop bench), both from the CI run at commit 311142e. The fitted oscillator takes the measured
        edge. With the old 428 ps edge the fitted settling run reproduced the drift (46.3 ps after
        0.92 µs at tt); with 65 ps it settles to 6.9 ps.
      - Project row fb_edge (loop.fb_edge_ps at most 100 ps, every corner); qdiv.fb_period_step_ps;
@@ -230,7 +230,7 @@ in v0.2 and the run that covers it. Every figure is from the schematic unless it
        filter's Q near 2.4, and the switched legs below the bypass set the current (1.51 to 5.26 mA
        at tt). The common source carries about 100 mV at 2 f0, so the filter resonates. The noise
        estimate still favours the coil shorted at the same code: the least gain over the bottom,
-       middle and top of the range is -1.26 dB at tt_1v80_27C (the noise bench in CI), and -1.14 dB
+       middle and top of the range is -1.26 dB at tt_1v80_27C (noise bench, CI run at commit 311142e), and -1.14 dB
        at ss_1v71_125C and -1.60 dB at ff_1v89_m40C, each run once outside CI with the same bench.
        Shorting the coil puts the bypass on the common source and the pair then swings 15 to 24 %
        more. Four attempts are recorded in doc/notes/osc-tail-filter.md. Open.
