@@ -18,6 +18,7 @@ WINDOW = 4 * PERIOD
 SWINGS = (0.3, 0.15)
 RATIOS = (1.2, 1.1, 1.0)
 PACKAGE = ROOT / "benches" / "package.spice"
+DIV16_INPUT = ROOT / "benches" / "div16_input.spice"
 OSCILLATOR = ROOT / "blocks" / "vco.spice"
 
 
@@ -37,7 +38,7 @@ def spacing(bench):
     """Phase spacing at the divider and at the lanes, and the 5 GHz duty cycle."""
     for name in ("phases.txt", "lanes.txt"):
         (bench.folder / name).unlink(missing_ok=True)
-    bench.run_deck("qdiv.sp", includes=[PACKAGE])
+    bench.run_deck("qdiv.sp", includes=[PACKAGE, DIV16_INPUT])
     phases = bench.table("phases.txt", ["ckp", "ckn", *PHASES])
     lanes = bench.table("lanes.txt", [f"clk_{phase}{lane}" for phase in PHASES for lane in range(LANES)])
 
