@@ -5,7 +5,7 @@ CONFIG := signoff/fujclk.toml
 CORNER ?= tt_1v80_27C
 SIM := build/signoff/fujclk.sim
 
-.PHONY: setup build test pytest signoff loop loop-whole vco power gate tables clean
+.PHONY: setup build test pytest signoff layout loop loop-whole vco power gate tables clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -13,13 +13,24 @@ setup:
 # the tests: the logic and the model built from source, Python measurements, then the whole sign-off
 test: setup build pytest signoff
 
-build: logic model-osdi
+build: logic model-osdi layout
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, each whole
 signoff:
-	signoff run $(CONFIG)
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
+
+# drawn blocks
+LAYOUTS := build/layout/qdiv.gds build/layout/outgate.gds
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py layout/sky130.py blocks/%.spice
+	$(PYTHON) layout/$*.py $@
 
 # closed loop at one corner, with its lock plot and figures whatever the rows' verdict
 loop: setup
@@ -104,9 +115,43 @@ model: setup model-osdi
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # phase noise and jitter budget at one corner, an estimate, with its plot
-.PHONY: noise
+.PHONY: noise crossings
 
 noise: setup
 	-signoff sim $(CONFIG) noise --corner $(CORNER)
 	$(PYTHON) tools/plot_noise.py $(SIM).noise/spec/noise/$(CORNER)/phase_noise.csv --out doc/phase_noise.png \
 		--title "noise bench, $(CORNER), schematic, estimate"
+
+# crossings: each block's shortest bench once at the four crossing corners, outside CI
+# Use make -j3 crossings to run three at once. Each run records its status, so a missed row
+# never stops the others, and the target fails only where a run did not complete.
+# The drawn blocks' benches run on their extracted layouts, every other one on the schematic.
+CROSSING_CORNERS := ss_1v71_m40C ff_1v71_125C ss_1v71_125C_rclow ff_1v89_m40C_rchigh
+CROSSING_BENCHES := vco peak_det_check divider_check pump_check package_check spacing pulse
+crossing_config = $(if $(filter spacing,$(1)),crossings/qdiv.toml --samples 0,$(if $(filter pulse,$(1)),crossings/outgate.toml,crossings/fujclk.toml --schematic))
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(bench)@$(corner)))
+
+crossings: $(addprefix crossing-run-,$(CROSSING_RUNS))
+	@status=0; \
+	for run in $(CROSSING_RUNS); do \
+		bench=$${run%@*}; corner=$${run#*@}; out=build/crossings/$$bench.$$corner; \
+		echo "== $$bench at $$corner: $$(cat $$out.status), $$(cat $$out.cpu)"; \
+		grep -hE '^[a-z0-9_]+ += ' $$out/spec/$$bench/$$corner/*.log 2>/dev/null; \
+		grep -E '^row |^Not a sign-off' $$out.log; \
+		grep -q '^complete' $$out.status || status=1; \
+	done; \
+	git rev-parse --short HEAD | sed 's/^/commit /'; \
+	exit $$status
+
+# run one bench at one crossing and record whether it completed
+crossing-run-%: | setup layout
+	@bench=$(word 1,$(subst @, ,$*)); corner=$(word 2,$(subst @, ,$*)); out=build/crossings/$$bench.$$corner; \
+	mkdir -p build/crossings; \
+	echo "crossings: $$bench at $$corner started"; \
+	/usr/bin/time -f '%U %S %e' -o $$out.time signoff sim $(call crossing_config,$(word 1,$(subst @, ,$*))) $$bench --corner $$corner -j 1 \
+		--out $$out > $$out.log 2>&1; \
+	echo "$$?" > $$out.exit; \
+	tail -1 $$out.time | awk '{ printf "%.0f s of CPU in %.0f s\n", $$1 + $$2, $$3 }' > $$out.cpu; \
+	if grep -qE "^$$bench $$corner: [a-z0-9_]+=" $$out.log; then echo complete > $$out.status; \
+	else echo "failed: $$(grep -E "^$$bench $$corner: " $$out.log || tail -1 $$out.log)" > $$out.status; fi; \
+	echo "crossings: $$bench at $$corner $$(cat $$out.status), $$(cat $$out.cpu)"

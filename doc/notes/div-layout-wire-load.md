@@ -24,5 +24,46 @@ Every net with pins in both halves of a row runs a met3 riser across the channel
 
 The schematic has no wire on these nodes, and the divider margin at ss was 1.1 (the figure's grid is 1.0, 1.1, 1.2). vco_buf's series resistor was set against the schematic's clock load.
 
+## Clock buffer and stage sizes
+The clock edge is set at vco_buf's output pair. Probed in the divider bench at tt_1v80_27C, the predriver nodes (amp7 and amp7b) swing 0.13 to 1.5 V with a 66 ps rise into both the schematic and the extracted qdiv, and amp5 is unchanged as well. Only the drive node changes, from 0 to 1.83 V on the schematic to 0.03 to 1.73 V on the extracted divider, and the clocks follow it through the series resistor. The output pair must therefore grow together with the predriver, its coupling capacitor and the stage before it. The table gives the runs of the extracted qdiv behind such buffers. f_top is 5.35 GHz at tt_1v80_27C, 5.12 GHz at ss_1v71_125C and 5.56 GHz at ff_1v89_m40C.
+
+| vco_buf | Corner | Divider bench, 5.0 GHz | Margin | oxide_v at ff_1v89_m40C, V |
+|---|---|---|---|---|
+| as set for the schematic | tt_1v80_27C | skips cycles | not reached | 1.934 |
+| as set for the schematic | ff_1v89_m40C | divides, 13.1 ps spacing error | 1.0 | 1.934 |
+| stages 7 and 8 2.5 times, stage 6 1.5 times, coupling capacitor doubled, 250 ohm series and 380 ohm split resistors | tt_1v80_27C | divides, 15.5 ps spacing error | below 1.0 | 1.954 |
+| as above | ss_1v71_125C | skips cycles | not reached | 1.954 |
+| as above | ff_1v89_m40C | divides, 11.1 ps spacing error | 1.1 | 1.954 |
+| as above, 400 ohm series resistor | tt_1v80_27C | divides by three | not run | 1.951 |
+
+The clock peak limit leaves no room for this buffer. The oxide figure comes from the vco testbench, which loads each clock with 13 fF. A clock input of the drawn divider takes about 30 fF of charge a rising edge at tt_1v80_27C (16 fF on the schematic). With 30 fF on each clock of the vco testbench, the larger buffer reads 1.936 V.
+
+qdiv was then resized behind the larger buffer. Each trial below was redrawn and extracted, and run on the margin deck at 1.1 times f_top (5.88 GHz at tt_1v80_27C, 5.64 GHz at ss_1v71_125C). The trials at ss_1v71_125C that failed at 5.0 GHz were run on the divider bench. The doubled divider was also run behind a buffer with stage 8 at 3.5 times and stage 7 at 3 times, which failed at ss_1v71_125C as well.
+
+| qdiv change | tt_1v80_27C | ss_1v71_125C |
+|---|---|---|
+| toggle input PMOS pair 4 um, copies to match | fails | fails at 5.0 GHz |
+| Z pull-up 4.5 um, Z stack 2 um | fails | fails at 5.0 GHz |
+| Y stack 3.5 um, Z pull-up 4.5 um | fails | not run |
+| as above, toggle input NMOS 1.5 um | divides by three | not run |
+| as above, Z stack 2.5 um, Y precharge 4 um | fails | not run |
+| Y, Z and toggle stages 1.5 times | fails | fails at 5.0 GHz |
+| Y, Z and toggle stages 2 times | divides, 11.4 ps | fails, also at 5.0 GHz |
+
+To find which wire costs the speed, the wire capacitors of the extracted netlist were removed by group, with the devices as drawn and the larger buffer. The figures are spacing errors.
+
+| Wire removed | tt_1v80_27C, 1.1 times f_top | ss_1v71_125C, 1.1 times f_top |
+|---|---|---|
+| none | fails | fails at 5.0 GHz |
+| all | divides, 1.0 ps | divides, 1.7 ps |
+| Z nodes | divides, 5.2 ps | fails |
+| half of it on the Z nodes | divides, 26 ps | fails |
+| Y nodes | divides, 10.1 ps | not run |
+| Y and Z nodes | not run | divides, 11.1 ps |
+| X node, clocks, or t and u nodes | fails | not run |
+| three quarters of every wire | not run | fails |
+
+The Y and Z nodes set the speed, and at ss_1v71_125C a quarter of their present wire is already too much. The schematic itself passes 1.1 there with little to spare. In the doubled divider at ss_1v71_125C the X node reached only about 1.0 V within the clock-low half, so the next rising clock found Y partly discharged and Z between the rails. Such a divider can lock into division by three (phases with a period of three clock periods to the end of the run), which the rebuilt complement rail does not correct.
+
 ## Fix
 Not done yet. The rows must be shorter and the cross-row nets fewer: each rail's N and P devices of one inverter on one poly line (standard-cell style) so that inverter outputs need no riser, the cross pairs between the two rows they join, and every row with the same neighbours above and below (a dummy row at each end). qdiv's stages and vco_buf's output must then be sized against the extracted load, and the divider bench and the margin rerun on the extracted netlist.
