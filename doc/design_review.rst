@@ -260,8 +260,10 @@ in v0.2 and the run that covers it. Every figure is from the schematic unless it
      - minor
      - The new varactor taps keep the core under the limit, and vco_buf's split resistor (730 to
        960 Ω) holds its clamp at 1.934 V at ff, Q 12 and the top code in the divider's own deck.
-       The VCO bench read 1.947 V at ff on the intermediate buffer. Judged at the crossings.
-     - Row oxide_stress; the crossings of v0.3 (pending ``crossings``).
+       The VCO bench read 1.947 V at ff on the intermediate buffer. At the crossings the worst is
+       1.924 V at ff_1v89_m40C_rchigh (vco bench, schematic, commit dddd5c5), so the fast sign-off
+       corner stays the worst case, and the finding stays minor.
+     - Row oxide_stress at every corner; doc/crossings.md, section on the oxide margin.
    * - V1-8
      - Benches were decks written as Python strings.
      - minor
@@ -311,3 +313,76 @@ in v0.2 and the run that covers it. Every figure is from the schematic unless it
        compares the errors cycle by cycle: 14.0, 6.7 and 8.6 % of the start error at ss, tt and ff
        (CI run at commit 311142e).
      - Row model_agreement (loop bench, every corner).
+
+Drawn blocks and crossings
+--------------------------
+
+Rows L-1 to L-4 come from drawing qdiv and outgate in v0.3 and from their extracted netlists, and
+rows X-1 to X-3 from running each block's shortest bench at the crossings of the specification's
+ranges. Figures say whether they are from the schematic or the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - L-1
+     - The drawn qdiv carries 7 to 11 fF of wire on each Z node, 9 to 11 fF on the u nodes and 10
+       to 12 fF on each clock, which the schematic never had. Behind vco_buf it skips clock cycles
+       at 5.0 GHz already at tt_1v80_27C, and alone it reads 2.42 to 34.0 ps of spacing error over
+       15 mismatch samples with 5 that do not divide.
+     - critical
+     - None yet. Seven layouts of the row module were tried, and a study of stronger clock buffers
+       and larger stages found none that divides at ss_1v71_125C within the oxide limit at ff
+       (doc/notes/div-layout-wire-load.md). The IP's benches keep the schematic divider until a
+       denser layout holds the rows.
+     - Row spacing of signoff/qdiv.toml (pending qdiv:spec:spacing); pending row layout.
+   * - L-2
+     - The drawn outgate carries 5 to 8 fF on every flop node, so its synchronisers miss their
+       clock windows and a switch of the gate comes late (narrowest pulse 133.8, 86.5 and 168.3 ps
+       before the bench stops at tt, ss and ff).
+     - major
+     - The enable chain sized for the wire met the pulse row (195.1, 181.7 and 189.3 ps) but loaded
+       the four phases unequally and moved the IP's iq_corners to 5.2 to 6.1 ps, so it was not kept
+       (doc/notes/out-layout-enable-timing.md). Each phase must see identical clock inputs first.
+     - Row pulse of signoff/outgate.toml (pending outgate:spec:pulse); the qdiv bench's
+       iq_corners.
+   * - L-3
+     - Unequal wire on the four phases turns into I/Q spacing error.
+     - major
+     - qdiv's four rails are four rows in ring order with the same devices at the same places, so
+       every Z node crosses one row, and the reset inverter sits by the reset devices (at the row's
+       end its output ran along the u node of I and the spacing read 29.7 ps). outgate's phase
+       paths are identical rows. The spacing bench loads qdiv with the drawn gate, whose input
+       wire (36 to 42 fF a phase) moved qdiv's nominal spacing between 4.5 and 8 ps as it changed.
+     - Bench spacing of signoff/qdiv.toml (extracted qdiv and outgate).
+   * - L-4
+     - A clock phase swapped in the divider's layout would still simulate as the schematic.
+     - major
+     - The layout is checked by Magic and netgen in signoff/qdiv.toml, and the planted slip that
+       draws the Q rail's Y stack clock device on ckp fails LVS.
+     - Fault divider_phase of signoff/qdiv.toml (tests/faults/divider_phase.patch).
+   * - X-1
+     - At ss_1v71_m40C the band-choice budget reads -27.2 MHz, because Kvco falls to 134 MHz/V at
+       the top of the tuning window.
+     - major
+     - None yet; a higher varactor tap must be checked against the oxide margin at ff
+       (doc/notes/crossing-vco-band-budget-cold.md).
+     - doc/crossings.md; pending row crossing_band_budget_cold.
+   * - X-2
+     - At ss_1v71_m40C vco_buf passes no full clock above about 5.0 GHz at 0.3 V a side and none
+       at the amp_ok swing, below that crossing's top frequency of 5.162 GHz.
+     - critical
+     - None yet; each gain stage has a gain near one there (doc/notes/crossing-vco_buf-slow-cold-gain.md).
+     - doc/crossings.md; pending row crossing_clock_buffer_cold.
+   * - X-3
+     - At ss_1v71_125C_rclow the top band reaches 5.579 GHz and qdiv divides at 1.05 but not at
+       1.075 times it.
+     - major
+     - None yet (doc/notes/crossing-qdiv-margin-fast-passives.md). The divider benches take their
+       stress frequency from the supply, not from the top band at the corner.
+     - doc/crossings.md; pending row crossing_divider_margin_rclow.

@@ -2,7 +2,7 @@
 
 fujclk is a 5.0 GHz integer-N charge-pump PLL for SKY130 at 1.8 V (±5 %, -40 to 125 °C). It multiplies a 156.25 MHz reference by 32 and delivers four phases of 2.5 GHz (I, Q, Ib, Qb) to the data and edge samplers of four half-rate 5 Gb/s receive lanes. The oscillator is an NMOS cross-coupled LC core with nfet_01v8 MOS varactors and a 4-bit MIM bank. Its tail carries a low-Q coil resonant at twice the carrier, returned to a bypass capacitor through a small resistor that degenerates the filter's Q, with a 3-bit switched resistor below it that sets the core current. A sequencer in SystemVerilog starts the oscillator, trims its current, picks one of sixteen bands, closes the loop, declares lock and holds the tuning voltage through a loss of the reference. A behavioural model of the loop, fitted to the transistor blocks at each corner and running the sequencer through d_cosim, gives lock time, relock, bandwidth and peaking.
 
-This is v0.2. Every analog block is hand-written SPICE of kit devices, and the IP carries its own supply decoupling. The quadrature divider and the output gate are drawn in v0.3, and the logic goes through the OpenROAD flow in v0.4.
+This is v0.3. Every analog block is hand-written SPICE of kit devices, and the IP carries its own supply decoupling. The quadrature divider and the output gate are drawn, checked by Magic and netgen and extracted, but their extracted netlists do not hold the rows yet, so the IP's benches still simulate both as schematics (see Drawn blocks). The logic goes through the OpenROAD flow in v0.4.
 
 ```
  ref ─► pfd ─► cp ─► loop_filter ─► vtune ─┐
@@ -72,13 +72,30 @@ The whole transistor deck's own settling was run again at tt_1v80_27C (`make loo
 
 ![phase noise by source](doc/phase_noise.png)
 
-Open, and listed in signoff/pending with their reasons: the tail filter's gain (above, four recorded attempts), the I/Q spacing over mismatch samples (8 of 20 samples over 3 ps after three recorded attempts; the two vco_buf chains now spread the phases about as much as qdiv, and widening their first stages loads the tank), the logic's OpenROAD flow (v0.4), the layout of qdiv and outgate with its fault (v0.3), and the crossings of the specification's ranges (v0.3). The stretch row lane_iq is missed (3.67 to 8.72 ps over the 20 samples); signoff prints it as a note. Known weaknesses and each failure met on the way are in doc/design_review.rst and doc/notes/.
+Open, and listed in signoff/pending with their reasons: the tail filter's gain (above, four recorded attempts), the I/Q spacing over mismatch samples (8 of 20 samples over 3 ps after three recorded attempts; the two vco_buf chains now spread the phases about as much as qdiv, and widening their first stages loads the tank), the logic's OpenROAD flow (v0.4), the drawn blocks' rows and their return to the IP's benches (v0.3, below), and three rows missed at the crossings of the specification's ranges (doc/crossings.md). The stretch row lane_iq is missed (3.67 to 8.72 ps over the 20 samples); signoff prints it as a note. Known weaknesses and each failure met on the way are in doc/design_review.rst and doc/notes/.
 
 The CI run that made the table (.ci/run on a clean clone with an empty HOME, 8 cores, commit 311142e) ended SIGNOFF OPEN with exit 0 and printed 153.0 minutes of CPU in 33.6 minutes; a `make loop` from another fresh clone shared the machine for its first 12 minutes. signoff's spec group took 1368 s and its faults group 598 s, and the three planted faults were caught: swapped_bank_weights by band_overlap, search_direction by logic_bench and pump_mirror by bandwidth (1.32 to 1.43 MHz). The benches' CPU at ss, tt and ff as they printed it: loop 717, 784 and 873 s; model 256, 274 and 291 s; qdiv 149, 123 and 156 s and about 26 s for each of the 20 samples; pfdcp 148, 177 and 160 s; vco 127, 139 and 158 s of ngspice; gate 95, 112 and 113 s; noise 396 s, power 259 s and logic 491 s at typical alone. The faults run the model, vco and logic benches again. A second CI run the same way at commit fdc99c4, which changed only how the benches read the netlist, bisect the bands and load scripts in the tests, printed every figure of the table unchanged and took 143.6 minutes of CPU in 29.5 minutes, with the machine otherwise idle; it ended SIGNOFF OPEN with exit 0 and the three faults caught.
 
+## Drawn blocks
+
+qdiv and outgate are drawn by one short gdstk script each, layout/qdiv.py and layout/outgate.py, on a small row module (layout/sky130.py) that reads the block's schematic and places its devices in rows. Each row has a vssd rail with taps, the NMOS devices, a channel of met2 tracks, the PMOS devices and a vddd rail. A chain of devices that share diffusion is drawn as one strip, with the inner node of a series stack left uncontacted. Every pin reaches its net's track on a met1 stub, and met3 risers join the tracks of a net across channels and rows. The scripts only place the devices, and the wiring follows from the schematic, so the drawn block always matches it. `make layout` writes the GDS under build/layout/, which is never committed. The pictures are doc/qdiv_layout.png and doc/outgate_layout.png.
+
+The four phases are matched by placement. In qdiv the four rails are four rows in ring order (I, Q, Ib, Qb) with the same devices at the same places, so every Z node reaches the next stage across one row. In outgate the four phase paths are identical rows, and the synchroniser rows each carry one I-side and one Q-side clock load.
+
+| block | configuration | area, um2 | DRC | LVS | row on the extracted layout |
+|---|---|---|---|---|---|
+| qdiv | signoff/qdiv.toml | 1270 | clean | match | spacing, at most 3 ps: 2.42 to 34.0 ps over 15 samples at tt_1v80_27C, 5 samples do not divide (open) |
+| outgate | signoff/outgate.toml | 5432.1 | clean | match | pulse, at least 180 ps: the bench stops at a late switch, narrowest 133.8, 86.5 and 168.3 ps before it at tt, ss and ff (open) |
+
+The areas are signoff's figures (CELL.area_um2) from the CI run. The spacing bench drives qdiv alone from 40 ps clock edges through 560 ohm, which gives the swing and edge that vco_buf gives the schematic divider, and loads it with the drawn output gate, div16's input and 15 fF of wire a phase. The pulse bench drives the drawn gate from phases and a reference with real edges and loads each output with four lane buffers, their samplers and 20 fF of wire.
+
+Neither extracted netlist holds its row yet, and both are left out of signoff/fujclk.toml for that reason. The row module puts 7 to 11 fF of wire on each of qdiv's Z nodes and 10 to 12 fF on each clock, which the schematic never had, and behind vco_buf the extracted divider skips clock cycles at 5.0 GHz already at tt_1v80_27C. A study of stronger clock buffers and larger stages found no sizing that works at ss_1v71_125C within the oxide limit at ff (doc/notes/div-layout-wire-load.md). In the gate, 5 to 8 fF on every flop node makes the synchronisers miss their clock windows. Sizing the enable chain for the wire met the pulse row (195.1, 181.7 and 189.3 ps) but loaded the four phases unequally, which moved the IP's I/Q spacing to 5.2 to 6.1 ps, so the gate stays at its v0.2 sizes (doc/notes/out-layout-enable-timing.md). Both blocks need a denser layout, with N and P devices of one inverter on one poly line and fewer nets crossing rows, before they are sized against their extraction.
+
+A planted slip of the divider layout, a clock phase swapped (tests/faults/divider_phase.patch, which draws the Q rail's Y stack clock device on ckp), is caught by LVS in signoff/qdiv.toml.
+
 ## What you need
 
-The sign-off tool `signoff` must be on PATH. It is the project's sign-off: it runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending. You also need ngspice 45, the SKY130 kit under `$PDK_ROOT` (default /opt/pdk), OpenVAF, Icarus Verilog 13, Verilator, Yosys with read_slang, GNU make and Python 3.11. The Makefile installs the pinned Python packages of requirements.txt and builds the Icarus image of the sequencer and the model's Verilog-A under build/.
+The sign-off tool `signoff` must be on PATH. It is the project's sign-off: it runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending. You also need ngspice 45, the SKY130 kit under `$PDK_ROOT` (default /opt/pdk), Magic and netgen (which signoff runs for DRC, LVS and extraction), KLayout, OpenVAF, Icarus Verilog 13, Verilator, Yosys with read_slang, GNU make and Python 3.11. gdstk comes from PyPI with the other pinned packages. The Makefile installs the pinned Python packages of requirements.txt and builds the Icarus image of the sequencer and the model's Verilog-A under build/.
 
 ## Running it
 
@@ -88,13 +105,13 @@ Run the closed loop at the typical corner, print its figures and write the lock 
 make loop
 ```
 
-Run the tests, which build the logic and the model, run the Python tests and then the whole sign-off (CI runs exactly this):
+Run the tests, which build the logic, the model and the layouts, run the Python tests and then `signoff run` on every configuration in signoff/ (CI runs exactly this):
 
 ```
 make test
 ```
 
-Other targets run one bench at one corner: `make vco` (and doc/tuning_curves.png), `make noise` (and doc/phase_noise.png), `make model`, `make power`, `make gate`, and `make loop-whole`, which settles the whole transistor deck (4380 s of CPU at typical with KLU, at commit de388e7). Set `CORNER=ss_1v71_125C` or `CORNER=ff_1v89_m40C` to run another corner. `make logic` builds the sequencer's Icarus image and runs its reset test, its own testbench, the Verilator lint and the Yosys synthesis check.
+Other targets run one bench at one corner: `make vco` (and doc/tuning_curves.png), `make noise` (and doc/phase_noise.png), `make model`, `make power`, `make gate`, and `make loop-whole`, which settles the whole transistor deck (4380 s of CPU at typical with KLU, at commit de388e7). Set `CORNER=ss_1v71_125C` or `CORNER=ff_1v89_m40C` to run another corner. `make logic` builds the sequencer's Icarus image and runs its reset test, its own testbench, the Verilator lint and the Yosys synthesis check. `make layout` draws qdiv and outgate. `make -j3 crossings` runs each block's shortest bench once at the four crossings of the specification's ranges, outside CI (about 75 minutes of CPU; doc/crossings.md has the results).
 
 ## Layout of the project
 
@@ -106,8 +123,11 @@ Other targets run one bench at one corner: `make vco` (and doc/tuning_curves.png
 | fujclk/ | the shared bench runner, netlist reading, measurements, loop equations and the model's fit in Python |
 | model/ | the behavioural loop (Verilog-A oscillator and pump, d_cosim wrapper of the sequencer), the fitted values of the typical corner, the fitted oscillator of the loop bench's settling run |
 | tables/ | gm/ID and delay tables, generated by tools/sizing_tables.py |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, sequencer and register map, design notes and plots |
+| layout/ | the gdstk scripts of the drawn blocks and their row module |
+| signoff/ | the sign-off configurations (the IP, qdiv and outgate), the locked limits and the pending list |
+| crossings/ | the configurations of the crossing corners, run by `make crossings` outside CI |
+| tools/ | the plot scripts and the generator of the sizing tables |
+| doc/ | design review, sequencer and register map, crossings, design notes and plots |
 | tests/ | Python tests, the planted faults and their inputs |
 
 ## Top-level ports
