@@ -17,7 +17,7 @@ This is v0.3. Every analog block is hand-written SPICE of kit devices, and the I
 
 ## Results
 
-Every figure below was made by the CI run of `make test` (`signoff run signoff/fujclk.toml`) on 2026-12-21 at commit 311142e, one bench at each corner (ss_1v71_125C, tt_1v80_27C, ff_1v89_m40C); build/signoff/fujclk/spec/table.md holds the same figures after a run. The source column says whether a figure comes from the schematic (hand-written subcircuits of kit devices with estimated wire loads, no layout extracted), from the behavioural model fitted to the schematic blocks at that corner, or from an estimate of the noise budget. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. v0.2 ends SIGNOFF OPEN: the rows in signoff/pending are not met or not built, each with its reason.
+Every figure below was made by the CI run of `make test` (`signoff run signoff/fujclk.toml`) on 2026-12-21 at commit 311142e, one bench at each corner (ss_1v71_125C, tt_1v80_27C, ff_1v89_m40C); build/signoff/fujclk/spec/table.md holds the same figures after a run. The source column says whether a figure comes from the schematic (hand-written subcircuits of kit devices with estimated wire loads, no layout extracted), from the behavioural model fitted to the schematic blocks at that corner, or from an estimate of the noise budget. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. v0.3 ends SIGNOFF OPEN on each of its three configurations: the rows in signoff/pending are not met or not built, each with its reason, and CI prints that list at its end.
 
 | row | ss | tt | ff | limit | bench | source |
 |---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The whole transistor deck's own settling was run again at tt_1v80_27C (`make loo
 
 Open, and listed in signoff/pending with their reasons: the tail filter's gain (above, four recorded attempts), the I/Q spacing over mismatch samples (8 of 20 samples over 3 ps after three recorded attempts; the two vco_buf chains now spread the phases about as much as qdiv, and widening their first stages loads the tank), the logic's OpenROAD flow (v0.4), the drawn blocks' rows and their return to the IP's benches (v0.3, below), and three rows missed at the crossings of the specification's ranges (doc/crossings.md). The stretch row lane_iq is missed (3.67 to 8.72 ps over the 20 samples); signoff prints it as a note. Known weaknesses and each failure met on the way are in doc/design_review.rst and doc/notes/.
 
-The CI run that made the table (.ci/run on a clean clone with an empty HOME, 8 cores, commit 311142e) ended SIGNOFF OPEN with exit 0 and printed 153.0 minutes of CPU in 33.6 minutes; a `make loop` from another fresh clone shared the machine for its first 12 minutes. signoff's spec group took 1368 s and its faults group 598 s, and the three planted faults were caught: swapped_bank_weights by band_overlap, search_direction by logic_bench and pump_mirror by bandwidth (1.32 to 1.43 MHz). The benches' CPU at ss, tt and ff as they printed it: loop 717, 784 and 873 s; model 256, 274 and 291 s; qdiv 149, 123 and 156 s and about 26 s for each of the 20 samples; pfdcp 148, 177 and 160 s; vco 127, 139 and 158 s of ngspice; gate 95, 112 and 113 s; noise 396 s, power 259 s and logic 491 s at typical alone. The faults run the model, vco and logic benches again. A second CI run the same way at commit fdc99c4, which changed only how the benches read the netlist, bisect the bands and load scripts in the tests, printed every figure of the table unchanged and took 143.6 minutes of CPU in 29.5 minutes, with the machine otherwise idle; it ended SIGNOFF OPEN with exit 0 and the three faults caught.
+The CI run that made the table (.ci/run on a clean clone with an empty HOME, 8 cores, commit 311142e) ended SIGNOFF OPEN with exit 0 and printed 153.0 minutes of CPU in 33.6 minutes; a `make loop` from another fresh clone shared the machine for its first 12 minutes. signoff's spec group took 1368 s and its faults group 598 s, and the three planted faults were caught: swapped_bank_weights by band_overlap, search_direction by logic_bench and pump_mirror by bandwidth (1.32 to 1.43 MHz). The benches' CPU at ss, tt and ff as they printed it: loop 717, 784 and 873 s; model 256, 274 and 291 s; qdiv 149, 123 and 156 s and about 26 s for each of the 20 samples; pfdcp 148, 177 and 160 s; vco 127, 139 and 158 s of ngspice; gate 95, 112 and 113 s; noise 396 s, power 259 s and logic 491 s at typical alone. The faults run the model, vco and logic benches again. A second CI run the same way at commit fdc99c4, which changed only how the benches read the netlist, bisect the bands and load scripts in the tests, printed every figure of the table unchanged and took 143.6 minutes of CPU in 29.5 minutes, with the machine otherwise idle; it ended SIGNOFF OPEN with exit 0 and the three faults caught. The CI run of v0.3 (.ci/run on a clean clone with an empty HOME, 8 cores, commit 580c8f9), whose IP blocks and benches are those of commit 311142e, printed every figure of the table unchanged and ended SIGNOFF OPEN on each of the three configurations, with exit 0, in 160.2 minutes of CPU and 33.6 minutes. In signoff/fujclk.toml the spec group took 1229 s and the faults group 506 s, with the three faults caught. signoff/outgate.toml took 124 s for its pulse bench, and signoff/qdiv.toml 91 s for its 20 spacing samples, with the planted clock phase swap caught by LVS.
 
 ## Drawn blocks
 
