@@ -100,34 +100,34 @@ def pulses(time, wave, vdd):
     return np.asarray(starts)[order], np.asarray(widths)[order]
 
 
-def narrowest(table, vdd, start=-np.inf, stop=np.inf):
-    """Narrowest lane pulse that starts within start and stop, and its lane."""
+def narrowest(table, vdd, start=-np.inf, stop=np.inf, nets=LANES, kind="lane"):
+    """Narrowest pulse on nets that starts within start and stop, and its net."""
     worst, where = np.inf, None
-    for net in LANES:
+    for net in nets:
         starts, widths = pulses(table["time"], table[net], vdd)
         inside = widths[(starts >= start) & (starts < stop)]
         if inside.size and inside.min() < worst:
             worst, where = inside.min(), net
     if where is None:
         span = "" if np.isinf(start) and np.isinf(stop) else f" from {start * 1e9:.1f} to {stop * 1e9:.1f} ns"
-        raise BenchError(f"no lane pulse{span}")
+        raise BenchError(f"no {kind} pulse{span}")
     return worst, where
 
 
-def expect_running(table, vdd, start, stop, period=PERIOD):
-    for net in LANES:
+def expect_running(table, vdd, start, stop, period=PERIOD, nets=LANES, least=2):
+    for net in nets:
         edges = measure.crossings(table["time"], table[net], vdd / 2, "rise")
         inside = edges[(edges > start) & (edges < stop)]
-        if inside.size < 2 or abs(np.median(np.diff(inside)) - period) > 0.05 * period:
+        if inside.size < least or abs(np.median(np.diff(inside)) - period) > 0.05 * period:
             raise BenchError(f"{net} does not run at {1e-6 / period:.2f} MHz "
                              f"from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
 
 
-def expect_low(table, vdd, start, stop):
+def expect_low(table, vdd, start, stop, nets=LANES):
     window = (table["time"] > start) & (table["time"] < stop)
     if not np.any(window):
         raise BenchError(f"no samples from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
-    for net in LANES:
+    for net in nets:
         if table[net][window].max() > 0.25 * vdd:
             raise BenchError(f"{net} is not held low from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
 

@@ -93,21 +93,6 @@ def phase_of(moment):
     return ((moment - I_RISE) % PERIOD) / PERIOD
 
 
-def expect_running(table, vdd, start, stop):
-    for net in OUTPUTS:
-        edges = measure.crossings(table["time"], table[net], vdd / 2, "rise")
-        inside = edges[(edges > start) & (edges < stop)]
-        if inside.size < 3 or abs(np.median(np.diff(inside)) - PERIOD) > 0.05 * PERIOD:
-            raise BenchError(f"{net} does not run at 2.5 GHz from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
-
-
-def expect_low(table, vdd, start, stop):
-    window = (table["time"] > start) & (table["time"] < stop)
-    for net in OUTPUTS:
-        if not np.any(window) or table[net][window].max() > 0.25 * vdd:
-            raise BenchError(f"{net} is not held low from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
-
-
 def expect_reference(table, vdd, moments):
     for moment in moments:
         ref_high = np.interp(moment, table["time"], table["ref"]) > vdd / 2
@@ -149,15 +134,8 @@ def main():
     run_bench.run_deck("pulse.sp", params=times, includes=LOADS)
     table = run_bench.table("pulse.txt", COLUMNS)
     narrowest = np.inf
-    widths = {net: gate.pulses(table["time"], table[net], vdd) for net in OUTPUTS}
     for name, start, stop in sections(times):
-        worst, where = np.inf, None
-        for net, (starts, width) in widths.items():
-            inside = width[(starts >= start) & (starts < stop)]
-            if inside.size and inside.min() < worst:
-                worst, where = inside.min(), net
-        if where is None:
-            raise BenchError(f"no output pulse in {name}")
+        worst, where = gate.narrowest(table, vdd, start, stop, nets=OUTPUTS, kind="output")
         say(f"{name}: narrowest pulse {worst * 1e12:.1f} ps on {where}")
         narrowest = min(narrowest, worst)
 
@@ -166,9 +144,9 @@ def main():
 
     # A switch that did not take place leaves the figure without meaning, so it fails the run.
     for start, stop in checks["running"]:
-        expect_running(table, vdd, start, stop)
+        gate.expect_running(table, vdd, start, stop, nets=OUTPUTS, least=3)
     for start, stop in checks["low"]:
-        expect_low(table, vdd, start, stop)
+        gate.expect_low(table, vdd, start, stop, nets=OUTPUTS)
     for moments in checks["bypass"]:
         expect_reference(table, vdd, moments)
     say(f"every switch took place: {len(checks['running'])} running, {len(checks['low'])} closed "

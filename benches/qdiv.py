@@ -34,6 +34,23 @@ def rising_edges(table, net, vdd, start):
     return edges
 
 
+def phase_spacing(table, vdd):
+    """Start and mask of the last window, and the four spacing errors of the phases in it.
+
+    Every phase must divide by two over the window, or no spacing means anything."""
+    start = table["time"][-1] - WINDOW - 0.25 * PERIOD
+    window = table["time"] >= start
+    for net in PHASES:
+        if not measure.toggles(table["time"][window], table[net][window], PERIOD, vdd):
+            raise BenchError(f"phase {net} does not divide by two at {CLOCK_HZ / 1e9:.2f} GHz")
+    edges = {net: rising_edges(table, net, vdd, start) for net in PHASES}
+    errors = measure.spacing_errors(edges, PERIOD)
+    say("spacings from a quarter period: " + ", ".join(
+        f"{first}-{second} {error * 1e12:+.2f} ps"
+        for first, second, error in zip(PHASES, PHASES[1:] + PHASES[:1], errors)))
+    return start, window, errors
+
+
 def spacing(bench):
     """Phase spacing at the divider and at the lanes, and the 5 GHz duty cycle."""
     for name in ("phases.txt", "lanes.txt"):
@@ -42,23 +59,12 @@ def spacing(bench):
     phases = bench.table("phases.txt", ["ckp", "ckn", *PHASES])
     lanes = bench.table("lanes.txt", [f"clk_{phase}{lane}" for phase in PHASES for lane in range(LANES)])
 
-    # check the division over the window
-    start = phases["time"][-1] - WINDOW - 0.25 * PERIOD
-    window = phases["time"] >= start
-    for net in PHASES:
-        if not measure.toggles(phases["time"][window], phases[net][window], PERIOD, bench.vdd):
-            raise BenchError(f"phase {net} does not divide by two at {CLOCK_HZ / 1e9:.2f} GHz")
-
-    # spacing and duty
-    divider = {net: rising_edges(phases, net, bench.vdd, start) for net in PHASES}
+    # spacing at the divider, lanes and duty over the same window
+    start, window, errors = phase_spacing(phases, bench.vdd)
+    iq = max(abs(error) for error in errors)
     groups = [{phase: rising_edges(lanes, f"clk_{phase}{lane}", bench.vdd, start) for phase in PHASES}
               for lane in range(LANES)]
     duty = measure.duty_cycle(phases["time"][window], phases["ckp"][window], bench.vdd / 2)
-    errors = measure.spacing_errors(divider, PERIOD)
-    iq = max(abs(error) for error in errors)
-    say("spacings from a quarter period: " + ", ".join(
-        f"{first}-{second} {error * 1e12:+.2f} ps"
-        for first, second, error in zip(PHASES, PHASES[1:] + PHASES[:1], errors)))
     lane_iq = measure.worst_spacing_error(groups, PERIOD)
     say(f"divider phases: worst spacing error {iq * 1e12:.2f} ps, lanes {lane_iq * 1e12:.2f} ps, "
         f"ckp {100 * duty:.2f} % high")

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from fujclk import measure  # noqa: E402
 from fujclk.bench import Bench, BenchError, say  # noqa: E402
-from qdiv import CLOCK_HZ, DIV16_INPUT, PERIOD, PHASES, WINDOW, rising_edges  # noqa: E402
+from qdiv import CLOCK_HZ, DIV16_INPUT, PHASES, phase_spacing  # noqa: E402
 
 
 def main():
@@ -19,19 +19,7 @@ def main():
     bench.run_deck("spacing.sp", includes=[DIV16_INPUT])
     table = bench.table("spacing.txt", ["ckp", "ckn", *PHASES])
 
-    # division over the last periods
-    start = table["time"][-1] - WINDOW - 0.25 * PERIOD
-    window = table["time"] >= start
-    for net in PHASES:
-        if not measure.toggles(table["time"][window], table[net][window], PERIOD, bench.vdd):
-            raise BenchError(f"phase {net} does not divide by two at {CLOCK_HZ / 1e9:.2f} GHz")
-
-    # spacing by labelled phase
-    edges = {net: rising_edges(table, net, bench.vdd, start) for net in PHASES}
-    errors = measure.spacing_errors(edges, PERIOD)
-    say("spacings from a quarter period: " + ", ".join(
-        f"{first}->{second} {error * 1e12:+.2f} ps"
-        for first, second, error in zip(PHASES, PHASES[1:] + PHASES[:1], errors)))
+    _, _, errors = phase_spacing(table, bench.vdd)
     measure.emit("iq_error_ps", max(abs(error) for error in errors) * 1e12)
 
 
