@@ -87,9 +87,9 @@ The four phases are matched by placement. In qdiv the four rails are four rows i
 | qdiv | signoff/qdiv.toml | 1270 | clean | match | spacing, at most 3 ps: 2.42 to 34.0 ps over 15 samples at tt_1v80_27C, 5 samples do not divide (open) |
 | outgate | signoff/outgate.toml | 5432.1 | clean | match | pulse, at least 180 ps: the bench stops at a late switch, narrowest 133.8, 86.5 and 168.3 ps before it at tt, ss and ff (open) |
 
-The areas are signoff's figures (CELL.area_um2) from the CI run. The spacing bench drives qdiv alone from 40 ps clock edges through 560 ohm, which gives the swing and edge that vco_buf gives the schematic divider, and loads it with the drawn output gate, div16's input and 15 fF of wire a phase. The pulse bench drives the drawn gate from phases and a reference with real edges and loads each output with four lane buffers, their samplers and 20 fF of wire.
+The areas (signoff's CELL.area_um2), the checks and the rows' figures are from the CI run at commit 580c8f9, the rows on the extracted layouts. The spacing bench drives qdiv alone from 40 ps clock edges through 560 ohm, which gives the swing and edge that vco_buf gives the schematic divider, and loads it with the drawn output gate, div16's input and 15 fF of wire a phase. The pulse bench drives the drawn gate from phases and a reference with real edges and loads each output with four lane buffers, their samplers and 20 fF of wire.
 
-Neither extracted netlist holds its row yet, and both are left out of signoff/fujclk.toml for that reason. The row module puts 7 to 11 fF of wire on each of qdiv's Z nodes and 10 to 12 fF on each clock, which the schematic never had, and behind vco_buf the extracted divider skips clock cycles at 5.0 GHz already at tt_1v80_27C. A study of stronger clock buffers and larger stages found no sizing that works at ss_1v71_125C within the oxide limit at ff (doc/notes/div-layout-wire-load.md). In the gate, 5 to 8 fF on every flop node makes the synchronisers miss their clock windows. Sizing the enable chain for the wire met the pulse row (195.1, 181.7 and 189.3 ps) but loaded the four phases unequally, which moved the IP's I/Q spacing to 5.2 to 6.1 ps, so the gate stays at its v0.2 sizes (doc/notes/out-layout-enable-timing.md). Both blocks need a denser layout, with N and P devices of one inverter on one poly line and fewer nets crossing rows, before they are sized against their extraction.
+Neither extracted netlist holds its row yet, and both are left out of signoff/fujclk.toml for that reason. The row module puts 7 to 11 fF of wire on each of qdiv's Z nodes and 10 to 12 fF on each clock (Magic's extraction of the committed layout), which the schematic never had, and behind vco_buf the extracted divider skips clock cycles at 5.0 GHz already at tt_1v80_27C (divider bench with the extracted qdiv, run outside CI). A study of stronger clock buffers and larger stages found no sizing that works at ss_1v71_125C within the oxide limit at ff (doc/notes/div-layout-wire-load.md). In the gate, 5 to 8 fF on every flop node makes the synchronisers miss their clock windows. Sizing the enable chain for the wire met the pulse row (195.1, 181.7 and 189.3 ps, extracted layout, `signoff run signoff/outgate.toml` in the working tree before commit ea38d46) but loaded the four phases unequally, which moved the IP's I/Q spacing to 5.2 to 6.1 ps (qdiv bench, schematic, same working tree), so the gate stays at its v0.2 sizes (doc/notes/out-layout-enable-timing.md). Both blocks need a denser layout, with N and P devices of one inverter on one poly line and fewer nets crossing rows, before they are sized against their extraction.
 
 A planted slip of the divider layout, a clock phase swapped (tests/faults/divider_phase.patch, which draws the Q rail's Y stack clock device on ckp), is caught by LVS in signoff/qdiv.toml.
 
