@@ -2,16 +2,50 @@
 
 PYTHON ?= python3
 CONFIG := signoff/fujclk.toml
-CORNER ?= tt_1v80_27C
+TYPICAL := tt_1v80_27C
+CORNER ?= $(TYPICAL)
 SIM := build/signoff/fujclk.sim
+export PDK_ROOT ?= /opt/pdk
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+CORNERS := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' signoff/fujclk.limits.toml)
 
-.PHONY: setup build test pytest signoff layout loop loop-whole vco power gate tables clean
+.DEFAULT_GOAL := help
+.PHONY: help check-kit check-corner setup build test pytest signoff layout loop loop-whole vco power gate tables clean
+
+help:
+	@echo "Targets. Those that run at CORNER take CORNER=NAME, one of $(CORNERS) ($(TYPICAL) if unset)."
+	@echo "  make loop        closed loop at CORNER, its figures and doc/lock_transient.png"
+	@echo "  make loop-whole  whole transistor deck settling at CORNER (over an hour of CPU)"
+	@echo "  make vco         oscillator bands at CORNER and doc/tuning_curves.png"
+	@echo "  make noise       phase noise estimate at CORNER and doc/phase_noise.png"
+	@echo "  make model       model bench at CORNER"
+	@echo "  make gate        output gate bench at CORNER"
+	@echo "  make power       power in lock at tt_1v80_27C"
+	@echo "  make test        build, Python tests and every signoff configuration (what CI runs)"
+	@echo "  make pytest      Python tests alone"
+	@echo "  make build       sequencer image and checks, model OSDI files, layouts"
+	@echo "  make logic       sequencer image, reset and sequence tests, lint and synthesis check"
+	@echo "  make layout      draw qdiv and outgate under build/layout"
+	@echo "  make crossings   shortest bench of each block at the crossing corners (use -j3)"
+	@echo "  make tables      sizing tables from the kit's models"
+	@echo "  make setup       install the pinned Python packages"
+	@echo "  make clean       remove build/"
+
+# Check the kit and the corner before any run, because signoff itself stops on either with a traceback
+# or a bare usage line.
+check-kit:
+	@test -f "$(KIT_LIB)" || { echo "error: no SKY130 kit under PDK_ROOT=$(PDK_ROOT) (set PDK_ROOT to the folder that holds sky130A)" >&2; exit 1; }
+
+check-corner: check-kit
+	@test -n "$(CORNER)" || { echo "error: CORNER is empty (set CORNER to one of $(CORNERS))" >&2; exit 1; }
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	*) echo "error: no corner $(CORNER) (set CORNER to one of $(CORNERS))" >&2; exit 1 ;; esac
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # the tests: the logic and the model built from source, Python measurements, then the whole sign-off
-test: setup build pytest signoff
+test: check-kit setup build pytest signoff
 
 build: logic model-osdi layout
 
@@ -29,11 +63,11 @@ LAYOUTS := build/layout/qdiv.gds build/layout/outgate.gds
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.py layout/sky130.py blocks/%.spice
+build/layout/%.gds: layout/%.py layout/sky130.py blocks/%.spice | setup
 	$(PYTHON) layout/$*.py $@
 
 # closed loop at one corner, with its lock plot and figures whatever the rows' verdict
-loop: setup
+loop: check-corner setup
 	status=0; signoff sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
 	$(PYTHON) tools/plot_lock.py $(SIM).loop/spec/loop/$(CORNER)/lock.csv doc/lock_transient.png \
 		"loop bench, $(CORNER): fitted oscillator, schematic pump and filter" || status=1; \
@@ -41,7 +75,7 @@ loop: setup
 	exit $$status
 
 # the whole transistor deck settling, about 73 minutes of CPU at typical (4380 s at commit de388e7)
-loop-whole: setup
+loop-whole: check-corner setup
 	status=0; signoff sim $(CONFIG) loop_whole --corner $(CORNER) || status=$$?; \
 	$(PYTHON) tools/plot_lock.py $(SIM).loop_whole/spec/loop_whole/$(CORNER)/lock.csv \
 		doc/lock_transient_whole.png "loop_whole bench, $(CORNER): whole schematic" || status=1; \
@@ -49,19 +83,19 @@ loop-whole: setup
 	exit $$status
 
 # oscillator bands at one corner, with its tuning plot
-vco: setup
+vco: check-corner setup
 	signoff sim $(CONFIG) vco --corner $(CORNER)
 	$(PYTHON) tools/plot_tuning.py $(SIM).vco/spec/vco/$(CORNER)/tuning.csv --out doc/tuning_curves.png \
 		--title "$(CORNER), vco bench, schematic"
 
-power: setup
+power: check-kit setup
 	signoff sim $(CONFIG) power --corner tt_1v80_27C
 
-gate: setup
+gate: check-corner setup
 	signoff sim $(CONFIG) gate --corner $(CORNER)
 
 # sizing tables from the kit's models
-tables:
+tables: check-kit
 	$(PYTHON) tools/sizing_tables.py
 
 clean:
@@ -111,13 +145,13 @@ build/model/%.osdi: model/%.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-model: setup model-osdi
+model: check-corner setup model-osdi
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # phase noise and jitter budget at one corner, an estimate, with its plot
 .PHONY: noise crossings
 
-noise: setup
+noise: check-corner setup
 	-signoff sim $(CONFIG) noise --corner $(CORNER)
 	$(PYTHON) tools/plot_noise.py $(SIM).noise/spec/noise/$(CORNER)/phase_noise.csv --out doc/phase_noise.png \
 		--title "noise bench, $(CORNER), schematic, estimate"
@@ -144,7 +178,7 @@ crossings: $(addprefix crossing-run-,$(CROSSING_RUNS))
 	exit $$status
 
 # run one bench at one crossing and record whether it completed
-crossing-run-%: | setup layout
+crossing-run-%: | check-kit setup layout
 	@bench=$(word 1,$(subst @, ,$*)); corner=$(word 2,$(subst @, ,$*)); out=build/crossings/$$bench.$$corner; \
 	mkdir -p build/crossings; \
 	echo "crossings: $$bench at $$corner started"; \

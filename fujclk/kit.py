@@ -31,7 +31,7 @@ def header(corner):
         raise KitError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
     process, res, cap, vdd, temp = CORNERS[corner]
     if not COMBINED.is_dir():
-        raise KitError(f"no SKY130 models under {COMBINED}")
+        raise KitError(f"no SKY130 models under {COMBINED} (set PDK_ROOT to the folder that holds sky130A)")
     rescap = "res_typical__cap_typical" if res == "nom" else f"res_{res}__cap_{cap}"
     lines = [f"* {corner}"]
     lines += [f".param {name}={value}" for name, value in (

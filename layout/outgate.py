@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 # Output gate layout
 
+import argparse
 import pathlib
 import sys
+import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from sky130 import Block  # noqa: E402
@@ -57,8 +59,24 @@ def join(*cells):
     return nmos, pmos
 
 
+def output_path(name):
+    """GDS path from the command line, checked for writing before anything is drawn."""
+    parser = argparse.ArgumentParser(description=f"Draw {name} from blocks/{name}.spice and write it as GDS.")
+    parser.add_argument("output", nargs="?", type=pathlib.Path, default=ROOT / "build" / "layout" / f"{name}.gds",
+                        help=f"GDS file to write (default build/layout/{name}.gds)")
+    path = parser.parse_args().output
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryFile(dir=path.parent):
+            pass
+    except OSError as exc:
+        sys.exit(f"error: cannot write {path}, because {path.parent} is not a writable folder ({exc.strerror}); "
+                 "give another output path")
+    return path
+
+
 def main():
-    output = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "layout" / "outgate.gds"
+    output = output_path("outgate")
     block = Block("outgate", ROOT / "blocks" / "outgate.spice", "outgate")
 
     # draw the Ib and I gates below the synchronisers
@@ -106,7 +124,6 @@ def main():
     sides.update({f"o{phase}": "right" for phase in PHASES})
     sides.update({port: "top" for port in ("ref", "gate_en", "bypass", "run", "pd")})
     block.build(sides, {phase: sync for phase in PHASES})
-    output.parent.mkdir(parents=True, exist_ok=True)
     block.write(str(output))
 
 

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 # quadrature divider layout
 
+import argparse
 import pathlib
 import sys
+import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from sky130 import Block  # noqa: E402
@@ -29,9 +31,24 @@ def rail(name, toggle_n, toggle_p, set_n, set_p, cross_n=(), cross_p=(), loads_n
     return nmos, pmos
 
 
+def output_path(name):
+    """GDS path from the command line, checked for writing before anything is drawn."""
+    parser = argparse.ArgumentParser(description=f"Draw {name} from blocks/{name}.spice and write it as GDS.")
+    parser.add_argument("output", nargs="?", type=pathlib.Path, default=ROOT / "build" / "layout" / f"{name}.gds",
+                        help=f"GDS file to write (default build/layout/{name}.gds)")
+    path = parser.parse_args().output
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryFile(dir=path.parent):
+            pass
+    except OSError as exc:
+        sys.exit(f"error: cannot write {path}, because {path.parent} is not a writable folder ({exc.strerror}); "
+                 "give another output path")
+    return path
+
+
 def main():
-    out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/layout/qdiv.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
+    out = output_path("qdiv")
     block = Block("qdiv", ROOT / "blocks/qdiv.spice", "qdiv")
 
     # I rail, with the real toggle input and the reset inverter beside the reset devices
