@@ -31,15 +31,14 @@ help:
 	@echo "  make setup       install the pinned Python packages"
 	@echo "  make clean       remove build/"
 
-# Check the kit and the corner before any run, because signoff itself stops on either with a traceback
+# Check the kit and the corner before any run, because signoff stops on either with a long traceback
 # or a bare usage line.
 check-kit:
-	@test -f "$(KIT_LIB)" || { echo "error: no SKY130 kit under PDK_ROOT=$(PDK_ROOT) (set PDK_ROOT to the folder that holds sky130A)" >&2; exit 1; }
+	$(if $(wildcard $(KIT_LIB)),,$(error no SKY130 kit under PDK_ROOT=$(PDK_ROOT) (set PDK_ROOT to the folder that holds sky130A)))
 
 check-corner: check-kit
-	@test -n "$(CORNER)" || { echo "error: CORNER is empty (set CORNER to one of $(CORNERS))" >&2; exit 1; }
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
-	*) echo "error: no corner $(CORNER) (set CORNER to one of $(CORNERS))" >&2; exit 1 ;; esac
+	$(if $(CORNER),,$(error CORNER is empty (set CORNER to one of $(CORNERS))))
+	$(if $(filter $(CORNER),$(CORNERS)),,$(error no corner $(CORNER) (set CORNER to one of $(CORNERS))))
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
