@@ -5,15 +5,24 @@ fujclk is a 5.0 GHz integer-N charge-pump PLL for SKY130 at 1.8 V (±5 %, -40 to
 This is v0.3. Every analog block is hand-written SPICE of kit devices, and the IP carries its own supply decoupling. The quadrature divider and the output gate are drawn, checked by Magic and netgen and extracted, but their extracted netlists do not hold the rows yet, so the IP's benches still simulate both as schematics (see Drawn blocks). The logic goes through the OpenROAD flow in v0.4.
 
 ```
- ref ─► pfd ─► cp ─► loop_filter ─► vtune ─┐
-        ▲      │late                          ▼
-        │      ▼          tank_coil ══ vco_core + cap_bank ══ tail_coil ─ tail_dac
-        │  sequencer (lclk = ref/2)  │  ╲ peak_det ─► amp_ok, amp_high
-        │                         vco_buf (P, N)
-        │                            ▼
-        └── fb 156.25 MHz ◄─ div16 ◄─ qdiv ─► I Q Ib Qb 2.5 GHz ─► outgate ─► lane_buf ×16
-                     cclk 78.125 MHz ┘                           ref (bypass) ┘
+              tank_coil, pi model                         tail_coil, pi model
+              (the integrator's)                          (the integrator's)
+                │          │          │                       │              │
+             tank_p     tank_n     tank_ct                tail_top       tail_bot
+    ┌───────────┼──────────┼──────────┼───────────────────────┼──────────────┼─────────────┐
+    │ fujclk    │          │          └─ vdda                 │              │             │
+    │           └──────────┴── vco_core + cap_bank ───────────┘              └─ tail_dac   │
+    │                               ▲ vtune  │  ╲ peak_det ─► amp_ok, amp_high             │
+ref─┼──► pfd ─► cp ─► loop_filter ──┘        ▼                                             │
+    │    ▲      │ late                 vco_buf (P, N)                                      │
+    │    │      ▼                          │                                               │
+    │    │  sequencer (lclk = ref/2)       ▼                                               │
+    │    └── fb 156.25 MHz ◄─ div16 ◄─── qdiv ─► I Q Ib Qb ─► outgate ─► lane_buf ×16 ─────┼─► clk_i0 .. clk_qb3
+    │             cclk 78.125 MHz ┘                    ref (bypass) ┘                      │
+    └──────────────────────────────────────────────────────────────────────────────────────┘
 ```
+
+The two coils are not part of the IP. The integrator supplies each as a pi model and joins it to the IP's pins (see Coils).
 
 ## Results
 
@@ -82,12 +91,12 @@ qdiv and outgate are drawn by one short gdstk script each, layout/qdiv.py and la
 
 The four phases are matched by placement. In qdiv the four rails are four rows in ring order (I, Q, Ib, Qb) with the same devices at the same places, so every Z node reaches the next stage across one row. In outgate the four phase paths are identical rows, and the synchroniser rows each carry one I-side and one Q-side clock load.
 
-| block | configuration | area, um2 | DRC | LVS | row on the extracted layout |
+| block | configuration | area (bounding box), um2 | DRC | LVS | row on the extracted layout |
 |---|---|---|---|---|---|
 | qdiv | signoff/qdiv.toml | 1270 | clean | match | spacing, at most 3 ps: 2.42 to 34.0 ps over 15 samples at tt_1v80_27C, 5 samples do not divide (open) |
 | outgate | signoff/outgate.toml | 5432.1 | clean | match | pulse, at least 180 ps: the bench stops at a late switch, narrowest 133.8, 86.5 and 168.3 ps before it at tt, ss and ff (open) |
 
-The areas (signoff's CELL.area_um2), the checks and the rows' figures are from the CI run at commit 580c8f9, the rows on the extracted layouts. The spacing bench drives qdiv alone from 40 ps clock edges through 560 ohm, which gives the swing and edge that vco_buf gives the schematic divider, and loads it with the drawn output gate, div16's input and 15 fF of wire a phase. The pulse bench drives the drawn gate from phases and a reference with real edges and loads each output with four lane buffers, their samplers and 20 fF of wire.
+The areas are signoff's (CELL.area_um2), the bounding box of every shape in the drawn GDS, and the checks and the rows' figures are from the CI run at commit 580c8f9, the rows on the extracted layouts. `make layout` prints a smaller area for each block (1251 and 5398 µm²), the frame of its placed rows and supply straps, which leaves out the n-well, implants and met3 pins that reach past the frame. The GDS that the same scripts write on this branch has the bounding boxes of the table (1269.98 and 5432.06 µm², read with gdstk). The spacing bench drives qdiv alone from 40 ps clock edges through 560 ohm, which gives the swing and edge that vco_buf gives the schematic divider, and loads it with the drawn output gate, div16's input and 15 fF of wire a phase. The pulse bench drives the drawn gate from phases and a reference with real edges and loads each output with four lane buffers, their samplers and 20 fF of wire.
 
 Neither extracted netlist holds its row yet, and both are left out of signoff/fujclk.toml for that reason. The row module puts 7 to 11 fF of wire on each of qdiv's Z nodes and 10 to 12 fF on each clock (Magic's extraction of the committed layout), which the schematic never had, and behind vco_buf the extracted divider skips clock cycles at 5.0 GHz already at tt_1v80_27C (divider bench with the extracted qdiv, run outside CI). A study of stronger clock buffers and larger stages found no sizing that works at ss_1v71_125C within the oxide limit at ff (doc/notes/div-layout-wire-load.md). In the gate, 5 to 8 fF on every flop node makes the synchronisers miss their clock windows. Sizing the enable chain for the wire met the pulse row (195.1, 181.7 and 189.3 ps, extracted layout, `signoff run signoff/outgate.toml` in the working tree before commit ea38d46) but loaded the four phases unequally, which moved the IP's I/Q spacing to 5.2 to 6.1 ps (qdiv bench, schematic, same working tree), so the gate stays at its v0.2 sizes (doc/notes/out-layout-enable-timing.md). Both blocks need a denser layout, with N and P devices of one inverter on one poly line and fewer nets crossing rows, before they are sized against their extraction.
 
@@ -111,7 +120,7 @@ Run the tests, which build the logic, the model and the layouts, run the Python 
 make test
 ```
 
-Other targets run one bench at one corner: `make vco` (and doc/tuning_curves.png), `make noise` (and doc/phase_noise.png), `make model`, `make power`, `make gate`, and `make loop-whole`, which settles the whole transistor deck (4380 s of CPU at typical with KLU, at commit de388e7). Set `CORNER=ss_1v71_125C` or `CORNER=ff_1v89_m40C` to run another corner. `make logic` builds the sequencer's Icarus image and runs its reset test, its own testbench, the Verilator lint and the Yosys synthesis check. `make layout` draws qdiv and outgate. `make -j3 crossings` runs each block's shortest bench once at the four crossings of the specification's ranges, outside CI (about 75 minutes of CPU; doc/crossings.md has the results).
+`make help`, or `make` alone, lists every target with one line each and runs nothing. A target that simulates first checks that the kit is under `$PDK_ROOT` and that `CORNER` names one of the three corners, and stops with one line naming the variable to set if not. Other targets run one bench at one corner: `make vco` (and doc/tuning_curves.png), `make noise` (and doc/phase_noise.png), `make model`, `make power`, `make gate`, and `make loop-whole`, which settles the whole transistor deck (4380 s of CPU at typical with KLU, at commit de388e7). Set `CORNER=ss_1v71_125C` or `CORNER=ff_1v89_m40C` to run another corner. `make logic` builds the sequencer's Icarus image and runs its reset test, its own testbench, the Verilator lint and the Yosys synthesis check. `make layout` draws qdiv and outgate (each script takes an output path, and `--help`). `make -j3 crossings` runs each block's shortest bench once at the four crossings of the specification's ranges, outside CI (about 75 minutes of CPU; doc/crossings.md has the results).
 
 ## Layout of the project
 
@@ -138,8 +147,8 @@ The top is blocks/fujclk.spice, the analog IP. Its control ports are driven by t
 |---|---|---|
 | ref | in | 156.25 MHz CMOS reference |
 | clk_i0..3, clk_q0..3, clk_ib0..3, clk_qb0..3 | out | 2.5 GHz lane clocks, each for 40 fF of sampler and a 25 fF wire branch |
-| tank_p, tank_n, tank_ct | analog | tank coil (1.2 nH differential, centre tap to vdda inside) |
-| tail_top, tail_bot | analog | tail coil between the pair's common source and the tail network |
+| tank_p, tank_n, tank_ct | analog | ends and centre tap of the integrator's tank coil (centre tap to vdda inside, see Coils) |
+| tail_top, tail_bot | analog | ends of the integrator's tail coil, between the pair's common source and the tail network |
 | band0..band3 | in | oscillator band, 1 switches a bank capacitor in |
 | tail0..tail2 | in | tail resistor code, 0 stops the core |
 | icp0, icp1 | in | pump current code, 150 to 300 uA in 50 uA steps (01 is 200 uA) |
@@ -156,3 +165,14 @@ The top is blocks/fujclk.spice, the analog IP. Its control ports are driven by t
 | amp_ok, amp_high | out | tank swing over about 0.15 V (start-up) and 0.45 V (stress) per side |
 | fb, cclk | out | feedback clock (156.25 MHz) and counter clock (78.125 MHz) |
 | vdda, vssa, vddd, vssd | supply | 1.8 V analog and digital supplies |
+
+## Coils
+
+The tank coil and the tail coil are not part of the IP and are never drawn inside it. The integrator supplies each as a pi model and connects it to the pins below. The benches put the project's own pi models in their place (blocks/tank_coil.spice and blocks/tail_coil.spice), and every figure in this README was made with them.
+
+| coil | pins | model in the benches |
+|---|---|---|
+| tank_coil | tank_p and tank_n at its ends, tank_ct at its centre tap | 1.2 nH differential, halves coupled by 0.5, series loss set by q (10, and 12 for the oxide stress rows), 8 fF across, 30 fF of oxide a side to a 400 ohm substrate |
+| tail_coil | tail_top at the pair's common source, tail_bot at the tail resistor DAC | 1.5 nH with 9.4 ohm in series, 10 fF of oxide at each end |
+
+Inside the IP tank_ct is tied to vdda through 0.05 ohm, so the tank coil carries the core's current from vdda and the tail coil carries it on to the DAC. Both coils set the bands, Kvco and the tail filter's resonance. To check another coil, put its model in blocks/tank_coil.spice or blocks/tail_coil.spice with the same ports and parameters and run the benches again.
