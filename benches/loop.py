@@ -46,6 +46,12 @@ def tune_run(bench, preset):
     4 mV below the preset. The whole IP's frequency depends on more than vtune alone while C2
     relaxes, so the closed runs must start in the same shape as the run that reads the lock.
     With C2 started at C1 here the lock came out about 1 mV low at typical.
+
+    The same run gives the whole IP's offset from the oscillator alone, which the model takes:
+    its frequency less the preset's tuning curve at C1's mean over the window. C1 is used, not
+    vtune, because C2 still carries the kick there and the whole IP's frequency follows vtune by
+    more than Kvco while it relaxes. Read at vtune's mean, the offset left the model 1.1 mV low
+    of the whole deck's lock at typical.
     """
     before = cpu_used()
     shifted = preset["vtune"] - TUNE_SHIFT
@@ -64,9 +70,17 @@ def tune_run(bench, preset):
     if abs(lock - preset["vtune"]) > 0.05:
         raise pll.BenchError(f"the whole deck needs vtune {lock:.3f} V, over 50 mV from the preset")
 
+    # offset of the whole IP over the oscillator alone at the same C1 voltage
+    filter_state = pll.window_mean(time, table["zero"], TUNE_STOP - TUNE_WINDOW, time[-1])
+    away = filter_state - preset["vcentre"]
+    alone = preset["fcentre"] + preset["kvco"] * away + preset["kcurve"] * away ** 2
+    offset = freq - alone
+    say(f"tune run: the whole IP runs {offset / 1e6:+.2f} MHz from the oscillator alone "
+        f"({alone / 1e9:.5f} GHz at C1's mean of {filter_state:.4f} V)")
+
     # scale fb's first half period to 5.0 GHz for the closed runs
     fall, rise = pll.first_rise(table, bench.vdd)
-    return {"vtune": lock - KICK_GUESS, "zero": lock, "lock": lock, "kick": kick,
+    return {"vtune": lock - KICK_GUESS, "zero": lock, "lock": lock, "kick": kick, "offset": offset,
             "fall_to_rise": (rise - fall) * freq / pll.F_TARGET, "cpu": cpu_used() - before}
 
 
@@ -144,11 +158,10 @@ def compare_model(bench, preset, state, start, capacitance, errors):
     """Run the behavioural model from the transistors' start and compare cycle by cycle.
 
     The model takes the tuning curve that the presets measured on the transistor oscillator at
-    the lock band and tail code, and the divider latency and fb edge of the whole deck, so only
-    the pump, detector and filter are measured again. It is started at 5.0 GHz, as the tune run
-    starts the transistors. The whole IP runs a few hundred ppm above the oscillator alone at
-    the same vtune, which the fit does not hold, so a second run from the transistors' own C1
-    voltage shows the size of that offset.
+    the lock band and tail code, moved by the whole IP's offset from the tune run, and the
+    divider latency and fb edge of the whole deck, so only the pump, detector and filter are
+    measured again. It is started at its own lock voltage, and again at the transistors' C1
+    voltage at lock. The two differ by what the offset leaves unexplained.
     """
     try:
         from fujclk import model
@@ -159,8 +172,12 @@ def compare_model(bench, preset, state, start, capacitance, errors):
     try:
         say("model: fitting the pump, detector and filter at this corner")
         tuning = {name: preset[name] for name in ("fcentre", "vcentre", "kvco", "kcurve")}
+        tuning["fcentre"] += state["offset"]
         fit = model.fit_lock(bench, preset["band"], preset["tail"], tuning, start["latency"], start["edge"],
                              capacitance)
+        say(f"model: vtune at lock {fit['vtune']:.4f} V in the model, {state['lock']:.4f} V on the whole deck "
+            f"({(fit['vtune'] - state['lock']) * 1e3:+.1f} mV), with the whole IP's offset of "
+            f"{state['offset'] / 1e6:+.2f} MHz")
         for name, vtune in (("start", fit["vtune"]), ("held", state["lock"])):
             say(f"model: {errors.size} cycles from {errors[0] * 1e12:+.1f} ps, band {preset['band']}, "
                 f"tail {preset['tail']}, vtune {vtune:.4f} V")
@@ -175,7 +192,7 @@ def compare_model(bench, preset, state, start, capacitance, errors):
                   for name in ("start", "held")]
         say(f"{cycle:5d}  {error * 1e12:+16.1f}  {others[0]:>25}  {others[1]:>25}")
     return (pll.model_error_pct(errors, series["start"], errors[0]),
-            pll.model_error_pct(errors, series["held"], errors[0]))
+            pll.model_error_pct(errors, series["held"], errors[0]), fit["vtune"])
 
 
 def fitted_settling(bench, preset, start, capacitance, settle_us):
@@ -269,9 +286,11 @@ def main():
 
         # the behavioural model from the transistors' start
         before = cpu_used()
-        agreement, held = compare_model(bench, preset, state, start, capacitance, errors)
+        agreement, held, model_lock = compare_model(bench, preset, state, start, capacitance, errors)
         measure.emit("model_error_pct", agreement)
         measure.emit("model_error_held_pct", held)
+        measure.emit("model_vtune_lock_v", model_lock)
+        measure.emit("offset_mhz", state["offset"] / 1e6)
         measure.emit("model_cpu_s", cpu_used() - before)
         measure.emit("total_cpu_s", cpu_used())
     except (pll.BenchError, measure.MeasureError) as exc:

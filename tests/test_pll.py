@@ -287,11 +287,27 @@ def test_model_comparison_starts_at_both_voltages(monkeypatch):
     monkeypatch.setitem(sys.modules, "fujclk.model", fake)
     monkeypatch.setattr("fujclk.model", fake, raising=False)
     transistors = 15e-12 - 0.6e-12 * np.arange(10)
-    agreement, held = loop.compare_model(None, PRESET, {"lock": 0.851}, START, 0.7e-12, transistors)
+    agreement, held, model_lock = loop.compare_model(None, PRESET, {"lock": 0.851, "offset": 0.0}, START,
+                                                     0.7e-12, transistors)
     assert fake.fitted == (6, 5, TUNING, 7.6e-9, 65e-12, 0.7e-12)
     assert fake.calls == [0.856, 0.851]
     assert agreement == pytest.approx(100 * 9 * 0.3 / 15)
     assert held == pytest.approx(100 * 9 * 0.9 / 15)
+    assert model_lock == 0.856
+
+
+@pytest.mark.parametrize("offset", [1.4e6, -0.7e6])
+def test_model_takes_the_whole_ip_offset(monkeypatch, offset):
+    loop = bench_script("loop")
+    fake = FakeModel({0.856: 0.0, 0.851: 0.0})
+    monkeypatch.setitem(sys.modules, "fujclk.model", fake)
+    monkeypatch.setattr("fujclk.model", fake, raising=False)
+    loop.compare_model(None, PRESET, {"lock": 0.851, "offset": offset}, START, 0.7e-12, np.full(10, 15e-12))
+    tuning = fake.fitted[2]
+    assert tuning["fcentre"] == pytest.approx(TUNING["fcentre"] + offset, abs=1.0)
+    assert {name: tuning[name] for name in ("vcentre", "kvco", "kcurve")} == \
+        {name: TUNING[name] for name in ("vcentre", "kvco", "kcurve")}
+    assert PRESET["fcentre"] == TUNING["fcentre"]
 
 
 def test_model_failure_stops_the_bench(monkeypatch):
@@ -305,7 +321,7 @@ def test_model_failure_stops_the_bench(monkeypatch):
     monkeypatch.setitem(sys.modules, "fujclk.model", fake)
     monkeypatch.setattr("fujclk.model", fake, raising=False)
     with pytest.raises(pll.BenchError, match="model: no edge"):
-        loop.compare_model(None, PRESET, {"lock": 0.851}, START, 0.7e-12, np.full(10, 15e-12))
+        loop.compare_model(None, PRESET, {"lock": 0.851, "offset": 1e6}, START, 0.7e-12, np.full(10, 15e-12))
 
 
 # whole-deck runs
@@ -424,6 +440,11 @@ def test_tune_run_reads_kick_and_lock_voltage(monkeypatch, offset):
     assert state["vtune"] == pytest.approx(state["lock"] - loop.KICK_GUESS)
     assert state["zero"] == state["lock"]
     assert state["fall_to_rise"] == pytest.approx(3.2e-9 * (1 + offset / 5e9), abs=0.1e-12)
+
+    # offset at C1's 0.81 V, where vtune's mean from 9 to 17 ns would read about 2 MHz more
+    away = 0.81 - PRESET["vcentre"]
+    alone = PRESET["fcentre"] + PRESET["kvco"] * away + PRESET["kcurve"] * away ** 2
+    assert state["offset"] == pytest.approx(5e9 + offset - alone, abs=0.02e6)
 
 
 def test_tune_run_refuses_a_lock_far_from_the_preset(monkeypatch):
