@@ -386,3 +386,51 @@ ranges. Figures say whether they are from the schematic or the extracted layout.
      - None yet (doc/notes/crossing-qdiv-margin-fast-passives.md). The divider benches take their
        stress frequency from the supply, not from the top band at the corner.
      - doc/crossings.md; pending row crossing_divider_margin_rclow.
+
+Review of v0.2
+--------------
+
+Rows V2-6 and V2-18 come from the review of v0.2, which read the model against the whole deck and
+tried the project on a fresh clone as a new user and an integrator would.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - V2-6
+     - The whole IP runs above the oscillator alone at the same filter voltage, which the model's
+       fit did not hold. Started at the whole deck's C1 voltage at lock, the model differed from
+       the ten transistor cycles by 87.4 % of the start error at tt_1v80_27C, and its lock voltage
+       read 0.8084 V against the whole deck's 0.8025 V (loop bench at commit dc48f52).
+     - minor
+     - The tune run reads the whole IP's offset at C1's mean over its window, and the model's
+       tuning curve is moved by it. At tt_1v80_27C the offset is 1.66 MHz, the model's lock
+       0.8024 V against 0.8025 V, model_error_held_pct 8.2 % and model_error_pct 6.8 % (loop
+       bench on this branch, model against schematic). Read at vtune's mean instead, it left
+       24.4 % (doc/notes/loop-model-offset.md). The model bench's fit and model/params/ are
+       still of the oscillator alone, so the model at the pins (v0.4) must take the offset too.
+     - Row model_agreement (loop bench, every corner), with model_error_held_pct,
+       model_vtune_lock_v and offset_mhz printed beside it; tests of the tune run's offset and of
+       the model's tuning curve in tests/test_pll.py.
+   * - V2-18
+     - On a fresh clone with an empty HOME, ``make`` installed packages and named no target and
+       ``make help`` did not exist. ``PDK_ROOT=/nonexistent make vco`` ended in a long traceback
+       that never named PDK_ROOT, ``make vco CORNER=`` said only "expected one argument",
+       ``layout/qdiv.py --help`` wrote a GDS named --help, and an unwritable output gave an
+       error with no path. The README drew the coils inside the IP, and its drawn areas
+       differed from what ``make layout`` prints without saying which was which.
+     - minor
+     - ``make`` and ``make help`` list the targets and run nothing. A missing kit, an empty or
+       unknown corner and an unwritable layout output each stop in under a second with one line
+       naming what to set. The layout scripts take ``--help``. The README draws the coils
+       outside the IP, says that the integrator supplies them as pi models and which pins they
+       join, and says that its areas are signoff's bounding boxes while ``make layout`` prints
+       the rows' frame (doc/notes/user-first-run.md). The model's ports, usage and levels are
+       left for the v0.4 package.
+     - tests/test_make.py, tests/test_layout_cli.py and tests/test_kit.py; each command run
+       again on a fresh clone of this branch with an empty HOME.

@@ -11,3 +11,5 @@ The model is now started where its own oscillator runs at 5.0 GHz, the oscillato
 
 ## Status
 Open. At tt_1v80_27C the model started from band 5, tail code 5 and the oscillator-alone lock voltage of 0.8085 V drifted by 15 ps a cycle (about 12 MHz fast), so model_error_pct was 730 %, and 630 % from C1's 0.8023 V. The model's own fit had chosen band 6 at tail code 6, so its law at the loop bench's codes is the first suspect.
+
+The loop bench's model now takes the whole IP's offset from the tune run, read at C1, so the start at the transistors' C1 voltage agrees as well (doc/notes/loop-model-offset.md).
