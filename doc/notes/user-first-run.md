@@ -16,4 +16,4 @@ The first target of the Makefile was setup. The benches reach the kit and the co
 help is the default goal and only prints the targets. Every target that simulates depends on check-kit, which looks for the kit's combined library under `$PDK_ROOT` (default /opt/pdk), and the targets that take a corner also depend on check-corner, which accepts only the corners of signoff/fujclk.limits.toml. Both stop make with one line that names the variable to set. The layout scripts read their arguments with argparse and make sure that the output folder can take a file before they draw. The layout rule has setup as an order-only prerequisite.
 
 ## Checked
-Each command above was run again on a fresh clone of this branch with an empty HOME. The make targets stop in under 0.1 s and the layout scripts in about 0.5 s, each with one line. tests/test_layout_cli.py covers the layout scripts' arguments, and tests/test_kit.py the sizing tables' message for a missing kit.
+Each command above was run again on a fresh clone of this branch with an empty HOME. The make targets stop in under 0.1 s and the layout scripts in under a second, each with one line. tests/test_layout_cli.py covers the layout scripts' arguments, and tests/test_kit.py the sizing tables' message for a missing kit.
