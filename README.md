@@ -65,9 +65,9 @@ Every figure below was made by the CI run of `make test` (`signoff run signoff/f
 | logic bench: cases, failures, unknown outputs after reset | | 9, 0, 0 | | at least 6, 0, 0 | logic | model with the typical fit, Icarus |
 | CPU of the loop bench (presets, tune, ten cycles, settling, model), s | 717 | 784 | 873 | | loop | |
 
-The loop bench finds its presets on the transistor oscillator at its corner (tail trim, band at 0.85 V, vtune for 5.0 GHz), then runs the whole transistor deck open for 17 ns to measure the tank's start-up kick on C2 and the whole IP's frequency, which runs above the oscillator alone at the same voltage on C1. Ten reference cycles of the whole transistor deck then start 15 ps from lock: the deck runs until its own first feedback edge after the divider release and places the reference in the same run. These cycles give the count, the sign of the correction, fb's edge at the detector and the ripple of vdda at the pump. Settling from a reference 350 ps late runs with the oscillator and dividers fitted at the corner (with the transistor divider's measured latency and fb edge) around the detector, pump, filter and bias on transistors, because the whole deck takes about 6 s of CPU a simulated nanosecond even with KLU. Last, the behavioural model runs from the ten cycles' own state, with the tuning curve measured on the transistor oscillator at the lock band and moved by the whole IP's offset from the open run, and with the latency and fb edge of the whole deck. model_error_pct compares the two cycle by cycle with the model started at its own lock voltage, and model_error_held_pct with the model started at the whole deck's C1 voltage at lock. At tt_1v80_27C the whole IP ran 1.66 MHz above the oscillator alone, the model's vtune at lock read 0.8024 V against the whole deck's 0.8025 V, model_error_pct read 6.8 % and model_error_held_pct 8.2 % (loop bench on this branch, model against schematic). Before the model took the offset, at commit dc48f52, its lock voltage was 0.8084 V and model_error_held_pct 87.4 % (doc/notes/loop-model-offset.md). At ff_1v89_m40C the whole deck powers up from pd, because with the dividers running it finds no operating point there (doc/notes/loop-ff-operating-point.md).
+The loop bench finds its presets on the transistor oscillator at its corner (tail trim, band at 0.85 V, vtune for 5.0 GHz), then runs the whole transistor deck open for 17 ns to measure the tank's start-up kick on C2 and the whole IP's frequency, which runs above the oscillator alone at the same voltage on C1. Ten reference cycles of the whole transistor deck then start 15 ps from lock: the deck runs until its own first feedback edge after the divider release and places the reference in the same run. These cycles give the count, the sign of the correction, fb's edge at the detector and the ripple of vdda at the pump. Settling from a reference 350 ps late runs with the oscillator and dividers fitted at the corner (with the transistor divider's measured latency and fb edge) around the detector, pump, filter and bias on transistors, because the whole deck takes about 6 s of CPU a simulated nanosecond even with KLU. Last, the behavioural model runs from the ten cycles' own state, with the tuning curve measured on the transistor oscillator at the lock band and moved by the whole IP's offset from the open run, and with the latency and fb edge of the whole deck. model_error_pct compares the two cycle by cycle with the model started at its own lock voltage, and model_error_held_pct with the model started at the whole deck's C1 voltage at lock. At tt_1v80_27C the whole IP ran 1.66 MHz above the oscillator alone, the model's vtune at lock read 0.8024 V against the whole deck's 0.8025 V, model_error_pct read 6.8 % and model_error_held_pct 8.2 % (loop bench on this branch, model against schematic). The same bench at ss_1v71_125C and ff_1v89_m40C measured offsets of 1.01 and 0.69 MHz, put the model's lock within 0.2 mV of the whole deck's, and read model_error_pct 14.1 and 8.7 % and model_error_held_pct 12.3 and 5.9 %, with every loop row met at all three corners. Before the model took the offset, at commit dc48f52, its lock voltage was 0.8084 V and model_error_held_pct 87.4 % (doc/notes/loop-model-offset.md). At ff_1v89_m40C the whole deck powers up from pd, because with the dividers running it finds no operating point there (doc/notes/loop-ff-operating-point.md).
 
-The model bench fits the oscillator (band law, tail pull, tuning curve, amp_ok and amp_high against band and code), the dividers, the pump, the detector and the filter at its corner, and runs the behavioural loop with the sequencer through d_cosim from reset release to lock, then through a 1 µs loss of the reference. Bandwidth and peaking come from the loop equations with the fitted values (fujclk/loop.py). Note that this fit, and so model/params/, is of the oscillator alone. Only the loop bench runs the whole IP, so the model bench's model runs below the whole IP at the same vtune by the loop bench's offset (1.66 MHz at typical). The logic bench closes the sequencer's loops around the model with the typical corner's fitted values (model/params/tt_1v80_27C.spice) through nine cases: a normal start, bypass and back, a 1 µs loss in lock, a second loss 1 µs after the return, power-down and wake-up, amp_high after the final decision, a calibration that cannot succeed, a loss before the first lock and a band that cannot lock.
+The model bench fits the oscillator (band law, tail pull, tuning curve, amp_ok and amp_high against band and code), the dividers, the pump, the detector and the filter at its corner, and runs the behavioural loop with the sequencer through d_cosim from reset release to lock, then through a 1 µs loss of the reference. Bandwidth and peaking come from the loop equations with the fitted values (fujclk/loop.py). Note that this fit, and so model/params/, is of the oscillator alone. Only the loop bench runs the whole IP, so the model bench's model runs below the whole IP at the same vtune by the loop bench's offset (0.69 to 1.66 MHz over the three corners). The logic bench closes the sequencer's loops around the model with the typical corner's fitted values (model/params/tt_1v80_27C.spice) through nine cases: a normal start, bypass and back, a 1 µs loss in lock, a second loss 1 µs after the return, power-down and wake-up, amp_high after the final decision, a calibration that cannot succeed, a loss before the first lock and a band that cannot lock.
 
 The noise bench is an estimate. It combines .noise at the oscillator's bias points over the cycle with the impulse sensitivity function from charge kicks, and the pump, filter resistor, detector and divider noise through the loop's transfer functions with the values measured at the corner. It is not a noise simulation of the loop. The pump sets most of the jitter. The same bench compares the free-running oscillator with the tail as designed and with the tail coil shorted at the same code, and there the filter loses: the tail coil resonates at twice the carrier, but shorting it puts the bypass on the common source and the tank then swings 15 to 24 % more, which wins while the tank coil's loss sets most of the noise (doc/notes/osc-tail-filter.md). The row tail_filter is open after four recorded attempts.
 

@@ -13,6 +13,6 @@ The offset was read at vtune's mean over the tune run's last 8 ns, 1.94 MHz at 0
 The tune run reads the offset at C1's mean over the same window, the whole IP's frequency less the preset's tuning curve there. The model's tuning curve is moved by that offset before fit_lock, and the bench prints the model's vtune at lock beside the whole deck's, with the offset (model_vtune_lock_v and offset_mhz).
 
 ## Result
-At tt_1v80_27C the offset read 1.66 MHz, the model's lock 0.8024 V against the whole deck's 0.8025 V, model_error_held_pct 8.2 % and model_error_pct 6.8 %, with every loop row met (loop bench on this branch, model against schematic). The bench's CPU was 604 s against 648 s before, which is within the spread of a loaded machine, because the offset adds no simulation.
+At tt_1v80_27C the offset read 1.66 MHz, the model's lock 0.8024 V against the whole deck's 0.8025 V, model_error_held_pct 8.2 % and model_error_pct 6.8 %, with every loop row met (loop bench on this branch, model against schematic). At ss_1v71_125C and ff_1v89_m40C, run once each on this branch, the offset read 1.01 and 0.69 MHz, the model's lock came within 0.1 and 0.2 mV of the whole deck's, model_error_held_pct read 12.3 and 5.9 % and model_error_pct 14.1 and 8.7 %, as in the CI run at commit 311142e, with every loop row met. At typical the bench's CPU was 604 s against 648 s before, which is within the spread of a loaded machine, because the offset adds no simulation.
 
 The model bench's fit, and the values in model/params/, are still of the oscillator alone, since only the loop bench runs the whole IP. The model at the pins must carry the offset as well.
