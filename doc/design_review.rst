@@ -413,9 +413,10 @@ tried the project on a fresh clone as a new user and an integrator would.
        0.8024 V against 0.8025 V, model_error_held_pct 8.2 % and model_error_pct 6.8 % (loop
        bench on this branch, model against schematic). At ss_1v71_125C and ff_1v89_m40C the
        offset is 1.01 and 0.69 MHz and model_error_held_pct 12.3 and 5.9 %, with the model's lock
-       within 0.2 mV of the whole deck's (same bench, run once each). Read at vtune's mean, it left
-       24.4 % (doc/notes/loop-model-offset.md). The model bench's fit and model/params/ are
-       still of the oscillator alone, so the model at the pins (v0.4) must take the offset too.
+       within 0.2 mV of the whole deck's (same bench, run once each). An offset read at vtune's
+       mean left 24.4 % at typical (doc/notes/loop-model-offset.md). The model bench's fit and
+       model/params/ are still of the oscillator alone, so the model at the pins (v0.4) must take
+       the offset too.
      - Row model_agreement (loop bench, every corner), with model_error_held_pct,
        model_vtune_lock_v and offset_mhz printed beside it; tests of the tune run's offset and of
        the model's tuning curve in tests/test_pll.py.
