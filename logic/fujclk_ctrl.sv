@@ -40,7 +40,8 @@ module fujclk_ctrl (
   logic [9:0] count;
   logic [1:0] mode;
   logic       recal, lol_clear;
-  logic       seq_hold, seq_preset, seq_lock, seq_lol, seq_arm, seq_pd, seq_cal_fail;
+  logic       seq_hold, seq_preset, seq_lock, seq_lol, seq_arm, seq_keep, seq_pd, seq_cal_fail;
+  logic       bypass_q;
   logic [3:0] state;
 
   // lclk divider and delayed pump release
@@ -144,9 +145,19 @@ module fujclk_ctrl (
     .lock_o      (seq_lock),
     .lol_o       (seq_lol),
     .arm_o       (seq_arm),
+    .keep_o      (seq_keep),
     .cal_fail_o  (seq_cal_fail),
     .state_o     (state)
   );
+
+  // The bypass select leaves the lclk domain for the output gate, so it is registered.
+  always_ff @(posedge lclk_q or negedge lclk_rst_n) begin
+    if (!lclk_rst_n) begin
+      bypass_q <= 1'b0;
+    end else begin
+      bypass_q <= (mode == 2'b01) & ~seq_pd;
+    end
+  end
 
   // band counter and watchdog on cclk
   fujclk_reset_sync u_cclk_reset (
@@ -184,11 +195,11 @@ module fujclk_ctrl (
   assign hold     = hold_ref_q | wd_hold;
   assign preset   = preset_ref_q;
   assign lock     = seq_lock & ~wd_drop;
-  assign lol      = seq_lol | (wd_drop & seq_arm);
+  assign lol      = seq_lol | (wd_drop & seq_keep);
   assign arm      = seq_arm;
   assign gate_en  = seq_arm;
   assign pd       = seq_pd;
-  assign bypass   = (mode == 2'b01) & ~seq_pd;
+  assign bypass   = bypass_q;
   assign cal_fail = seq_cal_fail;
 
   // clear late in the second half of the first ref period of each lclk cycle

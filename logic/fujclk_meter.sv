@@ -36,6 +36,7 @@ module fujclk_meter #(
   logic             ack_rise_q, ack_rise_d;
   logic             valid_q, valid_d;
   logic             done_q, done_d;
+  logic             window_q;
 
   always_comb begin
     phase_d    = phase_q;
@@ -97,6 +98,7 @@ module fujclk_meter #(
       ack_rise_q <= 1'b0;
       valid_q    <= 1'b0;
       done_q     <= 1'b0;
+      window_q   <= 1'b0;
     end else begin
       phase_q    <= phase_d;
       timer_q    <= timer_d;
@@ -105,10 +107,12 @@ module fujclk_meter #(
       ack_rise_q <= ack_rise_d;
       valid_q    <= valid_d;
       done_q     <= done_d;
+      window_q   <= (phase_d == PhaseWindow);
     end
   end
 
-  assign window_o = (phase_q == PhaseWindow);
+  // The window crosses into the cclk domain, so it comes straight from a flip-flop.
+  assign window_o = window_q;
   assign done_o   = done_q;
   assign valid_o  = valid_q;
   assign count_o  = count_q;

@@ -26,6 +26,7 @@ module fujclk_seq (
   output logic       lock_o,
   output logic       lol_o,
   output logic       arm_o,
+  output logic       keep_o,
   output logic       cal_fail_o,
   output logic [3:0] state_o
 );
@@ -66,6 +67,12 @@ module fujclk_seq (
     StFail      = 4'd12
   } state_e;
 
+  typedef enum logic [1:0] {
+    StopPowerDown = 2'd0,
+    StopRestart   = 2'd1,
+    StopFail      = 2'd2
+  } stop_e;
+
   state_e     state_q, state_d;
   logic [9:0] timer_q, timer_d;
   logic [9:0] timeout_q, timeout_d;
@@ -89,6 +96,9 @@ module fujclk_seq (
   logic       arm_q, arm_d;
   logic       cal_fail_q, cal_fail_d;
   logic       watch_q, watch_d;
+  logic       keep_q, keep_d;
+  stop_e      stop_q, stop_d;
+  logic       calibrate, fail;
 
   logic       meter_start, meter_abort, meter_done, meter_valid;
   logic [3:0] meter_settle;
@@ -143,7 +153,7 @@ module fujclk_seq (
   assign watched = (state_q == StSearch) | (state_q == StFine) | (state_q == StAmpCheck) |
                    (state_q == StLockWait) | (state_q == StLocked) | (state_q == StRecount);
   assign loss    = watched & watch_q & drop_i;
-  assign restart = ~power_down_i & (recal_i | (loss & ~arm_q));
+  assign restart = ~power_down_i & (recal_i | (loss & ~keep_q));
 
   always_comb begin
     state_d       = state_q;
@@ -170,6 +180,9 @@ module fujclk_seq (
     arm_d         = arm_q;
     cal_fail_d    = cal_fail_q;
     watch_d       = watch_q;
+    stop_d        = stop_q;
+    calibrate     = 1'b0;
+    fail          = 1'b0;
     meter_start   = 1'b0;
     meter_abort   = 1'b0;
     meter_settle  = BandSettle;
@@ -205,9 +218,7 @@ module fujclk_seq (
               tail_d  = tail_q + 3'd1;
             end
           end else if (tail_q == TopTail) begin
-            state_d    = StFail;
-            cal_fail_d = 1'b1;
-            tail_d     = '0;
+            fail = 1'b1;
           end else begin
             tail_d = tail_q + 3'd1;
           end
@@ -240,10 +251,7 @@ module fujclk_seq (
           amp_fell_d = 1'b0;
           if (void_count) begin
             if (tail_q == TopTail) begin
-              state_d    = StFail;
-              cal_fail_d = 1'b1;
-              tail_d     = '0;
-              watch_d    = 1'b0;
+              fail = 1'b1;
             end else begin
               tail_d      = tail_q + 3'd1;
               meter_start = 1'b1;
@@ -277,10 +285,7 @@ module fujclk_seq (
           amp_fell_d = 1'b0;
           if (void_count) begin
             if (tail_q == TopTail) begin
-              state_d    = StFail;
-              cal_fail_d = 1'b1;
-              tail_d     = '0;
-              watch_d    = 1'b0;
+              fail = 1'b1;
             end else begin
               tail_d      = tail_q + 3'd1;
               meter_start = 1'b1;
@@ -353,15 +358,7 @@ module fujclk_seq (
         timeout_d    = timeout_q + 10'd1;
         if (timeout_q == LockTimeout) begin
           if (retry_q) begin
-            state_d    = StFail;
-            cal_fail_d = 1'b1;
-            tail_d     = '0;
-            hold_d     = 1'b1;
-            preset_d   = 1'b1;
-            pfd_rst_d  = 1'b1;
-            watch_d    = 1'b0;
-            arm_d      = 1'b0;
-            meter_abort = 1'b1;
+            fail = 1'b1;
           end else begin
             state_d      = StRecount;
             retry_d      = 1'b1;
@@ -406,14 +403,7 @@ module fujclk_seq (
         if (meter_done) begin
           if (!meter_valid ||
               (!below_target && band_q == 4'd15) || (below_target && band_q == 4'd0)) begin
-            state_d    = StFail;
-            cal_fail_d = 1'b1;
-            tail_d     = '0;
-            hold_d     = 1'b1;
-            preset_d   = 1'b1;
-            pfd_rst_d  = 1'b1;
-            watch_d    = 1'b0;
-            arm_d      = 1'b0;
+            fail = 1'b1;
           end else begin
             band_d    = below_target ? band_q - 4'd1 : band_q + 4'd1;
             state_d   = StClose;
@@ -429,13 +419,19 @@ module fujclk_seq (
       // close the lane gates first, the oscillator stops four cycles later
       StGateOff: begin
         if (timer_q == GateCycles - 10'd1) begin
-          state_d   = StPowerDown;
-          tail_d    = '0;
-          pd_d      = 1'b1;
-          hold_d    = 1'b1;
-          preset_d  = 1'b0;
-          pfd_rst_d = 1'b1;
-          div_rst_d = 1'b1;
+          if (stop_q == StopPowerDown || power_down_i) begin
+            state_d   = StPowerDown;
+            tail_d    = '0;
+            pd_d      = 1'b1;
+            hold_d    = 1'b1;
+            preset_d  = 1'b0;
+            pfd_rst_d = 1'b1;
+            div_rst_d = 1'b1;
+          end else if (stop_q == StopFail) begin
+            fail = 1'b1;
+          end else begin
+            calibrate = 1'b1;
+          end
         end
       end
 
@@ -446,8 +442,9 @@ module fujclk_seq (
       default: state_d = StBias;
     endcase
 
-    // a loss after the first lock realigns the divider and relocks from the held codes
-    if (loss && arm_q) begin
+    // A loss once the loop has closed on its codes realigns the divider and relocks from them.
+    // Only a loss during the search voids the calibration.
+    if (loss && keep_q) begin
       state_d     = StClose;
       timer_d     = '0;
       lock_d      = 1'b0;
@@ -458,8 +455,43 @@ module fujclk_seq (
       meter_abort = 1'b1;
     end
 
-    // restart the calibration on request, or on a loss before the first lock
-    if (restart || (state_q == StPowerDown && !power_down_i)) begin
+    // restart on request, on a loss during the search, or on wake-up
+    if ((restart && state_q != StGateOff) || (state_q == StPowerDown && !power_down_i)) begin
+      calibrate = 1'b1;
+    end
+
+    // stop with the lane gates open: close them and wait
+    if ((calibrate || fail) && arm_q) begin
+      state_d     = StGateOff;
+      timer_d     = '0;
+      stop_d      = StopFail;
+      if (calibrate) begin
+        stop_d = StopRestart;
+      end
+      lock_d      = 1'b0;
+      arm_d       = 1'b0;
+      watch_d     = 1'b0;
+      meter_abort = 1'b1;
+      calibrate   = 1'b0;
+      fail        = 1'b0;
+    end
+
+    // calibration failure
+    if (fail) begin
+      state_d     = StFail;
+      cal_fail_d  = 1'b1;
+      tail_d      = '0;
+      hold_d      = 1'b1;
+      preset_d    = 1'b1;
+      pfd_rst_d   = 1'b1;
+      lock_d      = 1'b0;
+      arm_d       = 1'b0;
+      watch_d     = 1'b0;
+      meter_abort = 1'b1;
+    end
+
+    // new calibration
+    if (calibrate) begin
       state_d     = StBias;
       timer_d     = '0;
       tail_d      = '0;
@@ -481,11 +513,14 @@ module fujclk_seq (
     if (power_down_i && state_q != StGateOff && state_q != StPowerDown) begin
       state_d     = StGateOff;
       timer_d     = '0;
+      stop_d      = StopPowerDown;
       lock_d      = 1'b0;
       arm_d       = 1'b0;
       watch_d     = 1'b0;
       meter_abort = 1'b1;
     end
+
+    keep_d = arm_d | (state_d == StLockWait);
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -514,6 +549,8 @@ module fujclk_seq (
       arm_q         <= 1'b0;
       cal_fail_q    <= 1'b0;
       watch_q       <= 1'b0;
+      keep_q        <= 1'b0;
+      stop_q        <= StopPowerDown;
     end else begin
       state_q       <= state_d;
       timer_q       <= timer_d;
@@ -539,6 +576,8 @@ module fujclk_seq (
       arm_q         <= arm_d;
       cal_fail_q    <= cal_fail_d;
       watch_q       <= watch_d;
+      keep_q        <= keep_d;
+      stop_q        <= stop_d;
     end
   end
 
@@ -553,6 +592,7 @@ module fujclk_seq (
   assign lock_o     = lock_q;
   assign lol_o      = lol_q;
   assign arm_o      = arm_q;
+  assign keep_o     = keep_q;
   assign cal_fail_o = cal_fail_q;
   assign state_o    = state_q;
 

@@ -26,6 +26,8 @@ module tb_sequence;
   int         failures = 0;
   real        vtune = 0.85;
   real        frequency;
+  realtime    gate_closed = 0.0;
+  logic [3:0] held_band;
 
   fujclk_ctrl dut (.*);
 
@@ -58,6 +60,17 @@ module tb_sequence;
       #(32.0e9 / frequency) cclk = ~cclk;
     end else begin
       #1 cclk = cclk;
+    end
+  end
+
+  // check that the lane gates close four lclk cycles before any stop of the oscillator
+  always @(negedge gate_en) gate_closed = $realtime;
+
+  always @(tail) begin
+    if (rst_n === 1'b1 && tail == 3'd0 && (gate_en !== 1'b0 || $realtime - gate_closed < 51.0)) begin
+      failures++;
+      $display("FAIL at %.2f us: tail code 0 %.1f ns after gate_en fell", $realtime / 1000.0,
+               $realtime - gate_closed);
     end
   end
 
@@ -101,9 +114,29 @@ module tb_sequence;
     expect_true(pd && tail == 3'd0 && hold, "power-down after four cycles");
     @(negedge lclk) begin reg_we = 1'b1; reg_wdata = 8'b0000_0100; end
     @(negedge lclk) reg_we = 1'b0;
+
+    // reference loss 10 ns after the wake-up calibration closes the loop
+    @(negedge pfd_rst);
+    held_band = band;
+    #10 ref_on = 1'b0;
+    $display("reference stopped 10 ns after the first close at %.2f us", $realtime / 1000.0);
+    #300;
+    expect_true(hold && !lock && lol && !gate_en, "hold and lol during a loss just after the first close");
+    #700 ref_on = 1'b1;
+
+    // Stop the reference 40 ns after each relock's close and one lclk cycle later each time, so
+    // that the ref/8 toggle freezes at each of its four phases.
+    for (int delay = 40; delay < 92; delay += 13) begin
+      @(negedge pfd_rst);
+      #(delay) ref_on = 1'b0;
+      $display("reference stopped %0d ns after the relock's close at %.2f us", delay, $realtime / 1000.0);
+      #300;
+      expect_true(hold && !lock && lol && !gate_en, "hold and lol during a loss just after the relock's close");
+      #700 ref_on = 1'b1;
+    end
     wait (lock === 1'b1);
     $display("wake-up lock at %.2f us", $realtime / 1000.0);
-    expect_true(gate_en, "gates open after lock on wake-up");
+    expect_true(gate_en && band == held_band && tail != 3'd0, "lock from the held codes after both losses");
 
     // a band that cannot lock: timeout, recount with the loop closed, one band lower in frequency
     broken_band = 7;
@@ -111,19 +144,26 @@ module tb_sequence;
     @(negedge lclk) reg_we = 1'b0;
     #100;
     expect_true(!lock && !gate_en && !arm, "new calibration clears lock, gates and arm");
+
+    // reference loss 36 ns after this calibration's close, the other phase of the toggle
+    @(negedge pfd_rst);
+    #36 ref_on = 1'b0;
+    $display("reference stopped 36 ns after the first close at %.2f us", $realtime / 1000.0);
+    #300;
+    expect_true(hold && !lock && lol && !gate_en, "hold and lol during a loss just after the first close");
+    #700 ref_on = 1'b1;
     wait (lock === 1'b1 || cal_fail === 1'b1);
     $display("lock after the recount at %.2f us, band %0d", $realtime / 1000.0, band);
     expect_true(lock && band == 4'd8, "recount steps to band 8 and locks");
 
-    // two bands that cannot lock: the second timeout is a calibration failure
-    broken_next = 8;
-    @(negedge lclk) begin reg_we = 1'b1; reg_addr = 3'd1; reg_wdata = 8'b0000_0001; end
-    @(negedge lclk) reg_we = 1'b0;
-    #100;
-    wait (lock === 1'b1 || cal_fail === 1'b1);
-    $display("second timeout ends at %.2f us, cal_fail %b", $realtime / 1000.0, cal_fail);
+    // the locked band and the next one break: lock is lost, and the second timeout is a
+    // calibration failure with the gates open
+    broken_band = 8;
+    broken_next = 9;
+    wait (cal_fail === 1'b1);
+    $display("second timeout ends at %.2f us, band %0d", $realtime / 1000.0, band);
     #20;
-    expect_true(cal_fail && !lock && tail == 3'd0 && hold, "second timeout fails the calibration");
+    expect_true(cal_fail && !lock && !gate_en && tail == 3'd0 && hold, "second timeout fails the calibration");
 
     $display("failures = %0d", failures);
     $finish;
