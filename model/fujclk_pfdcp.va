@@ -62,8 +62,11 @@ module fujclk_pfdcp(ref, fb, pfd_rst, hold, preset, arm, late_clr, pd, icp0, icp
         expired = 1 - (1 - level(V(up_timer), late_time * 1e9, 0.002)) * (1 - level(V(dn_timer), late_time * 1e9, 0.002));
 
         // late flag, set by a long pulse and cleared by late_clr
+        // Set wins over clear, as in the transistor pump. With both high the flag would otherwise
+        // settle at half the rail, the threshold of the bridge that reads it.
         I(flag) <+ ddt(1e-12 * V(flag));
-        I(flag) <+ -1e-12 * rate * (expired * (1 - V(flag)) - level(V(late_clr, vss), half, 0.02) * V(flag));
+        I(flag) <+ -1e-12 * rate * (expired * (1 - V(flag))
+                                    - (1 - expired) * level(V(late_clr, vss), half, 0.02) * V(flag));
         V(late, vss) <+ rail * level(V(flag), 0.5, 0.05);
         V(up, vss) <+ rail * u;
         V(dn, vss) <+ rail * d;
