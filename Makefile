@@ -83,6 +83,7 @@ logic-reset:
 	iverilog -g2012 -s tb_reset -o build/logic/tb_reset.vvp logic/tb_reset.sv $(LOGIC_RTL)
 	vvp -n build/logic/tb_reset.vvp | tee build/logic/reset.log
 	grep -q '^unknown_outputs = 0$$' build/logic/reset.log
+	grep -q '^wrong_outputs = 0$$' build/logic/reset.log
 
 logic-sequence:
 	mkdir -p build/logic
