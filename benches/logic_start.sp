@@ -1,9 +1,9 @@
-* logic bench: start, bypass, two reference losses, power-down and wake-up
+* logic bench: start, bypass, losses in lock and just after a close, power-down, a loss before lock and a recalibration
 
 .param reset_release=100n tail_works=1
-.param bypass_on=25.5u bypass_off=26u pd_on=36u pd_off=37u
-.param loss1_cycle=4140 loss2_cycle=4453 loss_cycles=157
-.param amp_force_on=37.2u
+.param bypass_on=19.55u bypass_off=19.85u pd_on=25.95u pd_off=26.45u
+.param loss1_cycle=3140 loss2_cycle=3317 loss3_cycle=4507 loss4_cycle=7144 loss_cycles=157 loss_phase=3.6n
+.param amp_force_on=26.6u amp_force_off=50.5u recal_at=50.55u clear1_at=21.16u clear2_at=26.2u leak_at=1
 
 .include logic_includes.spice
 
@@ -11,7 +11,7 @@
 pre_osdi fujclk_osc.osdi
 pre_osdi fujclk_pfdcp.osdi
 save ref_on rst_n lock lol tail0 tail1 tail2 band0 band1 band2 band3 hold preset arm pfd_rst div_rst gate_en bypass pd cal_fail amp_ok amp_high amp_high_logic amp_force late cclk vtune xanalog.zero
-tran 2n 62.5u 0 200p uic
+tran 2n 50.8u 0 200p uic
 set wr_singlescale
 set wr_vecnames
 wrdata logic_start.txt ref_on rst_n lock lol tail0 tail1 tail2 band0 band1 band2 band3 hold preset arm pfd_rst div_rst gate_en bypass pd cal_fail amp_ok amp_high amp_high_logic amp_force late cclk vtune xanalog.zero

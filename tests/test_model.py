@@ -1,6 +1,7 @@
 """Model fits and figures"""
 
 import math
+import subprocess
 
 import numpy as np
 import pytest
@@ -386,3 +387,44 @@ def test_rest_times_for_either_reset_level():
     assert fb == pytest.approx(7.37e-9 - 0.25 * period)
     with pytest.raises(ModelError):
         model.rest_times({"latency": 4.0e-9, "cclk_latency": 13.88e-9, "fb_rest": 1.0, "cclk_rest": 1.0}, period)
+
+
+LATE_DECK = """* late flag with late_clr held high
+.include {header}
+vdd vdd 0 1.8
+vref ref 0 pwl(0 0 1n 0 1.05n 1.8)
+vfb fb 0 0
+vpfd_rst pfd_rst 0 pwl(0 0 4.5n 0 4.55n 1.8)
+vhold hold 0 0
+vpreset preset 0 0
+varm arm 0 0
+vclear late_clr 0 1.8
+vpd pd 0 0
+vicp0 icp0 0 1.8
+vicp1 icp1 0 0
+cload vtune 0 10p
+npump ref fb pfd_rst hold preset arm late_clr pd icp0 icp1 vtune up dn late vdd 0 pump
+.model pump fujclk_pfdcp late_time=1.5e-9
+.control
+pre_osdi {osdi}
+tran 10p 7n
+wrdata {table} late
+.endc
+.end
+"""
+
+
+def test_model_late_flag_set_wins_over_clear(tmp_path):
+    # An UP pulse from 1 ns expires at 2.5 ns while late_clr is high, and the detector's reset ends it at 4.5 ns.
+    osdi = [path for path in model.compile_osdi(tmp_path) if path.stem == "fujclk_pfdcp"]
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    deck = tmp_path / "late.sp"
+    deck.write_text(LATE_DECK.format(header=header, osdi=osdi[0], table=tmp_path / "late.txt"))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    time, late = np.loadtxt(tmp_path / "late.txt", unpack=True)
+    level = lambda when: np.interp(when, time, late)
+    assert level(2.0e-9) < 0.1
+    assert level(4.0e-9) > 1.7
+    assert level(6.5e-9) < 0.1
