@@ -1,6 +1,6 @@
 * logic bench: calibration failure with a tail DAC that never starts the core, then bypass and a power-down written in bypass
 
-.param reset_release=100n tail_works=0
+.param reset_release=100n tail_works=0 tail_stop=1
 .param bypass_on=3u bypass_off=3.6u pd_on=3.3u pd_off=3.9u
 .param loss1_cycle=1e9 loss2_cycle=2e9 loss3_cycle=3e9 loss4_cycle=4e9 loss_cycles=157 loss_phase=4.8n
 .param amp_force_on=1 amp_force_off=2 recal_at=1 clear1_at=1.1 clear2_at=1.2 leak_at=1

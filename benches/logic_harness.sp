@@ -64,10 +64,12 @@ vaddr2 addr2_source 0 pwl(0 0 {pd_off + 100n} 0 {pd_off + 100.1n} {vdd}
 + {amp_force_off} {vdd} {amp_force_off + 100p} 0)
 raddr2 addr2_source reg_addr2 100
 
-* The bench can hold the model's tail inputs at 0, a tail DAC that never starts the core.
-btail0 tail0_dac 0 v = v(tail0) * tail_works
-btail1 tail1_dac 0 v = v(tail1) * tail_works
-btail2 tail2_dac 0 v = v(tail2) * tail_works
+* The bench can hold the model's tail inputs at 0, a tail DAC that never starts the core, or open
+* them from tail_stop on, over 10 ns.
+btail_dac tail_dac 0 v = tail_works * (1 - min(max((time - tail_stop) / 10n, 0), 1))
+btail0 tail0_dac 0 v = v(tail0) * v(tail_dac)
+btail1 tail1_dac 0 v = v(tail1) * v(tail_dac)
+btail2 tail2_dac 0 v = v(tail2) * v(tail_dac)
 
 * amp_high is forced from amp_force_on to amp_force_off while the state register reads 5 to 8,
 * that is from the step after the final band decision until lock.

@@ -42,8 +42,8 @@ limit of the specification is missed, *minor* means a budget or a schedule is at
        timeout recounts with the loop closed and steps one band; a second failure is a calibration
        failure.
      - The VCO bench prints kvco and step figures at each corner; row lock_time (bench model, every
-       corner); logic bench cases normal start and band that cannot lock (model, typical). A second
-       timeout is shown by logic/tb_sequence.sv alone.
+       corner); logic bench cases normal_start, band_cannot_lock and failure_after_close (model,
+       typical).
    * - DR-3
      - The kit flip-flops' reset path is about 395 ps at slow, and with 5 % pump mismatch the static
        offset is 20 to 25 ps, over lock_corners' 20 ps.
@@ -302,8 +302,9 @@ in v0.2 and the run that covers it. Every figure is from the schematic unless it
      - The logic's `arm` output enables the fast hold from the first lock through every later loss
        and relock, cleared only by reset, power-down or a new calibration. With arm alone the
        filter's state moves 5.0 to 5.7 mV after a stopped reference.
-     - Project row refloss_arm (pump check deck); logic bench case second loss (model: 6.0 mV,
-       lock again 3.52 µs after the return).
+     - Project row refloss_arm (pump check deck); logic bench case loss_after_relock_close, a
+       second loss 42 ns after the relock's close (model: 7.4 mV, lock again 3.52 µs after the
+       return; logic bench at tt_1v80_27C, commit 29d0913).
    * - V1-13
      - A model agreement against the fitted settling run compares the model with itself.
      - major
@@ -386,3 +387,81 @@ ranges. Figures say whether they are from the schematic or the extracted layout.
      - None yet (doc/notes/crossing-qdiv-margin-fast-passives.md). The divider benches take their
        stress frequency from the supply, not from the top band at the corner.
      - doc/crossings.md; pending row crossing_divider_margin_rclow.
+
+Review of v0.2
+--------------
+
+The sequencer, its testbenches, the logic bench's checks and the model's Verilog-A were read again,
+with probe benches around the sequencer and mutated copies of the logic. Rows V2-13 to V2-17 give
+the findings on the logic and the model. Every figure is from the logic bench at tt_1v80_27C on the
+model with the typical fit, at commit 29d0913, unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - V2-13
+     - The reference stops within about 12 ns of the first loop close, or about 40 ns after a
+       relock's close. The watchdog counted stale cycles only after it had seen the ref/8 toggle
+       change, so nothing was latched for the whole loss and the sequencer waited in lock wait.
+     - critical
+     - The stale count starts three cclk cycles after the watchdog's reset release. A loss once the
+       loop has closed on its codes relocks from them, before the first lock too, and sets lol. A
+       loss 10 ns after the first close is latched after 124 ns and relocks 3.68 µs after the
+       return, and one 42 ns after a relock's close is latched after 89 ns and relocks after
+       3.52 µs. With arm low before the first lock, the filter's state moves 437 mV before the
+       latch (doc/notes/logic-unarmed-loss-after-close.md).
+     - Logic bench cases loss_after_first_close and loss_after_relock_close; logic/tb_sequence.sv
+       (losses 10 and 36 ns after a first close, 40 to 79 ns after four relock closes), where the
+       watchdog of v0.2 misses the loss 36 ns after the first close
+       (doc/notes/logic-watchdog-blind-after-close.md).
+   * - V2-14
+     - The reset test checked only for unknown outputs and only before the first clock, so wrong
+       reset values of hold and arm passed.
+     - major
+     - logic/tb_reset.sv compares every output with its reset value before any clock, with the
+       clocks running, in a second reset given in lock with the reference stopped and after its
+       release, and prints wrong_outputs. In a copy of the logic with hold's reset value at 0 (in
+       the sequencer and in its reference flip-flop) and arm's at 1, it reports three wrong outputs
+       (hold, arm and gate_en).
+     - Project row logic_reset_values (logic.wrong_outputs, 0 on this branch) beside logic_reset;
+       make logic-reset.
+   * - V2-15
+     - The no-lock case passed with the recount stepping away from the target, and the checks of
+       div_rst at the normal start, of bypass in power-down and of preset after a calibration
+       failure were met before their feature acted.
+     - major
+     - The recount must step toward the target that the cclk rate during it shows, with hold low,
+       and the band at the normal start's close must lie within half a band step and one count of
+       the target. div_rst must be held until the close and fall with pfd_rst, power-down is also
+       written in bypass (mode 11), and a calibration failure after a close must find vtune
+       released before it. Each of these checks, and the band-choice check, was made to fail by a
+       mutated copy of the logic (doc/notes/logic-bench-checks.md).
+     - Logic bench cases band_cannot_lock, normal_start, power_down_from_bypass and
+       failure_after_close; planted fault recount_direction of signoff/fujclk.toml.
+   * - V2-16
+     - The model's late flag settled at half the rail when the pulse timer expired with late_clr
+       high, the threshold of the bridge that reads it.
+     - minor
+     - Set wins over clear in model/fujclk_pfdcp.va, as in blocks/cp.spice. The model bench at
+       tt_1v80_27C on this branch (commit 6e4d503) gives lock 19.30 µs and relock 1.20 µs, as
+       before (doc/notes/model-late-flag-set-wins.md).
+     - tests/test_model.py (the flag set and cleared with late_clr held high); rows lock_time and
+       relock (bench model).
+   * - V2-17
+     - A recalibration, and a calibration failure with arm high, cleared gate_en in the same lclk
+       cycle as tail code 0, while power-down waits four cycles. Window and bypass were decoded
+       without a flip-flop into other clock domains.
+     - major
+     - Every stop of the oscillator with arm high passes through the gate-off wait, and window and
+       bypass come from flip-flops. On a recalibration from lock the tail code reaches 0 52 ns after
+       gate_en falls (the trace has 2 ns steps). The gate bench was not run on a recalibration, so
+       the narrowest lane pulse on that exit is not measured
+       (doc/notes/logic-gate-off-on-every-stop.md).
+     - Logic bench case recalibration; logic/tb_sequence.sv checks every fall of the tail code
+       against gate_en, with a calibration failure after a loss of lock.

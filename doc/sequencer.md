@@ -19,6 +19,8 @@ Three clocks are used. The reference clocks the lclk divider and two flip-flops 
 
 rst_n is asserted asynchronously and released through a reset synchroniser in each domain. The cclk domain stays in reset until cclk runs. The watchdog is also held in reset whenever the sequencer is not watching (watch low), because its flags must clear while cclk is stopped by div_rst or power-down.
 
+Every signal that leaves the lclk domain comes straight from a flip-flop: the count window into the cclk domain, and bypass into the output gate.
+
 ## Ports
 
 | port | direction | description |
@@ -70,17 +72,19 @@ In lock, four late samples in a row or a window count more than two away from 25
 
 If lock is not declared within 768 lclk cycles (9.8 us) of a loop close, the band is counted over 400 cycles with the loop closed. The band steps one code toward the target (up when the count reached 400, down when it did not), vtune is preset again and the loop closes again. A second timeout, a void recount or a step beyond band 0 or 15 is a calibration failure. Lock clears the retry, so a later relock gets its own recount.
 
-In calibration failure the tail code is 0, the pump is held, vtune is preset and cal_fail is set. Reference bypass still works. A recalibration command, power-down and wake-up, or reset starts the sequence again.
+In calibration failure the tail code is 0, the pump is held, vtune is preset and cal_fail is set. A failure reached with arm high, after a loss of lock, first passes through the gate-off wait (see Modes). Reference bypass still works. A recalibration command, power-down and wake-up, or reset starts the sequence again.
 
 ## Reference loss
 
 Reference loss is caught twice. The pump's own fast hold acts first: while arm is high, an UP or DN pulse longer than about 1.5 ns tri-states the pump. arm rises at the first lock and stays high through any later loss and relock. Only reset, power-down and a new calibration clear it, so a second loss during a relock is held too.
 
-The watchdog confirms the loss in the cclk domain, because lclk stops with the reference. It samples bit 1 of a two-bit lclk counter, a ref/8 toggle that changes every 25.6 ns, through two flip-flops. Four cclk cycles without a change are a loss. The watchdog then sets its latched hold, and one cclk cycle later it clears lock and sets lol on the outputs. The lanes stay clocked, since gate_en and the oscillator are left alone.
+The watchdog confirms the loss in the cclk domain, because lclk stops with the reference. It samples bit 1 of a two-bit lclk counter, a ref/8 toggle that changes every 25.6 ns, through two flip-flops. It starts counting three cclk cycles after its reset release, once the synchroniser holds sampled values, and four cclk cycles without a change are a loss. The watchdog then sets its latched hold, and one cclk cycle later it clears lock and sets lol on the outputs. Because the count does not wait for a first change of the toggle, a reference that stops just after a loop close is caught too. The lanes stay clocked, since gate_en and the oscillator are left alone.
 
-When the reference returns, the sequencer sees the watchdog's flag through two lclk flip-flops. After the first lock it keeps the band and tail codes, sets its own hold and lol, and asserts div_rst and pfd_rst. One cycle later it stops watching, which clears the watchdog's flags. After four cycles, and once the flag reads clear, div_rst and pfd_rst are released on an lclk edge and the pump follows one reference period later. vtune is not preset, so the loop relocks from the held codes and the held tuning voltage.
+When the reference returns, the sequencer sees the watchdog's flag through two lclk flip-flops. Once the loop has closed on its codes, that is in lock wait after any close or at any time after the first lock, it keeps the band and tail codes, sets its own hold and lol, and asserts div_rst and pfd_rst. One cycle later it stops watching, which clears the watchdog's flags. After four cycles, and once the flag reads clear, div_rst and pfd_rst are released on an lclk edge and the pump follows one reference period later. vtune is not preset, so the loop relocks from the held codes and the held tuning voltage.
 
-A reference loss before the first lock voids the calibration in progress. A count window that stays open while lclk is stopped reads the oscillator far too fast and would steer the search several bands too low. The count is discarded, and the whole calibration starts again from the bias step when the reference returns. lol is not set, since there was no lock to lose.
+Note that arm is low before the first lock, so a loss in lock wait after the first close is held by the watchdog alone. The pump runs for the watchdog's reaction time and the filter's state moves by several hundred millivolts before the relock (doc/notes/logic-unarmed-loss-after-close.md).
+
+A reference loss during the band search voids the calibration in progress. A count window that stays open while lclk is stopped reads the oscillator far too fast and would steer the search several bands too low. The count is discarded, and the whole calibration starts again from the bias step when the reference returns. lol is not set, since there was no lock to lose. A loss during a recount before the first lock does the same.
 
 ## Modes
 
@@ -92,7 +96,9 @@ A reference loss before the first lock voids the calibration in progress. A coun
 
 Reference bypass needs only the reference. It works with the oscillator stopped, after a calibration failure and before lock. bypass is low in power-down.
 
-Power-down first clears gate_en, arm and lock, and waits four lclk cycles (51.2 ns) before it sets pd and tail code 0. The output gates also clear asynchronously, the clock buffers' inputs are pulled to ground and the dividers reset asynchronously, so every lane rests low. When you write PLL or bypass mode again, a full calibration runs, and gate_en opens only at its lock.
+Power-down first clears gate_en, arm and lock, and waits four lclk cycles (51.2 ns, state 10) before it sets pd and tail code 0. The output gates also clear asynchronously, the clock buffers' inputs are pulled to ground and the dividers reset asynchronously, so every lane rests low. When you write PLL or bypass mode again, a full calibration runs, and gate_en opens only at its lock.
+
+Every other stop of the oscillator with the gates open passes through the same wait before tail code 0: a recalibration command while arm is high, and a calibration failure reached with arm high. A stop with the gates already closed, such as a failure during the band search, goes straight on.
 
 ## Register map
 
@@ -126,21 +132,25 @@ The reset values give PLL mode with the 200 uA pump code, so a release of rst_n 
 
 ## Results
 
-These figures come from the logic bench (`signoff sim signoff/fujclk.toml logic --corner tt_1v80_27C`), which runs the sequencer in Icarus around the behavioural model with the typical corner's fitted values of the schematic blocks. They are model figures, not transistor figures.
+These figures come from the logic bench at tt_1v80_27C on this branch at commit 29d0913 (`signoff sim signoff/fujclk.toml logic --corner tt_1v80_27C`), which runs the sequencer in Icarus around the behavioural model with the typical corner's fitted values of the schematic blocks. They are model figures, not transistor figures.
 
 | case | result |
 |---|---|
-| normal start | lock 19.29 us after reset release, band 5, tail code 6, vtune 0.792 V |
+| normal start | lock 19.29 us after reset release, band 5, tail code 5, vtune 0.781 V; band 5 reached by a step on from bands 7 and 6, 0.29 MHz at cclk above the target for a 0.615 MHz band step; div_rst held until the loop close and released with pfd_rst |
 | bypass and back | bypass follows each write within four lclk cycles, lock and gate_en stay high |
-| 1 us reference loss in lock | hold raised before lock drops, filter state moved 5.7 mV, cclk kept running, divider realigned before the pump is released |
-| second 1 us loss, 1 us after the return | arm still high, filter state moved 6.0 mV, lock flag back 3.52 us after the return, codes unchanged |
-| power-down and wake-up | pd four lclk cycles after gate_en falls, lock 19.28 us after wake-up, gate_en only at lock |
-| amp_high after the final decision | tail steps back from 6 to 5, same band, lock 0.01 us earlier than the normal start, so no recount |
+| 1 us reference loss in lock | hold raised 87 ns after the loss and before lock drops, filter state moved 5.6 mV, cclk kept running, divider realigned before the pump is released |
+| second 1 us loss, 42 ns after the relock's close | arm still high, hold latched 89 ns after the loss, lol set again after a lol_clear, filter state moved 7.4 mV, lock back 3.52 us after the return on the same codes |
+| power-down from lock | pd four lclk cycles after gate_en falls, the calibration starts on wake-up and gate_en stays low until its lock |
+| reference loss before the first lock | a loss in the first coarse window of the wake-up calibration restarts it on the return, lol stays low, and the loop closes on band 5 as in the normal start |
+| amp_high after the final decision | tail steps back from 6 to 5, same band, loop closed at the same time after the restart as in the normal start, so no recount |
+| 1 us loss 10 ns after the first close | hold latched 124 ns after the loss with arm low, the filter state moved 437 mV before it, lol set, lock back 3.68 us after the return on the same codes |
+| recalibration from lock | tail code 0 52 ns after gate_en falls |
+| no band can lock (1 kOhm leak on vtune) | loop closed on band 3, timeout, recount with the loop closed and hold low (cclk at 77.05 MHz), loop closed again on band 2, toward the target |
+| second timeout | calibration failure 9.84 us after the second close, with vtune preset again, pump held and tail code 0 |
 | no tail code starts the oscillator | cal_fail within the ramp, tail code 0, pump held, bypass still works |
-| reference loss before the first lock | a loss in the first coarse window restarts the calibration on the return, which locks 19.3 us later on the same band |
-| no band can lock (1 kOhm leak on vtune) | timeout, recount with the loop closed, loop closed again one band over (band 2 to 1) |
+| power-down written in bypass | mode 11 clears bypass at once and sets pd |
 
-The reset test gives no unknown output, and Yosys finds no latch in 1276 generic cells. Mapped to sky130_fd_sc_hd with the typical Liberty, outside the bench, the logic takes 1038 cells, 145 of them flip-flops, and 8758 um².
+The reset test finds no unknown output and no output with a wrong value, and Yosys finds no latch in 1289 generic cells. Mapped to sky130_fd_sc_hd with the typical Liberty, outside the bench and before the changes of this version, the logic took 1038 cells, 145 of them flip-flops, and 8758 um².
 
 The phases of the normal start against the lock-time budget are listed below. The band search takes 2.9 us more than its share, which the faster ramp, trim and lock count make up.
 
@@ -149,26 +159,29 @@ The phases of the normal start against the lock-time budget are listed below. Th
 | bias | 0.5 us | 0.54 us |
 | tail ramp | 2 us | 0.61 us (amp_ok at code 3) |
 | trim | 1.5 us | 0.82 us (amp_high at code 7, back to 6) |
-| band search, amplitude check and close | 11 us | 13.87 us |
+| band search, amplitude check and close | 11 us | 13.89 us |
 | settling and lock count | 3 us + 3.3 us | 3.43 us |
 | margin | 3.7 us | 5.71 us |
 | total | 25 us | 19.29 us |
 
 ## Building and checking
 
-`make logic-image` builds the Icarus image build/logic/fujclk_ctrl.vvp that model/ctrl_cosim.spice loads through d_cosim. `make logic-reset` runs the reset test, `make logic-lint` runs Verilator, and `make logic-synth` synthesises the logic with Yosys and fails on any latch. `make logic` runs all four.
+`make logic-image` builds the Icarus image build/logic/fujclk_ctrl.vvp that model/ctrl_cosim.spice loads through d_cosim. `make logic-reset` runs the reset test, `make logic-sequence` the sequence testbench, `make logic-lint` runs Verilator, and `make logic-synth` synthesises the logic with Yosys and fails on any latch. `make logic` runs all five.
+
+The reset test, logic/tb_reset.sv, compares every output with its reset value (hold, preset, pfd_rst and div_rst high, tail, arm, gate_en, lock, lol, pd, bypass, cal_fail, lclk and late_clr low, band 8, pump code 01 and the control register on the read port) before any clock edge and with the clocks running. It then locks on an idealised oscillator, stops the reference and gives a second rst_n pulse, and checks the same values in that reset and after its release with the reference still stopped. It prints unknown_outputs and wrong_outputs, each a count of outputs.
 
 The subcircuit ctrl_cosim in model/ctrl_cosim.spice has the ports of fujclk_ctrl as single-bit nets, followed by vdd and vss. Its parameter supply sets the bridge levels (switching at half of it), and image gives the path of the Icarus image, relative to the folder that ngspice runs in unless you give it whole. Note that d_cosim lists the bits of a vector from the top bit down.
 
-The logic bench (`signoff sim signoff/fujclk.toml logic`) closes the sequencer's loops around the behavioural loop of model/pll_analog.spice with the typical corner's fitted values. It builds its own Icarus image and OSDI files, runs the reset test and the synthesis, and runs four decks on the harness benches/logic_harness.sp. It prints each case's failures and the figures failures, cases, unknown_outputs and latches. A latch or an unknown output after reset counts as a failure too.
+The logic bench (`signoff sim signoff/fujclk.toml logic`) closes the sequencer's loops around the behavioural loop of model/pll_analog.spice with the typical corner's fitted values. It builds its own Icarus image and OSDI files, runs the reset test and the synthesis, and runs three decks on the harness benches/logic_harness.sp, the cheaper first. A deck with a failed case ends the bench, and the cases of the decks not run are listed as failures, which keeps the planted faults' runs short. The bench prints each case's failures and the figures failures, cases, unknown_outputs, wrong_outputs and latches. A latch, an unknown output or a wrong reset value counts as a failure too.
 
 | deck | cases |
 |---|---|
-| logic_start.sp | normal start, bypass and back in lock, a 1 us reference loss in lock, a second 1 us loss 1 us after the reference returns, power-down and wake-up, and amp_high forced after the wake-up calibration's final decision |
-| logic_fail.sp | no tail code starts the oscillator (the bench holds the model's tail inputs at 0), then bypass |
-| logic_early_loss.sp | a 1 us reference loss during the first fine count, before the first lock |
-| logic_no_lock.sp | a 1 kOhm leak from vtune to ground that the pump cannot hold up, so that no band locks: the timeout, the recount with the loop closed, and the loop closed again one band over |
+| logic_fail.sp | no tail code starts the oscillator (the bench holds the model's tail inputs at 0), then bypass, and a power-down written while in bypass |
+| logic_no_lock.sp | a 1 kOhm leak from vtune to ground that the pump cannot hold up, so that no band locks: the timeout, the recount with the loop closed, the loop closed again one band over, and the second timeout's calibration failure, run with the model's tail inputs opened 0.5 us after the second close (a stopped oscillator costs a third of the CPU of a loop that cannot lock, and the sequencer sees the same) |
+| logic_start.sp | normal start, bypass and back in lock, a 1 us reference loss in lock, a second loss 42 ns after the relock's close, power-down from lock and wake-up, a loss in the first coarse window of the wake-up calibration, amp_high forced after the restarted calibration's final decision, a loss 10 ns after its first close, and a recalibration from the relock |
 
-The harness forces amp_high only while the state register reads 5 to 8, that is from the amplitude check to lock, so the force always comes after the final band decision. It measures the held tuning voltage on the loop filter's C1 node, because vtune itself carries the pump's charge on C2 for the 1.5 ns before the fast hold acts.
+Some checks judge a feature only where the deck makes it act. The normal start's band is checked against the cclk rates of the bands counted on the way, and must lie within half a band step and one count (0.195 MHz at cclk) of the target. A band that was not counted itself is judged by the line through the two neighbouring bands counted nearest to it. The recount must step toward the target that the cclk rate during the recount shows, with hold low. The losses after a close must find the pump released and lol cleared before the reference stops (the harness writes lol_clear between the losses), and the failure after the second timeout must find vtune released before it. The power-down written in bypass writes mode 11, so bypass must fall on the power-down although bit 0 of the mode stays set.
 
-`make logic-sequence` runs logic/tb_sequence.sv, a short Icarus testbench on an idealised oscillator. It covers the same start, loss and power-down sequence in under a second. It also covers a band that cannot lock, which the recount steps past, and two neighbouring bands that cannot lock, where the second timeout ends in calibration failure. The logic bench stops after the recount, so the second timeout is shown by this testbench only.
+The harness forces amp_high only while the state register reads 5 to 8, that is from the amplitude check to lock, so the force always comes after the final band decision. It measures the held tuning voltage on the loop filter's C1 node, because vtune itself carries the pump's charge on C2 for the 1.5 ns before the fast hold acts. The losses after a close are placed by reference cycle, and the bench checks that each one falls within 3 ns of its intended 10 or 42 ns after the measured close, so a change of the model that moves a close shows up as a failure.
+
+`make logic-sequence` runs logic/tb_sequence.sv, a short Icarus testbench on an idealised oscillator. It covers the same start, loss and power-down sequence in under a second, losses 10 and 36 ns after a first close and 40 to 79 ns after four relock closes, a band that cannot lock, which the recount steps past, and the calibration failure of a locked band and its neighbour that stop locking. It checks every fall of the tail code to 0 against the last fall of gate_en.
