@@ -40,7 +40,7 @@ COUNT_STEP = 1 / (400 * LCLK_PERIOD)
 LOCK_LATCH = 100e-9
 CLOSE_LATCH = 200e-9
 FIRST_CLOSE_OFFSET = 10e-9
-RELOCK_CLOSE_OFFSET = 42e-9
+RELOCK_CLOSE_OFFSET = 36e-9
 FILTER_STATE = "xanalog.zero"
 
 
@@ -386,7 +386,7 @@ def main_cases(trace, params):
     case.check(trace.code("band", 4, back1 + 100e-9) == band and trace.code("tail", 3, back1 + 100e-9) == tail,
                "codes changed across the first loss")
 
-    # second loss 42 ns after the relock's close, with the fast hold armed
+    # second loss 36 ns after the relock's close, with the fast hold armed
     case = cases["loss_after_relock_close"]
     relock_close = trace.first("pfd_rst", False, back1)
     case.check(trace.level("arm", start2 - 10e-9), "arm low when the second loss began")

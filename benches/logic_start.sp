@@ -2,7 +2,7 @@
 
 .param reset_release=100n tail_works=1 tail_stop=1
 .param bypass_on=19.55u bypass_off=19.85u pd_on=25.95u pd_off=26.45u
-.param loss1_cycle=3140 loss2_cycle=3317 loss3_cycle=4507 loss4_cycle=7144 loss_cycles=157 loss_phase=3.6n
+.param loss1_cycle=3140 loss2_cycle=3316 loss3_cycle=4507 loss4_cycle=7144 loss_cycles=157 loss_phase=3.6n
 .param amp_force_on=26.6u amp_force_off=50.5u recal_at=50.55u clear1_at=21.16u clear2_at=26.2u leak_at=1
 
 .include logic_includes.spice
