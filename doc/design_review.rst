@@ -303,8 +303,8 @@ in v0.2 and the run that covers it. Every figure is from the schematic unless it
        and relock, cleared only by reset, power-down or a new calibration. With arm alone the
        filter's state moves 5.0 to 5.7 mV after a stopped reference.
      - Project row refloss_arm (pump check deck); logic bench case loss_after_relock_close, a
-       second loss 42 ns after the relock's close (model: 7.4 mV, lock again 3.52 µs after the
-       return; logic bench at tt_1v80_27C, commit 29d0913).
+       second loss 36 ns after the relock's close (model: 7.6 mV, lock again 3.51 µs after the
+       return; logic bench at tt_1v80_27C, commit b3ecb8f).
    * - V1-13
      - A model agreement against the fitted settling run compares the model with itself.
      - major
@@ -394,7 +394,7 @@ Review of v0.2
 The sequencer, its testbenches, the logic bench's checks and the model's Verilog-A were read again,
 with probe benches around the sequencer and mutated copies of the logic. Rows V2-13 to V2-17 give
 the findings on the logic and the model. Every figure is from the logic bench at tt_1v80_27C on the
-model with the typical fit, at commit 29d0913, unless it says otherwise.
+model with the typical fit, at commit b3ecb8f, unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -413,12 +413,14 @@ model with the typical fit, at commit 29d0913, unless it says otherwise.
      - The stale count starts three cclk cycles after the watchdog's reset release. A loss once the
        loop has closed on its codes relocks from them, before the first lock too, and sets lol. A
        loss 10 ns after the first close is latched after 124 ns and relocks 3.68 µs after the
-       return, and one 42 ns after a relock's close is latched after 89 ns and relocks after
-       3.52 µs. With arm low before the first lock, the filter's state moves 437 mV before the
+       return, and one 36 ns after a relock's close is latched after 95 ns and relocks after
+       3.51 µs. With arm low before the first lock, the filter's state moves 437 mV before the
        latch (doc/notes/logic-unarmed-loss-after-close.md).
-     - Logic bench cases loss_after_first_close and loss_after_relock_close; logic/tb_sequence.sv
-       (losses 10 and 36 ns after a first close, 40 to 79 ns after four relock closes), where the
-       watchdog of v0.2 misses the loss 36 ns after the first close
+     - Logic bench cases loss_after_first_close and loss_after_relock_close. With the watchdog of
+       v0.2 in a copy of this branch, loss_after_relock_close fails (nothing latched, lol not set)
+       and loss_after_first_close passes, since 10 ns after that close the ref/8 toggle is frozen
+       at 1 in the model. logic/tb_sequence.sv (losses 10 and 36 ns after a first close, 40 to
+       79 ns after four relock closes) catches the watchdog of v0.2 at 36 ns after a first close
        (doc/notes/logic-watchdog-blind-after-close.md).
    * - V2-14
      - The reset test checked only for unknown outputs and only before the first clock, so wrong

@@ -53,15 +53,15 @@ Every figure below was made by the CI run of `make test` (`signoff run signoff/f
 | supply Q at the die, vdda / vddd | 1.61 / 1.61 | 1.62 / 1.61 | 1.65 / 1.64 | at most 3 | package_check | schematic |
 | filter state moved by a reference loss, with hold / with arm alone, mV | 5.74 / 5.74 | 5.26 / 5.26 | 5.00 / 5.00 | at most 10 | pump_check | schematic |
 | late threshold, ns | 1.98 | 1.35 | 0.94 | at least 0.45 | pump_check | schematic |
-| logic bench: cases, failures, unknown outputs after reset | | 9, 0, 0 (13, 0, 0 on this branch at commit 29d0913) | | at least 6, 0, 0 | logic | model with the typical fit, Icarus |
-| outputs with a wrong value in reset (project row logic_reset_values) | | 0 (this branch at commit 29d0913) | | at most 0 | logic | Icarus |
+| logic bench: cases, failures, unknown outputs after reset | | 9, 0, 0 (13, 0, 0 on this branch at commit b3ecb8f) | | at least 6, 0, 0 | logic | model with the typical fit, Icarus |
+| outputs with a wrong value in reset (project row logic_reset_values) | | 0 (this branch at commit b3ecb8f) | | at most 0 | logic | Icarus |
 | CPU of the loop bench (presets, tune, ten cycles, settling, model), s | 717 | 784 | 873 | | loop | |
 
 The loop bench finds its presets on the transistor oscillator at its corner (tail trim, band at 0.85 V, vtune for 5.0 GHz), then runs the whole transistor deck open for 17 ns to measure the tank's start-up kick on C2 and the whole IP's frequency, which runs 1 to 1.5 MHz above the oscillator alone at the same vtune. Ten reference cycles of the whole transistor deck then start 15 ps from lock: the deck runs until its own first feedback edge after the divider release and places the reference in the same run. These cycles give the count, the sign of the correction, fb's edge at the detector and the ripple of vdda at the pump. Settling from a reference 350 ps late runs with the oscillator and dividers fitted at the corner (with the transistor divider's measured latency and fb edge) around the detector, pump, filter and bias on transistors, because the whole deck takes about 6 s of CPU a simulated nanosecond even with KLU. Last, the behavioural model runs from the ten cycles' own state, with the tuning curve measured on the transistor oscillator at the lock band and the latency and fb edge of the whole deck, and model_error_pct compares the two cycle by cycle. At ff_1v89_m40C the whole deck powers up from pd, because with the dividers running it finds no operating point there (doc/notes/loop-ff-operating-point.md).
 
-The model bench fits the oscillator (band law, tail pull, tuning curve, amp_ok and amp_high against band and code), the dividers, the pump, the detector and the filter at its corner, and runs the behavioural loop with the sequencer through d_cosim from reset release to lock, then through a 1 µs loss of the reference. Bandwidth and peaking come from the loop equations with the fitted values (fujclk/loop.py). The logic bench closes the sequencer's loops around the model with the typical corner's fitted values (model/params/tt_1v80_27C.spice). On this branch it runs thirteen cases in three decks: a normal start, bypass and back, a 1 µs loss in lock, a second loss 42 ns after the relock's close, power-down from lock, a loss before the first lock, amp_high after the final decision, a loss 10 ns after the first close, a recalibration from lock, a band that cannot lock and the failure at its second timeout, a calibration that cannot succeed and a power-down written in bypass. doc/sequencer.md gives each case's result.
+The model bench fits the oscillator (band law, tail pull, tuning curve, amp_ok and amp_high against band and code), the dividers, the pump, the detector and the filter at its corner, and runs the behavioural loop with the sequencer through d_cosim from reset release to lock, then through a 1 µs loss of the reference. Bandwidth and peaking come from the loop equations with the fitted values (fujclk/loop.py). The logic bench closes the sequencer's loops around the model with the typical corner's fitted values (model/params/tt_1v80_27C.spice). On this branch it runs thirteen cases in three decks: a normal start, bypass and back, a 1 µs loss in lock, a second loss 36 ns after the relock's close, power-down from lock, a loss before the first lock, amp_high after the final decision, a loss 10 ns after the first close, a recalibration from lock, a band that cannot lock and the failure at its second timeout, a calibration that cannot succeed and a power-down written in bypass. doc/sequencer.md gives each case's result.
 
-The model's late flag now lets set win over clear, as the transistor pump does (review of v0.2, V2-16). The model bench was run again at tt_1v80_27C on this branch at commit 6e4d503 and gave lock 19.30 µs after reset release and relock 1.20 µs after a 1 µs loss, the same as the CI run,, and its fit rewrote model/params/tt_1v80_27C.spice with slightly different values on the present blocks, which the logic bench now uses. The slow and fast corners were not run again.
+The model's late flag now lets set win over clear, as the transistor pump does (review of v0.2, V2-16). The model bench was run again at tt_1v80_27C on this branch at commit 6e4d503 and gave lock 19.30 µs after reset release and relock 1.20 µs after a 1 µs loss, the same as the CI run,, and its fit rewrote model/params/tt_1v80_27C.spice with slightly different values on the present blocks, which the logic bench now uses. The slow and fast corners were not run again. The logic bench, with two planted faults of the logic now (search_direction and recount_direction, each caught by logic_bench), took 186 s of CPU at tt_1v80_27C on this branch at commit b3ecb8f and its faults 98 and 101 s, against 268 s for the bench and 227 s for its one fault at commit dc48f52, measured the same way on a loaded machine (doc/notes/logic-bench-cpu.md).
 
 The noise bench is an estimate. It combines .noise at the oscillator's bias points over the cycle with the impulse sensitivity function from charge kicks, and the pump, filter resistor, detector and divider noise through the loop's transfer functions with the values measured at the corner. It is not a noise simulation of the loop. The pump sets most of the jitter. The same bench compares the free-running oscillator with the tail as designed and with the tail coil shorted at the same code, and there the filter loses: the tail coil resonates at twice the carrier, but shorting it puts the bypass on the common source and the tank then swings 15 to 24 % more, which wins while the tank coil's loss sets most of the noise (doc/notes/osc-tail-filter.md). The row tail_filter is open after four recorded attempts.
 

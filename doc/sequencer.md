@@ -132,14 +132,14 @@ The reset values give PLL mode with the 200 uA pump code, so a release of rst_n 
 
 ## Results
 
-These figures come from the logic bench at tt_1v80_27C on this branch at commit 29d0913 (`signoff sim signoff/fujclk.toml logic --corner tt_1v80_27C`), which runs the sequencer in Icarus around the behavioural model with the typical corner's fitted values of the schematic blocks. They are model figures, not transistor figures.
+These figures come from the logic bench at tt_1v80_27C on this branch at commit b3ecb8f (`signoff sim signoff/fujclk.toml logic --corner tt_1v80_27C`), which runs the sequencer in Icarus around the behavioural model with the typical corner's fitted values of the schematic blocks. They are model figures, not transistor figures.
 
 | case | result |
 |---|---|
 | normal start | lock 19.29 us after reset release, band 5, tail code 5, vtune 0.781 V; band 5 reached by a step on from bands 7 and 6, 0.29 MHz at cclk above the target for a 0.615 MHz band step; div_rst held until the loop close and released with pfd_rst |
 | bypass and back | bypass follows each write within four lclk cycles, lock and gate_en stay high |
 | 1 us reference loss in lock | hold raised 87 ns after the loss and before lock drops, filter state moved 5.6 mV, cclk kept running, divider realigned before the pump is released |
-| second 1 us loss, 42 ns after the relock's close | arm still high, hold latched 89 ns after the loss, lol set again after a lol_clear, filter state moved 7.4 mV, lock back 3.52 us after the return on the same codes |
+| second 1 us loss, 36 ns after the relock's close | arm still high, hold latched 95 ns after the loss, lol set again after a lol_clear, filter state moved 7.6 mV, lock back 3.51 us after the return on the same codes |
 | power-down from lock | pd four lclk cycles after gate_en falls, the calibration starts on wake-up and gate_en stays low until its lock |
 | reference loss before the first lock | a loss in the first coarse window of the wake-up calibration restarts it on the return, lol stays low, and the loop closes on band 5 as in the normal start |
 | amp_high after the final decision | tail steps back from 6 to 5, same band, loop closed at the same time after the restart as in the normal start, so no recount |
@@ -178,10 +178,10 @@ The logic bench (`signoff sim signoff/fujclk.toml logic`) closes the sequencer's
 |---|---|
 | logic_fail.sp | no tail code starts the oscillator (the bench holds the model's tail inputs at 0), then bypass, and a power-down written while in bypass |
 | logic_no_lock.sp | a 1 kOhm leak from vtune to ground that the pump cannot hold up, so that no band locks: the timeout, the recount with the loop closed, the loop closed again one band over, and the second timeout's calibration failure, run with the model's tail inputs opened 0.5 us after the second close (a stopped oscillator costs a third of the CPU of a loop that cannot lock, and the sequencer sees the same) |
-| logic_start.sp | normal start, bypass and back in lock, a 1 us reference loss in lock, a second loss 42 ns after the relock's close, power-down from lock and wake-up, a loss in the first coarse window of the wake-up calibration, amp_high forced after the restarted calibration's final decision, a loss 10 ns after its first close, and a recalibration from the relock |
+| logic_start.sp | normal start, bypass and back in lock, a 1 us reference loss in lock, a second loss 36 ns after the relock's close, power-down from lock and wake-up, a loss in the first coarse window of the wake-up calibration, amp_high forced after the restarted calibration's final decision, a loss 10 ns after its first close, and a recalibration from the relock |
 
 Some checks judge a feature only where the deck makes it act. The normal start's band is checked against the cclk rates of the bands counted on the way, and must lie within half a band step and one count (0.195 MHz at cclk) of the target. A band that was not counted itself is judged by the line through the two neighbouring bands counted nearest to it. The recount must step toward the target that the cclk rate during the recount shows, with hold low. The losses after a close must find the pump released and lol cleared before the reference stops (the harness writes lol_clear between the losses), and the failure after the second timeout must find vtune released before it. The power-down written in bypass writes mode 11, so bypass must fall on the power-down although bit 0 of the mode stays set.
 
-The harness forces amp_high only while the state register reads 5 to 8, that is from the amplitude check to lock, so the force always comes after the final band decision. It measures the held tuning voltage on the loop filter's C1 node, because vtune itself carries the pump's charge on C2 for the 1.5 ns before the fast hold acts. The losses after a close are placed by reference cycle, and the bench checks that each one falls within 3 ns of its intended 10 or 42 ns after the measured close, so a change of the model that moves a close shows up as a failure.
+The harness forces amp_high only while the state register reads 5 to 8, that is from the amplitude check to lock, so the force always comes after the final band decision. It measures the held tuning voltage on the loop filter's C1 node, because vtune itself carries the pump's charge on C2 for the 1.5 ns before the fast hold acts. The losses after a close are placed by reference cycle, and the bench checks that each one falls within 3 ns of its intended 10 or 36 ns after the measured close, so a change of the model that moves a close shows up as a failure.
 
 `make logic-sequence` runs logic/tb_sequence.sv, a short Icarus testbench on an idealised oscillator. It covers the same start, loss and power-down sequence in under a second, losses 10 and 36 ns after a first close and 40 to 79 ns after four relock closes, a band that cannot lock, which the recount steps past, and the calibration failure of a locked band and its neighbour that stop locking. It checks every fall of the tail code to 0 against the last fall of gate_en.

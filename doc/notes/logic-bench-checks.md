@@ -12,3 +12,9 @@ Fix: each check now sits where only its feature can meet it (doc/sequencer.md, B
 | bypass taken from mode bit 0 alone | power_down_from_bypass fails (bypass high in power-down) |
 | bypass taken from mode bit 0 and not pd | power_down_from_bypass fails (bypass high in power-down) |
 | div_rst not set at the amplitude check | normal_start fails (div_rst not held through the loop close, not released with pfd_rst) |
+| no preset in the calibration failure's settings | failure_after_close fails (preset low after calibration failure) |
+| recount steps away from the target (tests/faults/recount_direction.patch) | band_cannot_lock fails (band stepped by 1, -1 is toward the target) |
+| coarse search decisions reversed (tests/faults/search_direction.patch) | band_cannot_lock fails (band 12 chosen, 5.04 MHz below the target at cclk) |
+| the watchdog of v0.2 | loss_after_relock_close fails (hold latched only 4.8 us after the loss, lol not set); loss_after_first_close passes, the toggle being frozen at 1 there |
+
+The runs of the last three rows used commit b3ecb8f, the others commit 29d0913, whose logic and checks are the same.
