@@ -265,7 +265,8 @@ def loss_after_close(case, trace, close, start, back, offset, label):
 
 
 def gate_off(case, trace, written, label):
-    """The lane gates close within four lclk cycles of a write, and the oscillator stops four later."""
+    """The lane gates close within four lclk cycles of a write, and the tail code reaches 0 no sooner
+    than four lclk cycles after them."""
     closed = trace.first("gate_en", False, written - 50e-9)
     case.check(closed is not None and closed - written < 4 * LCLK_PERIOD,
                f"{label}: gate_en cleared at {us(closed)}, written at {us(written)}")
@@ -322,7 +323,7 @@ def band_choice(case, trace, start, close, label):
 
 
 def main_cases(trace, params):
-    """The main deck: every case that needs the oscillator, in the order they run."""
+    """The start deck's cases, in the order they run."""
     reset = params["reset_release"]
     cases = {name: Case(name) for name in DECKS["logic_start"]}
     figures = {}
@@ -463,7 +464,7 @@ def main_cases(trace, params):
     if relock3 is not None:
         check_lock(case, trace, relock3, back4, "relock")
 
-    # recalibration from lock, with the leak switched in
+    # recalibration from lock
     case = cases["recalibration"]
     recal = params["recal_at"]
     case.check(trace.level("lock", recal - 10e-9) and trace.level("gate_en", recal - 10e-9),
