@@ -4,7 +4,7 @@ Failing case: several checks of the logic bench and the reset test were met what
 
 Cause: each check was written against the sequence as it happened to run, not against a run in which the feature is missing.
 
-Fix: each check now sits where only its feature can meet it (doc/sequencer.md, Building and checking), and the band chosen at a close is checked against the cclk rates of the bands counted on the way. Each check was tried against a mutated copy of the logic, run through the logic bench at tt_1v80_27C (`signoff sim` in a scratch copy of this branch, outside the repository). None of the mutations is committed, apart from the two planted faults.
+Fix: each check now sits where only its feature can meet it (doc/sequencer.md, Building and checking), and the band chosen at a close is checked against the cclk rates of the bands counted on the way. Each check was tried against a mutated copy of the logic, run through the logic bench at tt_1v80_27C (`signoff sim` in a scratch copy of this branch, outside the repository), or through the reset test for the reset values. None of the mutations is committed, apart from the two planted faults.
 
 | mutation | result |
 |---|---|

@@ -6,4 +6,4 @@ Cause: the seen flag was added to stop a false trip as the watchdog was enabled 
 
 Fix: the stale count starts three cclk cycles after the watchdog's reset release, when the synchroniser and its compare flip-flop hold sampled values. The toggle changes every two cclk cycles and the limit is four, so the false trip does not return. A loss once the loop has closed on its codes now realigns the divider and relocks from them, before the first lock as well, and sets lol. The sequence testbench stops the reference 10 and 36 ns after a first close and 40 to 79 ns after four relock closes, one lclk cycle apart so that the toggle freezes at each of its phases.
 
-In the logic bench the toggle's phase at a loss is set by the model's timing. With the watchdog of v0.2, a loss 42 or 48 ns after the relock's close was still caught and one 36 ns after it was missed, so the bench's case loss_after_relock_close uses 36 ns. Its loss 10 ns after the first close falls where the toggle is frozen at 1 and was caught by the old watchdog too.
+In the logic bench the toggle's phase at a loss is set by the model's timing. With the watchdog of v0.2, a loss 42 ns after the relock's close was still caught in the bench, as was one 48 ns after it in the start deck run alone, while one 36 ns after it was missed. The bench's case loss_after_relock_close therefore uses 36 ns. Its loss 10 ns after the first close falls where the toggle is frozen at 1 and was caught by the old watchdog too.
