@@ -72,15 +72,38 @@ def read_raw(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
-def device_densities(table):
-    """Noise density of each device (V/rtHz) from an ngspice noise plot, its parts left out."""
-    names = [name for name in table if name.startswith("onoise_") and name != "onoise_spectrum"]
-    known = set(names)
-    totals = [name for name in names
-              if not any(name[:index] in known for index, letter in enumerate(name) if letter == "_" and index > 6)]
-    if not totals:
+def device_densities(table, tolerance=0.01):
+    """Noise density of each device (V/rtHz) from an ngspice noise plot, its parts left out.
+
+    ngspice 45 names a MOSFET's contribution onoise.m.<instance> with parts such as .id and .1overf,
+    and a resistor's onoise_r.<instance> with parts _thermal and _1overf. The devices' squares must
+    add up to onoise_spectrum squared within tolerance at every frequency, or a device was missed.
+    """
+    if "onoise_spectrum" not in table:
+        raise NoiseError("the noise plot holds no onoise_spectrum")
+    names = {name[len("onoise") + 1:]: name for name in table
+             if name[:len("onoise") + 1] in ("onoise.", "onoise_") and name != "onoise_spectrum"}
+
+    # a part is a device's name with one more word after a dot or an underscore
+    def is_part(key):
+        cut = max(key.rfind("."), key.rfind("_"))
+        return cut > 0 and key[:cut] in names
+
+    devices = {key: np.abs(np.asarray(table[name])) for key, name in names.items() if not is_part(key)}
+    if not devices:
         raise NoiseError("the noise plot holds no device contributions")
-    return {name[len("onoise_"):]: np.abs(np.asarray(table[name])) for name in totals}
+    total = np.abs(np.asarray(table["onoise_spectrum"])) ** 2
+    found = sum(density ** 2 for density in devices.values())
+    if np.any(total <= 0):
+        raise NoiseError("the noise plot's onoise_spectrum is zero")
+    error = np.abs(found / total - 1)
+    if np.any(error > tolerance):
+        worst = int(np.argmax(error))
+        frequency = float(np.real(table["frequency"][worst])) if "frequency" in table else float("nan")
+        raise NoiseError(f"the {len(devices)} devices of the noise plot hold {100 * found[worst] / total[worst]:.2f} % "
+                         f"of onoise_spectrum squared at {frequency:.4g} Hz, not 100 % within "
+                         f"{100 * tolerance:g} %: a device or a name form was missed")
+    return devices
 
 
 # impulse sensitivity from charge kicks
@@ -356,3 +379,99 @@ def choice(values):
     if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
         raise NoiseError("a hold needs one finite value at each point")
     return "{" + "+".join(f"{value:.6g}*(point=={index})" for index, value in enumerate(values)) + "}"
+
+
+# bias nodes
+def cycle_means(time, wave, edges):
+    """Mean of a wave over each cycle between consecutive edges."""
+    running = np.concatenate([[0.0], np.cumsum(np.diff(time) * (wave[1:] + wave[:-1]) / 2)])
+    return np.diff(np.interp(edges, time, running)) / np.diff(edges)
+
+
+def bias_sensitivity(time, pushed, quiet, waves, start):
+    """DC frequency sensitivity (Hz/V) of each bias node from pushes on a copy of the oscillator.
+
+    pushed and quiet are the rising zeros of the pushed copy and of a quiet copy solved on the same
+    time steps, and waves maps each node to its pair of voltages (pushed copy, quiet copy) on the
+    time grid. Each copy's node voltage is averaged over its own cycles, which drops the swing at
+    the carrier however far the copies drift apart. Over each cycle from start on, the phase the
+    pushed copy gains is 2 pi times the period times the sum over the nodes of sensitivity times
+    the change of the node's mean, so the pushes may overlap in time. Returns the sensitivities and
+    the fit's rms residual (rad).
+    """
+    time = np.asarray(time, dtype=float)
+    pushed = np.asarray(pushed, dtype=float)
+    quiet = np.asarray(quiet, dtype=float)
+    count = min(pushed.size, quiet.size)
+    if count < 10 or not waves:
+        raise NoiseError("too few edges or no pushed nodes")
+    pushed, quiet = pushed[:count], quiet[:count]
+    period = float(np.median(np.diff(quiet)))
+    offset = pushed - quiet
+    if np.any(np.abs(offset) > period / 2):
+        raise NoiseError("the pushed and quiet oscillators lost step: pushes too large")
+    first = int(np.searchsorted(quiet, start))
+    if count - 1 - first < 2 * len(waves):
+        raise NoiseError(f"{count - 1 - first} cycles cannot fit {len(waves)} sensitivities")
+    gained = -2 * np.pi * np.diff(offset[first:]) / period
+
+    # change of each node's mean over each cycle, each copy over its own cycle
+    columns = []
+    for node, pair in waves.items():
+        if len(pair) != 2:
+            raise NoiseError(f"{node}: needs the pushed and the quiet copy's voltage")
+        pair = [np.asarray(wave, dtype=float) for wave in pair]
+        if any(wave.shape != time.shape or not np.all(np.isfinite(wave)) for wave in pair):
+            raise NoiseError(f"{node}: the voltage does not match the time grid")
+        change = cycle_means(time, pair[0], pushed[first:]) - cycle_means(time, pair[1], quiet[first:])
+        columns.append(2 * np.pi * np.diff(quiet[first:]) * change)
+    matrix = np.stack(columns, axis=1)
+    if np.linalg.matrix_rank(matrix) < len(waves):
+        raise NoiseError("two pushed nodes moved together: their sensitivities cannot be told apart")
+    solution = np.linalg.lstsq(matrix, gained, rcond=None)[0]
+    residual = float(np.sqrt(np.mean((matrix @ solution - gained) ** 2)))
+    return dict(zip(waves, solution)), residual
+
+
+def baseband_phase_psd(amplitudes, offsets):
+    """One-sided phase PSD (rad^2/Hz) from a frequency noise (Hz/rtHz) at bias points of the cycle.
+
+    amplitudes has shape (points, offsets). One source moves the frequency the same way at every
+    point of the cycle, so its amplitudes add before they are squared.
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if amplitudes.ndim != 2 or amplitudes.shape[1] != offsets.size:
+        raise NoiseError("the frequency noise does not match the offsets")
+    if np.any(amplitudes < 0) or not np.all(np.isfinite(amplitudes)) or np.any(offsets <= 0):
+        raise NoiseError("frequency noise must be finite and not negative, offsets positive")
+    return np.mean(amplitudes, axis=0) ** 2 / offsets ** 2
+
+
+def figure_of_merit(phase_density, carrier, offset, power):
+    """Oscillator FoM (dB) from the one-sided phase PSD at an offset and the power (W)."""
+    if carrier <= 0 or offset <= 0 or power <= 0:
+        raise NoiseError("carrier, offset and power must be positive")
+    return -dbc(phase_density) + 20 * math.log10(carrier / offset) - 10 * math.log10(power / 1e-3)
+
+
+def tone_deviation(edges, tone):
+    """Peak frequency deviation (Hz) at a tone frequency from the rising zeros of an oscillator.
+
+    The period between zeros is fitted by a mean, a drift and a sine and cosine at the tone over
+    whole periods of the tone.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if tone <= 0 or edges.size < 10:
+        raise NoiseError("too few edges or no tone")
+    span = edges[-1] - edges[0]
+    whole = math.floor(span * tone)
+    if whole < 1:
+        raise NoiseError("the edges do not span one period of the tone")
+    edges = edges[edges <= edges[0] + whole / tone]
+    middle = (edges[1:] + edges[:-1]) / 2
+    frequency = 1 / np.diff(edges)
+    phase = 2 * np.pi * tone * middle
+    basis = np.stack([np.ones_like(middle), middle - middle.mean(), np.cos(phase), np.sin(phase)], axis=1)
+    solution = np.linalg.lstsq(basis, frequency, rcond=None)[0]
+    return float(math.hypot(solution[2], solution[3]))

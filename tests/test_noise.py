@@ -271,10 +271,46 @@ def test_thermal_noise():
 # ngspice raw files
 def test_read_ascii_noise_plot():
     table = noise.read_raw(CASES / "noise_plot.raw")
-    assert table["frequency"] == pytest.approx([1e4, 1e6])
+    assert table["frequency"] == pytest.approx([1e4, 1e5, 1e6, 1e7, 1e8])
     densities = noise.device_densities(table)
-    assert set(densities) == {"m.x1.m1", "r.x1.r2"}
-    assert densities["m.x1.m1"] == pytest.approx([6.5e-8, 6.7e-9])
+    assert set(densities) == {"m.xm1.msky130_fd_pr__nfet_01v8", "r.xr1.rbody", "r.xr1.rhead"}
+    mosfet = densities["m.xm1.msky130_fd_pr__nfet_01v8"]
+    assert mosfet == pytest.approx(np.abs(table["onoise.m.xm1.msky130_fd_pr__nfet_01v8"]))
+
+    # flicker falls by 10 a decade in power, so the MOSFET's share falls with frequency
+    assert mosfet[0] > 3 * mosfet[2]
+    total = sum(density ** 2 for density in densities.values())
+    assert total == pytest.approx(np.abs(table["onoise_spectrum"]) ** 2, rel=1e-3)
+
+
+def test_devices_that_miss_the_spectrum_fail():
+    table = noise.read_raw(CASES / "noise_plot.raw")
+
+    # drop the MOSFET and its parts, as a reader of one name form would
+    resistors = {name: values for name, values in table.items() if not name.startswith("onoise.m.")}
+    with pytest.raises(noise.NoiseError, match="onoise_spectrum squared"):
+        noise.device_densities(resistors)
+
+    # double one device
+    doubled = dict(table)
+    doubled["onoise_r.xr1.rbody"] = doubled["onoise_r.xr1.rbody"] * 1e3
+    with pytest.raises(noise.NoiseError, match="onoise_spectrum squared"):
+        noise.device_densities(doubled)
+    with pytest.raises(noise.NoiseError):
+        noise.device_densities({name: values for name, values in table.items() if name != "onoise_spectrum"})
+
+
+def test_both_name_forms_count():
+    frequency = np.array([1e6])
+    table = {"frequency": frequency, "onoise.m.x1.m1": np.array([3.0]), "onoise.m.x1.m1.id": np.array([2.0]),
+             "onoise.m.x1.m1.1overf": np.array([2.2]), "onoise_r.x1.r2": np.array([4.0]),
+             "onoise_r.x1.r2_thermal": np.array([4.0]), "onoise_spectrum": np.array([5.0])}
+    assert noise.device_densities(table) == {"m.x1.m1": pytest.approx([3.0]), "r.x1.r2": pytest.approx([4.0])}
+    table["onoise_spectrum"] = np.array([5.02])
+    assert noise.device_densities(table)
+    table["onoise_spectrum"] = np.array([5.05])
+    with pytest.raises(noise.NoiseError):
+        noise.device_densities(table)
 
 
 def test_read_binary_transient(tmp_path):
@@ -293,8 +329,10 @@ def test_read_binary_transient(tmp_path):
 def test_read_raw_rejects_missing_and_garbled(tmp_path):
     with pytest.raises(noise.NoiseError):
         noise.read_raw(tmp_path / "absent.raw")
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text((CASES / "noise_plot.raw").read_text().replace("e-08", "e-0x", 1))
     with pytest.raises(noise.NoiseError):
-        noise.read_raw(CASES / "noise_garbled.raw")
+        noise.read_raw(garbled)
     text = tmp_path / "plain.txt"
     text.write_text("1 2 3\n")
     with pytest.raises(noise.NoiseError):
@@ -316,3 +354,100 @@ def test_plot_table_read_and_rejected(tmp_path):
         plot_noise.read(bad)
     with pytest.raises(ValueError):
         plot_noise.read(tmp_path / "absent.csv")
+
+
+# bias node sensitivities from overlapping pushes
+def pushed_run(sensitivities, period=200e-12, cycles=60, steps=40):
+    """Quiet and pushed rising zeros, and each node's voltage in both copies, for known sensitivities."""
+    time = np.arange(cycles * steps + 1) * period / steps
+    changes = {
+        "gate": np.clip((time - 2e-9) / 2e-9, 0, 1) * 0.02,
+        "rail": np.where(time > 4e-9, 0.01 * np.exp(-(time - 4e-9) / 0.3e-9), 0.0),
+        "tap": np.where(time > 6e-9, 0.015, 0.0),
+    }
+    deviation = sum(sensitivities[node] * changes[node] for node in changes)
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(np.diff(time) * (deviation[1:] + deviation[:-1]) / 2)])
+    quiet = np.arange(cycles) * period
+    pushed = quiet - np.interp(quiet, time, phase) / (2 * np.pi) * period
+
+    # each node also carries the carrier at its own copy's phase
+    swing = 0.3 * np.sin(2 * np.pi * time / period)
+    shifted = 0.3 * np.sin(2 * np.pi * time / period + phase)
+    waves = {node: (0.7 + shifted + change, 0.7 + swing) for node, change in changes.items()}
+    return time, pushed, quiet, waves
+
+
+def test_bias_sensitivity_separates_overlapping_pushes():
+    known = {"gate": 30e6, "rail": -80e6, "tap": 5e6}
+    time, pushed, quiet, waves = pushed_run(known)
+    found, residual = noise.bias_sensitivity(time, pushed, quiet, waves, 1.5e-9)
+    for node, value in known.items():
+        assert found[node] == pytest.approx(value, rel=0.02)
+    assert residual < 1e-4
+
+    # earlier edges are a rise in frequency, so a change of sign must show
+    flipped = {node: -value for node, value in known.items()}
+    time, pushed, quiet, waves = pushed_run(flipped)
+    found, _ = noise.bias_sensitivity(time, pushed, quiet, waves, 1.5e-9)
+    assert found["rail"] == pytest.approx(80e6, rel=0.02)
+
+
+def test_bias_sensitivity_rejects_bad_runs():
+    time, pushed, quiet, waves = pushed_run({"gate": 30e6, "rail": -80e6, "tap": 5e6})
+    with pytest.raises(noise.NoiseError):
+        noise.bias_sensitivity(time, pushed, quiet, waves, 11.5e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.bias_sensitivity(time, pushed, quiet, {**waves, "copy": waves["tap"]}, 1.5e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.bias_sensitivity(time, pushed, quiet, {"gate": (waves["gate"][0][:-5], waves["gate"][1])}, 1.5e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.bias_sensitivity(time, pushed - 120e-12, quiet, waves, 1.5e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.bias_sensitivity(time, pushed, quiet, {}, 1.5e-9)
+
+
+def test_baseband_frequency_noise_to_phase():
+    offsets = np.array([1e4, 1e6])
+
+    # 1 Hz/rtHz of frequency noise is 1/f^2 rad^2/Hz, so L(1 MHz) is -123 dBc/Hz
+    density = noise.baseband_phase_psd(np.ones((12, 2)), offsets)
+    assert density == pytest.approx(1 / offsets ** 2)
+    assert noise.dbc(density[1]) == pytest.approx(-120 - 3.0103, abs=1e-3)
+
+    # one source's amplitudes add over the cycle before they are squared
+    amplitudes = np.zeros((4, 2))
+    amplitudes[0] = 4.0
+    assert noise.baseband_phase_psd(amplitudes, offsets) == pytest.approx(1 / offsets ** 2)
+    with pytest.raises(noise.NoiseError):
+        noise.baseband_phase_psd(np.ones((12, 3)), offsets)
+    with pytest.raises(noise.NoiseError):
+        noise.baseband_phase_psd(-np.ones((12, 2)), offsets)
+
+
+def test_figure_of_merit():
+    # -117.59 dBc/Hz at 1 MHz from 5.0 GHz at 9 mW
+    density = 2 * 10 ** (-117.59 / 10)
+    assert noise.figure_of_merit(density, 5e9, 1e6, 9e-3) == pytest.approx(117.59 + 73.979 - 9.542, abs=1e-3)
+    assert noise.figure_of_merit(density, 5e9, 1e6, 4.5e-3) > noise.figure_of_merit(density, 5e9, 1e6, 9e-3)
+    with pytest.raises(noise.NoiseError):
+        noise.figure_of_merit(density, 5e9, 1e6, 0.0)
+
+
+def test_tone_deviation_of_a_known_modulation():
+    carrier, tone, peak = 5e9, 1e6, 3e5
+    time = np.linspace(0, 1.2e-6, 1_200_001)
+    phase = carrier * time + peak / (2 * np.pi * tone) * (1 - np.cos(2 * np.pi * tone * time + 0.4))
+    edges = np.interp(np.arange(1, int(phase[-1])), phase, time)
+    assert noise.tone_deviation(edges, tone) == pytest.approx(peak, rel=0.01)
+    plain = np.arange(1, 5999) / carrier
+    assert noise.tone_deviation(plain, tone) < 1e-3 * peak
+    with pytest.raises(noise.NoiseError):
+        noise.tone_deviation(edges[:3000], tone)
+
+
+def test_plot_merges_the_oscillator_groups():
+    columns = {"osc_pair_dbc": [-100.0, -120.0], "osc_tank_coil_dbc": [-100.0, -130.0], "pump_dbc": [-90.0, -90.0]}
+    merged = plot_noise.merged(columns, "osc_", "oscillator")
+    assert list(merged) == ["oscillator", "pump_dbc"]
+    assert merged["oscillator"] == pytest.approx([-96.990, -119.586], abs=1e-3)
+    assert plot_noise.merged({"pump_dbc": [-90.0]}, "osc_", "oscillator") == {"pump_dbc": [-90.0]}
