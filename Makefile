@@ -119,7 +119,8 @@ model: setup model-osdi
 
 noise: setup
 	-signoff sim $(CONFIG) noise --corner $(CORNER)
-	$(PYTHON) tools/plot_noise.py $(SIM).noise/spec/noise/$(CORNER)/phase_noise.csv --out doc/phase_noise.png \
+	$(PYTHON) tools/plot_noise.py $(SIM).noise/spec/noise/$(CORNER)/phase_noise.csv \
+		--oscillator $(SIM).noise/spec/noise/$(CORNER)/oscillator_noise.csv --out doc/phase_noise.png \
 		--title "noise bench, $(CORNER), schematic, estimate"
 
 # crossings: each block's shortest bench once at the four crossing corners, outside CI

@@ -40,6 +40,18 @@ OSCILLATOR_PORTS = ["xvco", "tank_p", "tank_n", "tail_top", "tail_bot", "vtune",
                     "tail0", "tail1", "tail2", "pd", "vbank", "ipk_ref", "ckp", "ckn", "amp_ok", "amp_high",
                     "vdda", "vssa", "vddd", "vssd", "vco"]
 OSCILLATOR = [ROOT / "blocks" / "vco.spice", ROOT / "benches" / "package.spice", ROOT / "benches" / "noise_vco.sp"]
+WRAPPER = [["xosc", "tank_p", "tank_n", "noise_vco"]]
+TANK = {"tank_p", "tank_n"}
+TAIL_NODE = "tail_top"
+BANK_RAIL = "vbank"
+RAILS = {"vdda", "vddd"}
+OWN = ("xvco.", "xtank.", "xtail.")
+PUSH_VOLTS = 30e-3
+PUSH_CYCLES = 45
+FIRST_PUSH = 1.5e-9
+PUSH_EDGE = 30e-12
+GROUPS = [("xtank.", "tank coil"), ("xtail.", "tail"), ("xvco.xdac.", "tail"), ("xvco.xbank.", "bank"),
+          ("xvco.xbufp.", "buffers"), ("xvco.xbufn.", "buffers"), ("xvco.xpeak.", "peak detector")]
 PATH = [ROOT / "benches" / "package.spice", ROOT / "benches" / "noise_path.sp"]
 
 
@@ -50,10 +62,14 @@ class Oscillator:
         self.bench = bench
         self.cells = netlist.subcircuits(bench.netlist.read_text())
         self.cells |= netlist.subcircuits((ROOT / "blocks" / "vco.spice").read_text())
+        for path in OSCILLATOR[1:]:
+            self.cells |= netlist.subcircuits(path.read_text())
         devices = netlist.mosfets(self.cells, [OSCILLATOR_PORTS])
         if not devices:
             raise BenchError("no transistors found in the oscillator")
         self.held = sorted({node for device in devices for node in device[1:]} - FIXED_NODES)
+        self.elements, self.sensed = bias_nodes(self.cells)
+        say(f"{len(self.sensed)} sensed bias nodes: {', '.join(self.sensed)}, and the tail node {TAIL_NODE}")
 
     def frequency(self, label, band, tail, vtune, stop=SEARCH_STOP):
         """Frequency (GHz) and swing a side (V) at fixed codes, over the second half of the run."""
@@ -77,6 +93,77 @@ class Oscillator:
         if not 0 < capacitance < 10e-12:
             raise BenchError(f"the tuning pin reads {capacitance:.3g} F")
         return capacitance
+
+
+def relative(node):
+    return node.removeprefix("xosc.")
+
+
+def bias_nodes(cells):
+    """The oscillator's elements, and its bias nodes whose frequency sensitivity is measured.
+
+    A bias node is sensed if it is the gate or channel of a MOS capacitor, or the gate of a
+    MOSFET that a capacitor ties to the tank, or the bank rail. The tail node has its own push.
+    Every noisy element of the oscillator must reach the tank or a sensed node.
+    """
+    found = [(relative(name), kind, [relative(node) for node in nodes], noisy)
+             for name, kind, nodes, noisy in netlist.elements(cells, WRAPPER)]
+    fixed = {"0"} | {node for name, kind, nodes, _ in found
+                     if kind == "source" and name.rpartition(".")[2].startswith("v") for node in nodes}
+    rails = {node for _, _, nodes, _ in found for node in nodes if node.rpartition(".")[2] in RAILS}
+    coupled = {node for _, kind, nodes, _ in found if kind == "capacitor" and TANK & set(nodes) for node in nodes}
+    sensed = {BANK_RAIL}
+    for _, kind, nodes, _ in found:
+        if kind != "mosfet":
+            continue
+        drain, gate, source, _ = nodes
+        if drain == source:
+            sensed |= {gate, drain}
+        elif gate in coupled:
+            sensed.add(gate)
+    sensed = sorted(sensed - fixed - rails - TANK - {TAIL_NODE})
+    missed = netlist.uncounted(found, TANK, sensed + [TAIL_NODE], fixed, rails, OWN)
+    if missed:
+        raise BenchError(f"{len(missed)} noisy elements reach neither the tank nor a sensed bias node: "
+                         + ", ".join(missed[:8]))
+    return found, sensed
+
+
+def group_of(name, kind, nodes):
+    """Source group of one element of the oscillator."""
+    for prefix, group in GROUPS:
+        if name.startswith(prefix):
+            return group
+    if name.startswith("xvco.xcore."):
+        if kind == "mosfet":
+            return "varactors" if nodes[0] == nodes[2] else "pair"
+        return "varactor bias"
+    if name.startswith("xvco."):
+        return name.split(".")[1].removeprefix("x")
+    return "supply and bias"
+
+
+def push_gap(oscillator, period):
+    return PUSH_CYCLES * period / (len(oscillator.sensed) + 2)
+
+
+def sense_impedance(oscillator, point, period):
+    """Impedance (Ohm) of each sensed node at the time scale of its push."""
+    lines = []
+    for index, node in enumerate(oscillator.sensed):
+        lines.append(f"isense{index} 0 xosc.{node} dc 0 ac 0")
+        lines.append(f"esense{index} sense_node{index} 0 xosc.{node} 0 1")
+    frequency = 1 / (2 * np.pi * push_gap(oscillator, period))
+    log = oscillator.bench.run_deck("noise_sense.sp", params={**point, "nodes": len(oscillator.sensed),
+                                                              "frequency": frequency},
+                                    includes=OSCILLATOR, lines=lines)
+    impedance = {}
+    for index, node in enumerate(oscillator.sensed):
+        values = (printed(log, f"impedance_{index}"), printed(log, f"slow_impedance_{index}"))
+        if not min(values) > 0:
+            raise BenchError(f"the sensed node {node} reads an impedance of {min(values):.3g} Ohm")
+        impedance[node] = values
+    return impedance
 
 
 def search(oscillator):
@@ -115,16 +202,33 @@ def search(oscillator):
     return {"band": band, "tail": tail, "vtune": vtune, "kvco": kvco}
 
 
-def free_running(oscillator, label, band, tail, vtune, short, period):
-    """Free-running phase PSD at OFFSETS, with the period and swing, at one oscillator point."""
+def free_running(oscillator, label, band, tail, vtune, short, period, impedance):
+    """Free-running phase PSD at OFFSETS by source group, with the period, swing and power, at one point."""
     bench = oscillator.bench
     point = {"band": band, "tail": tail, "vtune": round(vtune, 4), "short": int(short)}
 
     # kick the tank and push the tail, against a quiet copy
-    saved = ["v(kicked_p)", "v(kicked_n)", "v(quiet_p)", "v(quiet_n)"]
+    saved = ["v(kicked_p)", "v(kicked_n)", "v(quiet_p)", "v(quiet_n)", "v(pushed_p)", "v(pushed_n)",
+             "i(v.xquiet.vsupply_a)"]
     saved += [f"v(xquiet.{node})" for node in oscillator.held]
+    saved += [f"v(xpushed.{node})" for node in oscillator.sensed]
+
+    # push each sensed bias node of the pushed copy in turn, one gap apart
+    # A slow node gets a pulse one gap long and keeps most of its change after it, because steps on
+    # slow nodes would all be ramps that the fit cannot tell apart. A fast node gets a step. The
+    # edges are smooth functions of time, because the breakpoints of pulse sources spoiled the kicks.
+    gap = push_gap(oscillator, period)
+    first_push = FIRST_PUSH
+    pushes = []
+    for index, node in enumerate(oscillator.sensed):
+        fast, slow = impedance[node]
+        current = PUSH_VOLTS / fast
+        start = first_push + index * gap
+        end = start + gap if slow > 2 * fast else 1.0
+        pushes.append(f"bbias{index} 0 xpushed.{node} i = {current / 2:.4g}*(tanh((time - {start:.4g})/{PUSH_EDGE:g})"
+                      f" - tanh((time - {end:.4g})/{PUSH_EDGE:g}))")
     log = bench.run_deck("noise.sp", f"{label}_kicks", params={**point, "period": period}, includes=OSCILLATOR,
-                         lines=[".save " + " ".join(saved)])
+                         lines=[".save " + " ".join(sorted(set(saved)))] + pushes)
     table = noise.read_raw(bench.folder / "noise_osc.raw")
     time = np.real(table["time"])
     kicked = noise.rising_zeros(time, np.real(table["v(kicked_p)"] - table["v(kicked_n)"]))
@@ -143,6 +247,31 @@ def free_running(oscillator, label, band, tail, vtune, short, period):
     say(f"{label}: {1e-9 / period:.4f} GHz, {swing * 1e3:.0f} mV a side, {kicks.size} kicks, tank ISF peak "
         f"{np.max(np.abs(steps)) / charge:.3g} rad/C (fit residual {residual:.2g}), tail DC part {tail_dc:.3g} rad/C")
 
+    # sensitivity of each sensed bias node
+    pushed = noise.rising_zeros(time, np.real(table["v(pushed_p)"] - table["v(pushed_n)"]))
+    waves = {}
+    for node in oscillator.sensed:
+        keys = [f"v(xpushed.{node})", f"v(xquiet.{node})"]
+        if any(key not in table for key in keys):
+            raise BenchError(f"{label}: the kick run saved no voltage of the sensed node {node}")
+        waves[node] = [np.real(table[key]) for key in keys]
+    sensitivity, misfit = noise.bias_sensitivity(time, pushed, edges, waves, first_push)
+    say(f"{label}: bias node sensitivities (MHz/V), fit residual {misfit:.2g} rad: "
+        + ", ".join(f"{node} {value / 1e6:.1f}" for node, value in sensitivity.items()))
+    say(f"{label}: DC sensitivity of the nodes that feed them (MHz/V): "
+        + ", ".join(f"{node} {value / 1e6:.1f}" for node, value in feeding(oscillator, sensitivity).items()))
+
+    # supply current of the quiet copy over whole cycles before the kicks
+    whole = edges[edges < first - lead]
+    if whole.size < 6:
+        raise BenchError(f"{label}: too few cycles before the first kick to read the supply current")
+    key = "i(v.xquiet.vsupply_a)"
+    if key not in table:
+        raise BenchError(f"{label}: the kick run saved no {key}")
+    window = (time >= whole[-6]) & (time <= whole[-1])
+    current = -np.trapezoid(np.real(table[key])[window], time[window]) / (whole[-1] - whole[-6])
+    power = current * bench.vdd
+
     # hold every node at bias points over the last whole cycle before the kicks
     cycle = edges[edges < first - 0.3 * period]
     if cycle.size < 2:
@@ -155,33 +284,96 @@ def free_running(oscillator, label, band, tail, vtune, short, period):
             raise BenchError(f"{label}: the kick run saved no {key}")
         return noise.selector(np.interp(instants, time, np.real(table[key])))
     holds = [f"bhold_p hold_p 0 v = {sampled('v(quiet_p)')}", f"bhold_n hold_n 0 v = {sampled('v(quiet_n)')}",
-             f"bhold_tail hold_tail 0 v = {sampled('v(xquiet.tail_top)')}"]
+             f"bhold_tail hold_tail 0 v = {sampled(f'v(xquiet.{TAIL_NODE})')}"]
     for index, node in enumerate(oscillator.held):
         holds.append(f"bhold{index} hold{index} 0 v = {sampled(f'v(xquiet.{node})')}")
         holds.append(f"lhold{index} hold{index} xosc.{node} 1e6")
+    holds.append("bbias_sense bias_sense 0 v = "
+                 + " + ".join(f"{value:.6g}*v(xosc.{node})" for node, value in sensitivity.items()))
     (bench.folder / "noise_osc.raw").unlink()
 
     # device noise at each bias point
-    bench.run_deck("noise_bias.sp", f"{label}_bias", params={**point, "f0": 1 / period, "points": POINTS},
-                   includes=OSCILLATOR, lines=holds)
-    base, harm = {}, {}
+    log = bench.run_deck("noise_bias.sp", f"{label}_bias", params={**point, "f0": 1 / period, "points": POINTS},
+                         includes=OSCILLATOR, lines=holds)
+    pushing = printed(log, "supply_pushing")
+    base, harm, sense = {}, {}, {}
     for index in range(POINTS):
-        for kind, store in (("base", base), ("harm", harm)):
-            plot = noise.read_raw(bench.folder / f"noise_{kind}_{index}.raw")
-            for device, density in noise.device_densities(plot).items():
-                store.setdefault(device, []).append(density ** 2)
-    total = np.zeros(OFFSETS.size)
-    contributions = {}
-    for device in sorted(set(base) | set(harm)):
-        if len(base.get(device, ())) != POINTS or len(harm.get(device, ())) != POINTS:
+        for kind, store in (("base", base), ("harm", harm), ("sense", sense)):
+            try:
+                plot = noise.read_raw(bench.folder / f"noise_{kind}_{index}.raw")
+                found = noise.device_densities(plot)
+            except noise.NoiseError as error:
+                raise BenchError(f"{label}, {kind} run at bias point {index}: {error}") from None
+            for device, density in found.items():
+                store.setdefault(device, []).append(density)
+    devices = sorted(set(base) | set(harm) | set(sense))
+    for device in devices:
+        if any(len(store.get(device, ())) != POINTS for store in (base, harm, sense)):
             raise BenchError(f"{label}: {device} is missing from some bias points")
-        density = noise.phase_psd(at_points, np.array(harm[device]), OFFSETS, np.array(base[device]), tail_dc)
-        contributions[device] = density
-        total += density
-    largest = sorted(contributions, key=lambda device: -contributions[device][2])[:4]
-    say(f"{label}: L(1 MHz) {noise.dbc(total[2]):.2f} dBc/Hz; largest at 1 MHz: "
-        + ", ".join(f"{device} {100 * contributions[device][2] / total[2]:.0f} %" for device in largest))
-    return {"psd": total, "period": period, "swing": swing}
+
+    # each device through the tank, the tail node and the sensed bias nodes, added by group
+    owner = owners(oscillator, devices)
+    paths = {"tank": np.zeros(OFFSETS.size), "tail": np.zeros(OFFSETS.size), "bias": np.zeros(OFFSETS.size)}
+    groups = {}
+    for device in devices:
+        tank = noise.phase_psd(at_points, np.array(harm[device]) ** 2, OFFSETS)
+        both = noise.phase_psd(at_points, np.array(harm[device]) ** 2, OFFSETS, np.array(base[device]) ** 2, tail_dc)
+        bias = noise.baseband_phase_psd(np.array(sense[device]), OFFSETS)
+        paths["tank"] += tank
+        paths["tail"] += both - tank
+        paths["bias"] += bias
+        name, kind, nodes = owner[device]
+        group = group_of(name, kind, nodes)
+        groups[group] = groups.get(group, 0) + both + bias
+    total = sum(paths.values())
+    say(f"{label}: L(1 MHz) {noise.dbc(total[2]):.2f} dBc/Hz, through the tank {noise.dbc(paths['tank'][2]):.2f}, "
+        f"the tail node {noise.dbc(paths['tail'][2]):.2f}, the bias nodes {noise.dbc(paths['bias'][2]):.2f}; "
+        f"supply pushing {pushing / 1e6:.1f} MHz/V, supply {power * 1e3:.2f} mW")
+    say(f"{label}: share of L(1 MHz) by group: " + ", ".join(
+        f"{group} {100 * groups[group][2] / total[2]:.1f} %" for group in sorted(groups, key=lambda g: -groups[g][2])))
+    return {"psd": total, "groups": groups, "period": period, "swing": swing, "power": power, "pushing": pushing,
+            "sensitivity": sensitivity}
+
+
+def feeding(oscillator, sensitivity):
+    """DC sensitivity of each node that feeds sensed nodes through a resistor alone.
+
+    A sensed node that draws no DC current follows the node its only resistor comes from, so that
+    node moves the frequency by the sum of the sensitivities it feeds.
+    """
+    resistors = {}
+    for name, kind, nodes, _ in oscillator.elements:
+        if kind == "resistor":
+            for node in nodes:
+                resistors.setdefault(node, []).append(nodes)
+    result = {}
+    for node, value in sensitivity.items():
+        paths = resistors.get(node, [])
+        if len(paths) == 1:
+            source = paths[0][1] if paths[0][0] == node else paths[0][0]
+            if source not in sensitivity:
+                result[source] = result.get(source, 0.0) + value
+    return result
+
+
+def owners(oscillator, devices):
+    """The oscillator element behind each device of an ngspice noise plot."""
+    elements = {name: (name, kind, nodes) for name, kind, nodes, noisy in oscillator.elements if noisy}
+    result = {}
+    for device in devices:
+        words = device.split(".")[1:]
+        if words and words[0] == "xosc":
+            words = words[1:]
+        while words and ".".join(words) not in elements:
+            words = words[:-1]
+        if not words:
+            raise BenchError(f"the noise plot's device {device} is no element of the oscillator")
+        result[device] = elements[".".join(words)]
+    missing = set(elements) - {value[0] for value in result.values()}
+    if missing:
+        raise BenchError(f"{len(missing)} noisy elements are missing from the noise plots: "
+                         + ", ".join(sorted(missing)[:8]))
+    return result
 
 
 def loop_values(bench, lock):
@@ -331,8 +523,10 @@ def main():
     say(f"noise bench at {bench.corner}: {len(oscillator.held)} oscillator nodes held at each bias point")
     say("every figure is an estimate from simulated sensitivities and device noise, not a noise simulation of the loop")
 
-    # locked operating point
+    # locked operating point, and the sensed nodes' impedances there
     lock = search(oscillator)
+    impedance = sense_impedance(oscillator, {"band": lock["band"], "tail": lock["tail"], "vtune": round(lock["vtune"], 4)},
+                                1 / TARGET)
     say(f"search done at {bench.cpu_s:.0f} s of CPU")
 
     # tail filter at the bottom, middle and top of the range, as designed and with the coil shorted
@@ -343,10 +537,10 @@ def main():
     for name, (band, vtune) in points.items():
         ghz = TARGET / 1e9 if name == "middle" else \
             oscillator.frequency(f"{name}_frequency", band, lock["tail"], vtune, RANGE_STOP)[0]
-        free[name] = free_running(oscillator, name, band, lock["tail"], vtune, False, 1e-9 / ghz)
+        free[name] = free_running(oscillator, name, band, lock["tail"], vtune, False, 1e-9 / ghz, impedance)
         if not args.locked_only:
             free[f"{name}_shorted"] = free_running(oscillator, f"{name}_shorted", band, lock["tail"], vtune, True,
-                                                   free[name]["period"])
+                                                   free[name]["period"], impedance)
         say(f"{name} done at {bench.cpu_s:.0f} s of CPU")
     if not args.locked_only:
         gains = {}
@@ -359,6 +553,22 @@ def main():
         measure.emit("tail_gain_db", min(gains.values()))
     measure.emit("tail_code", lock["tail"])
     measure.emit("band_lock", lock["band"])
+
+    # free-running oscillator at the lock point, every source counted
+    middle = free["middle"]
+    carrier = 1 / middle["period"]
+    measure.emit("osc_pn_1mhz_dbc", noise.dbc(middle["psd"][2]))
+    measure.emit("osc_power_mw", middle["power"] * 1e3)
+    measure.emit("osc_fom_db", noise.figure_of_merit(middle["psd"][2], carrier, OFFSETS[2], middle["power"]))
+    measure.emit("supply_pushing_mhz_per_v", middle["pushing"] / 1e6)
+    for group, density in sorted(middle["groups"].items()):
+        measure.emit(f"osc_{group.replace(' ', '_')}_dbc", noise.dbc(density[2]))
+    with open(bench.folder / "oscillator_noise.csv", "w") as handle:
+        names = sorted(middle["groups"])
+        handle.write("offset_hz," + ",".join(f"{name.replace(' ', '_')}_dbc" for name in names) + ",total_dbc\n")
+        for index, offset in enumerate(OFFSETS):
+            row = [noise.dbc(middle["groups"][name][index]) for name in names] + [noise.dbc(middle["psd"][index])]
+            handle.write(f"{offset:.6g}," + ",".join(f"{value:.3f}" for value in row) + "\n")
     if args.tail_only:
         measure.emit("cpu_s", cpu_total(bench))
         return
@@ -376,8 +586,9 @@ def main():
     # each source through the loop
     offsets = np.geomspace(JITTER_BAND[0], JITTER_BAND[1], 121)
     kelvin = temperature(bench) + 273.15
-    sources = {
-        "osc": ("vco", loglog(OFFSETS, free["middle"]["psd"], offsets)),
+    sources = {f"osc_{group.replace(' ', '_')}": ("vco", loglog(OFFSETS, density, offsets))
+               for group, density in sorted(free["middle"]["groups"].items())}
+    sources |= {
         "pump": ("pump", values["pump_psd"](offsets)),
         "resistor": ("resistor", noise.thermal(values["r"], kelvin)),
         "divider": ("reference", noise.edge_phase_psd(edges["divider"], F_REF)),

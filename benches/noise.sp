@@ -20,14 +20,17 @@ noise: oscillator charge kicks for the impulse sensitivity function
 .csparam push_first={push_start}
 .csparam push_charge={4*period*push_current}
 
-* kicked and quiet copies of the oscillator
-* Both are solved on the same time steps, so their difference holds the kicks alone.
+* kicked, pushed and quiet copies of the oscillator
+* All three are solved on the same time steps, so each difference holds its own kicks or pushes.
+* The script adds the pushed copy's bias node pushes.
 xkicked kicked_p kicked_n noise_vco band={band} tail={tail} vtune={vtune} short={short}
+xpushed pushed_p pushed_n noise_vco band={band} tail={tail} vtune={vtune} short={short}
 xquiet quiet_p quiet_n noise_vco band={band} tail={tail} vtune={vtune} short={short}
 
 * start each tank with one large differential kick
 * An .ic on a tank node would fight the coil.
 istart_kicked kicked_n kicked_p pulse(0 3m 10p 20p 20p 100p 1)
+istart_pushed pushed_n pushed_p pulse(0 3m 10p 20p 20p 100p 1)
 istart_quiet quiet_n quiet_p pulse(0 3m 10p 20p 20p 100p 1)
 
 * push the kicked copy's tail node over four whole cycles, for the DC part of its sensitivity

@@ -22,6 +22,8 @@ vhold_tail tail_tie hold_tail dc 0
 rhold_tail tail_tie xosc.tail_top 1T noisy=0
 
 * differential current into the held tank, and current into the held tail node
+* The script adds bias_sense, the frequency change (Hz) that the sensed bias nodes' voltages give
+* through their measured sensitivities.
 bsense sense 0 v = 0.5*(i(vhold_p) - i(vhold_n))
 btail tail_sense 0 v = i(vhold_tail)
 
@@ -44,7 +46,17 @@ while index < points_count
   setplot previous
   write noise_base_{$&index}.raw
   setplot const
+  noise v(bias_sense) vinput dec 1 1e4 1e8 1
+  setplot previous
+  write noise_sense_{$&index}.raw
+  setplot const
   let index = index + 1
 end
+
+* supply pushing through the sensed nodes, per volt on the die's vdda
+alter @v.xosc.vsupply_a[acmag] = 1
+ac lin 1 1e4 1e4
+let pushing = real(v(bias_sense)/v(xosc.vdda))
+echo "supply_pushing = $&pushing"
 .endc
 .end

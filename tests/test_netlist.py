@@ -53,3 +53,51 @@ def test_instances_and_driven_nodes():
     deck = "vsup vdd 0 1.8\nxa in out vdd 0 pair\nrx out 0 1k\nxb out\n+ far vdd 0 inv\n"
     assert [words[0] for words in netlist.instances(deck, cells)] == ["xa", "xb"]
     assert netlist.driven_nodes(deck) == {"0", "vdd"}
+
+
+# every noisy element must reach the tank or a sensed bias node
+OSCILLATOR = """.subckt osc p n vdd vss
+xpair p n tail vss pair
+xcp p gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xvar ctl gp ctl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5
+xrg gp tap vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrl1 vdd tap vss sky130_fd_pr__res_high_po w=0.35 l=4
+xrl2 tap vss vss sky130_fd_pr__res_high_po w=0.35 l=4
+rtail tail mid 100
+rdeep mid vss 50
+rquiet ctl vss 1k noisy=0
+.ends osc
+"""
+
+
+def oscillator_elements():
+    cells = netlist.subcircuits(NETLIST.split(".subckt pair")[0] + OSCILLATOR + (
+        ".subckt pair a b tail vss\nxm1 a b tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+        "xm2 b a tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"))
+    return netlist.elements(cells, [["xo", "tank_p", "tank_n", "vdd", "0", "osc"]])
+
+
+def test_elements_flatten_every_kind():
+    found = {name: (kind, nodes, noisy) for name, kind, nodes, noisy in oscillator_elements()}
+    assert found["xo.xvar"] == ("mosfet", ["xo.ctl", "xo.gp", "xo.ctl", "0"], True)
+    assert found["xo.xrg"] == ("resistor", ["xo.gp", "xo.tap"], True)
+    assert found["xo.xcp"] == ("capacitor", ["tank_p", "xo.gp"], False)
+    assert found["xo.rquiet"] == ("resistor", ["xo.ctl", "0"], False)
+    assert found["xo.xpair.xm2"][0] == "mosfet"
+    with pytest.raises(BenchError):
+        netlist.elements({}, [["xo", "a", "b", "nosuchcell"]])
+
+
+def test_a_bias_node_left_off_leaves_its_network_uncounted():
+    found = oscillator_elements()
+    fixed = {"0"}
+    counted = netlist.uncounted(found, {"tank_p", "tank_n"}, ["xo.gp", "xo.tail"], fixed, {"vdd"})
+    assert counted == []
+
+    # without the gate, the ladder below its resistor reaches nothing
+    assert netlist.uncounted(found, {"tank_p", "tank_n"}, ["xo.tail"], fixed, {"vdd"}) == ["xo.xrl1", "xo.xrl2"]
+
+    # the varactor's channel node does not count its gate's network
+    assert netlist.uncounted(found, {"tank_p", "tank_n"}, ["xo.tail", "xo.ctl"], fixed, {"vdd"}) == \
+        ["xo.xrl1", "xo.xrl2"]
+    assert netlist.uncounted(found, {"tank_p", "tank_n"}, ["xo.gp"], fixed, {"vdd"}) == ["xo.rdeep"]

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from fujclk import noise
+from fujclk.bench import BenchError
 from fujclk.loop import Loop
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
@@ -451,3 +452,15 @@ def test_plot_merges_the_oscillator_groups():
     assert list(merged) == ["oscillator", "pump_dbc"]
     assert merged["oscillator"] == pytest.approx([-96.990, -119.586], abs=1e-3)
     assert plot_noise.merged({"pump_dbc": [-90.0]}, "osc_", "oscillator") == {"pump_dbc": [-90.0]}
+
+
+def test_tone_check_reads_the_bench_log():
+    import noise_tone
+    log = ("band 5, tail code 5: 5.0 GHz at 0.798 V, Kvco 277 MHz/V\n"
+           "middle: bias node sensitivities (MHz/V), fit residual 6e-05 rad: vtune 273.6, xvco.xcore.gp5 -44.7\n")
+    assert noise_tone.lock_point(log) == {"band": 5, "tail": 5, "vtune": 0.798}
+    assert noise_tone.sensitivities(log) == {"vtune": pytest.approx(273.6e6), "xvco.xcore.gp5": pytest.approx(-44.7e6)}
+    with pytest.raises(BenchError):
+        noise_tone.lock_point("band 5 at 0.798 V\n")
+    with pytest.raises(BenchError):
+        noise_tone.sensitivities(log.replace("middle", "bottom"))

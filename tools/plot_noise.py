@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Locked phase noise plot"""
+"""Phase noise plot"""
 
 import argparse
 import csv
@@ -37,30 +37,52 @@ def read(path):
     return offsets, columns
 
 
+def merged(columns, prefix, name):
+    """The columns that start with prefix added in power into one column called name."""
+    parts = [values for key, values in columns.items() if key.startswith(prefix)]
+    if not parts:
+        return columns
+    result = {name: [10 * math.log10(sum(10 ** (values[index] / 10) for values in parts))
+                     for index in range(len(parts[0]))]}
+    result |= {key: values for key, values in columns.items() if not key.startswith(prefix)}
+    return result
+
+
+def draw(axes, offsets, columns, title):
+    for name, values in columns.items():
+        label = name.removesuffix("_dbc").replace("_", " ")
+        style = {"color": "black", "linewidth": 2.0} if label == "total" else {"linewidth": 1.2}
+        axes.semilogx(offsets, values, label=label, **style)
+    axes.set_xlabel("offset from the carrier (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=6, loc="lower left")
+    axes.set_title(title, fontsize=8)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", type=pathlib.Path, help="phase_noise.csv written by benches/noise.py")
+    parser.add_argument("--oscillator", type=pathlib.Path, help="oscillator_noise.csv written by benches/noise.py")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc" / "phase_noise.png")
-    parser.add_argument("--title", default="", help="the run that made the table")
+    parser.add_argument("--title", default="", help="the run that made the tables")
     args = parser.parse_args()
     try:
         offsets, columns = read(args.table)
+        free = read(args.oscillator) if args.oscillator else None
     except ValueError as error:
         print(f"plot_noise: {error}", file=sys.stderr)
         return 1
     print(f"read {len(offsets)} offsets and {len(columns)} curves from {args.table}")
 
-    # one curve a source, the sum on top
-    figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=110)
-    for name, values in columns.items():
-        label = name.removesuffix("_dbc")
-        style = {"color": "black", "linewidth": 2.0} if label == "total" else {"linewidth": 1.2}
-        axes.semilogx(offsets, values, label=label, **style)
-    axes.set_xlabel("offset from 5.0 GHz (Hz)")
-    axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, loc="lower left")
-    axes.set_title(args.title or "locked phase noise by source (estimate)", fontsize=8)
+    # free-running oscillator by source group, then the locked loop by source
+    panels = 2 if free else 1
+    figure, axes = plt.subplots(1, panels, figsize=(5.2 * panels, 3.6), dpi=110, squeeze=False)
+    if free:
+        print(f"read {len(free[0])} offsets and {len(free[1])} curves from {args.oscillator}")
+        draw(axes[0][0], free[0], free[1], "free-running oscillator at the lock point, by source group")
+    draw(axes[0][-1], offsets, merged(columns, "osc_", "oscillator"), "locked output by source")
+    figure.suptitle(args.title or "phase noise (estimate)", fontsize=8)
     figure.tight_layout()
     figure.savefig(args.out)
     print(f"wrote {args.out}")
