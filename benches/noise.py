@@ -135,8 +135,10 @@ def group_of(name, kind, nodes):
         if name.startswith(prefix):
             return group
     if name.startswith("xvco.xcore."):
-        if kind == "mosfet":
-            return "varactors" if nodes[0] == nodes[2] else "pair"
+        if kind == "mosfet" and nodes[0] == nodes[2]:
+            return "varactors"
+        if kind == "mosfet" and TANK & set(nodes):
+            return "pair"
         return "varactor bias"
     if name.startswith("xvco."):
         return name.split(".")[1].removeprefix("x")
