@@ -1,6 +1,6 @@
 * vco core
 
-.subckt vco_core tank_p tank_n tail_top vtune vbank vdda vssa
+.subckt vco_core tank_p tank_n tail_top vtune vbank pd vdda vssa
 * vbank is not used here. The varactor taps follow vdda so that the tuning curve keeps its place
 * across supply corners, and the port stays for the fixed interface.
 
@@ -59,46 +59,59 @@ cbn3 gn3 vssa 12f
 cbn4 gn4 vssa 10f
 cbn5 gn5 vssa 42f
 
-* gate bias resistors, scaled to the piece so that each gate settles in about 6 ns
-xrp1 gp1 tap14 vssa sky130_fd_pr__res_high_po w=0.35 l=10.5 $ 11.4 kOhm
-xrp2 gp2 tap15 vssa sky130_fd_pr__res_high_po w=0.35 l=18.79 $ 19.6 kOhm
-xrp3 gp3 tap17 vssa sky130_fd_pr__res_high_po w=0.35 l=18.79 $ 19.6 kOhm
-xrp4 gp4 tap20 vssa sky130_fd_pr__res_high_po w=0.35 l=22.02 $ 22.8 kOhm
-xrp5 gp5 tap22 vssa sky130_fd_pr__res_high_po w=0.35 l=4.53 $ 5.5 kOhm
-xrn1 gn1 tap14 vssa sky130_fd_pr__res_high_po w=0.35 l=10.5
-xrn2 gn2 tap15 vssa sky130_fd_pr__res_high_po w=0.35 l=18.79
-xrn3 gn3 tap17 vssa sky130_fd_pr__res_high_po w=0.35 l=18.79
-xrn4 gn4 tap20 vssa sky130_fd_pr__res_high_po w=0.35 l=22.02
-xrn5 gn5 tap22 vssa sky130_fd_pr__res_high_po w=0.35 l=4.53
+* gate bias resistors
+* Each resistor is about 100 kOhm*MHz/V over its gate's gain, where its thermal noise at the offset
+* and its load on the tank at the carrier add least. Lower values load the tank, higher ones add
+* noise through the gate.
+xrp1 gp1 tap14 vssa sky130_fd_pr__res_high_po w=0.35 l=4.49 $ 5.4 kOhm, gate gain 19 MHz/V
+xrp2 gp2 tap15 vssa sky130_fd_pr__res_high_po w=0.35 l=5.47 $ 6.4 kOhm, 16 MHz/V
+xrp3 gp3 tap17 vssa sky130_fd_pr__res_high_po w=0.35 l=2.80 $ 3.7 kOhm, 27 MHz/V
+xrp4 gp4 tap20 vssa sky130_fd_pr__res_high_po w=0.35 l=4.88 $ 5.8 kOhm, 18 MHz/V
+xrp5 gp5 tap22 vssa sky130_fd_pr__res_high_po w=0.69 l=3.37 $ 2.1 kOhm, 47 MHz/V, wider for its length
+xrn1 gn1 tap14 vssa sky130_fd_pr__res_high_po w=0.35 l=4.49
+xrn2 gn2 tap15 vssa sky130_fd_pr__res_high_po w=0.35 l=5.47
+xrn3 gn3 tap17 vssa sky130_fd_pr__res_high_po w=0.35 l=2.80
+xrn4 gn4 tap20 vssa sky130_fd_pr__res_high_po w=0.35 l=4.88
+xrn5 gn5 tap22 vssa sky130_fd_pr__res_high_po w=0.69 l=3.37
 
-* bias ladder, 24 units of 5 kOhm with taps named in 24ths of vdda, 15 uA
-xrl1 vdda tap23 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl2 tap23 tap22 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl3 tap22 tap21 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl4 tap21 tap20 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl5 tap20 tap19 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl6 tap19 tap18 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl7 tap18 tap17 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl8 tap17 tap16 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl9 tap16 tap15 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl10 tap15 tap14 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl11 tap14 tap13 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl12 tap13 tap12 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl13 tap12 tap11 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl14 tap11 tap10 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl15 tap10 tap9 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl16 tap9 tap8 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl17 tap8 tap7 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl18 tap7 tap6 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl19 tap6 tap5 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl20 tap5 tap4 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl21 tap4 tap3 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl22 tap3 tap2 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl23 tap2 tap1 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
-xrl24 tap1 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+* bias ladder, 24 units of 87 Ohm with taps named in 24ths of vdda, 0.86 mA
+* Its thermal noise moves every tap together, so the ladder's impedance, not the tap capacitors,
+* sets most of the bias network's noise at 1 MHz.
+xrl1 vdda tap23 vssa sky130_fd_pr__res_high_po w=8 l=0.85 $ half of it in the contact heads at this width
+xrl2 tap23 tap22 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl3 tap22 tap21 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl4 tap21 tap20 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl5 tap20 tap19 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl6 tap19 tap18 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl7 tap18 tap17 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl8 tap17 tap16 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl9 tap16 tap15 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl10 tap15 tap14 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl11 tap14 tap13 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl12 tap13 tap12 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl13 tap12 tap11 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl14 tap11 tap10 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl15 tap10 tap9 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl16 tap9 tap8 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl17 tap8 tap7 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl18 tap7 tap6 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl19 tap6 tap5 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl20 tap5 tap4 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl21 tap4 tap3 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl22 tap3 tap2 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl23 tap2 tap1 vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl24 tap1 ladder_foot vssa sky130_fd_pr__res_high_po w=8 l=0.85
+
 xdc14 tap14 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ holds the taps against the second harmonic
 xdc15 tap15 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdc17 tap17 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdc20 tap20 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdc22 tap22 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* cut the ladder's 0.86 mA in power-down
+* The switch sits at the foot, where its channel noise reaches the taps least, and the taps rise
+* to vdda with it open.
+xpd_inv_p pd_b pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static control, minimum size
+xpd_inv_n pd_b pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
+xfoot ladder_foot pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9 $ about 10 Ohm on, 0.5 % of the ladder
 .ends vco_core
