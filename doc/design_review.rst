@@ -386,3 +386,42 @@ ranges. Figures say whether they are from the schematic or the extracted layout.
      - None yet (doc/notes/crossing-qdiv-margin-fast-passives.md). The divider benches take their
        stress frequency from the supply, not from the top band at the corner.
      - doc/crossings.md; pending row crossing_divider_margin_rclow.
+   * - V2-2
+     - The noise budget kept only the vectors named ``onoise_…``, but ngspice 45 names a MOSFET's
+       contribution ``onoise.m.<instance>``, so every MOSFET dropped out. The test fixture had been
+       written by hand with underscores, and the middle of the range read -121.15 dBc/Hz at 1 MHz
+       from resistors alone.
+     - major
+     - The reader takes both name forms and fails unless the devices' squares add up to
+       onoise_spectrum squared within 1 % at every frequency of every bias point. The fixture is a
+       real ngspice 45 plot of a kit nfet and a kit resistor, written by its deck in tests/cases.
+       On the same blocks the tank path now reads -117.60 dBc/Hz, with the pair as its largest
+       source (noise bench, tt_1v80_27C, schematic, commit e133a5b; doc/notes/noise-device-names.md).
+     - tests/test_noise.py (the real plot, the same plot without its MOSFET, both name forms); every
+       run of the noise bench.
+   * - V2-7
+     - The tail filter's four attempts were compared on a budget without transistor or gate bias
+       noise, and their cause rested on it.
+     - minor
+     - No change to the circuit. On the corrected budget, with the quieter varactor bias, the least
+       gain reads -1.50 dB at tt_1v80_27C (noise bench, schematic, commit ab00507), -1.40 dB at
+       ss_1v71_125C and -2.00 dB at ff_1v89_m40C, each run once outside CI. At the same code the
+       shorted coil swings 15 to 21 % more, and the pair, the coils and the varactor bias all gain
+       from it. A comparison at the same oxide stress was not run (doc/notes/osc-tail-filter.md,
+       doc/notes/noise-tail-filter-gain.md). Open.
+     - Project row tail_filter, pending ``fujclk:spec:tail_filter``.
+   * - V2-12
+     - Bias nodes counted through a sensitivity run per node drop out silently when a node is left
+       off the list, as the MOSFETs did.
+     - minor
+     - The sensed nodes come from the netlist: the gate and channel of every MOS capacitor, the
+       gate of every MOSFET that a capacitor ties to the tank, and the bank rail. Their DC
+       sensitivities come from pushes on a third copy of the oscillator, and a weighted .noise
+       counts their correlated noise. The bench fails on any noisy element of the oscillator that
+       neither the tank nor a sensed node reaches, and with the varactor gates left off the list the
+       ladder fails. A 1 MHz tone on one varactor gate in a transient gave a sideband TONEERR dB from
+       the path's prediction (tools/noise_tone.py, run once outside CI). The FoM at the lock point
+       reads 179.8 dB at tt_1v80_27C (commit ab00507; doc/notes/noise-bias-nodes.md,
+       doc/notes/noise-bias-push-fit.md).
+     - tests/test_netlist.py (a bias node left off leaves its network uncounted); every run of the
+       noise bench; project row osc_fom, pending ``fujclk:spec:osc_fom``.

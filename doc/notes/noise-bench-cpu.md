@@ -44,3 +44,7 @@ Every figure is the noise bench's estimate from .noise at bias points and the im
 | bandwidth_mhz | 2.97 | 2.97 |
 
 The six free-running figures move by up to 0.14 dB and tail_gain_db by 0.01 dB. The move comes from the kick count and not from the step: at the top point with the coil shorted the 20-kick run gives -121.41 dBc/Hz at both 50 and 200 steps a cycle, against -121.29 with 8 kicks. The old fit took four unknowns from eight steps, so one stray step moved it further (the bottom point with the coil shorted had a fit residual of 1.3e11 rad/C with 8 kicks and has 1.7e10 with 20). The search now runs the same oscillator wrapper as the kick decks, so the lock point lands at 0.798 V instead of 0.808 V and the middle point runs at 5.003 GHz instead of 5.012 GHz.
+
+## The bias node path
+
+Counting the bias nodes adds a third oscillator copy to each kick run, one small AC deck for the push sizes and a third noise analysis at each bias point. On this machine under a load average near 9, the bench at tt_1v80_27C took 314 s of CPU before (commit dc48f52) and 404 s after (commit ab00507). Each kick run went from 25 to 28 s to 35 to 48 s, and each bias point run from 6 to 9 s to 8 to 10 s. The rest is unchanged.

@@ -1,7 +1,7 @@
 # Tail filter loses to the shorted coil at the same tail code
 
 ## Seen
-Every figure below is the noise bench's estimate of the free-running phase noise at 1 MHz (from .noise at the bias points and the impulse sensitivity), run at tt_1v80_27C on the schematic, with the tail as designed and with the tail coil shorted at the same tail code. A negative gain means the shorted coil is quieter.
+The noise bench compares the free-running oscillator with the tail as designed and with the tail coil shorted at the same tail code, at the bottom (band 15, 0.40 V), middle (the lock band at 5.0 GHz) and top (band 0, 1.30 V) of the range. A negative gain means the shorted coil is quieter. Four tails were tried, each judged at tt_1v80_27C on a budget that counted only the resistors' noise into the tank and the tail node.
 
 | attempt | tail | bottom | middle | top |
 |---|---|---|---|---|
@@ -10,16 +10,25 @@ Every figure below is the noise bench's estimate of the free-running phase noise
 | 3 | 1.5 nH, 9.4 Ohm, then 30 Ohm to a 5.1 pF bypass, legs below it (loop Q near 2.4) | -1.30 dB | -1.31 dB | -1.00 dB |
 | 4 | 3.5 nH, 22 Ohm, to 115 fF at the coil's bottom, with the switched resistor from that node (the code sets the loop's Q) | -1.53 dB | -1.24 dB | -1.00 dB |
 
-The bottom is band 15 at vtune 0.40 V, the middle band 6 at 0.85 V and the top band 0 at 1.30 V, all at tail code 5. Attempt 1 was run again with the present varactors, and its first run with the earlier varactors gave -1.0 dB in the middle. In attempts 2 and 3 the common source carries about 100 mV at 2 f0, so the coil does resonate with the common-source capacitance.
+The tail of attempt 3 is the one built. In attempts 2 and 3 the common source carries about 100 mV at 2 f0, so the coil does resonate with the common-source capacitance.
 
-The noise bench's own run at tt_1v80_27C on the blocks of attempt 3, at the trimmed code 5, gave -121.9 dBc/Hz as designed and -123.1 dBc/Hz with the coil shorted at the bottom of the range (-1.2 dB).
+The comparison was run again on the corrected budget, which counts every device and the noise that reaches the frequency through the varactor gates and the other bias nodes (doc/notes/noise-device-names.md, doc/notes/noise-bias-nodes.md). The table gives the bench's estimate of L(1 MHz) at tt_1v80_27C on the schematic with the quieter varactor bias (commit ab00507, tail code 6), split by the path the noise takes.
+
+| point | designed / shorted, in all (dBc/Hz) | through the tank | through the bias nodes | through the tail node | swing a side | gain |
+|---|---|---|---|---|---|---|
+| bottom | -116.50 / -117.99 | -117.60 / -119.11 | -123.38 / -124.61 | -133.78 / -138.87 | 390 / 463 mV | -1.50 dB |
+| middle | -116.22 / -117.23 | -117.15 / -118.42 | -123.38 / -123.94 | -158.07 / -132.97 | 430 / 506 mV | -1.01 dB |
+| top | -113.71 / -114.45 | -116.64 / -117.62 | -121.85 / -122.35 | -118.44 / -118.92 | 460 / 533 mV | -0.73 dB |
+
+With the earlier 24 x 5 kOhm varactor ladder, the same corrected budget gave -1.29 dB at tt_1v80_27C and -1.13 dB at ss_1v71_125C (commit e133a5b). The other corners are in doc/notes/noise-tail-filter-gain.md.
 
 ## Cause
-With the coil shorted, whatever capacitance sits at the coil's bottom lands on the common source. The pair then draws its current in pulses at the crests (toward class C), and the tank swings more at the same code. The tank coil's own loss makes up 70 to 80 % of L(1 MHz) in every case, so the swing decides the comparison. In transient runs at tt, band 6, code 5, every tail that is a high impedance at 2 f0 gave 0.78 to 0.92 of the shorted tail's swing (series legs of 0 to 100 Ohm), and even 115 fF at the coil's bottom (attempt 4) gave 0.83. The shorted coil also removes the coil's series resistance, which adds 4 to 10 % of current.
+The shorted coil puts the bypass on the common source. The pair then draws its current in pulses at the crests, and the tank swings 16 to 19 % more at the same code at typical (15 to 21 % over the three corners). Every path gains from the larger swing. The tank's sensitivity falls with the stored charge (its peak goes from 1.43e12 to 1.21e12 rad/C in the middle), so the pair and the coils lose 1.0 to 1.5 dB together. A varactor averaged over a larger swing is less sensitive to its gate bias, so the bias nodes lose 0.5 to 1.2 dB. The tail node's own path moves either way and stays about 5 dB or more under the total.
 
-A coil can only resonate with the common-source capacitance if its bottom node is a low impedance at 2 f0, and shorting the coil moves that low impedance onto the common source. At the same tail code the comparison therefore favours the shorted coil whenever the tank's own loss sets the phase noise, whatever the coil, bypass or series leg.
+The earlier reading, that the tank coil's loss makes up 70 to 80 % of L(1 MHz) and so lets the swing decide, came from the budget without transistors. The pair is now the largest source (44 % in the middle, 61 % at the top), the tank coil 14 to 25 % and the varactor bias 15 to 21 %. The conclusion stands for a different reason: at the same code, the swing decides every path, not only the coil's.
 
-A larger coil with a large series resistance (3 to 4 nH and 60 to 150 Ohm) was not built. It needs a common-source capacitance near 70 fF to resonate at 2 f0, and the pair's own gate and junction capacitance with its p-well is already about twice that.
+## What was not run
+The comparison holds the tail code. The swing is held at the trim's amp_high and by the oxide limit at the crest, and with the coil in place the common source rises at 2 f0 during each crest, which lowers the gate-to-source peak. A comparison at the same oxide stress, with the designed tail at a higher code than the shorted one, would show whether the coil lets the core swing higher within that limit. It was not run.
 
 ## Fix
-None meets the 1 dB row. The v0.1 tail scores about 0.1 dB better on the least of the three gains and is 0.3 to 1.1 dB quieter as designed, but with the present varactors it fails the band-choice budget at ss_1v71_125C (spare -7.8 MHz, drift -52.7 MHz from -40 to 125 C). The tail of attempt 3 is kept. It is a working second-harmonic filter, the switched legs still set the current, and it holds every row of the VCO bench at every corner (drift -39.3 MHz and spare 9.0 MHz at ss). The row tail_filter stands on the pending list with these attempts.
+None meets the 1 dB row. The four attempts stand, the tail of attempt 3 is kept, and the row tail_filter stays on the pending list.

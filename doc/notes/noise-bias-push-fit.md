@@ -1,0 +1,13 @@
+# Fitting the bias nodes' sensitivities from one pushed copy
+
+The noise bench measures the DC frequency sensitivity of every sensed bias node on a third copy of the oscillator in the kick run. Each node gets its own push in turn, and the phase that the pushed copy gains over each cycle against the quiet copy is fitted to the change of every node's mean voltage in that cycle. Three versions failed before the present one, all at tt_1v80_27C in the middle of the range (schematic, this branch).
+
+| version | what went wrong | fix |
+|---|---|---|
+| steps of current into every node, voltage change read as pushed less quiet on the time grid | the copies drift apart in phase, so the difference held up to 53 mV of the carrier on the varactor gates, and the gates' sensitivities came out between -162 and +142 MHz/V | each copy's node voltage is averaged over its own cycle before the difference is taken |
+| the same steps, means over each copy's own cycles | a gate behind 11 to 23 kOhm and its tap capacitor only ramps within the run, and ramps that start at different times differ by a constant, so the fit could not tell the gates apart (-706 to +525 MHz/V) | a slow node gets a pulse one gap long and keeps most of its change afterwards, and a fast node keeps its step; the impedance at a tenth of the push frequency tells them apart |
+| pulse sources of 20 ps edges | the 32 breakpoints moved the kicked copy against the quiet one, and the tank ISF's fit residual rose from 5e10 to 1.9e11 rad/C | the pushes are behavioural currents with tanh edges of 30 ps, which set no breakpoints, and the residual is back at 5.4e10 |
+
+The push is sized for 30 mV at the time scale of one push, from each node's impedance at that frequency in a small AC deck. In three runs of the middle point the sum of the ten gate sensitivities read -232, -248 and -255 MHz/V, and a single gate moved by up to 12 MHz/V between runs. The supply pushing through the sensed nodes read -180, -191 and -195 MHz/V. These spreads are the fit's own and set the precision of the bias node path, about 1 dB on its share of L(1 MHz).
+
+The path was checked once against a transient (tools/noise_tone.py). A 1 MHz tone of 0.25 uA into one varactor gate (gp5) gave a peak deviation of 463 kHz in a 1.1 us run of the oscillator alone at the lock point (band 5, tail code 5, 0.798 V), and the sensed nodes' sensitivities with the bias network's AC transfer predicted 414 kHz, a sideband 0.97 dB lower than the transient's. The transient took 715 s of CPU and is not part of CI.
