@@ -419,7 +419,7 @@ ranges. Figures say whether they are from the schematic or the extracted layout.
        sensitivities come from pushes on a third copy of the oscillator, and a weighted .noise
        counts their correlated noise. The bench fails on any noisy element of the oscillator that
        neither the tank nor a sensed node reaches, and with the varactor gates left off the list the
-       ladder fails. A 1 MHz tone on one varactor gate in a transient gave a sideband TONEERR dB from
+       ladder fails. A 1 MHz tone on one varactor gate in a transient gave a sideband 0.90 dB above
        the path's prediction (tools/noise_tone.py, run once outside CI). The FoM at the lock point
        reads 179.8 dB at tt_1v80_27C (commit ab00507; doc/notes/noise-bias-nodes.md,
        doc/notes/noise-bias-push-fit.md).

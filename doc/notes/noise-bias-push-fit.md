@@ -10,4 +10,4 @@ The noise bench measures the DC frequency sensitivity of every sensed bias node 
 
 The push is sized for 30 mV at the time scale of one push, from each node's impedance at that frequency in a small AC deck. In three runs of the middle point the sum of the ten gate sensitivities read -232, -248 and -255 MHz/V, and a single gate moved by up to 12 MHz/V between runs. The supply pushing through the sensed nodes read -180, -191 and -195 MHz/V. These spreads are the fit's own and set the precision of the bias node path, about 1 dB on its share of L(1 MHz).
 
-The path was checked once against a transient (tools/noise_tone.py). A 1 MHz tone of 0.25 uA into one varactor gate (gp5) gave a peak deviation of 463 kHz in a 1.1 us run of the oscillator alone at the lock point (band 5, tail code 5, 0.798 V), and the sensed nodes' sensitivities with the bias network's AC transfer predicted 414 kHz, a sideband 0.97 dB lower than the transient's. The transient took 715 s of CPU and is not part of CI.
+The path was checked once against a transient with tools/noise_tone.py. A 1 MHz tone of 0.25 uA was driven into one varactor gate (gp5) in a 1.1 us run of the oscillator alone at the lock point (band 5, tail code 6, 0.808 V, tt_1v80_27C, schematic, commit ab00507). The transient's peak deviation was 35.4 kHz, a sideband of -35.0 dBc. The sensitivities of that commit's noise bench run, with the bias network's AC transfer from the tone to every sensed node, predicted 31.9 kHz, a sideband 0.90 dB lower. The same check on the 24 x 5 kOhm ladder gave 463 kHz against a predicted 414 kHz (0.97 dB lower). The bias node path therefore reads about 1 dB low on this gate. Each transient took about 710 s of CPU, and the check is not part of CI.
