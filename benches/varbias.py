@@ -24,6 +24,7 @@ L_DIFF = 1.2e-9
 OFFSET_RANGE = (0.015, 0.06)
 OFFSET_AIM = 0.03
 FIRST_INJECT = 1e-6
+PUSH_STEP = 0.02
 # Elements of vco_core that make up the bias network, by instance name
 NETWORK = re.compile(r"xcore\.x(rl\d|rp\d|rn\d|dc\d|foot)")
 
@@ -127,12 +128,12 @@ def network_part(densities):
 
 
 # runs
-def gain_run(bench, includes, lock, piece, inject):
-    """Frequency (Hz), swing a side (V) and the ten gates' cycle means (V) of one run."""
-    bench.run_deck("varbias_gain.sp", f"gain{piece}", params={
+def gain_run(bench, includes, lock, piece, inject, supply_step=0.0, label=None):
+    """Frequency (Hz), swing a side (V), the ten gates' cycle means and the die's vdda (V) of one run."""
+    bench.run_deck("varbias_gain.sp", label or f"gain{piece}", params={
         "band": lock["band"], "tail": lock["tail"], "vtune": round(lock["vtune"], 4),
-        "stop": GAIN_STOP, "piece": piece, "inject": inject}, includes=includes)
-    table = bench.table("varbias_gain.txt", ["tank_p", "tank_n"] + GATE_NODES)
+        "stop": GAIN_STOP, "piece": piece, "inject": inject, "supply_step": supply_step}, includes=includes)
+    table = bench.table("varbias_gain.txt", ["vdda", "tank_p", "tank_n"] + GATE_NODES)
     keep = table["time"] > GAIN_STOP / 2
     time = table["time"][keep]
     difference = table["tank_p"][keep] - table["tank_n"][keep]
@@ -140,7 +141,7 @@ def gain_run(bench, includes, lock, piece, inject):
     frequency = measure.frequency(time, difference, 0.0)
     swing = measure.amplitude(time, table["tank_p"][keep])
     means = np.array([cycle_mean(time, table[node][keep], edges) for node in GATE_NODES])
-    return frequency, swing, means
+    return frequency, swing, means, cycle_mean(time, table["vdda"][keep], edges)
 
 
 def main():
@@ -154,13 +155,13 @@ def main():
     lock = noise_bench.search(oscillator)
 
     # push each piece's gates and read the frequency
-    base, swing, base_means = gain_run(bench, includes, lock, 0, 0.0)
+    base, swing, base_means, base_vdda = gain_run(bench, includes, lock, 0, 0.0)
     say(f"lock point: {base / 1e9:.4f} GHz, {swing * 1e3:.0f} mV a side")
     shifts, deltas = [], []
     for piece in range(1, PIECES + 1):
         inject = FIRST_INJECT
         for _ in range(3):
-            frequency, _, means = gain_run(bench, includes, lock, piece, inject)
+            frequency, _, means, _ = gain_run(bench, includes, lock, piece, inject)
             own = (means - base_means)[2 * piece - 2:2 * piece].mean()
             if OFFSET_RANGE[0] <= abs(own) <= OFFSET_RANGE[1]:
                 break
@@ -179,7 +180,12 @@ def main():
         say(f"piece {piece}: {gain / 1e6:.1f} MHz/V a gate")
     say(f"all gates together: {2 * gains.sum() / 1e6:.0f} MHz/V")
 
-    # read the network's noise and the supply pushing
+    # step vdda for the whole oscillator's pushing
+    pushed, _, _, pushed_vdda = gain_run(bench, includes, lock, 0, 0.0, PUSH_STEP, "push")
+    push_total = (pushed - base) / (pushed_vdda - base_vdda)
+    say(f"vdda {(pushed_vdda - base_vdda) * 1e3:.1f} mV higher: {(pushed - base) / 1e6:+.3f} MHz")
+
+    # read the network's noise and the supply pushing through the gates
     params = {"band": lock["band"], "tail": lock["tail"], "vtune": round(lock["vtune"], 4),
               "f0": base, "fm": OFFSET_HZ}
     params |= {f"gain{piece}": gain for piece, gain in enumerate(gains, 1)}
@@ -211,6 +217,7 @@ def main():
     measure.emit("gates_mhz_v", 2 * gains.sum() / 1e6)
     measure.emit("push_dc_mhz_v", printed(log, "push_dc") / 1e6)
     measure.emit("push_offset_mhz_v", printed(log, "push_offset") / 1e6)
+    measure.emit("push_total_mhz_v", push_total / 1e6)
     measure.emit("band_lock", lock["band"])
     measure.emit("vtune_lock_v", lock["vtune"])
     measure.emit("swing_mv", swing * 1e3)

@@ -1,6 +1,7 @@
 varbias_gain: oscillator at the lock point with a DC current into the gates of one varactor piece
 
-.param band=8 tail=5 vtune=0.85 stop=8n piece=0 inject=0
+.param band=8 tail=5 vtune=0.85 stop=8n piece=0 inject=0 supply_step=0
+.csparam supply={vdd + supply_step}
 
 xosc tank_p tank_n noise_vco band={band} tail={tail} vtune={vtune} short=0
 
@@ -23,11 +24,15 @@ istart tank_n tank_p pulse(0 3m 10p 20p 20p 100p 1)
 .tran 1p {stop} 0 5p
 
 .control
-save v(tank_p) v(tank_n) v(xosc.xvco.xcore.gp1) v(xosc.xvco.xcore.gn1) v(xosc.xvco.xcore.gp2)
+
+* step the analog supply for the pushing run
+alter @v.xosc.vsupply_a[dc] = $&supply
+
+save v(xosc.vdda) v(tank_p) v(tank_n) v(xosc.xvco.xcore.gp1) v(xosc.xvco.xcore.gn1) v(xosc.xvco.xcore.gp2)
 + v(xosc.xvco.xcore.gn2) v(xosc.xvco.xcore.gp3) v(xosc.xvco.xcore.gn3) v(xosc.xvco.xcore.gp4)
 + v(xosc.xvco.xcore.gn4) v(xosc.xvco.xcore.gp5) v(xosc.xvco.xcore.gn5)
 run
-wrdata varbias_gain.txt v(tank_p) v(tank_n) v(xosc.xvco.xcore.gp1) v(xosc.xvco.xcore.gn1)
+wrdata varbias_gain.txt v(xosc.vdda) v(tank_p) v(tank_n) v(xosc.xvco.xcore.gp1) v(xosc.xvco.xcore.gn1)
 + v(xosc.xvco.xcore.gp2) v(xosc.xvco.xcore.gn2) v(xosc.xvco.xcore.gp3) v(xosc.xvco.xcore.gn3)
 + v(xosc.xvco.xcore.gp4) v(xosc.xvco.xcore.gn4) v(xosc.xvco.xcore.gp5) v(xosc.xvco.xcore.gn5)
 .endc

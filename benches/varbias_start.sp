@@ -70,14 +70,20 @@ ikick tank_n tank_p pulse(0 {kick} {tail_on + 2n} 20p 20p 100p 1)
 alterparam cold = 0
 reset
 op
-let final14 = v(xvco.xcore.tap14)
-let final15 = v(xvco.xcore.tap15)
-let final17 = v(xvco.xcore.tap17)
-let final20 = v(xvco.xcore.tap20)
-let final22 = v(xvco.xcore.tap22)
-let final_bank = v(vbank)
-echo "tap14_final_v = $&final14"
-echo "tap22_final_v = $&final22"
+let settled = v(xvco.xcore.tap14)
+set final14 = $&settled
+let settled = v(xvco.xcore.tap15)
+set final15 = $&settled
+let settled = v(xvco.xcore.tap17)
+set final17 = $&settled
+let settled = v(xvco.xcore.tap20)
+set final20 = $&settled
+let settled = v(xvco.xcore.tap22)
+set final22 = $&settled
+let settled = v(vbank)
+set final_bank = $&settled
+echo "tap14_final_v = $final14"
+echo "tap22_final_v = $final22"
 
 * start cold
 alterparam cold = 1
@@ -94,12 +100,12 @@ meas tran at17 find v(xvco.xcore.tap17) at=$&tail_on
 meas tran at20 find v(xvco.xcore.tap20) at=$&tail_on
 meas tran at22 find v(xvco.xcore.tap22) at=$&tail_on
 meas tran at_bank find v(vbank) at=$&tail_on
-let error14 = (at14 - final14)*1e3
-let error15 = (at15 - final15)*1e3
-let error17 = (at17 - final17)*1e3
-let error20 = (at20 - final20)*1e3
-let error22 = (at22 - final22)*1e3
-let error_bank = (at_bank - final_bank)*1e3
+let error14 = (at14 - $final14)*1e3
+let error15 = (at15 - $final15)*1e3
+let error17 = (at17 - $final17)*1e3
+let error20 = (at20 - $final20)*1e3
+let error22 = (at22 - $final22)*1e3
+let error_bank = (at_bank - $final_bank)*1e3
 echo "tap14_error_mv = $&error14"
 echo "tap15_error_mv = $&error15"
 echo "tap17_error_mv = $&error17"
@@ -108,23 +114,23 @@ echo "tap22_error_mv = $&error22"
 echo "vbank_error_mv = $&error_bank"
 
 * time for every tap to come within 2 mV and stay there
-let before = time < tail_on
-let late14 = vecmax((abs(v(xvco.xcore.tap14) - final14) > 2m)*before*time)
-let late15 = vecmax((abs(v(xvco.xcore.tap15) - final15) > 2m)*before*time)
-let late17 = vecmax((abs(v(xvco.xcore.tap17) - final17) > 2m)*before*time)
-let late20 = vecmax((abs(v(xvco.xcore.tap20) - final20) > 2m)*before*time)
-let late22 = vecmax((abs(v(xvco.xcore.tap22) - final22) > 2m)*before*time)
+let before = time lt tail_on
+let late14 = vecmax((abs(v(xvco.xcore.tap14) - $final14) gt 2e-3)*before*time)
+let late15 = vecmax((abs(v(xvco.xcore.tap15) - $final15) gt 2e-3)*before*time)
+let late17 = vecmax((abs(v(xvco.xcore.tap17) - $final17) gt 2e-3)*before*time)
+let late20 = vecmax((abs(v(xvco.xcore.tap20) - $final20) gt 2e-3)*before*time)
+let late22 = vecmax((abs(v(xvco.xcore.tap22) - $final22) gt 2e-3)*before*time)
 let late = late14
-if late15 > late
+if late15 gt late
   let late = late15
 end
-if late17 > late
+if late17 gt late
   let late = late17
 end
-if late20 > late
+if late20 gt late
   let late = late20
 end
-if late22 > late
+if late22 gt late
   let late = late22
 end
 let settle_ns = (late - ramp)*1e9
@@ -144,7 +150,7 @@ meas tran t22_late avg v(xvco.xcore.tap22) from=$&late_from to=$&stop
 let gate1_drift = (gp1_late - gp1_early)*1e3
 let gate5_drift = (gp5_late - gp5_early)*1e3
 let tap22_drift = (t22_late - t22_early)*1e3
-let tap22_oscillating = (t22_late - final22)*1e3
+let tap22_oscillating = (t22_late - $final22)*1e3
 let swing = swing_mv*500
 echo "swing_late_mv = $&swing"
 echo "gate1_drift_mv = $&gate1_drift"
