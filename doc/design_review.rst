@@ -386,3 +386,46 @@ ranges. Figures say whether they are from the schematic or the extracted layout.
      - None yet (doc/notes/crossing-qdiv-margin-fast-passives.md). The divider benches take their
        stress frequency from the supply, not from the top band at the corner.
      - doc/crossings.md; pending row crossing_divider_margin_rclow.
+
+Review of v0.2
+--------------
+
+Rows V2-3 and V2-10 cover the varactors' gate bias. Every figure is from the schematic at
+tt_1v80_27C unless it names another corner, and the noise figures are estimates from the varbias
+deck (studies/varbias.toml), not a noise simulation of the running oscillator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - V2-3
+     - The varactor gates sat on a 24 × 5 kOhm ladder from vdda through 5.5 to 22.8 kOhm, and no
+       budget counted that network. The varbias deck reads it at -113.6 dBc/Hz at 1 MHz (ladder
+       -114.2, gate resistors -122.8), with 253 MHz/V for all ten gates together and 195.6 MHz/V of
+       supply pushing through them.
+     - major
+     - The ladder is 24 × 87 Ohm (0.86 mA, opened at its foot in power-down) and the gate
+       resistors are 2.1 to 6.4 kOhm, each about 100 kOhm·MHz/V over its gate's gain. The network
+       reads -123.9 dBc/Hz (commit b980159). The supply pushing through the gates is unchanged at
+       196 MHz/V and carries nearly all of the oscillator's -195 MHz/V, because the top tap must sit
+       within 0.15 V of vdda, which leaves no headroom for a regulated tap supply at 1.71 V. The
+       core draws about 10.4 mW at typical against the plan's 7 mW (1.55 mW of ladder, and the
+       tail trims one code higher under the resistors' load).
+     - Bench varbias of studies/varbias.toml at tt_1v80_27C; the vco bench's rows at tt_1v80_27C,
+       ss_1v71_125C and ff_1v89_m40C (doc/notes/osc-varactor-bias-noise.md).
+   * - V2-10
+     - A 300 kHz filter on the old ladder needs about 148 pF, settles with a 1.9 µs time constant
+       and leaves the taps 190 to 445 mV low when the band search starts. With the gate resistors
+       after it the filtered network still adds 2.0 dB to the oscillator.
+     - major
+     - No filter: the ladder's impedance was lowered instead, and the network is budgeted as one at
+       -123.5 dBc/Hz or below (V2-3). After vdda rises in 100 ns every tap is within 2 mV of its
+       settled value 72 ns later and within 0.003 mV at the end of the 0.51 µs bias step, so rst_n
+       can be released as soon as vdda is up.
+     - Bench varbias_start of studies/varbias.toml at tt_1v80_27C
+       (doc/notes/osc-varactor-bias-start.md).

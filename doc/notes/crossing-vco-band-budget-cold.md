@@ -23,5 +23,16 @@ The varactor gates sit on taps of a vdda ladder, so at 1.71 V every tap is 5 % l
 
 The budget takes 0.45 V times the least Kvco, as if the curve were straight at its flattest slope. The measured curve itself has 112.5 MHz from the lock point to its top (5.1125 GHz at 1.30 V), against 87.2 MHz that the other terms need, and 138 MHz below it. The loop therefore has the room on this curve, but the row, as it is defined, is missed.
 
-## Proposed fix
-Keep slope at the top of the window when slow and cold, for example by moving the top well piece one tap up or adding a small piece on tap 23. A higher tap raises the gate-oxide stress at the fast corner, where the margin is 16 mV (the review of v0.1, finding V1-7), so the oxide must be checked at ff_1v89_m40C and ff_1v89_m40C_rchigh with the same change. The alternative, a budget that counts the reach of the measured curve in place of its least slope, changes the definition of a project row after a miss and needs the design review's agreement. Kvco at the lock point at this crossing (333 MHz/V) also lies above the 234 to 291 MHz/V that the loop filter was scaled for (the design review, row DR-1), and the model bench, which judges bandwidth and peaking, was not run here.
+## Attempts
+Each attempt ran the vco bench at this crossing on the schematic (`signoff sim crossings/fujclk.toml vco --corner ss_1v71_m40C --schematic -j 1`) and at ff_1v89_m40C for the oxide and the gain at lock. The core's own worst oxide was read from the same run's stress tables, because the bench prints only the worst device of the whole oscillator, a vco_buf device at 1.93 V.
+
+| attempt | change | spare, MHz | lowest Kvco, MHz/V | Kvco at lock, MHz/V | ff_1v89_m40C: core oxide, Kvco at lock |
+|---|---|---|---|---|---|
+| 1 | the new bias network with the taps unchanged (commit b980159) | -25.9 | 132.7 | 341.7 | 1.89 V, 246.1 MHz/V |
+| 2 | piece 5 moved from tap 22 to tap 23 | +0.6 | 182.4 | 309.9 | below 1.93 V (not read), 212.9 MHz/V |
+| 3 | as attempt 2, with piece 3 at 17 um and piece 5 at 55 um, and the fixed capacitor cut to 0.210 pF to hold the band plan | +6.3 | 197.7 | 331.4 | 1.91 V on piece 5, 227.7 MHz/V |
+
+Attempt 2 met the row but left a dip near 0.85 V at ff_1v89_m40C, where piece 5 no longer overlaps piece 4. Between attempts 2 and 3, band 1 at this crossing and band 12 at ff_1v89_m40C were swept alone in copies of the bench's tuning deck. Moving piece 4 to tap 19 or 21, or piece 3 to tap 18, traded the slope at the top of this crossing against the dip at ff one for one. A larger piece 3 fills the dip and a larger piece 5 restores the top slope, which attempt 3 combines.
+
+## Fix
+Attempt 3 is kept. The crossing now meets band_budget with 6.3 MHz to spare, and piece 5's oxide at ff_1v89_m40C is 1.91 V against the 1.95 V limit. Kvco at lock at this crossing is still above the 234 to 291 MHz/V that the loop filter was scaled for (the design review, row DR-1), and the model bench, which judges bandwidth and peaking, was not run here. The rows of the vco bench at the three sign-off corners are listed in the design review, row X-1.
