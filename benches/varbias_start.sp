@@ -78,18 +78,18 @@ let settled = v(xvco.xcore.tap17)
 set final17 = $&settled
 let settled = v(xvco.xcore.tap20)
 set final20 = $&settled
-let settled = v(xvco.xcore.tap22)
-set final22 = $&settled
+let settled = v(xvco.xcore.tap23)
+set final23 = $&settled
 let settled = v(vbank)
 set final_bank = $&settled
 echo "tap14_final_v = $final14"
-echo "tap22_final_v = $final22"
+echo "tap23_final_v = $final23"
 
 * start cold
 alterparam cold = 1
 reset
 save v(vdda) v(vbank) v(tank_p) v(tank_n) v(xvco.xcore.tap14) v(xvco.xcore.tap15) v(xvco.xcore.tap17)
-+ v(xvco.xcore.tap20) v(xvco.xcore.tap22) v(xvco.xcore.gp1) v(xvco.xcore.gn1) v(xvco.xcore.gp5)
++ v(xvco.xcore.tap20) v(xvco.xcore.tap23) v(xvco.xcore.gp1) v(xvco.xcore.gn1) v(xvco.xcore.gp5)
 + v(xvco.xcore.gn5)
 tran 5p $&stop 0 5p
 
@@ -98,19 +98,19 @@ meas tran at14 find v(xvco.xcore.tap14) at=$&tail_on
 meas tran at15 find v(xvco.xcore.tap15) at=$&tail_on
 meas tran at17 find v(xvco.xcore.tap17) at=$&tail_on
 meas tran at20 find v(xvco.xcore.tap20) at=$&tail_on
-meas tran at22 find v(xvco.xcore.tap22) at=$&tail_on
+meas tran at23 find v(xvco.xcore.tap23) at=$&tail_on
 meas tran at_bank find v(vbank) at=$&tail_on
 let error14 = (at14 - $final14)*1e3
 let error15 = (at15 - $final15)*1e3
 let error17 = (at17 - $final17)*1e3
 let error20 = (at20 - $final20)*1e3
-let error22 = (at22 - $final22)*1e3
+let error23 = (at23 - $final23)*1e3
 let error_bank = (at_bank - $final_bank)*1e3
 echo "tap14_error_mv = $&error14"
 echo "tap15_error_mv = $&error15"
 echo "tap17_error_mv = $&error17"
 echo "tap20_error_mv = $&error20"
-echo "tap22_error_mv = $&error22"
+echo "tap23_error_mv = $&error23"
 echo "vbank_error_mv = $&error_bank"
 
 * time for every tap to come within 2 mV and stay there
@@ -119,7 +119,7 @@ let late14 = vecmax((abs(v(xvco.xcore.tap14) - $final14) gt 2e-3)*before*time)
 let late15 = vecmax((abs(v(xvco.xcore.tap15) - $final15) gt 2e-3)*before*time)
 let late17 = vecmax((abs(v(xvco.xcore.tap17) - $final17) gt 2e-3)*before*time)
 let late20 = vecmax((abs(v(xvco.xcore.tap20) - $final20) gt 2e-3)*before*time)
-let late22 = vecmax((abs(v(xvco.xcore.tap22) - $final22) gt 2e-3)*before*time)
+let late23 = vecmax((abs(v(xvco.xcore.tap23) - $final23) gt 2e-3)*before*time)
 let late = late14
 if late15 gt late
   let late = late15
@@ -130,8 +130,8 @@ end
 if late20 gt late
   let late = late20
 end
-if late22 gt late
-  let late = late22
+if late23 gt late
+  let late = late23
 end
 let settle_ns = (late - ramp)*1e9
 echo "taps_settled_ns = $&settle_ns"
@@ -145,17 +145,17 @@ meas tran gp1_early avg v(xvco.xcore.gp1) from=$&early_from to=$&early_to
 meas tran gp1_late avg v(xvco.xcore.gp1) from=$&late_from to=$&stop
 meas tran gp5_early avg v(xvco.xcore.gp5) from=$&early_from to=$&early_to
 meas tran gp5_late avg v(xvco.xcore.gp5) from=$&late_from to=$&stop
-meas tran t22_early avg v(xvco.xcore.tap22) from=$&early_from to=$&early_to
-meas tran t22_late avg v(xvco.xcore.tap22) from=$&late_from to=$&stop
+meas tran t23_early avg v(xvco.xcore.tap23) from=$&early_from to=$&early_to
+meas tran t23_late avg v(xvco.xcore.tap23) from=$&late_from to=$&stop
 let gate1_drift = (gp1_late - gp1_early)*1e3
 let gate5_drift = (gp5_late - gp5_early)*1e3
-let tap22_drift = (t22_late - t22_early)*1e3
-let tap22_oscillating = (t22_late - $final22)*1e3
+let tap23_drift = (t23_late - t23_early)*1e3
+let tap23_oscillating = (t23_late - $final23)*1e3
 let swing = swing_mv*500
 echo "swing_late_mv = $&swing"
 echo "gate1_drift_mv = $&gate1_drift"
 echo "gate5_drift_mv = $&gate5_drift"
-echo "tap22_drift_mv = $&tap22_drift"
-echo "tap22_oscillating_mv = $&tap22_oscillating"
+echo "tap23_drift_mv = $&tap23_drift"
+echo "tap23_oscillating_mv = $&tap23_oscillating"
 .endc
 .end

@@ -370,9 +370,12 @@ ranges. Figures say whether they are from the schematic or the extracted layout.
      - At ss_1v71_m40C the band-choice budget reads -27.2 MHz, because Kvco falls to 134 MHz/V at
        the top of the tuning window.
      - major
-     - None yet; a higher varactor tap must be checked against the oxide margin at ff
-       (doc/notes/crossing-vco-band-budget-cold.md).
-     - doc/crossings.md; pending row crossing_band_budget_cold.
+     - Varactor piece 5 moved to tap 23 at 55 um, piece 3 widened to 17 um and the fixed tank
+       capacitor cut to 0.210 pF (commit 3957690, third attempt). The crossing reads +6.3 MHz, and
+       piece 5's oxide at ff_1v89_m40C is 1.91 V. At the sign-off corners the vco bench gives
+       band_budget 34.7, 41.8 and 39.0 MHz and Kvco at lock 278.3, 265.7 and 227.7 MHz/V at ss, tt
+       and ff (doc/notes/crossing-vco-band-budget-cold.md).
+     - Bench vco at ss_1v71_m40C (crossings/fujclk.toml) and at the three sign-off corners.
    * - X-2
      - At ss_1v71_m40C vco_buf passes no full clock above about 5.0 GHz at 0.3 V a side and none
        at the amp_ok swing, below that crossing's top frequency of 5.162 GHz.
@@ -410,12 +413,13 @@ deck (studies/varbias.toml), not a noise simulation of the running oscillator.
        supply pushing through them.
      - major
      - The ladder is 24 × 87 Ohm (0.86 mA, opened at its foot in power-down) and the gate
-       resistors are 2.1 to 6.4 kOhm, each about 100 kOhm·MHz/V over its gate's gain. The network
-       reads -123.9 dBc/Hz (commit b980159). The supply pushing through the gates is unchanged at
-       196 MHz/V and carries nearly all of the oscillator's -195 MHz/V, because the top tap must sit
-       within 0.15 V of vdda, which leaves no headroom for a regulated tap supply at 1.71 V. The
-       core draws about 10.4 mW at typical against the plan's 7 mW (1.55 mW of ladder, and the
-       tail trims one code higher under the resistors' load).
+       resistors are 2.1 to 6.4 kOhm, 80 to 120 kOhm·MHz/V over each gate's gain. The network
+       reads -123.9 dBc/Hz at commit b980159 and -124.4 dBc/Hz with the varactors of commit
+       3957690. The supply pushing through the gates is unchanged at 195 MHz/V and is nearly all of
+       the oscillator's -201 MHz/V, because the top tap must sit within 0.08 V of vdda, which leaves
+       no headroom for a regulated tap supply at 1.71 V. The core draws about 10.4 mW at typical
+       against the plan's 7 mW (1.55 mW of ladder, and the tail trims one code higher under the
+       resistors' load).
      - Bench varbias of studies/varbias.toml at tt_1v80_27C; the vco bench's rows at tt_1v80_27C,
        ss_1v71_125C and ff_1v89_m40C (doc/notes/osc-varactor-bias-noise.md).
    * - V2-10
@@ -425,7 +429,7 @@ deck (studies/varbias.toml), not a noise simulation of the running oscillator.
      - major
      - No filter: the ladder's impedance was lowered instead, and the network is budgeted as one at
        -123.5 dBc/Hz or below (V2-3). After vdda rises in 100 ns every tap is within 2 mV of its
-       settled value 72 ns later and within 0.003 mV at the end of the 0.51 µs bias step, so rst_n
-       can be released as soon as vdda is up.
+       settled value 73 ns later and within 0.003 mV at the end of the 0.51 µs bias step (commit
+       3957690), so rst_n can be released as soon as vdda is up.
      - Bench varbias_start of studies/varbias.toml at tt_1v80_27C
        (doc/notes/osc-varactor-bias-start.md).

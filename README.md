@@ -111,7 +111,7 @@ Run the tests, which build the logic, the model and the layouts, run the Python 
 make test
 ```
 
-Other targets run one bench at one corner: `make vco` (and doc/tuning_curves.png), `make noise` (and doc/phase_noise.png), `make model`, `make power`, `make gate`, and `make loop-whole`, which settles the whole transistor deck (4380 s of CPU at typical with KLU, at commit de388e7). Set `CORNER=ss_1v71_125C` or `CORNER=ff_1v89_m40C` to run another corner. `make logic` builds the sequencer's Icarus image and runs its reset test, its own testbench, the Verilator lint and the Yosys synthesis check. `make layout` draws qdiv and outgate. `make -j3 crossings` runs each block's shortest bench once at the four crossings of the specification's ranges, outside CI (about 75 minutes of CPU; doc/crossings.md has the results).
+Other targets run one bench at one corner: `make vco` (and doc/tuning_curves.png), `make noise` (and doc/phase_noise.png), `make model`, `make power`, `make gate`, and `make loop-whole`, which settles the whole transistor deck (4380 s of CPU at typical with KLU, at commit de388e7). Set `CORNER=ss_1v71_125C` or `CORNER=ff_1v89_m40C` to run another corner. `make logic` builds the sequencer's Icarus image and runs its reset test, its own testbench, the Verilator lint and the Yosys synthesis check. `make layout` draws qdiv and outgate. `make -j3 crossings` runs each block's shortest bench once at the four crossings of the specification's ranges, outside CI (about 75 minutes of CPU; doc/crossings.md has the results). The varactors' bias network has its own decks outside CI in studies/varbias.toml: `signoff sim studies/varbias.toml varbias --corner tt_1v80_27C` prints the network's phase noise at 1 MHz and the supply pushing, and `varbias_start` in place of `varbias` runs the taps through a cold start.
 
 ## Layout of the project
 
@@ -126,6 +126,7 @@ Other targets run one bench at one corner: `make vco` (and doc/tuning_curves.png
 | layout/ | the gdstk scripts of the drawn blocks and their row module |
 | signoff/ | the sign-off configurations (the IP, qdiv and outgate), the locked limits and the pending list |
 | crossings/ | the configurations of the crossing corners, run by `make crossings` outside CI |
+| studies/ | the configuration of the varactor bias decks, run by hand outside CI |
 | tools/ | the plot scripts and the generator of the sizing tables |
 | doc/ | design review, sequencer and register map, crossings, design notes and plots |
 | tests/ | Python tests, the planted faults and their inputs |
