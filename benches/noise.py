@@ -213,7 +213,6 @@ def free_running(oscillator, label, band, tail, vtune, short, period, impedance)
     saved = ["v(kicked_p)", "v(kicked_n)", "v(quiet_p)", "v(quiet_n)", "v(pushed_p)", "v(pushed_n)",
              "i(v.xquiet.vsupply_a)"]
     saved += [f"v(xquiet.{node})" for node in oscillator.held]
-    saved.append(f"v(xkicked.{TAIL_NODE})")
     saved += [f"v(xpushed.{node})" for node in oscillator.sensed]
 
     # push each sensed bias node of the pushed copy in turn, one gap apart
@@ -248,20 +247,9 @@ def free_running(oscillator, label, band, tail, vtune, short, period, impedance)
     quiet_wave = np.real(table["v(quiet_p)"] - table["v(quiet_n)"])
     swing = float(np.max(np.abs(quiet_wave[time > first - 2 * period]))) / 2
 
-    # the tail push as a frequency sensitivity, from the tail node's mean over each cycle of the push
-    push = printed(log, "push_first")
-    inside = (edges >= push - period) & (edges <= first - lead)
-    count = min(np.count_nonzero(inside), kicked.size)
-    mine, theirs = kicked[inside[:kicked.size]][:count], edges[inside][:count]
-    if count < 4:
-        raise BenchError(f"{label}: too few cycles between the tail push and the first kick")
-    change = noise.cycle_means(time, np.real(table[f"v(xkicked.{TAIL_NODE})"]), mine) - \
-        noise.cycle_means(time, np.real(table[f"v(xquiet.{TAIL_NODE})"]), theirs)
-    tail_volt_seconds = float(np.sum(change * np.diff(theirs)))
-    tail_hz = tail_dc * printed(log, "push_charge") / (2 * np.pi * tail_volt_seconds) if tail_volt_seconds else 0.0
     say(f"{label}: {1e-9 / period:.4f} GHz, {swing * 1e3:.0f} mV a side, {kicks.size} kicks, tank ISF peak "
-        f"{np.max(np.abs(steps)) / charge:.3g} rad/C (fit residual {residual:.2g}), tail DC part {tail_dc:.3g} rad/C, "
-        f"{tail_hz / 1e6:.1f} MHz/V of the tail node's mean")
+        f"{np.max(np.abs(steps)) / charge:.3g} rad/C (fit residual {residual:.2g}), tail DC part {tail_dc:.3g} rad/C "
+        f"({tail_dc / (2 * np.pi) / 1e3 * 1e-6:.2f} MHz/mA)")
 
     # sensitivity of each sensed bias node
     pushed = noise.rising_zeros(time, np.real(table["v(pushed_p)"] - table["v(pushed_n)"]))
