@@ -47,4 +47,4 @@ The six free-running figures move by up to 0.14 dB and tail_gain_db by 0.01 dB. 
 
 ## The bias node path
 
-Counting the bias nodes adds a third oscillator copy to each kick run, one small AC deck for the push sizes and a third noise analysis at each bias point. On this machine under a load average near 9, the bench at tt_1v80_27C took 314 s of CPU before (commit dc48f52) and 404 s after (commit ab00507). Each kick run went from 25 to 28 s to 35 to 48 s, and each bias point run from 6 to 9 s to 8 to 10 s. The rest is unchanged.
+Counting the bias nodes adds a third oscillator copy to each kick run, one small AC deck for the push sizes and a third noise analysis at each bias point. On this machine under a load average near 9, the bench at tt_1v80_27C took 314 s of CPU before (commit dc48f52) and 400 s after (commit 6e6c731). Each kick run went from 25 to 28 s to 32 to 40 s, and each bias point run from 6 to 9 s to 8 to 12 s. The rest is unchanged.
