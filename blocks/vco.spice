@@ -4,7 +4,7 @@
 + ipk_ref ckp ckn amp_ok amp_high vdda vssa vddd vssd
 
 * core, bank and tail resistor
-xcore tank_p tank_n tail_top vtune vbank pd vdda vssa vco_core
+xcore tank_p tank_n tail_top vtune vbank vdda vssa vco_core
 xbank tank_p tank_n band0 band1 band2 band3 vbank vdda vssa cap_bank
 xdac tail_bot tail0 tail1 tail2 vdda vssa tail_dac
 

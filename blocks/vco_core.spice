@@ -1,6 +1,6 @@
 * vco core
 
-.subckt vco_core tank_p tank_n tail_top vtune vbank pd vdda vssa
+.subckt vco_core tank_p tank_n tail_top vtune vbank vdda vssa
 * vbank is not used here. The varactor taps follow vdda so that the tuning curve keeps its place
 * across supply corners, and the port stays for the fixed interface.
 
@@ -76,7 +76,9 @@ xrn5 gn5 tap23 vssa sky130_fd_pr__res_high_po w=0.69 l=3.37
 
 * bias ladder, 24 units of 87 Ohm with taps named in 24ths of vdda, 0.86 mA
 * Its thermal noise moves every tap together, so the ladder's impedance, not the tap capacitors,
-* sets most of the bias network's noise at 1 MHz.
+* sets most of the bias network's noise at 1 MHz. The ladder stays on in power-down. A switch at
+* its foot let every tap rise to vdda, and after pd fell the taps took about 12 ns to return,
+* which the model bench's fits at ff read as tuning.
 xrl1 vdda tap23 vssa sky130_fd_pr__res_high_po w=8 l=0.85 $ half of it in the contact heads at this width
 xrl2 tap23 tap22 vssa sky130_fd_pr__res_high_po w=8 l=0.85
 xrl3 tap22 tap21 vssa sky130_fd_pr__res_high_po w=8 l=0.85
@@ -100,18 +102,11 @@ xrl20 tap5 tap4 vssa sky130_fd_pr__res_high_po w=8 l=0.85
 xrl21 tap4 tap3 vssa sky130_fd_pr__res_high_po w=8 l=0.85
 xrl22 tap3 tap2 vssa sky130_fd_pr__res_high_po w=8 l=0.85
 xrl23 tap2 tap1 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl24 tap1 ladder_foot vssa sky130_fd_pr__res_high_po w=8 l=0.85
+xrl24 tap1 vssa vssa sky130_fd_pr__res_high_po w=8 l=0.85
 
 xdc14 tap14 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ holds the taps against the second harmonic
 xdc15 tap15 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdc17 tap17 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdc20 tap20 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdc23 tap23 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
-* cut the ladder's 0.86 mA in power-down
-* The switch sits at the foot, where its channel noise reaches the taps least, and the taps rise
-* to vdda with it open.
-xpd_inv_p pd_b pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static control, minimum size
-xpd_inv_n pd_b pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
-xfoot ladder_foot pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9 $ about 10 Ohm on, 0.5 % of the ladder
 .ends vco_core

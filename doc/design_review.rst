@@ -412,7 +412,7 @@ deck (studies/varbias.toml), not a noise simulation of the running oscillator.
        -114.2, gate resistors -122.8), with 253 MHz/V for all ten gates together and 195.6 MHz/V of
        supply pushing through them.
      - major
-     - The ladder is 24 × 87 Ohm (0.86 mA, opened at its foot in power-down) and the gate
+     - The ladder is 24 × 87 Ohm (0.86 mA, on in power-down too) and the gate
        resistors are 2.1 to 6.4 kOhm, 80 to 120 kOhm·MHz/V over each gate's gain. The network
        reads -123.9 dBc/Hz at commit b980159 and -124.4 dBc/Hz with the varactors of commit
        3957690. The supply pushing through the gates is unchanged at 195 MHz/V and is nearly all of

@@ -5,7 +5,7 @@ Every figure here comes from the varbias deck at tt_1v80_27C on the schematic (`
 
 | part | commit dc48f52 | commit b980159 | commit 3957690 |
 |---|---|---|---|
-| ladder and its foot switch, at the offset, dBc/Hz | -114.2 | -129.5 | -130.6 |
+| ladder, at the offset, dBc/Hz | -114.2 | -129.5 | -130.6 |
 | gate resistors, at the offset, dBc/Hz | -122.8 | -126.8 | -126.9 |
 | load on the tank, at the carrier, dBc/Hz | -135.6 | -130.7 | -131.2 |
 | whole network at 1 MHz, dBc/Hz | -113.6 | -123.9 | -124.4 |
@@ -32,7 +32,7 @@ The ladder's thermal noise moves every tap the same way, and all the gates toget
 Each gate resistor carries the gate's share of the tank swing at the carrier, and its thermal noise reaches the gate unfiltered at 1 MHz. A lower value loads the tank and a higher one adds noise at the offset, so each resistor has a best value, near 100 kOhm·MHz/V over its gate's gain. At that value the gate resistors and their load give about -125.3 dBc/Hz at 1 MHz, which leaves the ladder at most -128.2 dBc/Hz.
 
 ## Fix
-The ladder is 24 units of 87 Ohm (res_high_po, 8 x 0.85 um), 0.86 mA from vdda, with an NMOS switch at its foot that opens in power-down. The gate resistors are 2.1 to 6.4 kOhm, set from the gains above. The network then reads -123.9 dBc/Hz at 1 MHz at tt_1v80_27C, and -124.4 dBc/Hz with the varactors of commit 3957690.
+The ladder is 24 units of 87 Ohm (res_high_po, 8 x 0.85 um), 0.86 mA from vdda. It stays on in power-down, because a switch at its foot upset the model's fit at ff (see the note on the ladder switch in power-down). The gate resistors are 2.1 to 6.4 kOhm, set from the gains above. The network then reads -123.9 dBc/Hz at 1 MHz at tt_1v80_27C, and -124.4 dBc/Hz with the varactors of commit 3957690.
 
 The fix costs power. The ladder draws 1.55 mW. The gate resistors load the tank about 18 % more, so the tail trims one code higher at typical (code 6, 8.80 mW of tail against 8.20 mW at code 5 before, vco bench at tt_1v80_27C). The core therefore draws about 10.4 mW at typical against the plan's 7 mW, and the same holds at commit 3957690 (8.80 mW of tail at code 6).
 
