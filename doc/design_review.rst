@@ -441,8 +441,8 @@ every noise figure is an estimate, not a noise simulation of the running oscilla
        noise, and their cause rested on it.
      - minor
      - No change to the circuit. On the corrected budget, with the quieter varactor bias, the least
-       gain reads -1.52 dB at tt_1v80_27C (noise bench, schematic, commit 6e6c731), -1.42 dB at
-       ss_1v71_125C and -1.94 dB at ff_1v89_m40C, each run once outside CI. At the same code the
+       gain reads -1.41 dB at tt_1v80_27C (noise bench, schematic, commit e859811), -1.42 dB at
+       ss_1v71_125C and -1.94 dB at ff_1v89_m40C, each run once outside CI at commit 6e6c731. At the same code the
        shorted coil swings 15 to 21 % more, and the pair, the coils and the varactor bias all gain
        from it. A comparison at the same oxide stress was not run (doc/notes/osc-tail-filter.md,
        doc/notes/noise-tail-filter-gain.md). Open.
@@ -469,7 +469,7 @@ every noise figure is an estimate, not a noise simulation of the running oscilla
        neither the tank nor a sensed node reaches, and with the varactor gates left off the list the
        ladder fails. A 1 MHz tone on one varactor gate in a transient gave a sideband 0.90 dB above
        the path's prediction (tools/noise_tone.py, run once outside CI). The FoM at the lock point
-       reads 180.0 dB at tt_1v80_27C (commit 6e6c731; doc/notes/noise-bias-nodes.md,
+       reads 180.0 dB at tt_1v80_27C (commit e859811; doc/notes/noise-bias-nodes.md,
        doc/notes/noise-bias-push-fit.md).
      - tests/test_netlist.py (a bias node left off leaves its network uncounted); every run of the
        noise bench; project row osc_fom, pending ``fujclk:spec:osc_fom``.

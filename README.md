@@ -31,12 +31,12 @@ Every figure below was made by the CI run of `make test` (`signoff run signoff/f
 | closed-loop bandwidth, MHz | 2.65 | 2.72 | 2.48 | 2 to 5 | model | model |
 | peaking, dB | 0.88 | 1.08 | 1.47 | at most 2 | model | model |
 | relock after a 1 µs reference loss, µs (stretch) | 1.56 | 1.20 | 0.95 | at most 3 | model | model |
-| integrated jitter 10 kHz to 40 MHz, ps rms | | 0.35 | | at most 1.5 (stretch 1.0) | noise | estimate, commit 6e6c731 |
-| locked phase noise at 1 MHz, dBc/Hz | | -107.9 | | | noise | estimate, commit 6e6c731 |
-| free-running phase noise at 1 MHz at the lock point, dBc/Hz | | -116.7 | | | noise | estimate, commit 6e6c731 |
-| free-running FoM at 1 MHz at the lock point, dB (project row osc_fom) | | 180.0 | | at least 181 | noise | estimate, commit 6e6c731, open |
-| supply pushing through the varactor taps, MHz/V | | -197 | | | noise | estimate, commit 6e6c731 |
-| tail filter gain at 1 MHz, least of bottom, middle, top, dB (project row tail_filter) | -1.42 | -1.52 | -1.94 | at least 1 | noise | estimate, commit 6e6c731, ss and ff run once outside CI, open |
+| integrated jitter 10 kHz to 40 MHz, ps rms | | 0.35 | | at most 1.5 (stretch 1.0) | noise | estimate, commit e859811 |
+| locked phase noise at 1 MHz, dBc/Hz | | -107.9 | | | noise | estimate, commit e859811 |
+| free-running phase noise at 1 MHz at the lock point, dBc/Hz | | -116.7 | | | noise | estimate, commit e859811 |
+| free-running FoM at 1 MHz at the lock point, dB (project row osc_fom) | | 180.0 | | at least 181 | noise | estimate, commit e859811, open |
+| supply pushing through the varactor taps, MHz/V | | -195 | | | noise | estimate, commit e859811 |
+| tail filter gain at 1 MHz, least of bottom, middle, top, dB (project row tail_filter) | -1.42 | -1.41 | -1.94 | at least 1 | noise | estimate, tt at commit e859811, ss and ff at commit 6e6c731 run once outside CI, open |
 | reference spur, dBc | -66.8 | -70.1 | -76.1 | at most -42 | pfdcp | schematic, fitted Kvco |
 | I/Q spacing error, nominal, ps | 0.96 | 0.84 | 0.60 | at most 3 | qdiv | schematic |
 | I/Q spacing error, 20 mismatch samples, ps | | 1.16 to 5.45 | | at most 3 | qdiv | schematic, open (8 of 20 over) |
@@ -63,7 +63,7 @@ The loop bench finds its presets on the transistor oscillator at its corner (tai
 
 The model bench fits the oscillator (band law, tail pull, tuning curve, amp_ok and amp_high against band and code), the dividers, the pump, the detector and the filter at its corner, and runs the behavioural loop with the sequencer through d_cosim from reset release to lock, then through a 1 µs loss of the reference. Bandwidth and peaking come from the loop equations with the fitted values (fujclk/loop.py). The logic bench closes the sequencer's loops around the model with the typical corner's fitted values (model/params/tt_1v80_27C.spice) through nine cases: a normal start, bypass and back, a 1 µs loss in lock, a second loss 1 µs after the return, power-down and wake-up, amp_high after the final decision, a calibration that cannot succeed, a loss before the first lock and a band that cannot lock.
 
-The noise bench is an estimate. It combines .noise at the oscillator's bias points over the cycle with the impulse sensitivity function from charge kicks, the DC sensitivity of the tail node and of every sensed bias node from pushes on copies of the oscillator, and the pump, filter resistor, detector and divider noise through the loop's transfer functions with the values measured at the corner. It is not a noise simulation of the loop. Every device is counted, and the bench fails if the devices do not add up to ngspice's total within 1 % or if a noisy element reaches neither the tank nor a sensed bias node. You run it with `make noise`, which also draws doc/phase_noise.png. The figures here come from the bench at tt_1v80_27C at commit 6e6c731 (schematic). The free-running oscillator reads -116.7 dBc/Hz at 1 MHz at the lock point, of which the pair sets 44 %, the tank coil 24 % and the varactor bias network 21 %, and its FoM of 180.0 dB at 11.57 mW of vdda misses the project row osc_fom (doc/notes/noise-bias-nodes.md). The varactor taps follow vdda and push the frequency by -197 MHz/V. The pump sets most of the locked jitter of 0.35 ps. The same bench compares the free-running oscillator with the tail as designed and with the tail coil shorted at the same code, and there the filter loses by 0.6 to 1.5 dB at typical. The tail coil resonates at twice the carrier, but shorting it puts the bypass on the common source, the tank then swings 15 to 18 % more, and the pair, the coils and the varactor bias all gain from the larger swing (doc/notes/osc-tail-filter.md). The row tail_filter is open after four recorded attempts.
+The noise bench is an estimate. It combines .noise at the oscillator's bias points over the cycle with the impulse sensitivity function from charge kicks, the DC sensitivity of the tail node and of every sensed bias node from pushes on copies of the oscillator, and the pump, filter resistor, detector and divider noise through the loop's transfer functions with the values measured at the corner. It is not a noise simulation of the loop. Every device is counted, and the bench fails if the devices do not add up to ngspice's total within 1 % or if a noisy element reaches neither the tank nor a sensed bias node. You run it with `make noise`, which also draws doc/phase_noise.png. The figures here come from the bench at tt_1v80_27C at commit e859811 (schematic). The free-running oscillator reads -116.7 dBc/Hz at 1 MHz at the lock point, of which the pair sets 45 %, the tank coil 24 % and the varactor bias network 21 %, and its FoM of 180.0 dB at 11.58 mW of vdda misses the project row osc_fom (doc/notes/noise-bias-nodes.md). The varactor taps follow vdda and push the frequency by -195 MHz/V. The pump sets most of the locked jitter of 0.35 ps. The same bench compares the free-running oscillator with the tail as designed and with the tail coil shorted at the same code, and there the filter loses by 0.6 to 1.4 dB at typical. The tail coil resonates at twice the carrier, but shorting it puts the bypass on the common source, the tank then swings 15 to 18 % more, and the pair, the coils and the varactor bias all gain from the larger swing (doc/notes/osc-tail-filter.md). The row tail_filter is open after four recorded attempts.
 
 The whole transistor deck's own settling was run again at tt_1v80_27C (`make loop-whole` from a fresh clone with an empty HOME, bench loop_whole, which no row reads) at commit de388e7, whose blocks and benches are those of the CI run above. Started with the reference 350 ps late, the whole transistor loop came within 20 ps of lock after 0.467 µs and held a largest error of 5.5 ps over its last ten reference cycles, with 32 oscillator cycles between feedback edges, a correction of the right sign, fb's edge at 65 ps at the detector and 0.79 mV of ripple on vdda (schematic, whole IP, 4160 s of CPU for the 0.8 µs run with KLU, 4380 s for the bench). The offset of v0.1's whole deck, which drifted to 54.6 ps, is gone with fb's edge. The behavioural model, run from the same start with the loop bench's fit, differed from the whole deck by at most 4.4 % of the start error when started at the oscillator-alone lock voltage and 8.3 % when started at the whole deck's C1 voltage. The plot is doc/lock_transient_whole.png. The run before it, on the blocks of commit 0dc4dff with Sparse 1.3, settled the same way in 0.47 µs to 5.1 ps and took 7719 s of CPU.
 

@@ -22,6 +22,6 @@ Every figure is the noise bench's estimate of the free-running L(1 MHz) at the l
 |---|---|---|---|---|---|---|
 | 24 x 5 kOhm ladder, 5.5 to 22.8 kOhm gate resistors (commit e133a5b) | -117.60 dBc/Hz | -113.03 dBc/Hz | -111.73 dBc/Hz | 8.88 mW | 176.2 dB | -195 MHz/V |
 | 24 x 87 Ohm ladder, 2.1 to 6.4 kOhm gate resistors (commit ab00507) | -117.15 dBc/Hz | -123.38 dBc/Hz | -116.22 dBc/Hz | 10.96 mW | 179.8 dB | -199 MHz/V |
-| the same, with varactor piece 5 on tap 23, piece 3 at 17 um and a 0.210 pF fixed capacitor (commit 6e6c731) | -117.69 dBc/Hz | -123.73 dBc/Hz | -116.67 dBc/Hz | 11.57 mW | 180.0 dB | -197 MHz/V |
+| the same, with varactor piece 5 on tap 23, piece 3 at 17 um, a 0.210 pF fixed capacitor and no switch at the ladder's foot (commit e859811) | -117.68 dBc/Hz | -123.82 dBc/Hz | -116.69 dBc/Hz | 11.58 mW | 180.0 dB | -195 MHz/V |
 
-The supply is the oscillator's vdda in the bench: core and tail, varactor ladder, bank rail divider, peak detector and the bias block. The quieter ladder draws 0.86 mA, which costs 0.7 dB of FoM at the same noise. It also loads the tank more, so the trim settles on tail code 6 instead of 5, and on code 7 with the resized varactors. The row osc_fom (at least 181 dB) stays open, and the pair, not the bias network, is now the largest source (44 % in the middle).
+The supply is the oscillator's vdda in the bench: core and tail, varactor ladder, bank rail divider, peak detector and the bias block. The quieter ladder draws 0.86 mA, which costs 0.7 dB of FoM at the same noise. It also loads the tank more, so the trim settles on tail code 6 instead of 5, and on code 7 with the resized varactors. The row osc_fom (at least 181 dB) stays open, and the pair, not the bias network, is now the largest source (45 % in the middle).

@@ -1,10 +1,10 @@
 # The tail coil costs phase noise instead of gaining it
 
-The noise bench compares the free-running oscillator with the tail as designed and with the tail coil shorted at the same tail code, at the bottom (band 15, 0.40 V), middle (lock band at 5.0 GHz) and top (band 0, 1.30 V) of the range. Every figure below is the bench's estimate of L(1 MHz) on the schematic, every device and every sensed bias node counted, with the 24 x 87 Ohm varactor ladder (commit 6e6c731). Each comes from one `signoff sim signoff/fujclk.toml noise --corner CORNER` run. The tt_1v80_27C row is the bench as CI runs it, and the other two corners were run once outside CI. tail_gain_db is the least of the three gains, and a negative gain means the shorted coil is quieter.
+The noise bench compares the free-running oscillator with the tail as designed and with the tail coil shorted at the same tail code, at the bottom (band 15, 0.40 V), middle (lock band at 5.0 GHz) and top (band 0, 1.30 V) of the range. Every figure below is the bench's estimate of L(1 MHz) on the schematic, every device and every sensed bias node counted, with the 24 x 87 Ohm varactor ladder, at commit e859811 at tt_1v80_27C and at commit 6e6c731, which still had a switch at the ladder's foot, at the other two corners. Each comes from one `signoff sim signoff/fujclk.toml noise --corner CORNER` run. The tt_1v80_27C row is the bench as CI runs it, and the other two corners were run once outside CI. tail_gain_db is the least of the three gains, and a negative gain means the shorted coil is quieter.
 
 | corner | tail code, lock band | bottom, designed / shorted (dBc/Hz) | middle | top | tail_gain_db | CPU |
 |---|---|---|---|---|---|---|
-| tt_1v80_27C | 7, band 5 | -116.83 / -118.35 | -116.67 / -117.58 | -113.87 / -114.51 | -1.52 | 400 s |
+| tt_1v80_27C | 7, band 5 | -116.88 / -118.29 | -116.69 / -117.59 | -113.87 / -114.50 | -1.41 | 428 s |
 | ss_1v71_125C | 7, band 0 | -112.31 / -113.73 | -113.17 / -114.49 | -112.83 / -114.08 | -1.42 | 389 s |
 | ff_1v89_m40C | 3, band 12 | -117.14 / -119.08 | -117.42 / -118.58 | -114.27 / -114.66 | -1.94 | 353 s to the comparison, then stopped in the edge run |
 
