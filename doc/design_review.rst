@@ -371,9 +371,12 @@ ranges. Figures say whether they are from the schematic or the extracted layout.
      - At ss_1v71_m40C the band-choice budget reads -27.2 MHz, because Kvco falls to 134 MHz/V at
        the top of the tuning window.
      - major
-     - None yet; a higher varactor tap must be checked against the oxide margin at ff
-       (doc/notes/crossing-vco-band-budget-cold.md).
-     - doc/crossings.md; pending row crossing_band_budget_cold.
+     - Varactor piece 5 moved to tap 23 at 55 um, piece 3 widened to 17 um and the fixed tank
+       capacitor cut to 0.210 pF (commit 3957690, third attempt). The crossing reads +6.3 MHz, and
+       piece 5's oxide at ff_1v89_m40C is 1.91 V. At the sign-off corners the vco bench gives
+       band_budget 34.7, 41.8 and 39.0 MHz and Kvco at lock 278.3, 265.7 and 227.7 MHz/V at ss, tt
+       and ff (doc/notes/crossing-vco-band-budget-cold.md).
+     - Bench vco at ss_1v71_m40C (crossings/fujclk.toml) and at the three sign-off corners.
    * - X-2
      - At ss_1v71_m40C vco_buf passes no full clock above about 5.0 GHz at 0.3 V a side and none
        at the amp_ok swing, below that crossing's top frequency of 5.162 GHz.
@@ -391,11 +394,12 @@ ranges. Figures say whether they are from the schematic or the extracted layout.
 Review of v0.2
 --------------
 
-The logic, the model's Verilog-A and the model against the whole deck were read again, with
-probe benches around the sequencer and mutated copies of the logic, and the project was tried on a
-fresh clone as a new user and an integrator would. Rows V2-13 to V2-17 give the findings on the logic
-and the model; their figures are from the logic bench at tt_1v80_27C on the model with the typical
-fit, at commit b3ecb8f, unless they say otherwise.
+Rows V2-1 to V2-18 come from the review of v0.2. Rows V2-2, V2-7 and V2-12 cover the noise
+budget, with figures from the noise bench, and rows V2-3 and V2-10 the varactors' gate bias, with
+figures from the varbias deck (studies/varbias.toml). Every noise figure is an estimate, not a noise
+simulation of the running oscillator. Rows V2-13 to V2-17 cover the logic and the model's late flag,
+with figures from the logic bench at tt_1v80_27C on the model with the typical fit at commit b3ecb8f.
+Every figure is from the schematic at tt_1v80_27C unless the row names another corner or source.
 
 .. list-table::
    :header-rows: 1
@@ -406,6 +410,35 @@ fit, at commit b3ecb8f, unless they say otherwise.
      - Severity
      - Fix, or the reason for none
      - Covered by
+   * - V2-2
+     - The noise budget kept only the vectors named ``onoise_…``, but ngspice 45 names a MOSFET's
+       contribution ``onoise.m.<instance>``, so every MOSFET dropped out. The test fixture had been
+       written by hand with underscores, and the middle of the range read -121.15 dBc/Hz at 1 MHz
+       from resistors alone.
+     - major
+     - The reader takes both name forms and fails unless the devices' squares add up to
+       onoise_spectrum squared within 1 % at every frequency of every bias point. The fixture is a
+       real ngspice 45 plot of a kit nfet and a kit resistor, written by its deck in tests/cases.
+       On the same blocks the tank path now reads -117.60 dBc/Hz, with the pair as its largest
+       source (noise bench, tt_1v80_27C, schematic, commit e133a5b; doc/notes/noise-device-names.md).
+     - tests/test_noise.py (the real plot, the same plot without its MOSFET, both name forms); every
+       run of the noise bench.
+   * - V2-3
+     - The varactor gates sat on a 24 × 5 kOhm ladder from vdda through 5.5 to 22.8 kOhm, and no
+       budget counted that network. The varbias deck reads it at -113.6 dBc/Hz at 1 MHz (ladder
+       -114.2, gate resistors -122.8), with 253 MHz/V for all ten gates together and 195.6 MHz/V of
+       supply pushing through them.
+     - major
+     - The ladder is 24 × 87 Ohm (0.86 mA, on in power-down too) and the gate
+       resistors are 2.1 to 6.4 kOhm, 80 to 120 kOhm·MHz/V over each gate's gain. The network
+       reads -123.9 dBc/Hz at commit b980159 and -124.4 dBc/Hz with the varactors of commit
+       3957690. The supply pushing through the gates is unchanged at 195 MHz/V and is nearly all of
+       the oscillator's -201 MHz/V, because the top tap must sit within 0.08 V of vdda, which leaves
+       no headroom for a regulated tap supply at 1.71 V. The core draws about 10.4 mW at typical
+       against the plan's 7 mW (1.55 mW of ladder, and the tail trims one code higher under the
+       resistors' load).
+     - Bench varbias of studies/varbias.toml at tt_1v80_27C; the vco bench's rows at tt_1v80_27C,
+       ss_1v71_125C and ff_1v89_m40C (doc/notes/osc-varactor-bias-noise.md).
    * - V2-6
      - The whole IP runs above the oscillator alone at the same filter voltage, which the model's
        fit did not hold. Started at the whole deck's C1 voltage at lock, the model differed from
@@ -424,6 +457,43 @@ fit, at commit b3ecb8f, unless they say otherwise.
      - Row model_agreement (loop bench, every corner), with model_error_held_pct,
        model_vtune_lock_v and offset_mhz printed beside it; tests of the tune run's offset and of
        the model's tuning curve in tests/test_pll.py.
+   * - V2-7
+     - The tail filter's four attempts were compared on a budget without transistor or gate bias
+       noise, and their cause rested on it.
+     - minor
+     - No change to the circuit. On the corrected budget, with the quieter varactor bias, the least
+       gain reads -1.41 dB at tt_1v80_27C (noise bench, schematic, commit e859811), -1.42 dB at
+       ss_1v71_125C and -1.94 dB at ff_1v89_m40C, each run once outside CI at commit 6e6c731. At the same code the
+       shorted coil swings 15 to 21 % more, and the pair, the coils and the varactor bias all gain
+       from it. A comparison at the same oxide stress was not run (doc/notes/osc-tail-filter.md,
+       doc/notes/noise-tail-filter-gain.md). Open.
+     - Project row tail_filter, pending ``fujclk:spec:tail_filter``.
+   * - V2-10
+     - A 300 kHz filter on the old ladder needs about 148 pF, settles with a 1.9 µs time constant
+       and leaves the taps 190 to 445 mV low when the band search starts. With the gate resistors
+       after it the filtered network still adds 2.0 dB to the oscillator.
+     - major
+     - No filter: the ladder's impedance was lowered instead, and the network is budgeted as one at
+       -123.5 dBc/Hz or below (V2-3). After vdda rises in 100 ns every tap is within 2 mV of its
+       settled value 73 ns later and within 0.003 mV at the end of the 0.51 µs bias step (commit
+       3957690), so rst_n can be released as soon as vdda is up.
+     - Bench varbias_start of studies/varbias.toml at tt_1v80_27C
+       (doc/notes/osc-varactor-bias-start.md).
+   * - V2-12
+     - Bias nodes counted through a sensitivity run per node drop out silently when a node is left
+       off the list, as the MOSFETs did.
+     - minor
+     - The sensed nodes come from the netlist: the gate and channel of every MOS capacitor, the
+       gate of every MOSFET that a capacitor ties to the tank, and the bank rail. Their DC
+       sensitivities come from pushes on a third copy of the oscillator, and a weighted .noise
+       counts their correlated noise. The bench fails on any noisy element of the oscillator that
+       neither the tank nor a sensed node reaches, and with the varactor gates left off the list the
+       ladder fails. A 1 MHz tone on one varactor gate in a transient gave a sideband 0.90 dB above
+       the path's prediction (tools/noise_tone.py, run once outside CI). The FoM at the lock point
+       reads 180.0 dB at tt_1v80_27C (commit e859811; doc/notes/noise-bias-nodes.md,
+       doc/notes/noise-bias-push-fit.md).
+     - tests/test_netlist.py (a bias node left off leaves its network uncounted); every run of the
+       noise bench; project row osc_fom, pending ``fujclk:spec:osc_fom``.
    * - V2-13
      - The reference stops within about 12 ns of the first loop close, or about 40 ns after a
        relock's close. The watchdog counted stale cycles only after it had seen the ref/8 toggle
