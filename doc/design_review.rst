@@ -371,10 +371,11 @@ ranges. Figures say whether they are from the schematic or the extracted layout.
        the top of the tuning window.
      - major
      - Varactor piece 5 moved to tap 23 at 55 um, piece 3 widened to 17 um and the fixed tank
-       capacitor cut to 0.210 pF (commit 3957690, third attempt). The crossing reads +6.3 MHz, and
+       capacitor cut to 0.210 pF (third attempt, commit f296a38). The crossing reads +6.3 MHz, and
        piece 5's oxide at ff_1v89_m40C is 1.91 V. At the sign-off corners the vco bench gives
-       band_budget 34.7, 41.8 and 39.0 MHz and Kvco at lock 278.3, 265.7 and 227.7 MHz/V at ss, tt
-       and ff (doc/notes/crossing-vco-band-budget-cold.md).
+       band_budget 35.4, 43.0 and 39.1 MHz and Kvco at lock 275.6, 263.5 and 225.4 MHz/V at ss, tt
+       and ff, against 283, 277 and 233 MHz/V in the CI run at commit 311142e
+       (doc/notes/crossing-vco-band-budget-cold.md).
      - Bench vco at ss_1v71_m40C (crossings/fujclk.toml) and at the three sign-off corners.
    * - X-2
      - At ss_1v71_m40C vco_buf passes no full clock above about 5.0 GHz at 0.3 V a side and none
@@ -415,13 +416,14 @@ deck (studies/varbias.toml), not a noise simulation of the running oscillator.
      - The ladder is 24 × 87 Ohm (0.86 mA, on in power-down too) and the gate
        resistors are 2.1 to 6.4 kOhm, 80 to 120 kOhm·MHz/V over each gate's gain. The network
        reads -123.9 dBc/Hz at commit b980159 and -124.4 dBc/Hz with the varactors of commit
-       3957690. The supply pushing through the gates is unchanged at 195 MHz/V and is nearly all of
-       the oscillator's -201 MHz/V, because the top tap must sit within 0.08 V of vdda, which leaves
+       f296a38. The supply pushing through the gates is unchanged at 194 MHz/V and is nearly all of
+       the oscillator's -199 MHz/V, because the top tap must sit within 0.08 V of vdda, which leaves
        no headroom for a regulated tap supply at 1.71 V. The core draws about 10.4 mW at typical
        against the plan's 7 mW (1.55 mW of ladder, and the tail trims one code higher under the
        resistors' load).
      - Bench varbias of studies/varbias.toml at tt_1v80_27C; the vco bench's rows at tt_1v80_27C,
-       ss_1v71_125C and ff_1v89_m40C (doc/notes/osc-varactor-bias-noise.md).
+       ss_1v71_125C and ff_1v89_m40C; the model bench at tt_1v80_27C and ff_1v89_m40C
+       (doc/notes/osc-varactor-bias-noise.md, doc/notes/osc-ladder-foot-switch.md).
    * - V2-10
      - A 300 kHz filter on the old ladder needs about 148 pF, settles with a 1.9 µs time constant
        and leaves the taps 190 to 445 mV low when the band search starts. With the gate resistors
@@ -429,7 +431,7 @@ deck (studies/varbias.toml), not a noise simulation of the running oscillator.
      - major
      - No filter: the ladder's impedance was lowered instead, and the network is budgeted as one at
        -123.5 dBc/Hz or below (V2-3). After vdda rises in 100 ns every tap is within 2 mV of its
-       settled value 73 ns later and within 0.003 mV at the end of the 0.51 µs bias step (commit
-       3957690), so rst_n can be released as soon as vdda is up.
+       settled value 73 ns later and within 0.004 mV at the end of the 0.51 µs bias step (commit
+       f296a38), so rst_n can be released as soon as vdda is up.
      - Bench varbias_start of studies/varbias.toml at tt_1v80_27C
        (doc/notes/osc-varactor-bias-start.md).

@@ -55,7 +55,7 @@ The times are CPU seconds of the whole signoff sim, measured with the machine sh
 
 Three things failed at the crossings on the schematic of commit dddd5c5, and the drawn blocks miss their rows there as they do at the sign-off corners (see the last section).
 
-- The project row band_budget was missed at ss_1v71_m40C, at -27.2 MHz. The tuning curve flattens at the top of the window when slow and cold. With varactor piece 5 on tap 23 and pieces 3 and 5 resized (commit 3957690) the same testbench at that crossing reads +6.3 MHz. The note *Band-choice budget missed when slow and cold* gives the terms and the three attempts.
+- The project row band_budget was missed at ss_1v71_m40C, at -27.2 MHz. The tuning curve flattens at the top of the window when slow and cold. With varactor piece 5 on tap 23 and pieces 3 and 5 resized (commit f296a38) the same testbench at that crossing reads +6.3 MHz. The note *Band-choice budget missed when slow and cold* gives the terms and the three attempts.
 - The divider check did not complete at ss_1v71_m40C. vco_buf passes no full clock above about 5.0 GHz at 0.3 V a side there, below that crossing's top frequency of 5.162 GHz, and none at the amp_ok swing. The note *Clock buffer stops above 5.0 GHz when slow and cold* gives the runs.
 - At ss_1v71_125C_rclow the divider check completed, but its stress frequency reached only 1.02 times that crossing's top frequency of 5.579 GHz. Diagnostic runs of the same deck show qdiv dividing at 1.05 and missing at 1.075 times it. The note *Divider margin short with slow transistors and fast passives* gives the runs.
 

@@ -35,4 +35,4 @@ Each attempt ran the vco bench at this crossing on the schematic (`signoff sim c
 Attempt 2 met the row but left a dip near 0.85 V at ff_1v89_m40C, where piece 5 no longer overlaps piece 4. Between attempts 2 and 3, band 1 at this crossing and band 12 at ff_1v89_m40C were swept alone in copies of the bench's tuning deck. Moving piece 4 to tap 19 or 21, or piece 3 to tap 18, traded the slope at the top of this crossing against the dip at ff one for one. A larger piece 3 fills the dip and a larger piece 5 restores the top slope, which attempt 3 combines.
 
 ## Fix
-Attempt 3 is kept. The crossing now meets band_budget with 6.3 MHz to spare, and piece 5's oxide at ff_1v89_m40C is 1.91 V against the 1.95 V limit. Kvco at lock at this crossing is still above the 234 to 291 MHz/V that the loop filter was scaled for (the design review, row DR-1), and the model bench, which judges bandwidth and peaking, was not run here. The rows of the vco bench at the three sign-off corners are listed in the design review, row X-1.
+Attempt 3 is kept, without the ladder switch that commit 3957690 still had (see the note on the ladder switch in power-down). At commit f296a38 the crossing meets band_budget with 6.3 MHz to spare (lowest Kvco 196.6 MHz/V, drift -34.0 MHz), and piece 5's oxide at ff_1v89_m40C is 1.91 V against the 1.95 V limit. Kvco at lock at this crossing, 329.8 MHz/V, is still above the 234 to 291 MHz/V that the loop filter was scaled for (the design review, row DR-1), and the model bench was not run at this crossing. The vco bench's rows at the three sign-off corners are in the design review, row X-1.
