@@ -26,7 +26,7 @@ OFFSET_AIM = 0.03
 FIRST_INJECT = 1e-6
 PUSH_STEP = 0.02
 # Elements of vco_core that make up the bias network, by instance name
-NETWORK = re.compile(r"xcore\.x(rl\d|rp\d|rn\d|dc\d|foot)")
+NETWORK = re.compile(r"xcore\.x(rl\d|rp\d|rn\d|dc\d)")
 
 
 def noise_script():

@@ -84,10 +84,10 @@ def test_noise_plot_reads_resistors_and_mosfets():
     densities = varbias.noise_plot(CASES / "varbias_offset.raw", 1e6)
     assert densities == pytest.approx({"r.xosc.xvco.xcore.xrl1.rbody": 2.5e-3,
                                        "r.xosc.xvco.xcore.xrp5.rbody": 1.5e-3,
-                                       "m.xosc.xvco.xcore.xfoot.msky130_fd_pr__nfet_01v8": 1.0e-3})
+                                       "m.xosc.xvco.xcore.xm1.msky130_fd_pr__nfet_01v8": 1.0e-3})
     total, parts = varbias.network_part(densities)
-    assert total == pytest.approx(9.5e-6)
-    assert len(parts) == 3
+    assert total == pytest.approx(8.5e-6)
+    assert len(parts) == 2
 
 
 def test_noise_plot_rejects_bad_plots():
