@@ -104,6 +104,17 @@ vco bench, schematic, commit dddd5c5. Rows band_low, band_high, band_overlap and
 
 At ss_1v71_m40C and ff_1v89_m40C_rchigh, where the capacitors are high, 5.0 GHz lies in band 1 and band 0, near the top of the bank, and the top band reaches 5.162 and 5.141 GHz. At the two crossings with low capacitors the top band reaches 5.58 to 5.59 GHz, which is what the dividers must then follow.
 
+The vco bench was run again at the four crossings with the varactors and bias network of commit f296a38 (schematic). Every row holds at each of them.
+
+| figure | ss_1v71_m40C | ff_1v71_125C | ss_1v71_125C_rclow | ff_1v89_m40C_rchigh |
+|---|---|---|---|---|
+| band_low_ghz | 4.353 | 4.806 | 4.815 | 4.329 |
+| band_high_ghz | 5.172 | 5.581 | 5.571 | 5.134 |
+| overlap_pct | 517.7 | 649.2 | 677.2 | 459.5 |
+| oxide_v | 1.750 | 1.732 | 1.732 | 1.923 |
+| budget_spare_mhz | 6.31 | 31.51 | 34.31 | 36.78 |
+| kvco_mhz_v | 329.8 | 255.9 | 259.1 | 264.5 |
+
 ### Oxide margin at the fast corner (finding V1-7)
 
 The review of v0.1, finding V1-7, found 20 mV of gate-oxide margin at the fast corner and left it to be judged at the crossings. The specification's row oxide_stress allows at most 1.95 V between the gate and the source, drain or body of any device of the oscillator, at the top tail code and a coil Q of 12.
