@@ -55,7 +55,7 @@ The times are CPU seconds of the whole signoff sim, measured with the machine sh
 
 Three things failed at the crossings on the schematic of commit dddd5c5, and the drawn blocks miss their rows there as they do at the sign-off corners (see the last section).
 
-- The project row band_budget was missed at ss_1v71_m40C, at -27.2 MHz. The tuning curve flattens at the top of the window when slow and cold. With varactor piece 5 on tap 23 and pieces 3 and 5 resized (commit 3957690) the same testbench at that crossing reads +6.3 MHz. The note *Band-choice budget missed when slow and cold* gives the terms and the three attempts.
+- The project row band_budget was missed at ss_1v71_m40C, at -27.2 MHz. The tuning curve flattens at the top of the window when slow and cold. With varactor piece 5 on tap 23 and pieces 3 and 5 resized (commit f296a38) the same testbench at that crossing reads +6.3 MHz. The note *Band-choice budget missed when slow and cold* gives the terms and the three attempts.
 - The divider check did not complete at ss_1v71_m40C. vco_buf passes no full clock above about 5.0 GHz at 0.3 V a side there, below that crossing's top frequency of 5.162 GHz, and none at the amp_ok swing. The note *Clock buffer stops above 5.0 GHz when slow and cold* gives the runs.
 - At ss_1v71_125C_rclow the divider check completed, but its stress frequency reached only 1.02 times that crossing's top frequency of 5.579 GHz. Diagnostic runs of the same deck show qdiv dividing at 1.05 and missing at 1.075 times it. The note *Divider margin short with slow transistors and fast passives* gives the runs.
 
@@ -103,6 +103,17 @@ vco bench, schematic, commit dddd5c5. Rows band_low, band_high, band_overlap and
 | load_margin_ff | 81.11 | 271.1 | 266.8 | 69.27 | no row |  |
 
 At ss_1v71_m40C and ff_1v89_m40C_rchigh, where the capacitors are high, 5.0 GHz lies in band 1 and band 0, near the top of the bank, and the top band reaches 5.162 and 5.141 GHz. At the two crossings with low capacitors the top band reaches 5.58 to 5.59 GHz, which is what the dividers must then follow.
+
+The vco bench was run again at the four crossings with the varactors and bias network of commit f296a38 (schematic). Every row holds at each of them.
+
+| figure | ss_1v71_m40C | ff_1v71_125C | ss_1v71_125C_rclow | ff_1v89_m40C_rchigh |
+|---|---|---|---|---|
+| band_low_ghz | 4.353 | 4.806 | 4.815 | 4.329 |
+| band_high_ghz | 5.172 | 5.581 | 5.571 | 5.134 |
+| overlap_pct | 517.7 | 649.2 | 677.2 | 459.5 |
+| oxide_v | 1.750 | 1.732 | 1.732 | 1.923 |
+| budget_spare_mhz | 6.31 | 31.51 | 34.31 | 36.78 |
+| kvco_mhz_v | 329.8 | 255.9 | 259.1 | 264.5 |
 
 ### Oxide margin at the fast corner (finding V1-7)
 
