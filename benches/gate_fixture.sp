@@ -16,8 +16,7 @@ vsmp vsmp 0 {vdd}
 * The deck sets the drive on tank_p_source and tank_n_source.
 rtank_p tank_p_source tank_p 20
 rtank_n tank_n_source tank_n 20
-xbuf_p tank_p ckp pd_div vdiv vssd vco_buf
-xbuf_n tank_n ckn pd_div vdiv vssd vco_buf
+xbuf tank_p tank_n ckp ckn pd_div vdiv vssd vco_buf
 xqdiv ckp ckn pd_div i q ib qb vdiv vssd qdiv
 
 * div16 clock input on i, estimated

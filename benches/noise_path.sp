@@ -33,8 +33,7 @@ vref ref_src 0 pulse(0 {vdd} {ref_edge} {edge} {edge} 3n 1)
 rref ref_src ref 100
 
 * clock buffers, dividers and detector with their wire loads
-xbufp tank_p ckp pd vddd vssd vco_buf
-xbufn tank_n ckn pd vddd vssd vco_buf
+xbuf tank_p tank_n ckp ckn pd vddd vssd vco_buf
 xqdiv ckp ckn pd i q ib qb vddd vssd qdiv
 xdiv i div_rst pd fb cclk vddd vssd div16
 xpfd ref fb pfd_rst up upb dn dnb vddd vssd pfd

@@ -44,8 +44,7 @@ rref ref_source ref 100
 cw_ref ref vssd 40f
 
 * clock buffers and dividers
-xbuf_p tank_p ckp pd_buf vddd vssd vco_buf
-xbuf_n tank_n ckn pd_buf vddd vssd vco_buf
+xbuf tank_p tank_n ckp ckn pd_buf vddd vssd vco_buf
 xqdiv ckp ckn rst i q ib qb vddd vssd qdiv
 xdiv16 i vddd vssd div16_input
 cw_i i vssd 15f

@@ -23,8 +23,7 @@ vdiv_rst div_rst_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+50p} 0)
 rdiv_rst div_rst_source div_rst 150
 
 * clock buffers and dividers
-xbuf_p tank_p ckp pd vddd vssd vco_buf
-xbuf_n tank_n ckn pd vddd vssd vco_buf
+xbuf tank_p tank_n ckp ckn pd vddd vssd vco_buf
 xqdiv ckp ckn pd i q ib qb vddd vssd qdiv
 xdiv16 i div_rst pd fb cclk vddd vssd div16
 

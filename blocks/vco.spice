@@ -10,8 +10,7 @@ xdac tail_bot tail0 tail1 tail2 vdda vssa tail_dac
 
 * amplitude sense and clock buffers
 xpeak tank_p tank_n ipk_ref pd amp_ok amp_high vdda vssa peak_det
-xbufp tank_p ckp pd vddd vssd vco_buf
-xbufn tank_n ckn pd vddd vssd vco_buf
+xbuf tank_p tank_n ckp ckn pd vddd vssd vco_buf
 
 * estimated wire loads, ideal C for routing not yet drawn
 cwcorep tank_p vssa 10f $ 50 um of tank bus between core and bank
