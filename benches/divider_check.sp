@@ -1,12 +1,13 @@
 * divider chain from a tank-like drive
 
-* The stress rate is 1.1 times the highest oscillator frequency of the corner (5.16, 5.38 and
-* 5.56 GHz at ss, tt and ff in the divider bench), which the corner is told by its supply. The
-* divider bench's margin sweep is the check that a row reads.
-.param fnom=5.0e9 fstress={vdd < 1.75 ? 5.67e9 : (vdd < 1.85 ? 5.92e9 : 6.12e9)}
+* The stress rate is 1.1 times the highest oscillator frequency of the corner (5.155, 5.38 and
+* 5.56 GHz at ss, tt and ff in the divider bench), which the deck takes from the supply unless
+* f_top is given. A configuration that runs a corner of its own sets f_top from its vco bench.
+.param f_top={vdd < 1.75 ? 5.155e9 : (vdd < 1.85 ? 5.38e9 : 5.56e9)}
+.param fnom=5.0e9 fstress={1.1*f_top}
 .param freq=fnom amp=0.3
 .param t_reset=2n t_release=5.02n t_settle=6n t_stop=20.5n
-.csparam vdd={vdd} fnom={fnom} fstress={fstress}
+.csparam vdd={vdd} fnom={fnom} fstress={fstress} f_top={f_top}
 .csparam t_release={t_release} t_settle={t_settle} t_stop={t_stop}
 
 * supplies through the package
@@ -35,8 +36,7 @@ rrst rst_source rst 150
 vdiv_rst div_rst_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+50p} 0)
 rdiv_rst div_rst_source div_rst 150
 
-xbuf_p tank_p ckp pd vddd_buf vssd vco_buf
-xbuf_n tank_n ckn pd vddd_buf vssd vco_buf
+xbuf tank_p tank_n ckp ckn pd vddd_buf vssd vco_buf
 xqdiv ckp ckn rst i q ib qb vddd_qdiv vssd qdiv
 xdiv16 i div_rst pd fb cclk vddd_div16 vssd div16
 
@@ -75,13 +75,22 @@ ac lin 1 5e9 5e9
 let cin_ff = 1e15*abs(imag(i(vtank_p)/v(tank_p)))/(2*pi*5e9)
 echo "cin_ff = $&cin_ff"
 
-foreach pass 0 1
-  if $pass = 1
-    set drive = $&fstress
-    set tag = "_stress"
-  else
+* nominal drive, then 1.1 times the top frequency at the trimmed and the amp_ok swing
+set margin = 1.1
+foreach pass 0 1 2
+  set drive = $&fstress
+  if $pass = 0
     set drive = $&fnom
     set tag = ""
+    alterparam amp=0.3
+  end
+  if $pass = 1
+    set tag = "_stress"
+    alterparam amp=0.3
+  end
+  if $pass = 2
+    set tag = "_stress_low"
+    alterparam amp=0.15
   end
   echo "drive at $drive Hz"
   alterparam freq=$drive
@@ -93,6 +102,31 @@ foreach pass 0 1
   let half = vdd/2
   let high = 0.8*vdd
   let low = 0.2*vdd
+
+* Count rising edges after the settling time. Every phase must make one a divider period and
+* the first div16 stage one every two, within one edge, or no figure below means anything.
+  let steps = length(time)
+  let later = time[1,steps-1] gt t_settle
+  let divided = 1
+  foreach node i q ib qb
+    let level = v($node) gt half
+    let rises = (level[1,steps-1] - level[0,steps-2]) gt 0.5
+    let counted = mean(rises*later)*length(rises)
+    if abs(counted - (t_stop - t_settle)/out_period) > 1
+      let divided = 0
+    end
+  end
+  let level = v(xdiv16.c1z) gt half
+  let rises = (level[1,steps-1] - level[0,steps-2]) gt 0.5
+  let counted = mean(rises*later)*length(rises)
+  if abs(counted - (t_stop - t_settle)/(2*out_period)) > 1
+    let divided = 0
+  end
+  echo "divides$tag = $&divided"
+  if divided = 0
+    set margin = 0
+  end
+  if divided = 1
 
 * start every measured time at zero, so a missing edge gives a failing figure and no
 * undefined vector
@@ -238,6 +272,8 @@ foreach pass 0 1
   echo "p_buf_mw$tag = $&p_buf_mw"
   echo "p_qdiv_mw$tag = $&p_qdiv_mw"
   echo "p_div16_mw$tag = $&p_div16_mw"
+  end
 end
+echo "margin_ratio = $margin"
 .endc
 .end
