@@ -13,7 +13,8 @@ from fujclk.bench import BenchError, say  # noqa: E402
 
 PHASES = ("i", "q", "ib", "qb")
 LANES = tuple(f"clk_{phase}{lane}" for phase in PHASES for lane in range(4))
-COLUMNS = LANES + ("oi", "oq", "oib", "oqb", "ref", "current", "supply")
+CLOCK_PATH = ("ckp", "ckn") + PHASES + ("divider_current",)
+COLUMNS = LANES + ("oi", "oq", "oib", "oqb", "ref", "current", "supply") + CLOCK_PATH
 BLOCKS = ("vco_buf", "qdiv", "outgate", "lane_buf", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__clkinv_8")
 INCLUDES = (bench.BENCHES / "package.spice", bench.BENCHES / "gate_fixture.sp")
 PERIOD = 400e-12
@@ -176,6 +177,16 @@ def power_mw(table, start, stop):
     return energy / (stop - start) * 1e3
 
 
+def resting(table, start, stop):
+    """Mean of the clocks, the divider phases and both supply currents from start to stop."""
+    window = (table["time"] >= start) & (table["time"] <= stop)
+    if np.count_nonzero(window) < 2:
+        raise BenchError(f"no samples from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    levels = {name: float(np.mean(table[name][window])) for name in CLOCK_PATH + ("current",)}
+    levels["vddd_current"] = levels["divider_current"] + levels["current"]
+    return levels
+
+
 def run(run_bench, deck, times, max_step):
     params = dict(times, max_step=max_step)
     run_bench.run_deck(deck, params=params, includes=INCLUDES)
@@ -215,12 +226,15 @@ def switching(run_bench):
 
     # power-down and wake-up with gate_en low
     expect_low(table, vdd, times["power_down"] + 0.1e-9, times["stop"])
+    rest = resting(table, times["wake"] - 0.3e-9, times["wake"])
+    say("power-down: ckp {ckp:.3f} V, ckn {ckn:.3f} V, i {i:.3f}, q {q:.3f}, ib {ib:.3f}, qb {qb:.3f} V, "
+        "vddd {vddd_current:.3g} A".format(**rest))
 
     sections = (("power-up", -np.inf, times["close_1"]), ("gating", times["close_1"], times["request_a"]),
                 ("bypass_a", times["request_a"], times["request_b"]),
                 ("bypass_b", times["request_b"], times["close_3"]), ("power-down", times["close_3"], np.inf))
     widths = [report(name, table, vdd, start, stop) for name, start, stop in sections]
-    return min(widths), duty, power
+    return min(widths), duty, power, rest
 
 
 def stopped(run_bench):
@@ -239,13 +253,17 @@ def stopped(run_bench):
 def main():
     run_bench = bench.Bench()
     check_blocks(run_bench.netlist.read_text(), run_bench.header.read_text())
-    narrow, duty, power = switching(run_bench)
+    narrow, duty, power, rest = switching(run_bench)
     narrow = min(narrow, stopped(run_bench))
     say(f"gate: {run_bench.cpu_s:.0f} s of CPU")
     measure.emit("min_pulse_ps", narrow * 1e12)
     measure.emit("duty_error_ps", duty * 1e12)
     measure.emit("power_mw", power)
     measure.emit("cpu_s", run_bench.cpu_s)
+    for name in ("ckp", "ckn") + PHASES:
+        measure.emit(f"pd_{name}_v", rest[name])
+    measure.emit("pd_divider_ua", rest["divider_current"] * 1e6)
+    measure.emit("pd_vddd_ua", rest["vddd_current"] * 1e6)
 
 
 if __name__ == "__main__":

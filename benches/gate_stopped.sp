@@ -36,11 +36,12 @@ vpd_div pd_div_source 0 pwl(0 0 100p 0 {100p+edge} {vdd})
 .control
 save v(clk_i0) v(clk_i1) v(clk_i2) v(clk_i3) v(clk_q0) v(clk_q1) v(clk_q2) v(clk_q3)
 + v(clk_ib0) v(clk_ib1) v(clk_ib2) v(clk_ib3) v(clk_qb0) v(clk_qb1) v(clk_qb2) v(clk_qb3)
-+ v(oi) v(oq) v(oib) v(oqb) v(ref) i(vmeter) v(vgate)
++ v(oi) v(oq) v(oib) v(oqb) v(ref) i(vmeter) v(vgate) v(ckp) v(ckn) v(i) v(q) v(ib) v(qb) i(vdiv)
 run
+let divider_current = -i(vdiv)
 wrdata gate_stopped.txt v(clk_i0) v(clk_i1) v(clk_i2) v(clk_i3) v(clk_q0) v(clk_q1) v(clk_q2) v(clk_q3)
 + v(clk_ib0) v(clk_ib1) v(clk_ib2) v(clk_ib3) v(clk_qb0) v(clk_qb1) v(clk_qb2) v(clk_qb3)
-+ v(oi) v(oq) v(oib) v(oqb) v(ref) i(vmeter) v(vgate)
++ v(oi) v(oq) v(oib) v(oqb) v(ref) i(vmeter) v(vgate) v(ckp) v(ckn) v(i) v(q) v(ib) v(qb) divider_current
 .endc
 
 .end

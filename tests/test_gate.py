@@ -40,7 +40,7 @@ def table_of(lanes, ref=None, time=TIME):
     table = {"time": time, "ref": np.zeros(time.size) if ref is None else ref}
     for name in gate.LANES:
         table[name] = lanes.get(name, np.zeros(time.size))
-    for name in ("oi", "oq", "oib", "oqb", "current", "supply"):
+    for name in ("oi", "oq", "oib", "oqb", "current", "supply") + gate.CLOCK_PATH:
         table[name] = np.zeros(time.size)
     return table
 
@@ -193,6 +193,34 @@ def test_power_mw_of_a_steady_load():
 def test_power_mw_refuses_an_empty_window():
     with pytest.raises(bench.BenchError, match="no samples"):
         gate.power_mw(table_of({}), 7e-9, 8e-9)
+
+
+# power-down state
+def test_resting_reads_each_level_and_adds_both_rails():
+    table = table_of({})
+    table["ckn"] = np.where(TIME < 3e-9, VDD, 0.02)
+    table["ib"] = np.full(TIME.size, VDD)
+    table["divider_current"] = np.where(TIME < 3e-9, 1e-3, 2e-7)
+    table["current"] = np.full(TIME.size, 5e-8)
+    rest = gate.resting(table, 4e-9, 5e-9)
+    assert rest["ckp"] == pytest.approx(0.0)
+    assert rest["ckn"] == pytest.approx(0.02)
+    assert rest["ib"] == pytest.approx(VDD)
+    assert rest["q"] == pytest.approx(0.0)
+    assert rest["divider_current"] == pytest.approx(2e-7)
+    assert rest["vddd_current"] == pytest.approx(2.5e-7)
+
+
+def test_resting_refuses_an_empty_window():
+    with pytest.raises(bench.BenchError, match="no samples"):
+        gate.resting(table_of({}), 7e-9, 8e-9)
+
+
+def test_resting_refuses_a_missing_column():
+    table = table_of({})
+    del table["ckn"]
+    with pytest.raises(KeyError):
+        gate.resting(table, 1e-9, 2e-9)
 
 
 # tables and netlists
