@@ -65,10 +65,12 @@ def spacing(bench):
     groups = [{phase: rising_edges(lanes, f"clk_{phase}{lane}", bench.vdd, start) for phase in PHASES}
               for lane in range(LANES)]
     duty = measure.duty_cycle(phases["time"][window], phases["ckp"][window], bench.vdd / 2)
+    skew = measure.clock_skew(phases["time"][window], phases["ckp"][window], phases["ckn"][window],
+                              bench.vdd / 2, 1 / CLOCK_HZ)
     lane_iq = measure.worst_spacing_error(groups, PERIOD)
     say(f"divider phases: worst spacing error {iq * 1e12:.2f} ps, lanes {lane_iq * 1e12:.2f} ps, "
-        f"ckp {100 * duty:.2f} % high")
-    return iq, lane_iq, duty
+        f"ckp {100 * duty:.2f} % high, ckn {skew * 1e12:+.2f} ps from half a period after ckp")
+    return iq, lane_iq, duty, skew
 
 
 def top_frequency(bench):
@@ -140,10 +142,11 @@ def main():
     say(f"divider bench at {bench.vdd} V, {'mismatch sample' if sample else 'nominal run'}")
 
     # spacing
-    iq, lane_iq, duty = spacing(bench)
+    iq, lane_iq, duty, skew = spacing(bench)
     measure.emit("iq_error_ps", iq * 1e12)
     measure.emit("lane_iq_error_ps", lane_iq * 1e12)
     measure.emit("clock_duty_pct", 100 * duty)
+    measure.emit("clock_skew_ps", skew * 1e12)
 
     # Skip margin and drive on a mismatch sample, because no row reads them there.
     if not sample:

@@ -105,6 +105,24 @@ def duty_cycle(time, wave, level):
     return float(np.mean(high))
 
 
+def clock_skew(time, ckp, ckn, level, period):
+    """Mean of t(ckn rise) - t(ckp rise) - period/2, each ckp rise paired with the next ckn rise."""
+    if not period > 0:
+        raise MeasureError("period must be positive")
+    first = crossings(time, ckp, level, "rise")
+    second = crossings(time, ckn, level, "rise")
+    pairs = []
+    for moment in first:
+        later = second[second > moment]
+        if later.size:
+            pairs.append(later[0] - moment - period / 2)
+    if len(pairs) < 2:
+        raise MeasureError("fewer than two ckp rises with a ckn rise after them")
+    if max(abs(value) for value in pairs) > period / 4:
+        raise MeasureError("ckn does not rise half a period after ckp")
+    return float(np.mean(pairs))
+
+
 def pulse_widths(time, wave, level):
     """Widths of every complete high and low pulse, in time order."""
     edges = crossings(time, wave, level, "both")

@@ -249,3 +249,38 @@ def test_margin_fails_without_a_passing_ratio():
         measure.margin_ratio([(0.9, False), (1.0, True)])
     with pytest.raises(measure.MeasureError):
         measure.margin_ratio([])
+
+
+# clock skew between ckp and ckn
+CLOCK = 200e-12
+
+
+@pytest.mark.parametrize("offset", [1.5e-12, -1.5e-12])
+def test_clock_skew_reads_its_sign(offset):
+    time = np.arange(0, 2e-9, 0.5e-12)
+    ckp = square(time, CLOCK, 0.5)
+    ckn = square(time, CLOCK, 0.5, delay=CLOCK / 2 + offset)
+    assert measure.clock_skew(time, ckp, ckn, 0.9, CLOCK) == pytest.approx(offset, abs=0.05e-12)
+
+
+def test_clock_skew_ignores_duty():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    ckp = square(time, CLOCK, 0.45)
+    ckn = square(time, CLOCK, 0.55, delay=CLOCK / 2)
+    assert measure.clock_skew(time, ckp, ckn, 0.9, CLOCK) == pytest.approx(0.0, abs=0.05e-12)
+
+
+def test_clock_skew_refuses_clocks_in_phase():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    ckp = square(time, CLOCK, 0.5)
+    with pytest.raises(measure.MeasureError, match="half a period"):
+        measure.clock_skew(time, ckp, ckp, 0.9, CLOCK)
+
+
+def test_clock_skew_refuses_a_stopped_clock_or_bad_period():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    ckp = square(time, CLOCK, 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.clock_skew(time, ckp, np.zeros(time.size), 0.9, CLOCK)
+    with pytest.raises(measure.MeasureError):
+        measure.clock_skew(time, ckp, ckp, 0.9, 0.0)
