@@ -2,129 +2,146 @@
 
 .subckt vco_buf inp inn ckp ckn pd vddd vssd
 
-* invert power-down
-xpdn pdb pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xpdp pdb pd vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice the NMOS
+* The two sides are the same chain, each driven from its own tank node. The P side carries
+* the reasons for each size.
 
-* couple the tank
-xc1p inp g1p sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5  $ about 60 fF, seven times the pair input
-xc1n inn g1n sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5  $ about 60 fF, seven times the pair input
-cb1p inp vssd 1.9f  $ MIM bottom-plate parasitic (estimate), placed on the tank side
-cb1n inn vssd 1.9f  $ MIM bottom-plate parasitic (estimate), placed on the tank side
-xr1p g1p vcm vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ about 16 kohm
-xr1n g1n vcm vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ about 16 kohm
+* P side, tank_p to ckp
 
-* bias the pair inputs
-* The inputs sit near 1.05 V, so the first tail keeps about 0.3 V across it at ss and -40 C.
-* In power-down the switch opens the divider and both pairs rest at vddd with no current.
-xrt vddd vcm vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ about 16 kohm
-xrb vcm vb vssd sky130_fd_pr__res_high_po w=0.35 l=22  $ about 23 kohm, sets vcm at 0.6 vddd
-xsb vb pdb vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cuts the divider current in power-down
+* couple the tank node
+xccp inp acp sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5  $ about 60 fF, ten times the first stage input
+cbottomp inp vssd 1.9f  $ MIM bottom-plate parasitic (estimate), placed on the tank side
 
-* first current-mode pair
-xm1p q1p g1p s1 vssd sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 6 mV threshold spread, gain near 2.5 at 5.68 GHz at ss and -40 C
-xm1n q1n g1n s1 vssd sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ same as its partner
-xl1p vddd q1p vssd sky130_fd_pr__res_high_po w=0.69 l=3  $ about 2 kohm load, pole above 8 GHz
-xl1n vddd q1n vssd sky130_fd_pr__res_high_po w=0.69 l=3  $ about 2 kohm load, pole above 8 GHz
-xt1 s1 t1 vssd sky130_fd_pr__res_high_po w=1.41 l=1.5  $ tail, sets the current from the input common mode
-xst1 t1 pdb vssd vssd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cuts the tail in power-down
-xx1p q1p q1n x1 vssd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cross pair, a sixth of the input pair, well below latching
-xx1n q1n q1p x1 vssd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cross pair, a sixth of the input pair, well below latching
-xtx1 x1 tx1 vssd sky130_fd_pr__res_high_po w=0.69 l=8  $ cross pair tail
-xstx1 tx1 pdb vssd vssd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ opens the cross pair in power-down
+* The signal is coupled again every two stages and each coupled stage biases itself
+* through its feedback resistor. A DC-coupled chain longer than two inverters amplifies
+* the small trip-point offsets until it saturates at the slow corner. Every inverter has a
+* header PMOS of eight times its own PMOS, so all trip points match. The headers of the
+* biased stages open in power-down, and their inputs and outputs are then held at ground
+* so that no resistor carries current and no stage rests at its trip point. The output
+* stage is gated as well, so the clock rests low, which the qdiv reset relies on. The gain
+* stages use low-Vt NMOS, because at -40 C on the slow corner the regular devices sit so
+* close to threshold at the trip point that the signal shrinks from stage to stage.
 
-* second current-mode pair
-xm2p q2p q1p s2 vssd sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ same as the first pair
-xm2n q2n q1n s2 vssd sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ same as the first pair
-xl2p vddd q2p vssd sky130_fd_pr__res_high_po w=0.69 l=3  $ about 2 kohm load
-xl2n vddd q2n vssd sky130_fd_pr__res_high_po w=0.69 l=3  $ about 2 kohm load
-xt2 s2 t2 vssd sky130_fd_pr__res_high_po w=1.41 l=1  $ tail, shorter because the pair sits higher
-xst2 t2 pdb vssd vssd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cuts the tail in power-down
-xx2p q2p q2n x2 vssd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cross pair, a sixth of the input pair
-xx2n q2n q2p x2 vssd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cross pair, a sixth of the input pair
-xtx2 x2 tx2 vssd sky130_fd_pr__res_high_po w=0.69 l=8  $ cross pair tail
-xstx2 tx2 pdb vssd vssd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ opens the cross pair in power-down
+* A plain output inverter lifted the clock 0.12 V over vddd at the fast corner: the channel
+* charge of the PMOS goes to the output as it turns off at the top of the swing. Two
+* resistors hold the clock within 45 mV of the rails at coil Q 12 and the top tail code. The
+* split resistor between the predriver drains turns each output device on before the other
+* one is off, and the series resistor filters what is left of the kick. A smaller series
+* resistor gives more divider margin at ss but a higher clock peak at ff, so both are set
+* together against the two limits.
 
-* Each CMOS pair below is coupled through a MIM and its first stage is biased through its own
-* resistor, so trip-point offsets never add up along the chain. In power-down the bias
-* switch opens and the input is grounded, so every stage rests at a rail with no current,
-* and the output NMOS holds each clock low, which the qdiv reset relies on.
+* first gain pair
+xr1p acp amp1p vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ about 16 kohm, settles the bias within 4 ns of a start at ss
+xclr1p acp pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls the input to ground in power-down
+xs1np amp1p acp vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ fanout one to the next stage
+xs1pp amp1p acp head1p vddd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ PMOS twice NMOS in the first pair, for gain at small swing
+xs1hp head1p pd vddd vddd sky130_fd_pr__pfet_01v8 w=22.4 l=0.15 nf=4 ad=4.872 as=4.872 pd=35.34 ps=35.34  $ header, eight times the PMOS, opens in power-down
+xoff1p amp1p pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the output low in power-down
 
-* couple the first CMOS pair
-xc3p q2p a3p sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ about 32 fF, three times the next input
-xc3n q2n a3n sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ about 32 fF, three times the next input
-cb3p q2p vssd 1.2f  $ MIM bottom-plate parasitic (estimate)
-cb3n q2n vssd 1.2f  $ MIM bottom-plate parasitic (estimate)
-xr3p a3p r3p vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ about 16 kohm, settles the bias within 4 ns of a start at ss
-xr3n a3n r3n vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ about 16 kohm, settles the bias within 4 ns of a start at ss
-xb3p r3p pdb p3 vssd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ opens the bias in power-down
-xb3n r3n pdb n3 vssd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ opens the bias in power-down
-xcl3p a3p pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ grounds the input in power-down
-xcl3n a3n pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ grounds the input in power-down
+xs2np amp2p amp1p vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ same ratio as the stage before, so the trip points match
+xs2pp amp2p amp1p head2p vddd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ same ratio as the stage before
+xs2hp head2p vssd vddd vddd sky130_fd_pr__pfet_01v8 w=22.4 l=0.15 nf=4 ad=4.872 as=4.872 pd=35.34 ps=35.34  $ header, eight times the PMOS, always on
 
-* first CMOS pair
-xs3pn p3 a3p vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ fanout one
-xs3pp p3 a3p vddd vddd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ trip point near mid-supply
-xs3nn n3 a3n vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ fanout one
-xs3np n3 a3n vddd vddd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ trip point near mid-supply
-xs4pn p4 p3 vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ same ratio as the stage before, so the trip points match
-xs4pp p4 p3 vddd vddd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ same ratio as the stage before
-xs4nn n4 n3 vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ same ratio as the stage before, so the trip points match
-xs4np n4 n3 vddd vddd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ same ratio as the stage before
+* second gain pair
+xc3p amp2p ac3p sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ about 32 fF, three times the next input
+cb3p amp2p vssd 1.2f  $ MIM bottom-plate parasitic (estimate)
+xr3p ac3p amp3p vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ about 16 kohm, settles the bias within 4 ns of a start at ss
+xclr3p ac3p pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls the input to ground in power-down
+xs3np amp3p ac3p vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ fanout one, gain about 1.5 at ss
+xs3pp amp3p ac3p head3p vddd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ trip point near mid-supply
+xs3hp head3p pd vddd vddd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=6.09 as=6.09 pd=43.74 ps=43.74  $ header, eight times the PMOS, opens in power-down
+xoff3p amp3p pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the output low in power-down
 
-* couple the second CMOS pair
-xc5p p4 a5p sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ about 32 fF, three times the next input
-xc5n n4 a5n sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ about 32 fF, three times the next input
-cb5p p4 vssd 1.2f  $ MIM bottom-plate parasitic (estimate)
-cb5n n4 vssd 1.2f  $ MIM bottom-plate parasitic (estimate)
-xr5p a5p r5p vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ about 16 kohm, settles the bias within 4 ns of a start at ss
-xr5n a5n r5n vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ about 16 kohm, settles the bias within 4 ns of a start at ss
-xb5p r5p pdb p5 vssd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ opens the bias in power-down
-xb5n r5n pdb n5 vssd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ opens the bias in power-down
-xcl5p a5p pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ grounds the input in power-down
-xcl5n a5n pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ grounds the input in power-down
+xs4np amp4p amp3p vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ same ratio as the stage before, so the trip points match
+xs4pp amp4p amp3p head4p vddd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ same ratio as the stage before
+xs4hp head4p vssd vddd vddd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=6.09 as=6.09 pd=43.74 ps=43.74  $ header, eight times the PMOS, always on
 
-* second CMOS pair
-xs5pn p5 a5p vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ fanout one
-xs5pp p5 a5p vddd vddd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ trip point near mid-supply
-xs5nn n5 a5n vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ fanout one
-xs5np n5 a5n vddd vddd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ trip point near mid-supply
-xs6pn p6 p5 vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ same ratio as the stage before, so the trip points match
-xs6pp p6 p5 vddd vddd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ same ratio as the stage before
-xs6nn n6 n5 vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ same ratio as the stage before, so the trip points match
-xs6np n6 n5 vddd vddd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ same ratio as the stage before
+* third gain pair
+xc5p amp4p ac5p sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ about 32 fF, three times the next input
+cb5p amp4p vssd 1.2f  $ MIM bottom-plate parasitic (estimate)
+xr5p ac5p amp5p vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ about 16 kohm, settles the bias within 4 ns of a start at ss
+xclr5p ac5p pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls the input to ground in power-down
+xs5np amp5p ac5p vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ fanout one
+xs5pp amp5p ac5p head5p vddd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ trip point near mid-supply
+xs5hp head5p pd vddd vddd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=6.09 as=6.09 pd=43.74 ps=43.74  $ header, eight times the PMOS, opens in power-down
+xoff5p amp5p pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the output low in power-down
 
-* couple the predriver
-xc7p p6 a7p sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ about 32 fF, three times the next input
-xc7n n6 a7n sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ about 32 fF, three times the next input
-cb7p p6 vssd 1.2f  $ MIM bottom-plate parasitic (estimate)
-cb7n n6 vssd 1.2f  $ MIM bottom-plate parasitic (estimate)
-xr7p a7p r7p vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ about 16 kohm, settles the bias within 4 ns of a start at ss
-xr7n a7n r7n vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ about 16 kohm, settles the bias within 4 ns of a start at ss
-xb7p r7p pdb p7 vssd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ opens the bias in power-down
-xb7n r7n pdb n7 vssd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ opens the bias in power-down
-xcl7p a7p pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ grounds the input in power-down
-xcl7n a7n pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ grounds the input in power-down
+xs6np amp6p amp5p vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ same ratio as the stage before, so the trip points match
+xs6pp amp6p amp5p head6p vddd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ same ratio as the stage before
+xs6hp head6p vssd vddd vddd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=6.09 as=6.09 pd=43.74 ps=43.74  $ header, eight times the PMOS, always on
 
-* The clock overshot vddd by 0.12 V at ff with a plain output inverter, because the PMOS
-* channel charge reaches the output as it turns off. The split resistor turns each output
-* device on before the other is off, and the series resistor filters what is left with the
-* qdiv clock input. Both are set together against the margin at ss and the oxide limit at ff.
+* output pair
+xc7p amp6p ac7p sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ about 32 fF, three times the next input
+cb7p amp6p vssd 1.2f  $ MIM bottom-plate parasitic (estimate)
+xr7p ac7p amp7p vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ about 16 kohm, settles the bias within 4 ns of a start at ss
+xclr7p ac7p pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls the input to ground in power-down
+xs7np amp7bp ac7p vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the output stage at fanout two
+xs7pp amp7p ac7p head7p vddd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78  $ trip point near mid-supply
+xs7hp head7p pd vddd vddd sky130_fd_pr__pfet_01v8 w=36.8 l=0.15 nf=4 ad=8.004 as=8.004 pd=56.94 ps=56.94  $ header, eight times the PMOS, opens in power-down
+xoff7p amp7p pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds both predriver nodes low in power-down
+xsplitp amp7p amp7bp vssd sky130_fd_pr__res_high_po w=0.69 l=1  $ about 960 ohm, delays the turn-off of each output device by about 8 ps
 
-* predriver with split drains
-xs7pn p7b a7p vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the output stage at fanout two
-xs7pp p7 a7p vddd vddd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78  $ trip point near mid-supply
-xs7nn n7b a7n vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the output stage at fanout two
-xs7np n7 a7n vddd vddd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78  $ trip point near mid-supply
-xsplitp p7 p7b vssd sky130_fd_pr__res_high_po w=0.69 l=1  $ about 960 ohm, delays the turn-off of each output device by about 8 ps
-xsplitn n7 n7b vssd sky130_fd_pr__res_high_po w=0.69 l=1  $ about 960 ohm, delays the turn-off of each output device by about 8 ps
+xs8np drivep amp7p vssd vssd sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=1.624 as=1.624 pd=12.36 ps=12.36  $ sets the duty cycle to 50 % at 5.4 GHz over the corners
+xs8pp drivep amp7bp head8p vddd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=2 ad=2.784 as=2.784 pd=20.36 ps=20.36  $ drives 13 fF of qdiv clock input through the series resistor
+xs8hp head8p pd vddd vddd sky130_fd_pr__pfet_01v8 w=76.8 l=0.15 nf=4 ad=16.704 as=16.704 pd=116.94 ps=116.94  $ header, eight times the PMOS, opens in power-down
+xseriesp drivep ckp vssd sky130_fd_pr__res_high_po w=1.41 l=1.5  $ about 620 ohm, full swing into qdiv at 5.7 GHz at ss and under 1.94 V at ff
+xoff8p ckp pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the output low in power-down
 
-* output stage
-xs8pn dp p7 vssd vssd sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=1.624 as=1.624 pd=12.36 ps=12.36  $ holds ckp low in power-down
-xs8pp dp p7b vddd vddd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=2 ad=2.784 as=2.784 pd=20.36 ps=20.36  $ drives 13 fF of qdiv clock input through the series resistor
-xs8nn dn n7 vssd vssd sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=1.624 as=1.624 pd=12.36 ps=12.36  $ holds ckn low in power-down
-xs8np dn n7b vddd vddd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=2 ad=2.784 as=2.784 pd=20.36 ps=20.36  $ drives 13 fF of qdiv clock input through the series resistor
-xseriesp dp ckp vssd sky130_fd_pr__res_high_po w=1.41 l=1.5  $ about 620 ohm, full swing into qdiv at 5.7 GHz at ss and under 1.94 V at ff
-xseriesn dn ckn vssd sky130_fd_pr__res_high_po w=1.41 l=1.5  $ about 620 ohm, full swing into qdiv at 5.7 GHz at ss and under 1.94 V at ff
+* N side, tank_n to ckn
+
+xccn inn acn sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5  $ as on the P side
+cbottomn inn vssd 1.9f  $ as on the P side
+
+xr1n acn amp1n vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ as on the P side
+xclr1n acn pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as on the P side
+xs1nn amp1n acn vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ as on the P side
+xs1pn amp1n acn head1n vddd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ as on the P side
+xs1hn head1n pd vddd vddd sky130_fd_pr__pfet_01v8 w=22.4 l=0.15 nf=4 ad=4.872 as=4.872 pd=35.34 ps=35.34  $ as on the P side
+xoff1n amp1n pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as on the P side
+
+xs2nn amp2n amp1n vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ as on the P side
+xs2pn amp2n amp1n head2n vddd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ as on the P side
+xs2hn head2n vssd vddd vddd sky130_fd_pr__pfet_01v8 w=22.4 l=0.15 nf=4 ad=4.872 as=4.872 pd=35.34 ps=35.34  $ as on the P side
+
+xc3n amp2n ac3n sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ as on the P side
+cb3n amp2n vssd 1.2f  $ as on the P side
+xr3n ac3n amp3n vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ as on the P side
+xclr3n ac3n pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as on the P side
+xs3nn amp3n ac3n vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ as on the P side
+xs3pn amp3n ac3n head3n vddd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ as on the P side
+xs3hn head3n pd vddd vddd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=6.09 as=6.09 pd=43.74 ps=43.74  $ as on the P side
+xoff3n amp3n pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as on the P side
+
+xs4nn amp4n amp3n vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ as on the P side
+xs4pn amp4n amp3n head4n vddd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ as on the P side
+xs4hn head4n vssd vddd vddd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=6.09 as=6.09 pd=43.74 ps=43.74  $ as on the P side
+
+xc5n amp4n ac5n sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ as on the P side
+cb5n amp4n vssd 1.2f  $ as on the P side
+xr5n ac5n amp5n vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ as on the P side
+xclr5n ac5n pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as on the P side
+xs5nn amp5n ac5n vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ as on the P side
+xs5pn amp5n ac5n head5n vddd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ as on the P side
+xs5hn head5n pd vddd vddd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=6.09 as=6.09 pd=43.74 ps=43.74  $ as on the P side
+xoff5n amp5n pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as on the P side
+
+xs6nn amp6n amp5n vssd vssd sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ as on the P side
+xs6pn amp6n amp5n head6n vddd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ as on the P side
+xs6hn head6n vssd vddd vddd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=6.09 as=6.09 pd=43.74 ps=43.74  $ as on the P side
+
+xc7n amp6n ac7n sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ as on the P side
+cb7n amp6n vssd 1.2f  $ as on the P side
+xr7n ac7n amp7n vssd sky130_fd_pr__res_high_po w=0.35 l=15  $ as on the P side
+xclr7n ac7n pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as on the P side
+xs7nn amp7bn ac7n vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as on the P side
+xs7pn amp7n ac7n head7n vddd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78  $ as on the P side
+xs7hn head7n pd vddd vddd sky130_fd_pr__pfet_01v8 w=36.8 l=0.15 nf=4 ad=8.004 as=8.004 pd=56.94 ps=56.94  $ as on the P side
+xoff7n amp7n pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as on the P side
+xsplitn amp7n amp7bn vssd sky130_fd_pr__res_high_po w=0.69 l=1  $ as on the P side
+
+xs8nn driven amp7n vssd vssd sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=1.624 as=1.624 pd=12.36 ps=12.36  $ as on the P side
+xs8pn driven amp7bn head8n vddd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=2 ad=2.784 as=2.784 pd=20.36 ps=20.36  $ as on the P side
+xs8hn head8n pd vddd vddd sky130_fd_pr__pfet_01v8 w=76.8 l=0.15 nf=4 ad=16.704 as=16.704 pd=116.94 ps=116.94  $ as on the P side
+xseriesn driven ckn vssd sky130_fd_pr__res_high_po w=1.41 l=1.5  $ as on the P side
+xoff8n ckn pd vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as on the P side
 
 .ends vco_buf
