@@ -29,3 +29,8 @@ The dividers' margin row (div_margin) is read from the divider bench, which was 
 
 ## Proposed fix
 Raise the gain-bandwidth of the buffer's gain stages at ss and -40 °C, for example with pfet_01v8_lvt in the gain stages to match the NMOS, more current a stage at the same ratio, or a fourth coupled pair. Then check again, at ss_1v71_m40C, the divider check deck and the divider bench's margin sweep at the trimmed and the amp_ok swing, and at ff_1v89_m40C and ff_1v89_m40C_rchigh the clock peak, whose oxide margin is 16 mV at the fast corner (the review of v0.1, finding V1-7). A wider first stage loads the tank, as the attempts on the I/Q spacing found.
+
+## Outcome
+Three rebuilds of vco_buf were tried on this branch and none was kept (see *Cross-coupled inverter pairs latched the clock buffer when slow and cold*, *Low-Vt PMOS stages too slow at ss and 125 C* and *Current-mode front end for the clock buffer*). The best, two current-mode pairs of low-Vt NMOS ahead of the present CMOS stages, gained 2.49 and 3.98 at 5.68 GHz here, but its CMOS stages still distorted the clock, and it left the divider margin at ss_1v71_125C at its limit. vco_buf is now one subcircuit with both tank nodes and both clocks as ports, with its two chains unchanged.
+
+The divider check deck now counts the phases' edges and skips its other measures when they do not divide, so it completes at this crossing. signoff/cold.toml runs it at ss_1v71_m40C with f_top at 5.162 GHz and reads margin_ratio, which must be at least 1.1. It reads 0 (schematic, this branch): the chain divides at 5.0 GHz and at 5.678 GHz divides at neither 0.3 V nor 0.15 V a side. The row is pending with its attempts.
