@@ -1,4 +1,4 @@
-* differential tank to clock buffer
+* tank to CMOS clock buffers, both sides
 
 .subckt vco_buf inp inn ckp ckn pd vddd vssd
 
