@@ -386,3 +386,44 @@ ranges. Figures say whether they are from the schematic or the extracted layout.
      - None yet (doc/notes/crossing-qdiv-margin-fast-passives.md). The divider benches take their
        stress frequency from the supply, not from the top band at the corner.
      - doc/crossings.md; pending row crossing_divider_margin_rclow.
+
+Review of v0.2
+--------------
+
+Rows V2-5 and V2-8 of the second review concern the clock buffer. Figures are from the schematic
+on this branch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - V2-5
+     - At ss_1v71_m40C vco_buf passes no full clock above about 5.0 GHz at 0.3 V a side and none
+       at the amp_ok swing, below that crossing's top frequency of 5.162 GHz, and every inverter's
+       PMOS sits in series with a power-down header.
+     - critical
+     - None kept after three attempts. vco_buf is one subcircuit with ports for both tank nodes
+       and both clocks, but its two chains are unchanged. Cross-coupled inverter chains latched
+       when slow and cold, inverter stages of pfet_01v8_lvt reached a gain of only 1.5 to 1.8 at
+       5.68 GHz on the slow corner, and a front end of two current-mode pairs (gain 2.49 and 3.98
+       at that crossing) divided at 5.0 GHz but not at 1.1 times the top frequency there, and left
+       the divider margin at ss_1v71_125C at its limit (doc/notes/buf-cross-pair-latch.md,
+       doc/notes/buf-lvt-pmos-hot.md, doc/notes/buf-current-mode-front.md).
+     - Row div_margin_cold of signoff/cold.toml (pending, margin_ratio 0); pending row
+       crossing_clock_buffer_cold.
+   * - V2-8
+     - With pd high both chains' inputs are grounded, so cross pairs between them fight the main
+       path or leave one clock high, and qdiv's reset needs both clocks low.
+     - critical
+     - The buffer kept has no cross pair, and each chain rests low through its gated output stage
+       and pull-down. Every cross-coupled version tried put a switch in series with each pair
+       alone (a tail switch, or a header and a footer), which opened it in power-down.
+     - Gate bench at tt_1v80_27C, which prints the power-down state: over the last 0.3 ns of its
+       1.4 ns power-down ckp and ckn read 21 and 39 mV, qdiv holds i and q at 0 V and ib and qb at
+       1.80 and 1.78 V (its reset state), and vddd draws 89 µA while the coupling nodes still
+       discharge (pd_* figures).
