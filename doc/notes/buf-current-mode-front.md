@@ -10,7 +10,7 @@ The pairs' small-signal gain at 5.68 GHz (AC analysis at the bias point, buffer 
 
 | run | result |
 |---|---|
-| divider bench, tt_1v80_27C, 20 fixed-seed samples | iq_error_ps 1.01 to 3.51, 2 samples over 3 ps; clock_skew_ps sigma 1.05 ps, nominal 0.43 ps |
+| divider bench, tt_1v80_27C, 20 fixed-seed samples | iq_error_ps 1.01 to 3.51, 2 samples over 3 ps; clock_skew_ps sigma 1.05 ps, nominal 0.43 ps (the two chains kept: 1.16 to 5.45, 8 over; sigma 1.35 ps, nominal 0.42 ps) |
 | divider bench, tt_1v80_27C and ff_1v89_m40C, nominal | margin_ratio 1.2 and 1.2, iq_error_ps 0.75 and 0.52, clock_duty_pct 45.8 and 42.1 |
 | divider bench, ss_1v71_125C, nominal | margin_ratio 1.1 in one run; after a change of the bias switches' junction areas, 1.0, and the drive deck failed |
 | divider check, ss_1v71_m40C (signoff/cold.toml) | divides at 5.0 GHz, not at 5.678 GHz at either swing, margin_ratio 0 |
