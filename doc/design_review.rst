@@ -398,7 +398,7 @@ Review of v0.2
 Rows V2-1 to V2-18 come from the review of v0.2. Rows V2-2, V2-7 and V2-12 cover the noise
 budget, with figures from the noise bench, and rows V2-3 and V2-10 the varactors' gate bias, with
 figures from the varbias deck (studies/varbias.toml). Every noise figure is an estimate, not a noise
-simulation of the running oscillator. Rows V2-13 to V2-17 cover the logic and the model's late flag,
+simulation of the running oscillator. Rows V2-5 and V2-8 cover the clock buffer. Rows V2-13 to V2-17 cover the logic and the model's late flag,
 with figures from the logic bench at tt_1v80_27C on the model with the typical fit at commit b3ecb8f.
 Every figure is from the schematic at tt_1v80_27C unless the row names another corner or source.
 
@@ -441,6 +441,20 @@ Every figure is from the schematic at tt_1v80_27C unless the row names another c
      - Bench varbias of studies/varbias.toml at tt_1v80_27C; the vco bench's rows at tt_1v80_27C,
        ss_1v71_125C and ff_1v89_m40C; the model bench at tt_1v80_27C and ff_1v89_m40C
        (doc/notes/osc-varactor-bias-noise.md, doc/notes/osc-ladder-foot-switch.md).
+   * - V2-5
+     - At ss_1v71_m40C vco_buf passes no full clock above about 5.0 GHz at 0.3 V a side and none
+       at the amp_ok swing, below that crossing's top frequency of 5.162 GHz, and every inverter's
+       PMOS sits in series with a power-down header.
+     - critical
+     - None kept after three attempts. vco_buf is one subcircuit with ports for both tank nodes
+       and both clocks, but its two chains are unchanged. Cross-coupled inverter chains latched
+       when slow and cold, inverter stages of pfet_01v8_lvt reached a gain of only 1.5 to 1.8 at
+       5.68 GHz on the slow corner, and a front end of two current-mode pairs (gain 2.49 and 3.98
+       at that crossing) divided at 5.0 GHz but not at 1.1 times the top frequency there, and left
+       the divider margin at ss_1v71_125C at its limit (doc/notes/buf-cross-pair-latch.md,
+       doc/notes/buf-lvt-pmos-hot.md, doc/notes/buf-current-mode-front.md).
+     - Row div_margin_cold of signoff/cold.toml (pending, margin_ratio 0); pending row
+       crossing_clock_buffer_cold.
    * - V2-6
      - The whole IP runs above the oscillator alone at the same filter voltage, which the model's
        fit did not hold. Started at the whole deck's C1 voltage at lock, the model differed from
@@ -470,6 +484,17 @@ Every figure is from the schematic at tt_1v80_27C unless the row names another c
        from it. A comparison at the same oxide stress was not run (doc/notes/osc-tail-filter.md,
        doc/notes/noise-tail-filter-gain.md). Open.
      - Project row tail_filter, pending ``fujclk:spec:tail_filter``.
+   * - V2-8
+     - With pd high both chains' inputs are grounded, so cross pairs between them fight the main
+       path or leave one clock high, and qdiv's reset needs both clocks low.
+     - critical
+     - The buffer kept has no cross pair, and each chain rests low through its gated output stage
+       and pull-down. Every cross-coupled version tried put a switch in series with each pair
+       alone (a tail switch, or a header and a footer), which opened it in power-down.
+     - Gate bench at tt_1v80_27C, which prints the power-down state: over the last 0.3 ns of its
+       1.4 ns power-down ckp and ckn read 21 and 39 mV, qdiv holds i and q at 0 V and ib and qb at
+       1.80 and 1.78 V (its reset state), and vddd draws 89 µA while the coupling nodes still
+       discharge (pd_* figures).
    * - V2-10
      - A 300 kHz filter on the old ladder needs about 148 pF, settles with a 1.9 µs time constant
        and leaves the taps 190 to 445 mV low when the band search starts. With the gate resistors
