@@ -62,6 +62,11 @@ cw_i i vssd 15f
 cw_q q vssd 15f
 cw_ib ib vssd 15f
 cw_qb qb vssd 15f
+
+* qdiv's drawn wire budget, an estimate until its layout is drawn
+.include $ROOT/benches/qdiv_wire.spice
+xqdiv_wire xqdiv.apz xqdiv.bpz xqdiv.anz xqdiv.bnz xqdiv.apy xqdiv.bpy xqdiv.any xqdiv.bny
++ xqdiv.apt xqdiv.bpt xqdiv.ant xqdiv.bnt xqdiv.apu xqdiv.bpu xqdiv.anu xqdiv.bnu ckp ckn vssd qdiv_wire
 xload_fb fb vddd vssd gate_load
 xload_cclk cclk vddd vssd gate_load
 xpfd fb vddd vddd vssd vssd vddd vddd pfd_q sky130_fd_sc_hd__dfrtp_1

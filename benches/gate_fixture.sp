@@ -29,6 +29,11 @@ cw_q q vssd 15f
 cw_ib ib vssd 15f
 cw_qb qb vssd 15f
 
+* qdiv's drawn wire budget, an estimate until its layout is drawn
+.include $ROOT/benches/qdiv_wire.spice
+xqdiv_wire xqdiv.apz xqdiv.bpz xqdiv.anz xqdiv.bnz xqdiv.apy xqdiv.bpy xqdiv.any xqdiv.bny
++ xqdiv.apt xqdiv.bpt xqdiv.ant xqdiv.bnt xqdiv.apu xqdiv.bpu xqdiv.anu xqdiv.bnu ckp ckn vssd qdiv_wire
+
 * reference routing to the detector and the gate
 rref ref_source ref 100
 cw_ref ref vssd 40f

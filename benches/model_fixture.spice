@@ -1,5 +1,7 @@
 * Oscillator fixtures of the model fits
 
+.include $ROOT/benches/qdiv_wire.spice
+
 * oscillator with qdiv, its dividers left out
 .subckt model_osc_fixture band0 band1 band2 band3 tail0 tail1 tail2 vtune divide ckp tank_p amp_ok amp_high
 + i pd vddd vssd
@@ -54,6 +56,10 @@ cw_ib ib vssd 25f
 cw_qb qb vssd 25f
 cl_ok amp_ok vssd 10f
 cl_high amp_high vssd 10f
+
+* qdiv's drawn wire budget, an estimate until its layout is drawn
+xqdiv_wire xqdiv.apz xqdiv.bpz xqdiv.anz xqdiv.bnz xqdiv.apy xqdiv.bpy xqdiv.any xqdiv.bny
++ xqdiv.apt xqdiv.bpt xqdiv.ant xqdiv.bnt xqdiv.apu xqdiv.bpu xqdiv.anu xqdiv.bnu ckp ckn vssd qdiv_wire
 .ends model_osc_fixture
 
 * oscillator with both dividers and the detector's fb input

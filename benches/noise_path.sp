@@ -44,6 +44,11 @@ cwire_ib ib vssd 15f
 cwire_qb qb vssd 15f
 cwire_fb fb vssd 30f
 cwire_cclk cclk vssd 30f
+
+* qdiv's drawn wire budget, an estimate until its layout is drawn
+.include $ROOT/benches/qdiv_wire.spice
+xqdiv_wire xqdiv.apz xqdiv.bpz xqdiv.anz xqdiv.bnz xqdiv.apy xqdiv.bpy xqdiv.any xqdiv.bny
++ xqdiv.apt xqdiv.bpt xqdiv.ant xqdiv.bnt xqdiv.apu xqdiv.bpu xqdiv.anu xqdiv.bnu ckp ckn vssd qdiv_wire
 cwire_ref ref vssd 40f
 cwire_up up vssd 20f
 cwire_upb upb vssd 20f

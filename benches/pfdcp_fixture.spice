@@ -42,3 +42,8 @@ cw_ib ib 0 15f
 cw_qb qb 0 15f
 cl_ok amp_ok 0 10f
 cl_high amp_high 0 10f
+
+* qdiv's drawn wire budget, an estimate until its layout is drawn
+.include $ROOT/benches/qdiv_wire.spice
+xqdiv_wire xqdiv.apz xqdiv.bpz xqdiv.anz xqdiv.bnz xqdiv.apy xqdiv.bpy xqdiv.any xqdiv.bny
++ xqdiv.apt xqdiv.bpt xqdiv.ant xqdiv.bnt xqdiv.apu xqdiv.bpu xqdiv.anu xqdiv.bnu ckp ckn 0 qdiv_wire

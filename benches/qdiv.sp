@@ -53,6 +53,11 @@ cw_q q vssd 15f
 cw_ib ib vssd 15f
 cw_qb qb vssd 15f
 
+* qdiv's drawn wire budget, an estimate until its layout is drawn
+.include $ROOT/benches/qdiv_wire.spice
+xqdiv_wire xqdiv.apz xqdiv.bpz xqdiv.anz xqdiv.bnz xqdiv.apy xqdiv.bpy xqdiv.any xqdiv.bny
++ xqdiv.apt xqdiv.bpt xqdiv.ant xqdiv.bnt xqdiv.apu xqdiv.bpu xqdiv.anu xqdiv.bnu ckp ckn vssd qdiv_wire
+
 * output gate, 200 um of wire on each output to the lane buffer row
 xgate i q ib qb ref gate_en bypass amp_ok pd oi oq oib oqb vddd vssd outgate
 cw_oi oi vssd 20f

@@ -73,4 +73,7 @@ cw_oib oib vssd 20f
 cw_oqb oqb vssd 20f
 * 400 um of reference routing to the detector and the gate
 cw_ref ref vssd 40f
+* qdiv's drawn wire budget, an estimate until its layout is drawn (benches/qdiv_wire.spice)
+xqdiv_wire xqdiv.apz xqdiv.bpz xqdiv.anz xqdiv.bnz xqdiv.apy xqdiv.bpy xqdiv.any xqdiv.bny
++ xqdiv.apt xqdiv.bpt xqdiv.ant xqdiv.bnt xqdiv.apu xqdiv.bpu xqdiv.anu xqdiv.bnu ckp ckn vssd qdiv_wire
 .ends fujclk

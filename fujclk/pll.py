@@ -38,7 +38,8 @@ class Bench(runner.Bench):
     def __init__(self):
         super().__init__()
         self.from_pd = starts_from_pd(self.process)
-        self.blocks = [ROOT / "blocks" / "vco.spice", ROOT / "blocks" / "fujclk.spice", BENCHES / "package.spice"]
+        self.blocks = [ROOT / "blocks" / "vco.spice", ROOT / "blocks" / "fujclk.spice", BENCHES / "package.spice",
+                       BENCHES / "qdiv_wire.spice"]
 
 
 def fail(message):
