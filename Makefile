@@ -5,7 +5,7 @@ CONFIG := signoff/fujclk.toml
 CORNER ?= tt_1v80_27C
 SIM := build/signoff/fujclk.sim
 
-.PHONY: setup build test pytest signoff layout loop loop-whole vco power gate tables clean
+.PHONY: setup build test pytest signoff layout loop loop-whole vco power gate iq-budget tables clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -59,6 +59,19 @@ power: setup
 
 gate: setup
 	signoff sim $(CONFIG) gate --corner $(CORNER)
+
+# I/Q mismatch budget by device group at typical, beside the qdiv bench's fixed-seed samples
+# The deck takes about 20 minutes of CPU and the samples about 10, and no row reads the deck.
+# The samples' signoff run exits 1 while iq_mismatch is missed, so its status is ignored, and
+# the table fails instead on any sample that printed no spacing.
+IQ := build/iq_budget
+KIT_MODELS := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/combined/continuous/models_fet.spice
+
+iq-budget: setup
+	@test -f $(KIT_MODELS) || { echo "error: no SKY130 kit models at $(KIT_MODELS) (set PDK_ROOT)" >&2; exit 1; }
+	signoff sim $(CONFIG) iq_budget --corner tt_1v80_27C --samples 0 -j 1 --out $(IQ)/deck
+	-signoff sim $(CONFIG) qdiv --corner tt_1v80_27C -j 2 --out $(IQ)/samples
+	$(PYTHON) tools/iq_budget.py table $(IQ)/deck/spec/iq_budget/tt_1v80_27C --samples $(IQ)/samples/spec/qdiv
 
 # sizing tables from the kit's models
 tables:
