@@ -386,3 +386,36 @@ ranges. Figures say whether they are from the schematic or the extracted layout.
      - None yet (doc/notes/crossing-qdiv-margin-fast-passives.md). The divider benches take their
        stress frequency from the supply, not from the top band at the corner.
      - doc/crossings.md; pending row crossing_divider_margin_rclow.
+
+Review of v0.2
+--------------
+
+The rows below come from the review of v0.2, which read the blocks, the benches and the plan's
+fixes. Figures are from the schematic unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - V2-9
+     - With each part at its allowance the plan's I/Q budget gave 0.92 ps a spacing, with the duty
+       error counted on top, so the worst of 20 samples and four spacings had a median of 3.1 ps
+       and most seed sets failed 3 ps. It took the wire's imbalance as a sigma, and it budgeted
+       vco_buf by the ckp to ckn crossing skew, which cross-coupled chains cancel by design.
+     - major
+     - The budget is at most 1 ps of fixed error (nominal error, the clock's duty, the wire's
+       imbalance) and at most 0.6 ps rms a spacing, of which vco_buf's spread of t(ckn rise) −
+       t(ckp rise) − T/2 takes 0.4 ps and qdiv 0.45 ps. A deck steps the threshold of every
+       device in turn, and a script scales each change by the kit's own sigma, geometry factor
+       included, and sums it by device group. On the blocks of v0.2 it reads 2.05 to 2.09 ps a
+       spacing (vco_buf's skew 1.34 ps, qdiv 1.62 ps) at tt_1v80_27C, against 1.89 to 2.15 ps
+       over the qdiv bench's 20 samples (doc/iq_budget.md). The redesign of vco_buf and qdiv
+       (V2-4) is measured against it.
+     - Bench iq_budget of signoff/fujclk.toml (no row reads it) with tools/iq_budget.py and
+       tests/test_iq_budget.py, run by make iq-budget; the table in doc/iq_budget.md; row
+       iq_mismatch (pending fujclk:spec:iq_mismatch).

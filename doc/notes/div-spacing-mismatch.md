@@ -4,18 +4,23 @@
 Without mismatch the divider bench reads a spacing error of 0.1 to 1.7 ps at the three corners. With the kit's device mismatch at tt_1v80_27C (20 fixed-seed samples, divider bench, schematic), the largest of the four spacing errors read 2.2 to 8.2 ps with the first design, and 16 of the 20 samples exceeded the specification's 3 ps. At the lane outputs it read 5.6 to 12.3 ps.
 
 ## Cause
-SKY130's mismatch model moves only the threshold of each device, with a spread of 3.4, 5.5 and 5.9 mV·µm over the square root of the gate area for the regular NMOS, low-Vt NMOS and PMOS. Each device in turn was given a one-sigma threshold shift through a source in series with its gate, and the four spacings were read from a scratch deck of the two buffers and qdiv at tt_1v80_27C. The largest shifts a device caused were these.
+SKY130's mismatch model moves only the threshold of each device. For nfet_01v8_lvt and pfet_01v8 the spread is 5.456 and 5.856 mV·µm over the square root of the gate area. For the regular nfet_01v8 the kit multiplies its 3.356 mV·µm by a geometry factor, (0.008·8/L + 0.992)(0.035·7/W + 0.965)(0.001·56/(W·L) + 0.999) with W and L in µm, which is 2.36 for a 1/0.15 device (20.4 mV) and 1.83 for a 2/0.15 device. The first version of this note used the plain 3.4 mV·µm for the regular NMOS, so it under-weighted those devices by about 2 and their share of the variance by about 4.
+
+Each device in turn was given a one-sigma threshold shift through a source in series with its gate, and the four spacings were read from a scratch deck of the two buffers and qdiv at tt_1v80_27C. The largest shifts a device caused were these. The two rows of regular NMOS are scaled here by the geometry factor and were not run again.
 
 | Device | Sigma, mV | Spacing shift, ps |
 |---|---|---|
+| qdiv u stage NMOS (1.2 µm) | 17.2 | 1.33 |
 | qdiv t stage PMOS (0.84 µm) | 16.5 | 0.94 |
-| qdiv u stage NMOS (1.2 µm) | 7.9 | 0.61 |
+| vco_buf predriver NMOS xs7n (2 µm) | 11.2 | 0.53 |
 | qdiv stage 3 clock NMOS (1.5 µm, low-Vt) | 11.5 | 0.44 |
 | vco_buf first pair, each of xs1n, xs1p, xs2n | 9 to 12 | 0.32 to 0.36 |
 | qdiv output PMOS | 5.6 | 0.31 |
-| vco_buf predriver NMOS xs7n | 6.1 | 0.29 |
 
-Summed over every device, qdiv gave about 1.3 ps a rail and each vco_buf about 0.85 ps, which makes a spread of about 2.2 ps for each spacing. The t and u stages of the output taper are small and slow, so a threshold shift there moves the edge by a large share of their delay.
+The t and u stages of the output taper are small and slow, so a threshold shift there moves the edge by a large share of their delay. The sums of the first version (about 1.3 ps a rail from qdiv and 0.85 ps from each vco_buf) used the plain law and are dropped.
+
+## Shares with the kit's law
+The budget deck (doc/iq_budget.md) steps every device of the present design (attempt 2, kept) and scales each change by the kit's own sigma, geometry factor included (bench iq_budget, tt_1v80_27C, schematic, commit 0037c93). It gives 2.05 to 2.09 ps rms a spacing, against 1.89 to 2.15 ps from the qdiv bench's 20 fixed-seed samples at the same commit. qdiv carries 61 % of the variance and vco_buf 39 %. By group the u stage NMOS give 25.4 %, vco_buf's gain stages 2 to 6 give 14.8 %, its predriver 13.0 %, the t stage PMOS 12.9 %, the clocked Z stacks 10.4 % and vco_buf's first stage 9.5 %. Two of the four largest groups rest on regular NMOS (the u stage and the predriver's xs7n), whose variance the plain law put at about a quarter of this.
 
 ## Attempt 2: a larger taper
 The t stage, the u stage and the cross-coupled pair were widened so that the taper runs at a fanout of two from Z. The first sizing (t stage 1.7/2.5 µm, u stage 2.4/4.8 µm, stage-3 stack 2.5 µm and Z pull-up 4 µm) cut the sensitivities of the t and u stages by half and read 0.98 to 5.09 ps over the 20 samples (6 over 3 ps) and 3.55 to 7.95 ps at the lanes. It failed the margin at ss_1v71_125C at the amp_ok swing (1.0 times the top frequency), because the wider Z pull-up loads the Y node and Z then rises later. The wider t stage also moved the phase duty cycle, which the t stage NMOS trims (see the note on the taper duty cycle).
@@ -37,4 +42,4 @@ Both columns come from the present bench (see the note on the divider bench star
 vco_buf couples the tank into pairs of inverters, the first of each pair self-biased and the second DC-coupled to it. A threshold shift in the first moves its output level against the trip point of the second. Stages 2, 4 and 6 were given their own coupling capacitor, feedback resistor and power-down clamp, so that each stage is biased at its own trip point, on top of the first sizing of attempt 2. The spread of the skew between ckp and ckn fell only from 1.55 to 1.34 ps in the scratch deck, and the divider bench read 0.53 to 4.94 ps over the 20 samples (8 over 3 ps) and 3.68 to 10.31 ps at the lanes. The first stages are small-signal amplifiers near their own pole at 5 GHz, and a threshold shift changes their bias current and with it the phase delay, which the self-bias cannot remove. Their input sets the tank load, so they were not widened. Its corners and margin were not run, since it carries the first sizing's Z pull-up, and the change was not kept.
 
 ## Status
-Open. The spread that remains comes from the two vco_buf chains (about 1.2 ps a spacing) as much as from qdiv. A lower spread needs larger first stages in vco_buf, which load the tank and move the bands, or a spacing trim, which the specification excludes.
+Open. The spread that remains comes from qdiv (1.6 ps a spacing) and from the two vco_buf chains (1.3 ps). A lower spread by sizing alone loads the tank and slows Z, so the fix is a change of topology: one differential vco_buf whose chains are cross-coupled at every stage, and qdiv's t and u stages on low-Vt devices.
