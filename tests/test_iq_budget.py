@@ -76,8 +76,7 @@ def kit():
 
 
 def budget(folder):
-    cells = iq_budget.subcircuits(CELLS)
-    return iq_budget.sensitivities(folder, (folder / "run.sp").read_text(), cells)
+    return iq_budget.sensitivities(folder, (folder / "run.sp").read_text(), CELLS)
 
 
 # kit mismatch law
@@ -116,6 +115,29 @@ def test_missing_kit_file_fails(tmp_path):
         iq_budget.kit_files(deck)
     with pytest.raises(iq_budget.BudgetError, match="includes no"):
         iq_budget.kit_files(DECK.replace("iq_models_global.spice", "iq_globals.spice"))
+
+
+# devices of the blocks
+def test_sizes_from_subcircuit_parameters():
+    cells = CELLS.replace(".subckt vco_buf in out pd vddd vssd",
+                          ".subckt vco_buf in out pd vddd vssd wx=1.5\n.param wy={2*wx}")
+    cells = cells.replace("xs1n out in vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+                          "xs1n out in vssd vssd sky130_fd_pr__nfet_01v8 w={wy} l=0.15")
+    found = {device["path"]: device for device in iq_budget.devices(DECK, cells)}
+    assert found["xbuf_p.xs1n"]["w"] == pytest.approx(3.0)
+    assert found["xqdiv.xaptp"]["w"] == pytest.approx(2.0)
+
+
+def test_devices_held_off_get_no_run():
+    found = {device["path"]: device for device in iq_budget.devices(DECK, CELLS)}
+    assert iq_budget.is_static_off(found["xbuf_p.xclr1"])
+    assert not iq_budget.is_static_off(found["xbuf_p.xs1n"])
+
+
+def test_undefined_size_parameter_fails():
+    cells = CELLS.replace("w=1 l=0.15", "w={wz} l=0.15", 1)
+    with pytest.raises(iq_budget.BudgetError, match="wz"):
+        iq_budget.devices(DECK, cells)
 
 
 # sensitivities from known waveforms

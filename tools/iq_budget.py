@@ -34,7 +34,7 @@ ALLOWANCE = {"total": 0.6, "vco_buf skew": 0.4, "qdiv": 0.45}
 # Gates held at one level in operation, by node name within the block. A device that
 # such a gate holds off moves no edge, so it gets no run.
 STATIC_LOW = {"0", "vssd", "pd", "rst"}
-STATIC_HIGH = {"vddd", "rstb"}
+STATIC_HIGH = {"vddd", "rstb", "pdb"}
 
 # device groups, first match wins
 GROUPS = {
@@ -88,11 +88,52 @@ def instances(deck_text, cells):
     return found
 
 
-def devices(deck_text, cells):
+def subckt_defaults(cells_text):
+    """Parameters with their default expressions, from each .subckt line and its .param lines."""
+    defaults = {}
+    current = None
+    for line in re.sub(r"\n\+", " ", cells_text).splitlines():
+        line = line.split("$")[0].strip().lower()
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1:
+            current = words[1]
+            defaults[current] = dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}]+)", " ".join(words[2:])))
+        elif words[0] == ".ends":
+            current = None
+        elif words[0] == ".param" and current:
+            defaults[current].update(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}]+)", line[6:]))
+    return defaults
+
+
+class ScopeNames(dict):
+    """Parameter names of one subcircuit instance, each evaluated when first used."""
+
+    def __init__(self, expressions, outer=None):
+        super().__init__(sqrt=math.sqrt, abs=abs, min=min, max=max)
+        self.expressions = expressions
+        self.outer = outer
+
+    def __missing__(self, name):
+        if name in self.expressions:
+            value = evaluate(self.expressions.pop(name), self)
+        elif self.outer is not None:
+            value = self.outer[name]
+        else:
+            raise BudgetError(f"parameter {name} is not defined")
+        self[name] = value
+        return value
+
+
+def devices(deck_text, cells_text):
     """Every kit MOSFET of the blocks, as dicts with path, block, name, model, w, l and gate."""
+    cells = subcircuits(cells_text)
+    defaults = subckt_defaults(cells_text)
+    top = ScopeNames(parameter_pairs(deck_text))
     found = []
 
-    def walk(path, block, subckt, mapping):
+    def walk(path, block, subckt, mapping, scope):
         for words in cells[subckt][1]:
             if not words[0].lower().startswith("x"):
                 continue
@@ -103,18 +144,19 @@ def devices(deck_text, cells):
             if re.match(r"sky130_fd_pr__[np]fet_", model):
                 if len(nodes) != 4:
                     raise BudgetError(f"{path}.{name} has {len(nodes)} terminals, not 4")
-                try:
-                    size = {key: float(params[key]) for key in ("w", "l")}
-                except (KeyError, ValueError):
-                    raise BudgetError(f"{path}.{name} has no numeric w and l") from None
+                if "w" not in params or "l" not in params:
+                    raise BudgetError(f"{path}.{name} has no w or l")
+                size = {key: evaluate(params[key], scope) for key in ("w", "l")}
                 found.append({"path": f"{path}.{name}", "block": block, "name": name, "model": model,
                               "gate": nodes[1], **size})
             elif model in cells:
                 ports = [port.lower() for port in cells[model][0]]
-                walk(f"{path}.{name}", block, model, dict(zip(ports, nodes)))
+                inner = dict(defaults.get(model, {}))
+                inner.update({key: str(evaluate(value, scope)) for key, value in params.items()})
+                walk(f"{path}.{name}", block, model, dict(zip(ports, nodes)), ScopeNames(inner, top))
 
     for instance, block in instances(deck_text, cells):
-        walk(instance, block, block, {})
+        walk(instance, block, block, {}, ScopeNames(dict(defaults.get(block, {})), top))
     return found
 
 
@@ -137,10 +179,10 @@ def group_of(device):
     return f"{device['block']} other"
 
 
-def write_device_list(deck_path, cells):
+def write_device_list(deck_path, cells_text):
     """Rewrite the deck's foreach line with every device that a threshold step can move."""
     text = deck_path.read_text()
-    shifted = [ngspice_name(device) for device in devices(text, cells) if not is_static_off(device)]
+    shifted = [ngspice_name(device) for device in devices(text, cells_text) if not is_static_off(device)]
     lines = text.splitlines()
     start = next((index for index, line in enumerate(lines) if line.startswith("foreach device ")), None)
     if start is None:
@@ -319,13 +361,13 @@ def run_figures(path, vdd, bench):
 
 # budget
 
-def sensitivities(folder, deck_text, cells):
+def sensitivities(folder, deck_text, cells_text):
     """Nominal figures and, for each device, its figures' change per volt and its kit sigma."""
     settings, runs = read_runs(folder)
     if not math.isclose(settings["freq"], CLOCK_HZ, rel_tol=1e-6):
         raise BudgetError(f"the deck ran at {settings['freq'] / 1e9:g} GHz, not {CLOCK_HZ / 1e9:g} GHz")
     models_text, constants = kit_files(deck_text)
-    known = {ngspice_name(device): device for device in devices(deck_text, cells)}
+    known = {ngspice_name(device): device for device in devices(deck_text, cells_text)}
     unrun = sorted(name for name, device in known.items()
                    if not is_static_off(device) and name not in {run[1] for run in runs})
     if unrun:
@@ -465,19 +507,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "devices":
-            cells = {}
-            for block in BLOCKS:
-                cells.update(subcircuits((ROOT / "blocks" / f"{block}.spice").read_text()))
-            count = write_device_list(args.deck, cells)
+            cells_text = "\n".join((ROOT / "blocks" / f"{block}.spice").read_text() for block in BLOCKS)
+            count = write_device_list(args.deck, cells_text)
             say(f"{args.deck}: {count} devices in the foreach list")
         else:
             deck = args.run / "run.sp"
             if not deck.is_file():
                 raise BudgetError(f"{deck}: no such file")
             deck_text = deck.read_text()
-            cells = subcircuits((args.run / "cells.spice").read_text())
+            cells_text = (args.run / "cells.spice").read_text()
             samples = read_samples(args.samples, SAMPLES) if args.samples else None
-            nominal, rows = sensitivities(args.run, deck_text, cells)
+            nominal, rows = sensitivities(args.run, deck_text, cells_text)
             table = group_table(rows)
             say(format_table(nominal, table, args.markdown))
             say(allowance_check(table))
