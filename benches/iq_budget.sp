@@ -45,6 +45,11 @@ cw_oq oq vssd 20f
 cw_oib oib vssd 20f
 cw_oqb oqb vssd 20f
 
+* qdiv's drawn wire budget, an estimate until its layout is drawn
+.include $ROOT/benches/qdiv_wire.spice
+xqdiv_wire xqdiv.apz xqdiv.bpz xqdiv.anz xqdiv.bnz xqdiv.apy xqdiv.bpy xqdiv.any xqdiv.bny
++ xqdiv.apt xqdiv.bpt xqdiv.ant xqdiv.bnt xqdiv.apu xqdiv.bpu xqdiv.anu xqdiv.bnu ckp ckn vssd qdiv_wire
+
 .ic v(ckp)=0 v(ckn)=0
 .options method=trap gminsteps=20
 .control
@@ -139,27 +144,27 @@ foreach device m.xbuf_p.xs1n.msky130_fd_pr__nfet_01v8_lvt
 + m.xqdiv.xbn3p.msky130_fd_pr__pfet_01v8
 + m.xqdiv.xbn3c.msky130_fd_pr__nfet_01v8_lvt
 + m.xqdiv.xbn3y.msky130_fd_pr__nfet_01v8_lvt
-+ m.xqdiv.xaptn.msky130_fd_pr__nfet_01v8
++ m.xqdiv.xaptn.msky130_fd_pr__nfet_01v8_lvt
 + m.xqdiv.xaptp.msky130_fd_pr__pfet_01v8
-+ m.xqdiv.xapun.msky130_fd_pr__nfet_01v8
++ m.xqdiv.xapun.msky130_fd_pr__nfet_01v8_lvt
 + m.xqdiv.xapup.msky130_fd_pr__pfet_01v8
 + m.xqdiv.xapon.msky130_fd_pr__nfet_01v8
 + m.xqdiv.xapop.msky130_fd_pr__pfet_01v8
-+ m.xqdiv.xbptn.msky130_fd_pr__nfet_01v8
++ m.xqdiv.xbptn.msky130_fd_pr__nfet_01v8_lvt
 + m.xqdiv.xbptp.msky130_fd_pr__pfet_01v8
-+ m.xqdiv.xbpun.msky130_fd_pr__nfet_01v8
++ m.xqdiv.xbpun.msky130_fd_pr__nfet_01v8_lvt
 + m.xqdiv.xbpup.msky130_fd_pr__pfet_01v8
 + m.xqdiv.xbpon.msky130_fd_pr__nfet_01v8
 + m.xqdiv.xbpop.msky130_fd_pr__pfet_01v8
-+ m.xqdiv.xantn.msky130_fd_pr__nfet_01v8
++ m.xqdiv.xantn.msky130_fd_pr__nfet_01v8_lvt
 + m.xqdiv.xantp.msky130_fd_pr__pfet_01v8
-+ m.xqdiv.xanun.msky130_fd_pr__nfet_01v8
++ m.xqdiv.xanun.msky130_fd_pr__nfet_01v8_lvt
 + m.xqdiv.xanup.msky130_fd_pr__pfet_01v8
 + m.xqdiv.xanon.msky130_fd_pr__nfet_01v8
 + m.xqdiv.xanop.msky130_fd_pr__pfet_01v8
-+ m.xqdiv.xbntn.msky130_fd_pr__nfet_01v8
++ m.xqdiv.xbntn.msky130_fd_pr__nfet_01v8_lvt
 + m.xqdiv.xbntp.msky130_fd_pr__pfet_01v8
-+ m.xqdiv.xbnun.msky130_fd_pr__nfet_01v8
++ m.xqdiv.xbnun.msky130_fd_pr__nfet_01v8_lvt
 + m.xqdiv.xbnup.msky130_fd_pr__pfet_01v8
 + m.xqdiv.xbnon.msky130_fd_pr__nfet_01v8
 + m.xqdiv.xbnop.msky130_fd_pr__pfet_01v8
@@ -183,13 +188,13 @@ foreach device m.xbuf_p.xs1n.msky130_fd_pr__nfet_01v8_lvt
 + m.xqdiv.xdlqbp.msky130_fd_pr__pfet_01v8
 + m.xqdiv.xdmqbn.msky130_fd_pr__nfet_01v8
 + m.xqdiv.xdmqbp.msky130_fd_pr__pfet_01v8
-+ m.xqdiv.xcapn.msky130_fd_pr__nfet_01v8
++ m.xqdiv.xcapn.msky130_fd_pr__nfet_01v8_lvt
 + m.xqdiv.xcapp.msky130_fd_pr__pfet_01v8
-+ m.xqdiv.xcann.msky130_fd_pr__nfet_01v8
++ m.xqdiv.xcann.msky130_fd_pr__nfet_01v8_lvt
 + m.xqdiv.xcanp.msky130_fd_pr__pfet_01v8
-+ m.xqdiv.xcbpn.msky130_fd_pr__nfet_01v8
++ m.xqdiv.xcbpn.msky130_fd_pr__nfet_01v8_lvt
 + m.xqdiv.xcbpp.msky130_fd_pr__pfet_01v8
-+ m.xqdiv.xcbnn.msky130_fd_pr__nfet_01v8
++ m.xqdiv.xcbnn.msky130_fd_pr__nfet_01v8_lvt
 + m.xqdiv.xcbnp.msky130_fd_pr__pfet_01v8
   let next = $index + 1
   set index = "$&next"
