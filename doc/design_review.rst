@@ -402,6 +402,24 @@ fixes. Figures are from the schematic unless they say otherwise.
      - Severity
      - Fix, or the reason for none
      - Covered by
+   * - V2-4
+     - Each I/Q spacing carried about 1.96 ps rms at tt_1v80_27C, 1.29 ps from the two independent
+       vco_buf chains and 1.48 ps from qdiv, mostly its u stage NMOS, t stage PMOS and clocked Z
+       stacks. Sizing every group by four still left a 20-sample median near 3 ps. The mismatch
+       note had used the plain law for the regular NMOS and under-weighted three of the four
+       largest groups.
+     - major
+     - qdiv's t, u and cross pair NMOS are low-Vt, and the t PMOS, u stage and output NMOS are
+       wider (commit ebcb003). The t PMOS stays regular, because the low-Vt PMOS needs 0.35 µm
+       of length and gave the same spread at twice the charge on Z
+       (doc/notes/div-low-vt-taper-pmos.md). qdiv alone from ideal clocks went from 0.81 to 5.33
+       ps to 0.27 to 3.99 ps over 20 samples, but behind the two-chain vco_buf the qdiv bench
+       reads 0.65 to 8.01 ps (7 of 20 over 3 ps), and the drawn wire budget, now on every
+       schematic bench, stops the divider at ss_1v71_125C behind that buffer
+       (doc/notes/div-wire-budget-slow-corner.md). The row stays open with its attempts in
+       doc/notes/div-spacing-mismatch.md.
+     - Row iq_mismatch (pending fujclk:spec:iq_mismatch) and the stretch row lane_iq, qdiv
+       bench at tt_1v80_27C; rows iq_corners and div_margin at every corner.
    * - V2-9
      - With each part at its allowance the plan's I/Q budget gave 0.92 ps a spacing, with the duty
        error counted on top, so the worst of 20 samples and four spacings had a median of 3.1 ps

@@ -41,5 +41,23 @@ Both columns come from the present bench (see the note on the divider bench star
 ## Attempt 3: self-biased buffer stages
 vco_buf couples the tank into pairs of inverters, the first of each pair self-biased and the second DC-coupled to it. A threshold shift in the first moves its output level against the trip point of the second. Stages 2, 4 and 6 were given their own coupling capacitor, feedback resistor and power-down clamp, so that each stage is biased at its own trip point, on top of the first sizing of attempt 2. The spread of the skew between ckp and ckn fell only from 1.55 to 1.34 ps in the scratch deck, and the divider bench read 0.53 to 4.94 ps over the 20 samples (8 over 3 ps) and 3.68 to 10.31 ps at the lanes. The first stages are small-signal amplifiers near their own pole at 5 GHz, and a threshold shift changes their bias current and with it the phase delay, which the self-bias cannot remove. Their input sets the tank load, so they were not widened. Its corners and margin were not run, since it carries the first sizing's Z pull-up, and the change was not kept.
 
+## Attempt 4: low-Vt taper behind the wire budget
+From here on every schematic bench carries qdiv's drawn wire budget (see the note on the divider behind the drawn wire budget). The NMOS of the t stage, the u stage and the cross pair moved to nfet_01v8_lvt, the t PMOS grew from 2 to 2.5 µm, the u stage became 2.5/5 µm, the output NMOS 5.4 µm and the Z pull-up 3.5 µm (commit ebcb003). The t PMOS stays a regular device (see the note on the low-Vt PMOS in the output taper). vco_buf was still the two single-ended chains.
+
+| Figure | Attempt 2, no wire | Attempt 4, with the wire budget |
+|---|---|---|
+| iq_mismatch, 20 samples at tt_1v80_27C, ps (min, median, max) | 1.16, not recorded, 5.45 | 0.65, 2.58, 8.01 |
+| samples over 3 ps | 8 | 7 |
+| lane_iq, 20 samples at tt_1v80_27C, ps (min, median, max) | 3.67, not recorded, 8.72 | 3.01, 5.39, 9.91 |
+| qdiv alone from ideal clocks, 20 samples at tt_1v80_27C, ps (min, median, max, over 3 ps) | 0.81, 2.43, 5.33, 6 (first design, with the wire) | 0.27, 1.88, 3.99, 3 |
+| iq_error_ps at ss_1v71_125C, tt_1v80_27C, ff_1v89_m40C | 0.96, 0.84, 0.60 | 16.9, 0.90, 0.70 |
+| margin_ratio at ss, tt, ff | 1.1, 1.2, 1.2 | under 1.0, 1.2, 1.2 |
+| gate bench min_pulse_ps at ss, tt, ff | 188.9, 193.2, 193.4 | 144.1, 188.1, 190.6 |
+| qdiv power at tt_1v80_27C, divider check deck, mW | 3.64 (first design, no wire) | 4.17 |
+
+The attempt 2 column is the CI run at commit 311142e. The attempt 4 column comes from the divider, gate and divider check benches on the schematic, this branch at commit ebcb003, and the row of qdiv alone from the spacing deck run on the schematic with the wire budget added (a scratch configuration, not a bench of the project). The spread of qdiv alone fell by about a quarter, but the samples behind vco_buf hardly moved, because the clocks carry 4 fF more wire each and the two chains' spread stays. At ss_1v71_125C the present vco_buf gives clocks of only 0.14 to 1.55 V into the budget's load, and the divider misses cycles there.
+
+A cross pair of 1.25/3 µm on the u nodes, to average each rail with its complement, read 0.45, 1.84 and 4.16 ps (4 over) for qdiv alone and was not kept.
+
 ## Status
 Open. The spread that remains comes from qdiv (1.6 ps a spacing) and from the two vco_buf chains (1.3 ps). A lower spread by sizing alone loads the tank and slows Z, so the fix is a change of topology: one differential vco_buf whose chains are cross-coupled at every stage, and qdiv's t and u stages on low-Vt devices.
