@@ -36,13 +36,13 @@ ALLOWANCE = {"total": 0.6, "vco_buf skew": 0.4, "qdiv": 0.45}
 STATIC_LOW = {"0", "vssd", "pd", "rst"}
 STATIC_HIGH = {"vddd", "rstb", "pdb"}
 
-# device groups, first match wins
+# device groups, first match wins; vco_buf's devices end in p or n for the side of their chain
 GROUPS = {
     "vco_buf": [
-        ("vco_buf first stage", r"xs1[nph]$"),
-        ("vco_buf gain stages 2 to 6", r"xs[2-6][nph]$"),
-        ("vco_buf predriver", r"xs7[nph]$"),
-        ("vco_buf output stage", r"xs8[nph]$"),
+        ("vco_buf first stage", r"xs1[nph][pn]?$"),
+        ("vco_buf gain stages 2 to 6", r"xs[2-6][nph][pn]?$"),
+        ("vco_buf predriver", r"xs7[nph][pn]?$"),
+        ("vco_buf output stage", r"xs8[nph][pn]?$"),
     ],
     "qdiv": [
         ("qdiv toggle input", r"xap1[pcn]$"),
