@@ -25,7 +25,7 @@ The target runs seven testbenches at the four crossings, one signoff sim run for
 signoff sim crossings/fujclk.toml --schematic BENCH --corner CORNER -j 1 --out build/crossings/BENCH.CORNER
 ```
 
-The configuration crossings/fujclk.toml includes signoff/fujclk.toml, and through it the locked limits, and crossings/corners.toml, which holds the four corners. Its name, fujclk-crossings, keeps its output apart from the sign-off configuration's. The crossing configurations are kept out of signoff/ because CI runs every configuration there. The option --schematic keeps the extraction of a drawn block out of these runs, so every figure of the IP's testbenches is from the schematic. The drawn blocks' own testbenches, spacing and pulse, run through crossings/qdiv.toml and crossings/outgate.toml on the extracted layouts, which the target draws first.
+Each crossing corner in crossings/corners.toml carries its top band as the parameter f_top, from the vco bench at that crossing, and the divider check deck then drives its stress passes at 1.1 times f_top. At the sign-off corners the deck takes f_top from the supply. The configuration crossings/fujclk.toml includes signoff/fujclk.toml, and through it the locked limits, and crossings/corners.toml, which holds the four corners. Its name, fujclk-crossings, keeps its output apart from the sign-off configuration's. The crossing configurations are kept out of signoff/ because CI runs every configuration there. The option --schematic keeps the extraction of a drawn block out of these runs, so every figure of the IP's testbenches is from the schematic. The drawn blocks' own testbenches, spacing and pulse, run through crossings/qdiv.toml and crossings/outgate.toml on the extracted layouts, which the target draws first.
 
 Each run leaves its log, its status and its CPU time beside its folder in build/crossings/. The target then prints every figure, signoff's verdict on every row and the commit, and exits non-zero if any run did not complete. A missed row is printed and recorded here, and does not fail the target. The target needs GNU time as /usr/bin/time.
 
@@ -58,6 +58,8 @@ Three things fail at the crossings on the schematic, and the drawn blocks miss t
 - The project row band_budget is missed at ss_1v71_m40C, at -27.2 MHz. The tuning curve flattens at the top of the window when slow and cold. The note *Band-choice budget missed when slow and cold* gives the terms.
 - The divider check did not complete at ss_1v71_m40C. vco_buf passes no full clock above about 5.0 GHz at 0.3 V a side there, below that crossing's top frequency of 5.162 GHz, and none at the amp_ok swing. The note *Clock buffer stops above 5.0 GHz when slow and cold* gives the runs.
 - At ss_1v71_125C_rclow the divider check completed, but its stress frequency reached only 1.02 times that crossing's top frequency of 5.579 GHz. Diagnostic runs of the same deck show qdiv dividing at 1.05 and missing at 1.075 times it. The note *Divider margin short with slow transistors and fast passives* gives the runs.
+
+The vco and divider check testbenches were run again on the low-Vt divider with its drawn wire budget (see *Dividers with the wire budget* below). The vco bench printed the same figures, and the divider check now misses the margin at both slow crossings.
 
 Every other row of the schematic testbenches holds at every crossing. The three failures stand in signoff/pending as the project's rows crossing_band_budget_cold, crossing_clock_buffer_cold and crossing_divider_margin_rclow, so CI prints them.
 
@@ -101,6 +103,8 @@ vco bench, schematic, commit dddd5c5. Rows band_low, band_high, band_overlap and
 | trim_code | 7 | 4 | 5 | 5 | no row |  |
 | vtune_cap_ff | 615.5 | 671.3 | 666.3 | 693.7 | no row |  |
 | load_margin_ff | 81.11 | 271.1 | 266.8 | 69.27 | no row |  |
+
+The vco bench was run again at the four crossings on commit 8925bdc (schematic, the low-Vt divider's branch before vco_buf became one subcircuit with the same two chains). It printed the figures of the table above to their last shown digit, for example band_high_ghz 5.1621, 5.5912, 5.5785 and 5.1415 and budget_spare_mhz -27.177, 17.64, 10.245 and 37.396, in 111, 114, 106 and 130 s of CPU.
 
 At ss_1v71_m40C and ff_1v89_m40C_rchigh, where the capacitors are high, 5.0 GHz lies in band 1 and band 0, near the top of the bank, and the top band reaches 5.162 and 5.141 GHz. At the two crossings with low capacitors the top band reaches 5.58 to 5.59 GHz, which is what the dividers must then follow.
 
@@ -186,6 +190,24 @@ The run at ss_1v71_m40C failed at the stress frequency (void), because the clock
 | p_div16_mw | 0.2733 / void | 0.2999 / 0.3399 | 0.2918 / 0.3268 | 0.3391 / 0.4108 | no row |  |
 
 At 5.0 GHz the chain divides at every crossing with at most 1.9 ps of spacing error. At ff_1v71_125C a diagnostic run of the same deck at 6.15 GHz, 1.1 times that crossing's top frequency, divided correctly.
+
+### Dividers with the wire budget
+
+divider_check, schematic of vco_buf, qdiv and div16, commit 6ad5269: qdiv with its t, u and cross pair NMOS on low-Vt devices, the drawn wire budget on qdiv's inner nodes and clocks, and vco_buf as one subcircuit holding the two unchanged chains. The deck runs at 5.0 GHz, then at 1.1 times the crossing's f_top at the trimmed swing (0.3 V a side) and at the amp_ok swing (0.15 V a side), and prints margin_ratio 1.1 when both stress passes divide. Each cell gives the figure at 5.0 GHz and then at the trimmed-swing stress pass.
+
+| figure | ss_1v71_m40C | ff_1v71_125C | ss_1v71_125C_rclow | ff_1v89_m40C_rchigh | limit | holds |
+|---|---|---|---|---|---|---|
+| stress frequency, GHz | 5.678 | 6.150 | 6.137 | 5.656 | 1.1 times f_top | |
+| divides | 0 / 0 | 1 / 1 | 1 / 0 | 1 / 1 | | |
+| margin_ratio | 0 | 1.1 | 0 | 1.1 | at least 1.1 (as div_margin, no row here) | **no** at both slow crossings |
+| iq_error_ps | void | 1.081 / 1.138 | 14.08 / void | 0.702 / 0.590 | at most 3 (as iq_corners, no row here) | **no** at both slow crossings |
+| ckp_peak_v | void | 1.666 / 1.574 | 1.567 / void | 1.875 / 1.838 | | |
+| ckp_floor_v | void | 0.055 / 0.134 | 0.107 / void | 0.018 / 0.043 | | |
+| high_v_i | void | 1.781 / 1.779 | 1.774 / void | 1.977 / 1.977 | | |
+| p_qdiv_mw | void | 3.987 / 4.797 | 3.671 / void | 4.563 / 5.133 | | |
+| CPU of the run, s | 101 | 125 | 114 | 142 | | |
+
+At ss_1v71_m40C the chain no longer divides even at 5.0 GHz, where the first design still did, and at ss_1v71_125C_rclow it divides at 5.0 GHz with 14.1 ps of spacing error and misses the stress frequency. Both follow from the wire budget on Z and Y, which the slow clocks of the present vco_buf cannot carry (the note *Divider behind the drawn wire budget at the slow corner*). The two fast crossings divide at 1.1 times their top band at both swings, and at ff_1v89_m40C_rchigh the phases still peak 87 mV over the 1.89 V supply.
 
 ### Detector, pump, filter and bias
 

@@ -21,3 +21,6 @@ The dividers' margin was set against the slow corner's own top frequency (5.16 G
 
 ## Proposed fix
 Hold the dividers' margin against the highest top frequency that slow transistors meet, 5.58 GHz at this crossing (6.14 GHz at 1.1 times), and speed up qdiv's stage B at ss and 125 °C to meet it. qdiv is being drawn now, so the change belongs with its layout, and its extracted netlist should be run at this crossing. The divider check deck and the divider bench would also read truer if their stress frequency came from the top band measured at the corner rather than from the supply, because at the two crossings at 1.71 V with low passives the supply picks 5.67 GHz where 6.14 to 6.15 GHz is needed.
+
+## Run again with the stress frequency from the top band
+The crossing corners now carry their top band (f_top), and the divider check deck drives 1.1 times it at the trimmed and at the amp_ok swing. On the low-Vt divider with its drawn wire budget (schematic, commit 6ad5269, 114 s of CPU) the deck at this crossing divides at 5.0 GHz with 14.1 ps of spacing error, misses 6.137 GHz at both swings and prints margin_ratio 0. The wire budget on Z and Y costs more here than the wider Z pull-up wins back, so the margin is further from 1.1 than before (the note *Divider behind the drawn wire budget at the slow corner*). The row stays pending.
