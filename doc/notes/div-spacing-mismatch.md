@@ -59,5 +59,7 @@ The attempt 2 column is the CI run at commit 311142e. The attempt 4 column comes
 
 A cross pair of 1.25/3 µm on the u nodes, to average each rail with its complement, read 0.45, 1.84 and 4.16 ps (4 over) for qdiv alone and was not kept.
 
+vco_buf then became one subcircuit with both chains inside, unchanged (commit 6ad5269). The qdiv bench on it read the same 20 figures to the last digit, since the devices and their order in the netlist are the same. Its new figure clock_skew_ps, the mean of t(ckn rise) − t(ckp rise) − T/2, spread by 1.35 ps rms over the 20 samples (−2.15 to 3.96 ps). That skew moves all four spacings at once, and it alone is three times the buffer's allowance of 0.4 ps, so no further attempt was made on qdiv. The next attempt belongs to the buffer, whose cross-coupled versions are recorded in the notes on the clock buffer.
+
 ## Status
-Open. The spread that remains comes from qdiv (1.6 ps a spacing) and from the two vco_buf chains (1.3 ps). A lower spread by sizing alone loads the tank and slows Z, so the fix is a change of topology: one differential vco_buf whose chains are cross-coupled at every stage, and qdiv's t and u stages on low-Vt devices.
+Open after four recorded attempts. The best figure is attempt 4's, 0.65 to 8.01 ps with a median of 2.58 ps and 7 of 20 samples over 3 ps (qdiv bench, tt_1v80_27C, schematic with the drawn wire budget, commit 6ad5269). Attempt 2 read 8 of 20 over without the wire. The two chains of vco_buf spread the clock skew by 1.35 ps rms, and qdiv alone from ideal clocks still reaches 3.99 ps.
