@@ -28,3 +28,6 @@ The Z pull-up was widened from 3 to 3.5 µm, which is all that Y's load allows w
 | 0.06 to 1.51 | 4.0 |
 
 The buffer must therefore bring each clock within about 0.1 V of both rails at ss_1v71_125C, into qdiv's clock inputs and 4 fF of wire.
+
+## Status
+Open. Behind vco_buf as one subcircuit with its two unchanged chains (schematic, commit 6ad5269), the divider bench at ss_1v71_125C reads 16.9 ps at 5.0 GHz and misses already at 1.0 times the top frequency, and the divider check deck divides at 5.0 GHz with 18.6 ps of error and prints margin_ratio 0. The rows div_margin, iq_corners and min_pulse are pending at that corner, and tt_1v80_27C and ff_1v89_m40C hold all three.
