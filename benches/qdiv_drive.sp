@@ -61,6 +61,10 @@ xn out in vssd vssd sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.
 xp out in vddd vddd sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.36 ps=13.36
 .ends phase_load
 
+* Hold the clocks low for the operating point only. With the low-Vt taper and the wire budget,
+* source stepping at ff_1v89_m40C ran for over 30 minutes without an operating point.
+.ic v(ckp)=0 v(ckn)=0
+
 * Go from a few gmin steps straight to source stepping, which is quicker at ff_1v89_m40C.
 .options method=trap gminsteps=20
 .control
