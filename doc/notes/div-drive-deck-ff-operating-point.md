@@ -1,0 +1,10 @@
+# Drive deck without an operating point at the fast corner
+
+## Seen
+With the low-Vt taper and qdiv's drawn wire budget, the divider bench at ff_1v89_m40C printed its spacing and its margin (0.70 ps, 1.2) and then hung in the drive deck (benches/qdiv_drive.sp), which measures fb and cclk. signoff stopped the bench after 30 minutes, so the corner gave no value for iq_corners or div_margin. A second run sat in the same deck for 11 minutes of CPU before it was stopped, against about 46 s at tt_1v80_27C. Both were runs of the schematic on this branch.
+
+## Cause
+The drive deck let ngspice find the operating point from the buffers and qdiv at mid-supply, and at ff_1v89_m40C gmin stepping failed and source stepping did not end. The margin deck already held both clocks low for the operating point, for the same reason, so it was not affected.
+
+## Fix
+The drive deck holds ckp and ckn at 0 V for the operating point alone (.ic without uic), as the margin deck does. A copy of the hung deck with that line found its operating point at once and ran its transient normally.
