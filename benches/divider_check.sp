@@ -71,6 +71,11 @@ xload_fb fb vddd vssd gate_load
 xload_cclk cclk vddd vssd gate_load
 xpfd fb vddd vddd vssd vssd vddd vddd pfd_q sky130_fd_sc_hd__dfrtp_1
 
+* Start the operating point search from both clocks low. At ff_1v89_m40C, with the low-Vt
+* divider and its wire budget, gmin and source stepping both failed without it and the
+* transient operating point ran for minutes.
+.nodeset v(ckp)=0 v(ckn)=0
+
 .options method=trap
 .control
 set num_threads=1
