@@ -444,7 +444,8 @@ fixes. Figures are from the schematic unless they say otherwise.
      - Gate bench at tt_1v80_27C, which prints the power-down state: over the last 0.3 ns of its
        1.4 ns power-down ckp and ckn read 21 and 39 mV, qdiv holds i and q at 0 V and ib and qb at
        1.80 and 1.78 V (its reset state), and vddd draws 89 µA while the coupling nodes still
-       discharge (pd_* figures).
+       discharge (pd_* figures). With the low-Vt divider and its wire budget (commit 68f3407)
+       the same bench reads 22 and 47 mV, ib and qb at 1.80 and 1.71 V and 163 µA.
    * - V2-9
      - With each part at its allowance the plan's I/Q budget gave 0.92 ps a spacing, with the duty
        error counted on top, so the worst of 20 samples and four spacings had a median of 3.1 ps
