@@ -10,7 +10,7 @@ KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CORNERS := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' signoff/fujclk.limits.toml)
 
 .DEFAULT_GOAL := help
-.PHONY: help check-kit check-corner setup build test pytest signoff layout loop loop-whole vco power gate tables clean
+.PHONY: help check-kit check-corner setup build test pytest signoff layout loop loop-whole vco power gate iq-budget tables clean
 
 help:
 	@echo "Targets. Those that run at CORNER take CORNER=NAME, one of $(CORNERS) ($(TYPICAL) if unset)."
@@ -27,6 +27,7 @@ help:
 	@echo "  make logic       sequencer image, reset and sequence tests, lint and synthesis check"
 	@echo "  make layout      draw qdiv and outgate under build/layout"
 	@echo "  make crossings   shortest bench of each block at the crossing corners (use -j3)"
+	@echo "  make iq-budget   I/Q mismatch budget by device group at tt_1v80_27C, with the 20 samples"
 	@echo "  make tables      sizing tables from the kit's models"
 	@echo "  make setup       install the pinned Python packages"
 	@echo "  make clean       remove build/"
@@ -92,6 +93,19 @@ power: check-kit setup
 
 gate: check-corner setup
 	signoff sim $(CONFIG) gate --corner $(CORNER)
+
+# I/Q mismatch budget by device group at typical, beside the qdiv bench's fixed-seed samples
+# The deck takes about 20 minutes of CPU and the samples about 10, and no row reads the deck.
+# The samples' signoff run exits 1 while iq_mismatch is missed, so its status is ignored, and
+# the table fails instead on any sample that printed no spacing.
+IQ := build/iq_budget
+KIT_MODELS := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/combined/continuous/models_fet.spice
+
+iq-budget: setup
+	@test -f $(KIT_MODELS) || { echo "error: no SKY130 kit models at $(KIT_MODELS) (set PDK_ROOT)" >&2; exit 1; }
+	signoff sim $(CONFIG) iq_budget --corner tt_1v80_27C --samples 0 -j 1 --out $(IQ)/deck
+	-signoff sim $(CONFIG) qdiv --corner tt_1v80_27C -j 2 --out $(IQ)/samples
+	$(PYTHON) tools/iq_budget.py table $(IQ)/deck/spec/iq_budget/tt_1v80_27C --samples $(IQ)/samples/spec/qdiv
 
 # sizing tables from the kit's models
 tables: check-kit

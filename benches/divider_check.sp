@@ -62,9 +62,15 @@ cw_i i vssd 15f
 cw_q q vssd 15f
 cw_ib ib vssd 15f
 cw_qb qb vssd 15f
+
 xload_fb fb vddd vssd gate_load
 xload_cclk cclk vddd vssd gate_load
 xpfd fb vddd vddd vssd vssd vddd vddd pfd_q sky130_fd_sc_hd__dfrtp_1
+
+* Start the operating point search from both clocks low. At ff_1v89_m40C, with the low-Vt
+* divider and the wire budget it was first run with, gmin and source stepping both failed and the
+* transient operating point ran for minutes.
+.nodeset v(ckp)=0 v(ckn)=0
 
 .options method=trap
 .control

@@ -43,6 +43,7 @@ cwire_ib ib vssd 15f
 cwire_qb qb vssd 15f
 cwire_fb fb vssd 30f
 cwire_cclk cclk vssd 30f
+
 cwire_ref ref vssd 40f
 cwire_up up vssd 20f
 cwire_upb upb vssd 20f

@@ -42,3 +42,4 @@ cw_ib ib 0 15f
 cw_qb qb 0 15f
 cl_ok amp_ok 0 10f
 cl_high amp_high 0 10f
+

@@ -398,7 +398,7 @@ Review of v0.2
 Rows V2-1 to V2-18 come from the review of v0.2. Rows V2-2, V2-7 and V2-12 cover the noise
 budget, with figures from the noise bench, and rows V2-3 and V2-10 the varactors' gate bias, with
 figures from the varbias deck (studies/varbias.toml). Every noise figure is an estimate, not a noise
-simulation of the running oscillator. Rows V2-5 and V2-8 cover the clock buffer. Rows V2-13 to V2-17 cover the logic and the model's late flag,
+simulation of the running oscillator. Rows V2-5 and V2-8 cover the clock buffer, and rows V2-4 and V2-9 the I/Q spacing. Rows V2-13 to V2-17 cover the logic and the model's late flag,
 with figures from the logic bench at tt_1v80_27C on the model with the typical fit at commit b3ecb8f.
 Every figure is from the schematic at tt_1v80_27C unless the row names another corner or source.
 
@@ -441,6 +441,24 @@ Every figure is from the schematic at tt_1v80_27C unless the row names another c
      - Bench varbias of studies/varbias.toml at tt_1v80_27C; the vco bench's rows at tt_1v80_27C,
        ss_1v71_125C and ff_1v89_m40C; the model bench at tt_1v80_27C and ff_1v89_m40C
        (doc/notes/osc-varactor-bias-noise.md, doc/notes/osc-ladder-foot-switch.md).
+   * - V2-4
+     - Each I/Q spacing carried about 1.96 ps rms at tt_1v80_27C, 1.29 ps from the two independent
+       vco_buf chains and 1.48 ps from qdiv, mostly its u stage NMOS, t stage PMOS and clocked Z
+       stacks. Sizing every group by four still left a 20-sample median near 3 ps. The mismatch
+       note had used the plain law for the regular NMOS and under-weighted three of the four
+       largest groups.
+     - major
+     - qdiv's t, u and cross pair NMOS are low-Vt, and the t PMOS, u stage and output NMOS are
+       wider (commit ebcb003). The t PMOS stays regular, because the low-Vt PMOS needs 0.35 µm
+       of length and gave the same spread at twice the charge on Z
+       (doc/notes/div-low-vt-taper-pmos.md). qdiv alone from ideal clocks went from 0.81 to 5.33
+       ps to 0.27 to 3.99 ps over 20 samples, but the qdiv bench reads 0.65 to 8.01 ps (7 of 20
+       over 3 ps, commit 6ad5269), because vco_buf keeps its two chains and their clock skew
+       spreads by 1.35 ps rms. The drawn wire budget, now on every schematic bench, stops the
+       divider at ss_1v71_125C behind that buffer (doc/notes/div-wire-budget-slow-corner.md).
+       The row stays open after four attempts (doc/notes/div-spacing-mismatch.md).
+     - Row iq_mismatch (pending fujclk:spec:iq_mismatch) and the stretch row lane_iq, qdiv
+       bench at tt_1v80_27C; rows iq_corners and div_margin at every corner.
    * - V2-5
      - At ss_1v71_m40C vco_buf passes no full clock above about 5.0 GHz at 0.3 V a side and none
        at the amp_ok swing, below that crossing's top frequency of 5.162 GHz, and every inverter's
@@ -494,7 +512,25 @@ Every figure is from the schematic at tt_1v80_27C unless the row names another c
      - Gate bench at tt_1v80_27C, which prints the power-down state: over the last 0.3 ns of its
        1.4 ns power-down ckp and ckn read 21 and 39 mV, qdiv holds i and q at 0 V and ib and qb at
        1.80 and 1.78 V (its reset state), and vddd draws 89 µA while the coupling nodes still
-       discharge (pd_* figures).
+       discharge (pd_* figures). With the low-Vt divider and its wire budget (commit 68f3407)
+       the same bench reads 22 and 47 mV, ib and qb at 1.80 and 1.71 V and 163 µA.
+   * - V2-9
+     - With each part at its allowance the plan's I/Q budget gave 0.92 ps a spacing, with the duty
+       error counted on top, so the worst of 20 samples and four spacings had a median of 3.1 ps
+       and most seed sets failed 3 ps. It took the wire's imbalance as a sigma, and it budgeted
+       vco_buf by the ckp to ckn crossing skew, which cross-coupled chains cancel by design.
+     - major
+     - The budget is at most 1 ps of fixed error (nominal error, the clock's duty, the wire's
+       imbalance) and at most 0.6 ps rms a spacing, of which vco_buf's spread of t(ckn rise) −
+       t(ckp rise) − T/2 takes 0.4 ps and qdiv 0.45 ps. A deck steps the threshold of every
+       device in turn, and a script scales each change by the kit's own sigma, geometry factor
+       included, and sums it by device group. On the blocks of v0.2 it reads 2.05 to 2.09 ps a
+       spacing (vco_buf's skew 1.34 ps, qdiv 1.62 ps) at tt_1v80_27C, against 1.89 to 2.15 ps
+       over the qdiv bench's 20 samples (doc/iq_budget.md). The redesign of vco_buf and qdiv
+       (V2-4) is measured against it.
+     - Bench iq_budget of signoff/fujclk.toml (no row reads it) with tools/iq_budget.py and
+       tests/test_iq_budget.py, run by make iq-budget; the table in doc/iq_budget.md; row
+       iq_mismatch (pending fujclk:spec:iq_mismatch).
    * - V2-10
      - A 300 kHz filter on the old ladder needs about 148 pF, settles with a 1.9 µs time constant
        and leaves the taps 190 to 445 mV low when the band search starts. With the gate resistors
