@@ -29,6 +29,9 @@ LAYOUTS := build/layout/qdiv.gds build/layout/outgate.gds
 
 layout: $(LAYOUTS)
 
+build/layout/qdiv.gds: layout/qdiv.py
+	$(PYTHON) layout/qdiv.py $@
+
 build/layout/%.gds: layout/%.py layout/sky130.py blocks/%.spice
 	$(PYTHON) layout/$*.py $@
 

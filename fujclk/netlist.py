@@ -78,3 +78,29 @@ def driven_nodes(text):
         if words and words[0].lower().startswith("v") and len(words) > 2:
             nodes |= {words[1].lower(), words[2].lower()}
     return nodes
+
+
+def wire_capacitance(text, cell, nets):
+    """Sum of the capacitors on each named net of one subcircuit, in farads."""
+    cells = subcircuits(text)
+    if cell.lower() not in cells:
+        raise BenchError(f"no subcircuit {cell} in the netlist")
+    totals = {net: 0.0 for net in nets}
+    found = set()
+    for words in cells[cell.lower()][1]:
+        if not words[0].lower().startswith("c"):
+            continue
+        if len(words) < 4:
+            raise BenchError(f"capacitor {words[0]} has no value")
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise BenchError(f"capacitor {words[0]} has the value {words[3]}, not a number in farads") from None
+        for net in words[1:3]:
+            if net in totals:
+                totals[net] += value
+                found.add(net)
+    missing = [net for net in nets if net not in found]
+    if missing:
+        raise BenchError(f"no capacitor on {', '.join(missing)} in {cell}")
+    return totals

@@ -1,5 +1,7 @@
 """Reading subcircuits and their kit MOSFETs, shared by the vco and noise benches"""
 
+import pathlib
+
 import pytest
 
 from fujclk import netlist
@@ -53,3 +55,27 @@ def test_instances_and_driven_nodes():
     deck = "vsup vdd 0 1.8\nxa in out vdd 0 pair\nrx out 0 1k\nxb out\n+ far vdd 0 inv\n"
     assert [words[0] for words in netlist.instances(deck, cells)] == ["xa", "xb"]
     assert netlist.driven_nodes(deck) == {"0", "vdd"}
+
+
+EXTRACTED = pathlib.Path(__file__).resolve().parent / "cases" / "qdiv_extracted.spice"
+
+
+def test_wire_capacitance_sums_both_ends_of_every_capacitor():
+    totals = netlist.wire_capacitance(EXTRACTED.read_text(), "qdiv", ["apz", "apy", "ckp", "ckn"])
+    assert totals["apz"] == pytest.approx(2.5e-15)
+    assert totals["apy"] == pytest.approx(1.5e-15)
+    assert totals["ckp"] == pytest.approx(2.8e-15)
+    assert totals["ckn"] == pytest.approx(2.5e-15)
+
+
+def test_wire_capacitance_fails_on_a_net_without_wire():
+    with pytest.raises(BenchError, match="bpz"):
+        netlist.wire_capacitance(EXTRACTED.read_text(), "qdiv", ["apz", "bpz"])
+
+
+def test_wire_capacitance_fails_on_a_garbled_value_or_cell():
+    garbled = EXTRACTED.read_text().replace("Cw0 apz vssd 2e-15", "Cw0 apz vssd 2fF")
+    with pytest.raises(BenchError, match="not a number"):
+        netlist.wire_capacitance(garbled, "qdiv", ["apz"])
+    with pytest.raises(BenchError, match="no subcircuit"):
+        netlist.wire_capacitance(EXTRACTED.read_text(), "outgate", ["apz"])
