@@ -146,32 +146,32 @@ def pin(cell, layer, text, x0, y0, x1, y1):
     cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=number, texttype=5))
 
 
-# heights of the core row above the shared vssd rail
+# heights of the core row above the shared vssd rail; the clock trunks run over the PMOS
 VSS_Y = 0.24
 N_TOP = 3.25
 N_PAD = 3.65
 Z_ROW = 4.1
-X_ROW = 4.55
-CLOCK_Y = {"ckp": 5.0, "ckn": 5.8}
-VSS_LINE_Y = 5.4
-P_PAD = 6.5
-P_BOTTOM = 6.9
+X_ROW = 4.45
+P_PAD = 5.0
+P_BOTTOM = 5.4
+CLOCK_Y = {"ckp": 5.85, "ckn": 6.95}
+VSS_LINE_Y = 6.4
 RST_Y = 2.4
-RSTB_Y = 7.6
-VDD_TOP_Y = 10.92
+RSTB_Y = 8.5
+VDD_TOP_Y = 9.42
 
 # heights of the buffer row below it
-B_N_TOP = -0.35
-B_PAD = -3.45
-B_LINK = -3.9
-B_PAD_LOW = -4.0
-B_P_TOP = -4.4
-U_LINK = -7.3
-VDD_BOTTOM_Y = -8.48
-TRACK_Y = [-4.9, -5.4, -5.9, -6.4]
+T_PAD = -0.5
+B_N_TOP = -0.9
+B_PAD = -4.0
+B_LINK = -4.45
+B_PAD_LOW = -4.55
+B_P_TOP = -4.95
+VDD_BOTTOM_Y = -8.99
+TRACK_Y = [-5.45, -6.15, -6.85, -7.55]
 
-SLICE = 7.05
-Z_CROSSING = 2.45
+SLICE = 5.95
+Z_CROSSING = 2.765
 
 # ring order: name, clock, toggle slot, reset slot, div16 copies
 PHASES = [
@@ -214,10 +214,7 @@ def core(cell, x0, clock, toggle, reset):
     clocks.append((z_clock, z_clock + 0.24, N_TOP))
 
     # Z net within the slice and on to the next slice's sampling gate
-    box(cell, "li", z_n[0] - 0.085, 1.115, z_n[0] + 0.085, Z_ROW + 0.085)
-    box(cell, "li", at(Z_CROSSING) - 0.085, 1.115, z_n[0] + 0.085, 1.285)
-    box(cell, "li", at(Z_CROSSING) - 0.085, -0.535, at(Z_CROSSING) + 0.085, 1.285)
-    via_stack(cell, at(Z_CROSSING), -0.45, "li", "met1")
+    box(cell, "li", z_n[0] - 0.085, T_PAD, z_n[0] + 0.085, Z_ROW + 0.085)
     box(cell, "li", z_p[0] - 0.085, Z_ROW - 0.085, z_p[0] + 0.085, z_p[2])
     box(cell, "li", z_p[0] - 0.085, Z_ROW - 0.085, at(SLICE + 0.71), Z_ROW + 0.085)
     box(cell, "li", at(SLICE + 0.54), N_PAD, at(SLICE + 0.71), Z_ROW + 0.085)
@@ -262,8 +259,8 @@ def core(cell, x0, clock, toggle, reset):
         x_n, x_p = n_cols[1], p_cols[2]
         via_stack(cell, x_n[0], 3.0, "li", "met1")
         box(cell, "met1", x_n[0] - 0.07, 3.0, x_n[0] + 0.07, X_ROW + 0.115)
-        via_stack(cell, x_p[0], 7.2, "li", "met1")
-        box(cell, "met1", x_p[0] - 0.07, X_ROW - 0.115, x_p[0] + 0.07, 7.2)
+        via_stack(cell, x_p[0], 6.5, "li", "met1")
+        box(cell, "met1", x_p[0] - 0.07, X_ROW - 0.115, x_p[0] + 0.07, 6.5)
         box(cell, "met1", at(0.625) - 0.13, X_ROW - 0.115, x_p[0] + 0.07, X_ROW + 0.115)
         via_stack(cell, at(0.625), N_PAD, "li", "met1")
         box(cell, "met1", at(0.625) - 0.13, N_PAD, at(0.625) + 0.13, X_ROW + 0.115)
@@ -274,11 +271,11 @@ def core(cell, x0, clock, toggle, reset):
     if len(p_gates) > 1:
         clocks.append((p_gates[1], p_gates[1] - 0.08, P_BOTTOM))
 
-    # Draw every clock stub across both trunks, so that ckp and ckn see the same metal.
+    # clock gates up to their trunk
     for gate, licon_x, reach in clocks:
         gate_pad(cell, gate, licon_x, P_PAD, reach)
         via_stack(cell, licon_x, P_PAD, "li", "met1")
-        box(cell, "met1", licon_x - 0.13, CLOCK_Y["ckp"] - 0.16, licon_x + 0.13, P_PAD)
+        box(cell, "met1", licon_x - 0.13, P_PAD, licon_x + 0.13, CLOCK_Y[clock] + 0.16)
         cut(cell, "via", licon_x, CLOCK_Y[clock], 0.15)
 
 
@@ -300,52 +297,65 @@ def buffer(cell, x0, own, partner, copies):
         for gate in gates:
             box(cell, "poly", gate - LENGTH / 2, B_N_TOP - n_width, gate + LENGTH / 2, B_P_TOP)
 
-    # t and u
-    gates, n_cols = mos(cell, at(0.3), B_N_TOP, -1, ["c", SIZE["t_n"], "w", SIZE["u_n"], "c", SIZE["u_n"], "c"])
-    _, p_cols = mos(cell, at(0.3), B_P_TOP, -1, ["c", SIZE["t_p"], "w", SIZE["u_p"], "c", SIZE["u_p"], "c"])
-    t_gate, u_gates = gates[0], gates[1:]
-    shared(gates[:1], SIZE["t_n"])
+    # t, u and the cross pair half in one strip
+    n_terms = ["c", SIZE["t_n"], "w", SIZE["u_n"], "c", SIZE["u_n"], "w", SIZE["cross_n"], "c"]
+    p_terms = ["c", SIZE["t_p"], "w", SIZE["u_p"], "c", SIZE["u_p"], "w", SIZE["cross_p"], "c"]
+    gates, n_cols = mos(cell, at(2.44), B_N_TOP, -1, n_terms)
+    _, p_cols = mos(cell, at(2.44), B_P_TOP, -1, p_terms)
+    t_gate, u_gates, cross_gate = gates[0], gates[1:3], gates[3]
+    shared([t_gate], SIZE["t_n"])
     shared(u_gates, SIZE["u_n"])
-    t_col, u_col = n_cols[0], n_cols[2]
-    through(n_cols[0], p_cols[0])
-    through(n_cols[2], p_cols[2], U_LINK - 0.175)
+    shared([cross_gate], SIZE["cross_n"])
+    t_col, u_col, cross_col = n_cols[0], n_cols[2], n_cols[4]
+    through(t_col, p_cols[0])
+    through(u_col, p_cols[2], TRACK_Y[-1] - 0.2)
+    through(cross_col, p_cols[4])
     for index in (1, 3):
         to_vss(n_cols[index])
         to_vdd(p_cols[index])
-    gate_pad(cell, t_gate, t_gate + 0.08, B_PAD_LOW, B_P_TOP)
+
+    # Z lands on the t pad from the rail crossing above
+    gate_pad(cell, t_gate, t_gate - 0.08, T_PAD, B_N_TOP)
+
+    # t to the u gates, and the cross pair output onto u
     gate_pad(cell, u_gates[0], u_gates[0] - 0.08, B_PAD, B_P_TOP)
     box(cell, "poly", u_gates[0] - LENGTH / 2, B_PAD - 0.165, u_gates[1] + LENGTH / 2, B_PAD + 0.165)
     box(cell, "li", t_col[0] - 0.085, B_PAD - 0.085, u_gates[0] - 0.08 + 0.085, B_PAD + 0.085)
+    box(cell, "li", u_col[0] - 0.085, B_LINK - 0.085, cross_col[0] + 0.085, B_LINK + 0.085)
 
-    # Z from the core crosses the rail on li and comes down on met1
-    via_stack(cell, t_gate + 0.08, B_PAD_LOW, "li", "met1")
-    box(cell, "met1", t_gate + 0.08 - 0.13, B_PAD_LOW, t_gate + 0.08 + 0.13, -0.335)
-    box(cell, "met1", t_gate + 0.08 - 0.13, -0.565, at(Z_CROSSING) + 0.13, -0.335)
+    # cross pair gate on the partner's track, u on its own
+    gate_pad(cell, cross_gate, cross_gate - 0.08, B_PAD, B_P_TOP)
+    via_stack(cell, cross_gate - 0.08, B_PAD, "li", "met1")
+    # Run every stub down to the lowest track, so that each u node carries the same stub.
+    box(cell, "met1", cross_gate - 0.08 - 0.13, TRACK_Y[-1] - 0.175, cross_gate - 0.08 + 0.13, B_PAD)
+    via_stack(cell, cross_gate - 0.08, partner, "met1", "met2")
+    via_stack(cell, u_col[0], own, "li", "met1")
+    via_stack(cell, u_col[0], own, "met1", "met2")
 
     # output stage
-    gates, n_cols = mos(cell, at(2.75), B_N_TOP, -1, ["c", SIZE["out_n"], "c", SIZE["out_n"], "c"])
-    _, p_cols = mos(cell, at(2.75), B_P_TOP, -1, ["c", SIZE["out_p"], "c", SIZE["out_p"], "c"])
+    gates, n_cols = mos(cell, at(5.14), B_N_TOP, -1, ["c", SIZE["out_n"], "c", SIZE["out_n"], "c"])
+    _, p_cols = mos(cell, at(5.14), B_P_TOP, -1, ["c", SIZE["out_p"], "c", SIZE["out_p"], "c"])
     shared(gates, SIZE["out_n"])
     out_col = n_cols[1]
-    through(n_cols[1], p_cols[1])
+    through(out_col, p_cols[1])
     for index in (0, 2):
         to_vss(n_cols[index])
         to_vdd(p_cols[index])
     gate_pad(cell, gates[0], gates[0] - 0.08, B_PAD, B_P_TOP)
     box(cell, "poly", gates[0] - LENGTH / 2, B_PAD - 0.165, gates[1] + LENGTH / 2, B_PAD + 0.165)
-    box(cell, "li", u_col[0] - 0.085, B_PAD - 0.085, gates[0] - 0.08 + 0.085, B_PAD + 0.085)
+    box(cell, "li", cross_col[0] - 0.085, B_PAD - 0.085, gates[0] - 0.08 + 0.085, B_PAD + 0.085)
 
     # phase output on met1, as long in every slice as where it reaches the div16 copy
     via_stack(cell, out_col[0], B_LINK, "li", "met1")
-    dl_pad = 4.835
-    box(cell, "met1", out_col[0] - 0.13, B_LINK - 0.13, at(dl_pad) + 0.13, B_LINK + 0.13)
-    box(cell, "met1", at(dl_pad) - 0.13, B_LINK - 0.13, at(dl_pad) + 0.13, B_PAD + 0.175)
+    copy_pad = 7.225
+    box(cell, "met1", out_col[0] - 0.13, B_LINK - 0.13, at(copy_pad) + 0.13, B_LINK + 0.13)
+    box(cell, "met1", at(copy_pad) - 0.13, B_LINK - 0.13, at(copy_pad) + 0.13, B_PAD + 0.175)
     output = (out_col[0], B_LINK)
 
     # copies of the div16 input and its clock buffer
     if copies:
-        gates, n_cols = mos(cell, at(4.35), B_N_TOP, -1, ["c", SIZE["div16_n"], "w", SIZE["div16_clock_n"], "c"])
-        _, p_cols = mos(cell, at(4.35), B_P_TOP, -1, ["c", SIZE["div16_p"], "w", SIZE["div16_clock_p"], "c"])
+        gates, n_cols = mos(cell, at(6.74), B_N_TOP, -1, ["c", SIZE["div16_n"], "w", SIZE["div16_clock_n"], "c"])
+        _, p_cols = mos(cell, at(6.74), B_P_TOP, -1, ["c", SIZE["div16_p"], "w", SIZE["div16_clock_p"], "c"])
         shared(gates[:1], SIZE["div16_n"])
         shared(gates[1:], SIZE["div16_clock_n"])
         through(n_cols[0], p_cols[0])
@@ -356,26 +366,13 @@ def buffer(cell, x0, own, partner, copies):
         via_stack(cell, gates[0] + 0.08, B_PAD, "li", "met1")
         gate_pad(cell, gates[1], gates[1] - 0.08, B_PAD_LOW, B_P_TOP)
         box(cell, "li", n_cols[0][0] - 0.085, B_LINK - 0.085, gates[1] - 0.08 + 0.085, B_LINK + 0.085)
-
-    # half of a cross pair, its gate on the partner's track
-    (gate,), n_cols = mos(cell, at(5.98), B_N_TOP, -1, ["c", SIZE["cross_n"], "c"])
-    _, p_cols = mos(cell, at(5.98), B_P_TOP, -1, ["c", SIZE["cross_p"], "c"])
-    shared([gate], SIZE["cross_n"])
-    through(n_cols[0], p_cols[0], U_LINK - 0.175)
-    to_vss(n_cols[1])
-    to_vdd(p_cols[1])
-    gate_pad(cell, gate, gate + 0.08, B_PAD, B_P_TOP)
-    via_stack(cell, gate + 0.08, B_PAD, "li", "met1")
-    box(cell, "met1", gate + 0.08 - 0.13, partner - 0.175, gate + 0.08 + 0.13, B_PAD)
-    via_stack(cell, gate + 0.08, partner, "met1", "met2")
-
-    # u node: its own track and the cross pair's output
-    via_stack(cell, u_col[0], own, "li", "met1")
-    via_stack(cell, u_col[0], own, "met1", "met2")
-    via_stack(cell, u_col[0], U_LINK, "li", "met1")
-    via_stack(cell, n_cols[0][0], U_LINK, "li", "met1")
-    box(cell, "met1", u_col[0] - 0.13, U_LINK - 0.175, n_cols[0][0] + 0.13, U_LINK + 0.175)
-    return output, t_col
+    else:
+        # Draw the copy's gate line and pad alone, to give this output the same wire as the others.
+        gate = at(copy_pad - 0.08)
+        box(cell, "poly", gate - LENGTH / 2, B_N_TOP - SIZE["div16_n"] - 0.13, gate + LENGTH / 2, B_P_TOP + 0.13)
+        gate_pad(cell, gate, gate + 0.08, B_PAD, B_P_TOP)
+        via_stack(cell, gate + 0.08, B_PAD, "li", "met1")
+    return output
 
 
 def main():
@@ -397,13 +394,12 @@ def main():
         x0 = index * SLICE
         print(f"qdiv: slice {phase} at x = {x0:.2f} um")
         core(cell, x0, clock, toggle, reset)
-        output, _ = buffer(cell, x0, TRACK_Y[index], TRACK_Y[(index + 2) % 4], copies)
+        output = buffer(cell, x0, TRACK_Y[index], TRACK_Y[(index + 2) % 4], copies)
         pin(cell, "met1", phase, output[0] - 0.13, output[1] - 0.13, output[0] + 0.13, output[1] + 0.13)
 
         # lvt marks over the low-Vt stacks, taper and cross pair
         box(cell, "lvtn", x0 + 0.12, N_TOP - SIZE["sample"] - 0.18, x0 + 3.09, N_TOP + 0.18)
-        box(cell, "lvtn", x0 + 0.12, B_N_TOP - SIZE["u_n"] - 0.18, x0 + 2.33, B_N_TOP + 0.18)
-        box(cell, "lvtn", x0 + 5.8, B_N_TOP - SIZE["cross_n"] - 0.18, x0 + SLICE + 0.12, B_N_TOP + 0.18)
+        box(cell, "lvtn", x0 + 2.26, B_N_TOP - SIZE["u_n"] - 0.18, x0 + 5.05, B_N_TOP + 0.18)
 
     # copy of a sampling input on the last Z node
     x0 = 4 * SLICE
@@ -419,7 +415,7 @@ def main():
     box(cell, "poly", gate - LENGTH / 2, N_TOP, gate + LENGTH / 2, P_BOTTOM)
     box(cell, "li", n_cols[0][0] - 0.085, VSS_Y, n_cols[0][0] + 0.085, n_cols[0][2])
     box(cell, "li", p_cols[0][0] - 0.085, p_cols[0][1], p_cols[0][0] + 0.085, VDD_TOP_Y)
-    box(cell, "li", n_cols[1][0] - 0.085, n_cols[1][1], n_cols[1][0] + 0.085, p_cols[1][2])
+    box(cell, "li", n_cols[1][0] - 0.085, n_cols[1][1], n_cols[1][0] + 0.085, RSTB_Y + 0.175)
     gate_pad(cell, gate, gate - 0.08, N_PAD, N_TOP)
     via_stack(cell, gate - 0.08, N_PAD, "li", "met1")
     box(cell, "met1", gate - 0.08 - 0.13, RST_Y - 0.175, gate - 0.08 + 0.13, N_PAD)
@@ -437,35 +433,39 @@ def main():
     box(cell, "met3", -1.665, VDD_BOTTOM_Y, -1.335, VDD_TOP_Y)
 
     # clock trunks with a vssd line between them, and the reset lines
-    for name, y in CLOCK_Y.items():
-        box(cell, "met2", -1.0, y - 0.13, 4 * SLICE, y + 0.13)
-        pin(cell, "met2", name, -1.0, y - 0.13, -0.6, y + 0.13)
-    box(cell, "met2", -0.8, VSS_LINE_Y - 0.13, 4 * SLICE, VSS_LINE_Y + 0.13)
+    # Each trunk spans only the two slices that it clocks, so both have the same length.
+    for index, (name, y) in enumerate(CLOCK_Y.items()):
+        x_first = index * SLICE + 0.8
+        box(cell, "met2", x_first, y - 0.13, x_first + 2 * SLICE + 2.13, y + 0.13)
+        pin(cell, "met2", name, x_first, y - 0.13, x_first + 0.26, y + 0.13)
+    box(cell, "met2", -0.8, VSS_LINE_Y - 0.07, 3 * SLICE + 2.875, VSS_LINE_Y + 0.07)
+    box(cell, "met2", -0.8, VSS_LINE_Y - 0.13, -0.4, VSS_LINE_Y + 0.13)
     cut(cell, "via", -0.6, VSS_LINE_Y, 0.15)
     box(cell, "met1", -0.73, VSS_Y, -0.47, VSS_LINE_Y + 0.175)
     box(cell, "met2", -1.0, RST_Y - 0.13, reset_x + 0.455, RST_Y + 0.13)
     pin(cell, "met2", "rst", -1.0, RST_Y - 0.13, -0.6, RST_Y + 0.13)
-    box(cell, "met2", 3.4, RSTB_Y - 0.13, reset_x + 0.795, RSTB_Y + 0.13)
+    box(cell, "met2", 3.5, RSTB_Y - 0.13, reset_x + 0.795, RSTB_Y + 0.13)
 
     # cross-pair tracks, all four the same length
     for index, y in enumerate(TRACK_Y):
         first = index % 2
-        box(cell, "met2", first * SLICE + 1.355, y - 0.13, (first + 2) * SLICE + 6.565, y + 0.13)
+        box(cell, "met2", first * SLICE + 3.525, y - 0.13, (first + 2) * SLICE + 4.515, y + 0.13)
 
     # supply pins
     pin(cell, "met1", "vssd", left, VSS_Y - 0.24, left + 0.5, VSS_Y + 0.24)
     pin(cell, "met1", "vddd", left, VDD_TOP_Y - 0.24, left + 0.5, VDD_TOP_Y + 0.24)
 
     # wells, implants and poly-contact marks over whole rows
-    box(cell, "nwell", left - 0.2, 6.6, right + 0.2, 11.35)
-    box(cell, "nwell", left - 0.2, -8.85, right + 0.2, -3.95)
+    box(cell, "nwell", left - 0.2, P_BOTTOM - 0.3, right + 0.2, VDD_TOP_Y + 0.43)
+    box(cell, "nwell", left - 0.2, VDD_BOTTOM_Y - 0.46, right + 0.2, B_P_TOP + 0.45)
     box(cell, "nsdm", left + 1.0, 0.625, right - 0.3, N_TOP + 0.125)
-    box(cell, "psdm", left + 1.0, P_BOTTOM - 0.125, right - 0.3, 10.525)
+    box(cell, "psdm", left + 1.0, P_BOTTOM - 0.125, right - 0.3, P_BOTTOM + SIZE["stage3_p"] + 0.125)
     box(cell, "nsdm", left + 1.0, B_N_TOP - SIZE["out_n"] - 0.125, right - 0.3, B_N_TOP + 0.125)
     box(cell, "psdm", left + 1.0, B_P_TOP - SIZE["out_p"] - 0.125, right - 0.3, B_P_TOP + 0.125)
     box(cell, "npc", left + 1.0, N_PAD - 0.185, right - 0.3, N_PAD + 0.185)
     box(cell, "npc", left + 1.0, P_PAD - 0.185, right - 0.3, P_PAD + 0.185)
     box(cell, "npc", left + 1.0, B_PAD_LOW - 0.185, right - 0.3, B_PAD + 0.185)
+    box(cell, "npc", left + 1.0, T_PAD - 0.185, right - 0.3, T_PAD + 0.185)
 
     try:
         library.write_gds(str(out))
