@@ -402,6 +402,22 @@ fixes. Figures are from the schematic unless they say otherwise.
      - Severity
      - Fix, or the reason for none
      - Covered by
+   * - V2-1
+     - qdiv was drawn by a row module that read the schematic, placed the devices in rows and
+       wired every net over met2 channels and met3 risers found by search. Its channels put 6.9 to
+       11.2 fF of wire on each Z node, 9.4 to 10.9 fF on each u node and 10.4 to 12.0 fF on each
+       clock, and 5 of the 20 spacing samples did not divide at 5.0 GHz.
+     - critical
+     - layout/qdiv.py places every device and wire itself: four translated slices in ring order,
+       the buffer row below, stacks sharing diffusion at poly spacing, ckp and ckn on met2 trunks
+       with a vssd line between them. It is DRC clean and LVS matched, and every one of the 20
+       samples divides. Magic's extraction reads 3.21 to 3.43 fF on Z, 1.62 to 1.69 on Y, 1.83 to
+       1.95 on t, 5.54 to 5.78 on u, 5.43 and 6.06 fF on ckp and ckn (this branch), so the drawn
+       wire budget is not met for Z, u and the clocks (doc/notes/div-hand-layout-wire.md). The
+       spacing bench reads 4.98 to 11.54 ps over the 20 samples at tt_1v80_27C, and scratch runs
+       show that the drawn output gate sets most of it. No dummy end slices are drawn yet.
+     - Row qdiv:spec:spacing (pending) with the wire table in the spacing bench's log,
+       tests/test_spacing.py and tests/test_netlist.py; LVS with the planted fault divider_phase.
    * - V2-9
      - With each part at its allowance the plan's I/Q budget gave 0.92 ps a spacing, with the duty
        error counted on top, so the worst of 20 samples and four spacings had a median of 3.1 ps
