@@ -375,6 +375,51 @@ def buffer(cell, x0, own, partner, copies):
     return output
 
 
+def dummy(cell, x0, sample=True):
+    """A slice of the same strips, every NMOS tied to vssd and every PMOS to vddd."""
+    def at(x):
+        return x0 + x
+
+    # The stacks' inner nodes are contacted here, since an inner node would leave them unshorted,
+    # and the strips move right to keep their spacing.
+    core_n = [(1.9, ["c", SIZE["stage3_n"], "c", SIZE["stage3_n"], "c"]), (3.5, ["c", SIZE["reset_n"], "c"]),
+              (4.58, ["c", SIZE["toggle_n"], "c"])]
+    if sample:
+        core_n.insert(0, (0.14, ["c", SIZE["sample"], "c", SIZE["sample"], "c"]))
+    core_p = [(0.66, ["c", SIZE["stage2_p"], "c"]), (1.74, ["c", SIZE["stage3_p"], "c"]),
+              (3.18, ["c", SIZE["reset_p"], "c"]),
+              (4.26, ["c", SIZE["toggle_p"], "w", SIZE["toggle_p"], "c"])]
+    buffer_n = [(2.44, ["c", SIZE["t_n"], "w", SIZE["u_n"], "c", SIZE["u_n"], "w", SIZE["cross_n"], "c"]),
+                (5.14, ["c", SIZE["out_n"], "c", SIZE["out_n"], "c"]),
+                (6.74, ["c", SIZE["div16_n"], "w", SIZE["div16_clock_n"], "c"])]
+    buffer_p = [(2.44, ["c", SIZE["t_p"], "w", SIZE["u_p"], "c", SIZE["u_p"], "w", SIZE["cross_p"], "c"]),
+                (5.14, ["c", SIZE["out_p"], "c", SIZE["out_p"], "c"]),
+                (6.74, ["c", SIZE["div16_p"], "w", SIZE["div16_clock_p"], "c"])]
+
+    # Tie each row's gates on a poly bar with contacts into one li sheet on the rail, so that
+    # every dummy has all four terminals on one supply and LVS drops it.
+    for strips, edge, hang, bar_y, rail_y in ((core_n, N_TOP, -1, N_PAD, VSS_Y), (core_p, P_BOTTOM, 1, P_PAD, VDD_TOP_Y),
+                                              (buffer_n, B_N_TOP, -1, B_PAD, VSS_Y),
+                                              (buffer_p, B_P_TOP, -1, B_PAD_LOW, VDD_BOTTOM_Y)):
+        gates, columns = [], []
+        for x, terms in strips:
+            found, found_columns = mos(cell, at(x), edge, hang, terms)
+            gates += found
+            columns += found_columns
+        for gate in gates:
+            box(cell, "poly", gate - LENGTH / 2, edge, gate + LENGTH / 2, bar_y)
+        box(cell, "poly", gates[0] - LENGTH / 2, bar_y - 0.165, gates[-1] + LENGTH / 2, bar_y + 0.165)
+        for column in columns:
+            if gates[0] < column[0] < gates[-1]:
+                cut(cell, "licon", column[0], bar_y, 0.17)
+        low = min(columns, key=lambda column: column[0])[0] - 0.085
+        high = max(columns, key=lambda column: column[0])[0] + 0.085
+        box(cell, "li", low, min(bar_y, rail_y) - (0.175 if bar_y < rail_y else 0), high,
+            max(bar_y, rail_y) + (0.175 if bar_y > rail_y else 0))
+    box(cell, "lvtn", at(0.12), N_TOP - SIZE["sample"] - 0.18, at(3.09), N_TOP + 0.18)
+    box(cell, "lvtn", at(2.26), B_N_TOP - SIZE["u_n"] - 0.18, at(5.05), B_N_TOP + 0.18)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the quadrature divider as GDS.")
     parser.add_argument("out", nargs="?", default=str(ROOT / "build/layout/qdiv.gds"), help="GDS file to write")
@@ -386,8 +431,8 @@ def main():
 
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     cell = library.new_cell("qdiv")
-    left, reset_x = -2.0, 4 * SLICE + 1.5
-    right = reset_x + 1.3
+    left, reset_x = -SLICE - 2.0, 5 * SLICE + 0.3
+    right = 4 * SLICE + 8.7
 
     # four slices in ring order
     for index, (phase, clock, toggle, reset, copies) in enumerate(PHASES):
@@ -401,7 +446,10 @@ def main():
         box(cell, "lvtn", x0 + 0.12, N_TOP - SIZE["sample"] - 0.18, x0 + 3.09, N_TOP + 0.18)
         box(cell, "lvtn", x0 + 2.26, B_N_TOP - SIZE["u_n"] - 0.18, x0 + 5.05, B_N_TOP + 0.18)
 
-    # copy of a sampling input on the last Z node
+    # dummy slices at both ends, the right one holding the copy of a sampling input on the last Z node
+    print("qdiv: dummy slices at both ends")
+    dummy(cell, -SLICE)
+    dummy(cell, 4 * SLICE, sample=False)
     x0 = 4 * SLICE
     (gate,), columns = mos(cell, x0 + 0.3, N_TOP, -1, ["c", SIZE["sample"], "c"])
     gate_pad(cell, gate, gate - 0.08, N_PAD, N_TOP)
@@ -429,8 +477,8 @@ def main():
     rail(cell, left, right, VDD_TOP_Y, "nsdm")
     rail(cell, left, right, VDD_BOTTOM_Y, "nsdm")
     for y in (VDD_TOP_Y, VDD_BOTTOM_Y):
-        via_stack(cell, -1.5, y, "met1", "met3")
-    box(cell, "met3", -1.665, VDD_BOTTOM_Y, -1.335, VDD_TOP_Y)
+        via_stack(cell, left + 0.5, y, "met1", "met3")
+    box(cell, "met3", left + 0.335, VDD_BOTTOM_Y, left + 0.665, VDD_TOP_Y)
 
     # clock trunks with a vssd line between them, and the reset lines
     # Each trunk spans only the two slices that it clocks, so both have the same length.
@@ -438,12 +486,12 @@ def main():
         x_first = index * SLICE + 0.8
         box(cell, "met2", x_first, y - 0.13, x_first + 2 * SLICE + 2.13, y + 0.13)
         pin(cell, "met2", name, x_first, y - 0.13, x_first + 0.26, y + 0.13)
-    box(cell, "met2", -0.8, VSS_LINE_Y - 0.07, 3 * SLICE + 2.875, VSS_LINE_Y + 0.07)
-    box(cell, "met2", -0.8, VSS_LINE_Y - 0.13, -0.4, VSS_LINE_Y + 0.13)
-    cut(cell, "via", -0.6, VSS_LINE_Y, 0.15)
-    box(cell, "met1", -0.73, VSS_Y, -0.47, VSS_LINE_Y + 0.175)
-    box(cell, "met2", -1.0, RST_Y - 0.13, reset_x + 0.455, RST_Y + 0.13)
-    pin(cell, "met2", "rst", -1.0, RST_Y - 0.13, -0.6, RST_Y + 0.13)
+    box(cell, "met2", left + 1.2, VSS_LINE_Y - 0.07, 3 * SLICE + 2.875, VSS_LINE_Y + 0.07)
+    box(cell, "met2", left + 1.2, VSS_LINE_Y - 0.13, left + 1.6, VSS_LINE_Y + 0.13)
+    cut(cell, "via", left + 1.4, VSS_LINE_Y, 0.15)
+    box(cell, "met1", left + 1.27, VSS_Y, left + 1.53, VSS_LINE_Y + 0.175)
+    box(cell, "met2", left + 1.0, RST_Y - 0.13, reset_x + 0.455, RST_Y + 0.13)
+    pin(cell, "met2", "rst", left + 1.0, RST_Y - 0.13, left + 1.4, RST_Y + 0.13)
     box(cell, "met2", 3.5, RSTB_Y - 0.13, reset_x + 0.795, RSTB_Y + 0.13)
 
     # cross-pair tracks, all four the same length
