@@ -410,12 +410,13 @@ fixes. Figures are from the schematic unless they say otherwise.
      - critical
      - layout/qdiv.py places every device and wire itself: four translated slices in ring order,
        the buffer row below, stacks sharing diffusion at poly spacing, ckp and ckn on met2 trunks
-       with a vssd line between them. It is DRC clean and LVS matched, and every one of the 20
-       samples divides. Magic's extraction reads 3.21 to 3.43 fF on Z, 1.62 to 1.69 on Y, 1.83 to
-       1.95 on t, 5.54 to 5.78 on u, 5.43 and 6.06 fF on ckp and ckn (this branch), so the drawn
-       wire budget is not met for Z, u and the clocks (doc/notes/div-hand-layout-wire.md). The
-       spacing bench reads 4.98 to 11.54 ps over the 20 samples at tt_1v80_27C, and scratch runs
-       show that the drawn output gate sets most of it. No dummy end slices are drawn yet.
+       with a vssd line between them, a dummy slice at each end. It is DRC clean and LVS matched,
+       and every one of the 20 samples divides. Magic's extraction reads 3.20 to 3.43 fF on Z,
+       1.62 to 1.66 on Y, 1.86 to 1.95 on t, 5.54 to 5.76 on u, 5.40 and 6.05 fF on ckp and ckn
+       (commit 4843e79), so the drawn wire budget is not met for Z, u and the clocks
+       (doc/notes/div-hand-layout-wire.md). The spacing bench reads 2.19 to 10.20 ps over the 20
+       samples at tt_1v80_27C (signoff run, commit 4843e79), and scratch runs show that the drawn
+       output gate sets most of it.
      - Row qdiv:spec:spacing (pending) with the wire table in the spacing bench's log,
        tests/test_spacing.py and tests/test_netlist.py; LVS with the planted fault divider_phase.
    * - V2-9

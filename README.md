@@ -78,16 +78,16 @@ The CI run that made the table (.ci/run on a clean clone with an empty HOME, 8 c
 
 ## Drawn blocks
 
-qdiv is drawn by hand in layout/qdiv.py, a gdstk script that places every device and wire at coordinates of its own and never reads the schematic. It holds four identical slices, translated, in ring order I, Q, Ib, Qb, each a core row (the Y and Z stacks, the reset pair and the toggle input or its copy) above a shared vssd rail and a buffer row below it (the t, u and output stages, one half of a cross pair and the div16 copies). In a slice the NMOS and PMOS of a stage share a poly line, series stacks share diffusion with their inner node at poly spacing, and Z, Y, X and t stay on li and met1. ckp and ckn run on met2 trunks over the PMOS with a vssd line between them, and the u nodes reach their cross pair partners two slices away on four met2 tracks of equal length. LVS against blocks/qdiv.spice is the check that the drawing matches it. outgate is still drawn by the row module layout/sky130.py, which reads its schematic and places its devices in rows wired over met2 channels and met3 risers. `make layout` writes the GDS under build/layout/, which is never committed. The pictures are doc/qdiv_layout.png and doc/outgate_layout.png.
+qdiv is drawn by hand in layout/qdiv.py, a gdstk script that places every device and wire at coordinates of its own and never reads the schematic. It holds four identical slices, translated, in ring order I, Q, Ib, Qb, with a dummy slice at each end whose devices are tied to their own rail (LVS drops them). Each slice is a core row (the Y and Z stacks, the reset pair and the toggle input or its copy) above a shared vssd rail and a buffer row below it (the t, u and output stages, one half of a cross pair and the div16 copies). In a slice the NMOS and PMOS of a stage share a poly line, series stacks share diffusion with their inner node at poly spacing, and Z, Y, X and t stay on li and met1. ckp and ckn run on met2 trunks over the PMOS with a vssd line between them, and the u nodes reach their cross pair partners two slices away on four met2 tracks of equal length. LVS against blocks/qdiv.spice is the check that the drawing matches it. outgate is still drawn by the row module layout/sky130.py, which reads its schematic and places its devices in rows wired over met2 channels and met3 risers. `make layout` writes the GDS under build/layout/, which is never committed. The pictures are doc/qdiv_layout.png and doc/outgate_layout.png.
 
 In outgate the four phase paths are identical rows, and the synchroniser rows each carry one I-side and one Q-side clock load.
 
 | block | configuration | area, um2 | DRC | LVS | row on the extracted layout |
 |---|---|---|---|---|---|
-| qdiv | signoff/qdiv.toml | 559.7 | clean | match | spacing, at most 3 ps: 4.98 to 11.54 ps over the 20 samples at tt_1v80_27C, every sample divides (open) |
+| qdiv | signoff/qdiv.toml | 788.4 | clean | match | spacing, at most 3 ps: 2.19 to 10.20 ps over the 20 samples at tt_1v80_27C, every sample divides (open) |
 | outgate | signoff/outgate.toml | 5432.1 | clean | match | pulse, at least 180 ps: the bench stops at a late switch, narrowest 133.8, 86.5 and 168.3 ps before it at tt, ss and ff (open) |
 
-The outgate figures are from the CI run at commit 580c8f9 and the qdiv figures from a signoff run of signoff/qdiv.toml on this branch (commit 75a9f5d), the rows on the extracted layouts. Without mismatch the spacing bench reads 6.93, 12.43 and 5.02 ps at tt_1v80_27C, ss_1v71_125C and ff_1v89_m40C. The extracted qdiv carries 3.21 to 3.43 fF of wire on each Z node, 5.54 to 5.78 fF on each u node and 5.43 and 6.06 fF on ckp and ckn, above the drawn wire budget of 2.5, 3 and 4 fF (doc/notes/div-hand-layout-wire.md). The spacing bench drives qdiv alone from 40 ps clock edges through 560 ohm, which gives the swing and edge that vco_buf gives the schematic divider, and loads it with the drawn output gate, div16's input and 15 fF of wire a phase. The pulse bench drives the drawn gate from phases and a reference with real edges and loads each output with four lane buffers, their samplers and 20 fF of wire.
+The outgate figures are from the CI run at commit 580c8f9 and the qdiv figures from a signoff run of signoff/qdiv.toml at commit 4843e79, the rows on the extracted layouts. Without mismatch the spacing bench reads 6.66, 12.00 and 4.78 ps at tt_1v80_27C, ss_1v71_125C and ff_1v89_m40C. The extracted qdiv carries 3.20 to 3.43 fF of wire on each Z node, 5.54 to 5.76 fF on each u node and 5.40 and 6.05 fF on ckp and ckn, above the drawn wire budget of 2.5, 3 and 4 fF (doc/notes/div-hand-layout-wire.md). The spacing bench drives qdiv alone from 40 ps clock edges through 560 ohm, which gives the swing and edge that vco_buf gives the schematic divider, and loads it with the drawn output gate, div16's input and 15 fF of wire a phase. The pulse bench drives the drawn gate from phases and a reference with real edges and loads each output with four lane buffers, their samplers and 20 fF of wire.
 
 Neither extracted netlist holds its row yet, and both are left out of signoff/fujclk.toml for that reason. The row module puts 7 to 11 fF of wire on each of qdiv's Z nodes and 10 to 12 fF on each clock (Magic's extraction of the committed layout), which the schematic never had, and behind vco_buf the extracted divider skips clock cycles at 5.0 GHz already at tt_1v80_27C (divider bench with the extracted qdiv, run outside CI). A study of stronger clock buffers and larger stages found no sizing that works at ss_1v71_125C within the oxide limit at ff (doc/notes/div-layout-wire-load.md). In the gate, 5 to 8 fF on every flop node makes the synchronisers miss their clock windows. Sizing the enable chain for the wire met the pulse row (195.1, 181.7 and 189.3 ps, extracted layout, `signoff run signoff/outgate.toml` in the working tree before commit ea38d46) but loaded the four phases unequally, which moved the IP's I/Q spacing to 5.2 to 6.1 ps (qdiv bench, schematic, same working tree), so the gate stays at its v0.2 sizes (doc/notes/out-layout-enable-timing.md). Both blocks need a denser layout, with N and P devices of one inverter on one poly line and fewer nets crossing rows, before they are sized against their extraction.
 
