@@ -411,6 +411,23 @@ Every figure is from the schematic at tt_1v80_27C unless the row names another c
      - Severity
      - Fix, or the reason for none
      - Covered by
+   * - V2-1
+     - qdiv was drawn by a row module that read the schematic, placed the devices in rows and
+       wired every net over met2 channels and met3 risers found by search. Its channels put 6.9 to
+       11.2 fF of wire on each Z node, 9.4 to 10.9 fF on each u node and 10.4 to 12.0 fF on each
+       clock, and 5 of the 20 spacing samples did not divide at 5.0 GHz.
+     - critical
+     - layout/qdiv.py places every device and wire itself: four translated slices in ring order,
+       the buffer row below, stacks sharing diffusion at poly spacing, ckp and ckn on met2 trunks
+       with a vssd line between them, a dummy slice at each end. It is DRC clean and LVS matched,
+       and every one of the 20 samples divides. Magic's extraction reads 3.20 to 3.43 fF on Z,
+       1.62 to 1.66 on Y, 1.86 to 1.95 on t, 5.54 to 5.76 on u, 5.40 and 6.05 fF on ckp and ckn
+       (commit 4843e79), so the drawn wire budget is not met for Z, u and the clocks
+       (doc/notes/div-hand-layout-wire.md). The spacing bench reads 2.19 to 10.20 ps over the 20
+       samples at tt_1v80_27C (signoff run, commit 4843e79), and scratch runs show that the drawn
+       output gate sets most of it.
+     - Row qdiv:spec:spacing (pending) with the wire table in the spacing bench's log,
+       tests/test_spacing.py and tests/test_netlist.py; LVS with the planted fault divider_phase.
    * - V2-2
      - The noise budget kept only the vectors named ``onoise_…``, but ngspice 45 names a MOSFET's
        contribution ``onoise.m.<instance>``, so every MOSFET dropped out. The test fixture had been
