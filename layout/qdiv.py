@@ -4,6 +4,7 @@
 import argparse
 import pathlib
 import sys
+import tempfile
 
 import gdstk
 
@@ -426,8 +427,11 @@ def main():
     out = pathlib.Path(parser.parse_args().out)
     try:
         out.parent.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryFile(dir=out.parent):
+            pass
     except OSError as error:
-        sys.exit(f"error: cannot write {out}: {error.strerror}")
+        sys.exit(f"error: cannot write {out}, because {out.parent} is not a writable folder ({error.strerror}); "
+                 "give another output path")
 
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     cell = library.new_cell("qdiv")
@@ -518,7 +522,7 @@ def main():
     try:
         library.write_gds(str(out))
     except OSError as error:
-        sys.exit(f"error: cannot write {out}: {error.strerror}")
+        sys.exit(f"error: cannot write {out} ({error.strerror}); give another output path")
     width, height = right - left, VDD_TOP_Y - VDD_BOTTOM_Y + 0.48
     print(f"qdiv: {width:.1f} x {height:.1f} um, {width * height:.0f} um2, wrote {out}")
 
