@@ -469,10 +469,11 @@ Every figure is from the schematic at tt_1v80_27C unless the row names another c
        wider (commit ebcb003). The t PMOS stays regular, because the low-Vt PMOS needs 0.35 µm
        of length and gave the same spread at twice the charge on Z
        (doc/notes/div-low-vt-taper-pmos.md). qdiv alone from ideal clocks went from 0.81 to 5.33
-       ps to 0.27 to 3.99 ps over 20 samples, but the qdiv bench reads 0.65 to 8.01 ps (7 of 20
-       over 3 ps, commit 6ad5269), because vco_buf keeps its two chains and their clock skew
-       spreads by 1.35 ps rms. The drawn wire budget, now on every schematic bench, stops the
-       divider at ss_1v71_125C behind that buffer (doc/notes/div-wire-budget-slow-corner.md).
+       ps to 0.27 to 3.99 ps over 20 samples, but the qdiv bench reads 0.47 to 7.30 ps (4 of 20
+       over 3 ps, commit 622499d), because vco_buf keeps its two chains and their clock skew
+       spreads by 1.34 ps rms. The drawn wire budget stops the divider at ss_1v71_125C behind
+       that buffer (0.65 to 8.01 ps at tt with it, commit 6ad5269), so the IP's benches do not
+       carry it yet (project row qdiv_wire_in_ip, doc/notes/div-wire-budget-slow-corner.md).
        The row stays open after four attempts (doc/notes/div-spacing-mismatch.md).
      - Row iq_mismatch (pending fujclk:spec:iq_mismatch) and the stretch row lane_iq, qdiv
        bench at tt_1v80_27C; rows iq_corners and div_margin at every corner.
