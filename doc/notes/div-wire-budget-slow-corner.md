@@ -1,7 +1,7 @@
 # Divider behind the drawn wire budget at the slow corner (open)
 
 ## Seen
-With qdiv's drawn wire budget on the schematic benches (the divider branch) as capacitors on its inner nodes (2.5 fF on each Z, Y and t node, 3 fF on each u node and 4 fF on each clock), with that load the first design stopped dividing at ss_1v71_125C at the divider check deck's stress frequency of 5.67 GHz (1.1 times the top band there), and its spacing error at 5.0 GHz rose from 1.92 to 5.22 ps. Both runs are of the divider check deck with vco_buf as two single-ended chains (schematic, this branch, before and after the budget was added).
+With qdiv's drawn wire budget on the schematic benches as capacitors on its inner nodes (2.5 fF on each Z, Y and t node, 3 fF on each u node and 4 fF on each clock), the first design stopped dividing at ss_1v71_125C at the divider check deck's stress frequency of 5.67 GHz (1.1 times the top band there), and its spacing error at 5.0 GHz rose from 1.92 to 5.22 ps. Both runs are of the divider check deck with vco_buf as two single-ended chains (schematic, this branch, before and after the budget was added).
 
 Runs of qdiv alone from ideal clock edges (the spacing deck's 40 ps edges through 560 ohm, loaded with the output gate) at ss_1v71_125C and 5.67 GHz separate the parts of the budget.
 
