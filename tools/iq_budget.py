@@ -41,8 +41,11 @@ GROUPS = {
     "vco_buf": [
         ("vco_buf first stage", r"xs1[nph]$"),
         ("vco_buf gain stages 2 to 6", r"xs[2-6][nph]$"),
-        ("vco_buf predriver", r"xs7[nph]$"),
-        ("vco_buf output stage", r"xs8[nph]$"),
+        ("vco_buf current-mode pairs", r"x[mx][12][pn]$"),
+        ("vco_buf tails, bias and power-down", r"x(stx?\d|sb|b\d[pn]|pd[np])$"),
+        ("vco_buf CMOS pairs 3 to 6", r"xs[3-6][pn][pn]$"),
+        ("vco_buf predriver", r"xs7\w*$"),
+        ("vco_buf output stage", r"xs8\w*$"),
     ],
     "qdiv": [
         ("qdiv toggle input", r"xap1[pcn]$"),
