@@ -29,8 +29,7 @@ vrun run 0 {vdd}
 vref ref 0 0
 
 * clock buffers and divider
-xbuf_p tank_p ckp pd vddd vssd vco_buf
-xbuf_n tank_n ckn pd vddd vssd vco_buf
+xbuf tank_p tank_n ckp ckn pd vddd vssd vco_buf
 xqdiv ckp ckn rst i q ib qb vddd vssd qdiv
 
 * phase loads: div16 input on i, 150 um of wire each, and the output gate open in PLL mode
@@ -63,54 +62,54 @@ rusage cputime
 * the count and the values go through shell variables.
 * The list below is written by tools/iq_budget.py devices.
 set index = 0
-foreach device m.xbuf_p.xs1n.msky130_fd_pr__nfet_01v8_lvt
-+ m.xbuf_p.xs1p.msky130_fd_pr__pfet_01v8
-+ m.xbuf_p.xs1h.msky130_fd_pr__pfet_01v8
-+ m.xbuf_p.xs2n.msky130_fd_pr__nfet_01v8_lvt
-+ m.xbuf_p.xs2p.msky130_fd_pr__pfet_01v8
-+ m.xbuf_p.xs2h.msky130_fd_pr__pfet_01v8
-+ m.xbuf_p.xs3n.msky130_fd_pr__nfet_01v8_lvt
-+ m.xbuf_p.xs3p.msky130_fd_pr__pfet_01v8
-+ m.xbuf_p.xs3h.msky130_fd_pr__pfet_01v8
-+ m.xbuf_p.xs4n.msky130_fd_pr__nfet_01v8_lvt
-+ m.xbuf_p.xs4p.msky130_fd_pr__pfet_01v8
-+ m.xbuf_p.xs4h.msky130_fd_pr__pfet_01v8
-+ m.xbuf_p.xs5n.msky130_fd_pr__nfet_01v8_lvt
-+ m.xbuf_p.xs5p.msky130_fd_pr__pfet_01v8
-+ m.xbuf_p.xs5h.msky130_fd_pr__pfet_01v8
-+ m.xbuf_p.xs6n.msky130_fd_pr__nfet_01v8_lvt
-+ m.xbuf_p.xs6p.msky130_fd_pr__pfet_01v8
-+ m.xbuf_p.xs6h.msky130_fd_pr__pfet_01v8
-+ m.xbuf_p.xs7n.msky130_fd_pr__nfet_01v8
-+ m.xbuf_p.xs7p.msky130_fd_pr__pfet_01v8
-+ m.xbuf_p.xs7h.msky130_fd_pr__pfet_01v8
-+ m.xbuf_p.xs8n.msky130_fd_pr__nfet_01v8
-+ m.xbuf_p.xs8p.msky130_fd_pr__pfet_01v8
-+ m.xbuf_p.xs8h.msky130_fd_pr__pfet_01v8
-+ m.xbuf_n.xs1n.msky130_fd_pr__nfet_01v8_lvt
-+ m.xbuf_n.xs1p.msky130_fd_pr__pfet_01v8
-+ m.xbuf_n.xs1h.msky130_fd_pr__pfet_01v8
-+ m.xbuf_n.xs2n.msky130_fd_pr__nfet_01v8_lvt
-+ m.xbuf_n.xs2p.msky130_fd_pr__pfet_01v8
-+ m.xbuf_n.xs2h.msky130_fd_pr__pfet_01v8
-+ m.xbuf_n.xs3n.msky130_fd_pr__nfet_01v8_lvt
-+ m.xbuf_n.xs3p.msky130_fd_pr__pfet_01v8
-+ m.xbuf_n.xs3h.msky130_fd_pr__pfet_01v8
-+ m.xbuf_n.xs4n.msky130_fd_pr__nfet_01v8_lvt
-+ m.xbuf_n.xs4p.msky130_fd_pr__pfet_01v8
-+ m.xbuf_n.xs4h.msky130_fd_pr__pfet_01v8
-+ m.xbuf_n.xs5n.msky130_fd_pr__nfet_01v8_lvt
-+ m.xbuf_n.xs5p.msky130_fd_pr__pfet_01v8
-+ m.xbuf_n.xs5h.msky130_fd_pr__pfet_01v8
-+ m.xbuf_n.xs6n.msky130_fd_pr__nfet_01v8_lvt
-+ m.xbuf_n.xs6p.msky130_fd_pr__pfet_01v8
-+ m.xbuf_n.xs6h.msky130_fd_pr__pfet_01v8
-+ m.xbuf_n.xs7n.msky130_fd_pr__nfet_01v8
-+ m.xbuf_n.xs7p.msky130_fd_pr__pfet_01v8
-+ m.xbuf_n.xs7h.msky130_fd_pr__pfet_01v8
-+ m.xbuf_n.xs8n.msky130_fd_pr__nfet_01v8
-+ m.xbuf_n.xs8p.msky130_fd_pr__pfet_01v8
-+ m.xbuf_n.xs8h.msky130_fd_pr__pfet_01v8
+foreach device m.xbuf.xs1np.msky130_fd_pr__nfet_01v8_lvt
++ m.xbuf.xs1pp.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs1hp.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs2np.msky130_fd_pr__nfet_01v8_lvt
++ m.xbuf.xs2pp.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs2hp.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs3np.msky130_fd_pr__nfet_01v8_lvt
++ m.xbuf.xs3pp.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs3hp.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs4np.msky130_fd_pr__nfet_01v8_lvt
++ m.xbuf.xs4pp.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs4hp.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs5np.msky130_fd_pr__nfet_01v8_lvt
++ m.xbuf.xs5pp.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs5hp.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs6np.msky130_fd_pr__nfet_01v8_lvt
++ m.xbuf.xs6pp.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs6hp.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs7np.msky130_fd_pr__nfet_01v8
++ m.xbuf.xs7pp.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs7hp.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs8np.msky130_fd_pr__nfet_01v8
++ m.xbuf.xs8pp.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs8hp.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs1nn.msky130_fd_pr__nfet_01v8_lvt
++ m.xbuf.xs1pn.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs1hn.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs2nn.msky130_fd_pr__nfet_01v8_lvt
++ m.xbuf.xs2pn.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs2hn.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs3nn.msky130_fd_pr__nfet_01v8_lvt
++ m.xbuf.xs3pn.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs3hn.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs4nn.msky130_fd_pr__nfet_01v8_lvt
++ m.xbuf.xs4pn.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs4hn.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs5nn.msky130_fd_pr__nfet_01v8_lvt
++ m.xbuf.xs5pn.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs5hn.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs6nn.msky130_fd_pr__nfet_01v8_lvt
++ m.xbuf.xs6pn.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs6hn.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs7nn.msky130_fd_pr__nfet_01v8
++ m.xbuf.xs7pn.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs7hn.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs8nn.msky130_fd_pr__nfet_01v8
++ m.xbuf.xs8pn.msky130_fd_pr__pfet_01v8
++ m.xbuf.xs8hn.msky130_fd_pr__pfet_01v8
 + m.xqdiv.xrstip.msky130_fd_pr__pfet_01v8
 + m.xqdiv.xap1p.msky130_fd_pr__pfet_01v8
 + m.xqdiv.xap1c.msky130_fd_pr__pfet_01v8
