@@ -72,7 +72,7 @@ The budget's figures for the worst spacing come from 20000 random draws of its l
 
 ## After the redesign
 
-Not run yet.
+vco_buf is now one subcircuit with both tank inputs and both clocks, but its two chains are the same devices as before, with a side suffix on each name. The deck on this subcircuit (bench iq_budget at tt_1v80_27C, schematic, commit 5b3d703, 1343 s of CPU) gives the table above to the last printed digit, so vco_buf's part stays at 1.34 ps of skew and 1.26 to 1.31 ps a spacing.
 
 ## Limits
 
