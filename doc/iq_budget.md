@@ -74,6 +74,8 @@ The budget's figures for the worst spacing come from 20000 random draws of its l
 
 vco_buf is now one subcircuit with both tank inputs and both clocks, but its two chains are the same devices as before, with a side suffix on each name. The deck on this subcircuit (bench iq_budget at tt_1v80_27C, schematic, commit 5b3d703, 1343 s of CPU) gives the table above to the last printed digit, so vco_buf's part stays at 1.34 ps of skew and 1.26 to 1.31 ps a spacing.
 
+qdiv's taper on low-Vt devices was not yet in this branch when the table was made, so the redesigned divider has no budget here and the qdiv groups above are those of v0.2. You get its table with `make iq-budget` once it is in, after you rewrite the device list (its t and u stage NMOS change model).
+
 ## Limits
 
 The budget is linear in each threshold and adds the devices as independent, as the kit's mismatch is. The deck run again with a step of −10 mV on three of the largest devices (xqdiv.xapun, xbuf_p.xs7n and xqdiv.xaptp, same commit) moved every figure by the same amount with the opposite sign, within 5 %. It leaves out the wire's imbalance and the duty of the clock, which belong to the fixed error, and the mismatch of the loads after qdiv. The deck runs from an ideal supply, while the divider bench carries the package, whose ringing moves the nominal spacing by about 0.3 ps, so the two benches' nominal errors differ by that much. The figures are from the schematic. The extracted qdiv is not in the deck, since the IP's benches still simulate it as a schematic.
