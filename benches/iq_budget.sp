@@ -44,11 +44,6 @@ cw_oq oq vssd 20f
 cw_oib oib vssd 20f
 cw_oqb oqb vssd 20f
 
-* qdiv's drawn wire budget, an estimate until its layout is drawn
-.include $ROOT/benches/qdiv_wire.spice
-xqdiv_wire xqdiv.apz xqdiv.bpz xqdiv.anz xqdiv.bnz xqdiv.apy xqdiv.bpy xqdiv.any xqdiv.bny
-+ xqdiv.apt xqdiv.bpt xqdiv.ant xqdiv.bnt xqdiv.apu xqdiv.bpu xqdiv.anu xqdiv.bnu ckp ckn vssd qdiv_wire
-
 .ic v(ckp)=0 v(ckn)=0
 .options method=trap gminsteps=20
 .control

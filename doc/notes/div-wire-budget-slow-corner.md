@@ -30,4 +30,4 @@ The Z pull-up was widened from 3 to 3.5 µm, which is all that Y's load allows w
 The buffer must therefore bring each clock within about 0.1 V of both rails at ss_1v71_125C, into qdiv's clock inputs and 4 fF of wire.
 
 ## Status
-Open. Behind vco_buf as one subcircuit with its two unchanged chains (schematic, commit 6ad5269), the divider bench at ss_1v71_125C read 16.9 ps at 5.0 GHz and missed already at 1.0 times the top frequency, and the divider check deck divided at 5.0 GHz with 18.6 ps of error and printed margin_ratio 0. The gate bench read 144.1 ps there. Because div_margin, iq_corners and min_pulse were met at that corner before, the IP's benches were left without the budget, and the project row qdiv_wire_in_ip holds it open until a clock buffer drives it. Without the budget the same divider reads margin_ratio 1.1, 1.51 ps and 189.5 ps at ss_1v71_125C (schematic, commit 622499d). benches/qdiv_wire.spice keeps the budget for the I/Q budget deck.
+Open. Behind vco_buf as one subcircuit with its two unchanged chains (schematic, commit 6ad5269), the divider bench at ss_1v71_125C read 16.9 ps at 5.0 GHz and missed already at 1.0 times the top frequency, and the divider check deck divided at 5.0 GHz with 18.6 ps of error and printed margin_ratio 0. The gate bench read 144.1 ps there. Because div_margin, iq_corners and min_pulse were met at that corner before, the IP's benches were left without the budget, and the project row qdiv_wire_in_ip holds it open until a clock buffer drives it. Without the budget the same divider reads margin_ratio 1.1, 1.51 ps and 189.5 ps at ss_1v71_125C (schematic, commit 622499d). The capacitors of the budget, benches/qdiv_wire.spice, can be taken from commit 6ad5269.
