@@ -426,8 +426,12 @@ Every figure is from the schematic at tt_1v80_27C unless the row names another c
        (doc/notes/div-hand-layout-wire.md). The spacing bench reads 2.19 to 10.20 ps over the 20
        samples at tt_1v80_27C (signoff run, commit 4843e79), and scratch runs show that the drawn
        output gate sets most of it.
+       The output gate is still drawn by the row module. A hand-placed gate was drawn and not kept: its
+       track tables were packed by a script, and the pulse bench on it read 71.5, 20.8 and
+       18.4 ps with a switch not taken at every corner (doc/notes/out-hand-layout-not-kept.md).
      - Row qdiv:spec:spacing (pending) with the wire table in the spacing bench's log,
-       tests/test_spacing.py and tests/test_netlist.py; LVS with the planted fault divider_phase.
+       tests/test_spacing.py and tests/test_netlist.py; LVS with the planted fault divider_phase;
+       row outgate:spec:pulse (pending).
    * - V2-2
      - The noise budget kept only the vectors named ``onoise_…``, but ngspice 45 names a MOSFET's
        contribution ``onoise.m.<instance>``, so every MOSFET dropped out. The test fixture had been

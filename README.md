@@ -2,7 +2,7 @@
 
 fujclk is a 5.0 GHz integer-N charge-pump PLL for SKY130 at 1.8 V (±5 %, -40 to 125 °C). It multiplies a 156.25 MHz reference by 32 and delivers four phases of 2.5 GHz (I, Q, Ib, Qb) to the data and edge samplers of four half-rate 5 Gb/s receive lanes. The oscillator is an NMOS cross-coupled LC core with nfet_01v8 MOS varactors and a 4-bit MIM bank. Its tail carries a low-Q coil resonant at twice the carrier, returned to a bypass capacitor through a small resistor that degenerates the filter's Q, with a 3-bit switched resistor below it that sets the core current. A sequencer in SystemVerilog starts the oscillator, trims its current, picks one of sixteen bands, closes the loop, declares lock and holds the tuning voltage through a loss of the reference. A behavioural model of the loop, fitted to the transistor blocks at each corner and running the sequencer through d_cosim, gives lock time, relock, bandwidth and peaking.
 
-This is v0.3. Every analog block is hand-written SPICE of kit devices, and the IP carries its own supply decoupling. The quadrature divider and the output gate are drawn, checked by Magic and netgen and extracted, but their extracted netlists do not hold the rows yet, so the IP's benches still simulate both as schematics (see Drawn blocks). The logic goes through the OpenROAD flow in v0.4.
+This is v0.3. Every analog block is hand-written SPICE of kit devices, and the IP carries its own supply decoupling. The quadrature divider is drawn by a hand-placed script and the output gate by the earlier row module. Both are checked by Magic and netgen and extracted, but their extracted netlists do not hold the rows yet, so the IP's benches still simulate both as schematics (see Drawn blocks). The logic goes through the OpenROAD flow in v0.4.
 
 ```
               tank_coil, pi model                         tail_coil, pi model
@@ -104,7 +104,9 @@ In outgate the four phase paths are identical rows, and the synchroniser rows ea
 
 The areas are signoff's (CELL.area_um2), the bounding box of every shape in the drawn GDS. `make layout` prints the frame of the outgate's placed rows and supply straps (5398 µm²), which leaves out the n-well, implants and met3 pins that reach past it. The outgate figures are from the CI run at commit 580c8f9 and the qdiv figures from a signoff run of signoff/qdiv.toml at commit 4843e79, the rows on the extracted layouts. Without mismatch the spacing bench reads 6.66, 12.00 and 4.78 ps at tt_1v80_27C, ss_1v71_125C and ff_1v89_m40C. The extracted qdiv carries 3.20 to 3.43 fF of wire on each Z node, 5.54 to 5.76 fF on each u node and 5.40 and 6.05 fF on ckp and ckn, above the drawn wire budget of 2.5, 3 and 4 fF (doc/notes/div-hand-layout-wire.md). The spacing bench drives qdiv alone from 40 ps clock edges through 560 ohm, which gives the swing and edge that vco_buf gives the schematic divider, and loads it with the drawn output gate, div16's input and 15 fF of wire a phase. The pulse bench drives the drawn gate from phases and a reference with real edges and loads each output with four lane buffers, their samplers and 20 fF of wire.
 
-Neither extracted netlist holds its row yet, and both are left out of signoff/fujclk.toml for that reason. The row module puts 7 to 11 fF of wire on each of qdiv's Z nodes and 10 to 12 fF on each clock (Magic's extraction of the committed layout), which the schematic never had, and behind vco_buf the extracted divider skips clock cycles at 5.0 GHz already at tt_1v80_27C (divider bench with the extracted qdiv, run outside CI). A study of stronger clock buffers and larger stages found no sizing that works at ss_1v71_125C within the oxide limit at ff (doc/notes/div-layout-wire-load.md). In the gate, 5 to 8 fF on every flop node makes the synchronisers miss their clock windows. Sizing the enable chain for the wire met the pulse row (195.1, 181.7 and 189.3 ps, extracted layout, `signoff run signoff/outgate.toml` in the working tree before commit ea38d46) but loaded the four phases unequally, which moved the IP's I/Q spacing to 5.2 to 6.1 ps (qdiv bench, schematic, same working tree), so the gate stays at its v0.2 sizes (doc/notes/out-layout-enable-timing.md). Both blocks need a denser layout, with N and P devices of one inverter on one poly line and fewer nets crossing rows, before they are sized against their extraction.
+Neither extracted netlist holds its row yet, and both are left out of signoff/fujclk.toml for that reason. The hand-drawn qdiv divides in every sample, but its wire is over the drawn wire budget on Z, u and the clocks, and in the IP's qdiv bench (a scratch copy of the configuration with a layout key, nominal, tt_1v80_27C) the extracted qdiv behind vco_buf read 5.20 ps of spacing error and a margin of 1.0. Runs of the spacing deck with the schematic output gate in place of the drawn one read 0.86 ps nominal for the extracted qdiv against 0.65 ps for its schematic, so the drawn gate's unequal phase loads set most of the spacing bench's error (doc/notes/div-hand-layout-wire.md). In the gate, 5 to 8 fF on every flop node makes the synchronisers miss their clock windows. A hand-placed gate was drawn and not kept, because its track tables were packed by a script and its pulse figures were worse (doc/notes/out-hand-layout-not-kept.md). The gate needs a hand-drawn flop cell with its inner nets inside the cell before it is sized against its extraction.
+
+The IP's schematic benches do not yet carry qdiv's drawn wire budget. With it on every deck, vco_buf's two chains could not drive the divider at ss_1v71_125C (divider margin under 1.0, spacing 16.9 ps and a lane pulse of 144.1 ps there), rows that the schematic meets without it, so the budget waits for a clock buffer that drives it (project row qdiv_wire_in_ip, doc/notes/div-wire-budget-slow-corner.md).
 
 A planted slip of the divider layout, a clock phase swapped (tests/faults/divider_phase.patch, which draws the Q rail's Y stack clock device on ckp), is caught by LVS in signoff/qdiv.toml.
 
