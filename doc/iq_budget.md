@@ -74,7 +74,28 @@ The budget's figures for the worst spacing come from 20000 random draws of its l
 
 vco_buf is now one subcircuit with both tank inputs and both clocks, but its two chains are the same devices as before, with a side suffix on each name. The deck on this subcircuit (bench iq_budget at tt_1v80_27C, schematic, commit 5b3d703, 1343 s of CPU) gives the table above to the last printed digit, so vco_buf's part stays at 1.34 ps of skew and 1.26 to 1.31 ps a spacing.
 
-qdiv's taper on low-Vt devices was not yet in this branch when the table was made, so the redesigned divider has no budget here and the qdiv groups above are those of v0.2. You get its table with `make iq-budget` once it is in, after you rewrite the device list (its t and u stage NMOS change model).
+The deck was then run on qdiv's low-Vt taper (t, u and cross pair NMOS on nfet_01v8_lvt, attempt 4 of the I/Q row), without the drawn wire budget, as the divider bench now runs (bench iq_budget at tt_1v80_27C, schematic, commit d46de02).
+
+| Group | Devices | I to Q, ps | Q to Ib, ps | Ib to Qb, ps | Qb to I, ps | ckn − ckp, ps | Share, % |
+|---|---|---|---|---|---|---|---|
+| qdiv Z stacks | 8 | 0.877 | 2.364 | 0.791 | 2.368 | 0.018 | 23.3 |
+| qdiv t stage NMOS | 4 | 0.574 | 2.105 | 0.606 | 2.160 | 0.001 | 18.1 |
+| qdiv cross-coupled pair | 8 | 0.572 | 1.967 | 0.787 | 2.186 | 0.002 | 17.8 |
+| qdiv Y stacks | 8 | 0.469 | 1.541 | 0.640 | 1.714 | 0.017 | 11.0 |
+| qdiv u stage NMOS | 4 | 0.734 | 1.356 | 0.832 | 1.499 | 0.001 | 9.8 |
+| qdiv t stage PMOS | 4 | 0.735 | 1.344 | 0.463 | 0.972 | 0.001 | 6.5 |
+| vco_buf gain stages 2 to 6 | 30 | 0.782 | 0.786 | 0.775 | 0.770 | 0.782 | 4.5 |
+| vco_buf predriver | 6 | 0.746 | 0.764 | 0.750 | 0.733 | 0.830 | 4.2 |
+| vco_buf first stage | 6 | 0.625 | 0.630 | 0.623 | 0.618 | 0.625 | 2.9 |
+| qdiv output stage | 8 | 0.392 | 0.391 | 0.388 | 0.389 | 0.000 | 1.1 |
+| vco_buf output stage | 6 | 0.260 | 0.277 | 0.274 | 0.257 | 0.301 | 0.5 |
+| other groups of qdiv | 40 | | | | | | 0.3 |
+| vco_buf, root-sum-square | 48 | 1.275 | 1.294 | 1.275 | 1.257 | 1.335 | 12.1 |
+| qdiv, root-sum-square | 80 | 1.707 | 4.482 | 1.761 | 4.622 | 0.036 | 87.9 |
+| all, root-sum-square | 128 | 2.131 | 4.665 | 2.174 | 4.790 | 1.335 | 100.0 |
+| nominal error | | −0.143 | −0.372 | +0.247 | +0.268 | +0.659 | |
+
+This table does not agree with the samples. The qdiv bench's 20 fixed-seed samples on the same divider (schematic, commit 622499d) spread each spacing by 1.75, 1.62, 1.87 and 1.99 ps and read 0.47 to 7.30 ps with a median of 2.25 ps, 4 of 20 over 3 ps, while the budget gives 4.66 and 4.79 ps on the Q to Ib and Qb to I spacings. Those two spacings move by up to 2.2 ps for one sigma of a single device of the Ib rail (the cross pair NMOS xcann, for example), so the deck's nominal point sits where a 10 mV step is not small for them, and the linear model does not hold there. The cause was not investigated, and the linearity check with a step of the other sign was not run on this divider. vco_buf's part is unchanged at 1.34 ps of skew, because its chains are the same devices.
 
 ## Limits
 
