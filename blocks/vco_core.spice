@@ -14,8 +14,8 @@ xm2 tank_n tank_p tail_top tail_top sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=14 ad
 cwp tail_top vdda 37f $ pair p-well to deep n-well, 90 um2
 
 * fixed tank capacitor, split so that each side carries one bottom plate
-xcf1 tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15 $ 0.210 pF, centres the band plan on 5 GHz
-xcf2 tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15 $ mirror of xcf1
+xcf1 tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3 $ 0.216 pF, centres the band plan on 5 GHz
+xcf2 tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3 $ mirror of xcf1
 cbf1 tank_n vssa 11f $ bottom plate of xcf1, estimated at 5 % of the MIM
 cbf2 tank_p vssa 11f $ bottom plate of xcf2, estimated at 5 % of the MIM
 
@@ -27,86 +27,78 @@ cbf2 tank_p vssa 11f $ bottom plate of xcf2, estimated at 5 % of the MIM
 * gate bias near vdda stays inside the oxide limit.
 xvp1 vtune gp1 vtune vssa sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 101 fF of oxide, tunes around vtune 0.50 V at tt
 xvp2 vtune gp2 vtune vssa sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=4 ad=3.045 as=3.045 pd=22.74 ps=22.74 $ 59 fF, around 0.55 V. Tap 16 would overstress its oxide at ff
-xvp3 vtune gp3 vtune vtune sky130_fd_pr__nfet_01v8 w=17 l=0.5 nf=4 ad=3.6975 as=3.6975 pd=27.24 ps=27.24 $ 72 fF, around 0.75 V, fills the gaps that open at -40 C
+xvp3 vtune gp3 vtune vtune sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=4 ad=3.045 as=3.045 pd=22.74 ps=22.74 $ 59 fF, around 0.75 V, fills the gap that opens at -40 C
 xvp4 vtune gp4 vtune vtune sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74 $ 50 fF, around 0.95 V
-xvp5 vtune gp5 vtune vtune sky130_fd_pr__nfet_01v8 w=55 l=0.5 nf=8 ad=9.969 as=9.969 pd=71.65 ps=71.65 $ 231 fF, around 1.2 V. On tap 23 it keeps slope at the top of the window at 1.71 V and -40 C
+xvp5 vtune gp5 vtune vtune sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=8 ad=9.062 as=9.062 pd=65.4 ps=65.4 $ 210 fF, around 1.1 V. Tap 23 would overstress its oxide at ff and vtune 0.40 V
 xvn1 vtune gn1 vtune vssa sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ mirror of xvp1
 xvn2 vtune gn2 vtune vssa sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=4 ad=3.045 as=3.045 pd=22.74 ps=22.74 $ mirror of xvp2
-xvn3 vtune gn3 vtune vtune sky130_fd_pr__nfet_01v8 w=17 l=0.5 nf=4 ad=3.6975 as=3.6975 pd=27.24 ps=27.24 $ mirror of xvp3
+xvn3 vtune gn3 vtune vtune sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=4 ad=3.045 as=3.045 pd=22.74 ps=22.74 $ mirror of xvp3
 xvn4 vtune gn4 vtune vtune sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74 $ mirror of xvp4
-xvn5 vtune gn5 vtune vtune sky130_fd_pr__nfet_01v8 w=55 l=0.5 nf=8 ad=9.969 as=9.969 pd=71.65 ps=71.65 $ mirror of xvp5
+xvn5 vtune gn5 vtune vtune sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=8 ad=9.062 as=9.062 pd=65.4 ps=65.4 $ mirror of xvp5
 cwv vtune vdda 60f $ varactor p-well to deep n-well, 120 um2
 
 * coupling capacitors, bottom plate on the gate
 xcp1 tank_p gp1 sky130_fd_pr__cap_mim_m3_1 w=14.06 l=14.06 $ 403 fF, four times its varactor, passes about 80 % of the swing to the gate
 xcp2 tank_p gp2 sky130_fd_pr__cap_mim_m3_1 w=10.74 l=10.74 $ 235 fF
-xcp3 tank_p gp3 sky130_fd_pr__cap_mim_m3_1 w=11.83 l=11.83 $ 285 fF
+xcp3 tank_p gp3 sky130_fd_pr__cap_mim_m3_1 w=10.74 l=10.74 $ 235 fF
 xcp4 tank_p gp4 sky130_fd_pr__cap_mim_m3_1 w=9.94 l=9.94 $ 202 fF
-xcp5 tank_p gp5 sky130_fd_pr__cap_mim_m3_1 w=21.28 l=21.28 $ 924 fF
+xcp5 tank_p gp5 sky130_fd_pr__cap_mim_m3_1 w=20.29 l=20.29 $ 840 fF
 xcn1 tank_n gn1 sky130_fd_pr__cap_mim_m3_1 w=14.06 l=14.06
 xcn2 tank_n gn2 sky130_fd_pr__cap_mim_m3_1 w=10.74 l=10.74
-xcn3 tank_n gn3 sky130_fd_pr__cap_mim_m3_1 w=11.83 l=11.83
+xcn3 tank_n gn3 sky130_fd_pr__cap_mim_m3_1 w=10.74 l=10.74
 xcn4 tank_n gn4 sky130_fd_pr__cap_mim_m3_1 w=9.94 l=9.94
-xcn5 tank_n gn5 sky130_fd_pr__cap_mim_m3_1 w=21.28 l=21.28
+xcn5 tank_n gn5 sky130_fd_pr__cap_mim_m3_1 w=20.29 l=20.29
 cbp1 gp1 vssa 20f $ bottom plate, estimated at 5 % of the MIM
 cbp2 gp2 vssa 12f
-cbp3 gp3 vssa 14f
+cbp3 gp3 vssa 12f
 cbp4 gp4 vssa 10f
-cbp5 gp5 vssa 46f
+cbp5 gp5 vssa 42f
 cbn1 gn1 vssa 20f
 cbn2 gn2 vssa 12f
-cbn3 gn3 vssa 14f
+cbn3 gn3 vssa 12f
 cbn4 gn4 vssa 10f
-cbn5 gn5 vssa 46f
+cbn5 gn5 vssa 42f
 
-* gate bias resistors
-* Each resistor is 80 to 120 kOhm*MHz/V over its gate's gain, near where its thermal noise at the offset
-* and its load on the tank at the carrier add least. Lower values load the tank, higher ones add
-* noise through the gate.
-xrp1 gp1 tap14 vssa sky130_fd_pr__res_high_po w=0.35 l=4.49 $ 5.4 kOhm, gate gain 14 MHz/V
-xrp2 gp2 tap15 vssa sky130_fd_pr__res_high_po w=0.35 l=5.47 $ 6.4 kOhm, 13 MHz/V
-xrp3 gp3 tap17 vssa sky130_fd_pr__res_high_po w=0.35 l=2.80 $ 3.7 kOhm, 32 MHz/V
-xrp4 gp4 tap20 vssa sky130_fd_pr__res_high_po w=0.35 l=4.88 $ 5.8 kOhm, 20 MHz/V
-xrp5 gp5 tap23 vssa sky130_fd_pr__res_high_po w=0.69 l=3.37 $ 2.1 kOhm, 45 MHz/V, wider for its length
-xrn1 gn1 tap14 vssa sky130_fd_pr__res_high_po w=0.35 l=4.49
-xrn2 gn2 tap15 vssa sky130_fd_pr__res_high_po w=0.35 l=5.47
-xrn3 gn3 tap17 vssa sky130_fd_pr__res_high_po w=0.35 l=2.80
-xrn4 gn4 tap20 vssa sky130_fd_pr__res_high_po w=0.35 l=4.88
-xrn5 gn5 tap23 vssa sky130_fd_pr__res_high_po w=0.69 l=3.37
+* gate bias resistors, scaled to the piece so that each gate settles in about 6 ns
+xrp1 gp1 tap14 vssa sky130_fd_pr__res_high_po w=0.35 l=10.5 $ 11.4 kOhm
+xrp2 gp2 tap15 vssa sky130_fd_pr__res_high_po w=0.35 l=18.79 $ 19.6 kOhm
+xrp3 gp3 tap17 vssa sky130_fd_pr__res_high_po w=0.35 l=18.79 $ 19.6 kOhm
+xrp4 gp4 tap20 vssa sky130_fd_pr__res_high_po w=0.35 l=22.02 $ 22.8 kOhm
+xrp5 gp5 tap22 vssa sky130_fd_pr__res_high_po w=0.35 l=4.53 $ 5.5 kOhm
+xrn1 gn1 tap14 vssa sky130_fd_pr__res_high_po w=0.35 l=10.5
+xrn2 gn2 tap15 vssa sky130_fd_pr__res_high_po w=0.35 l=18.79
+xrn3 gn3 tap17 vssa sky130_fd_pr__res_high_po w=0.35 l=18.79
+xrn4 gn4 tap20 vssa sky130_fd_pr__res_high_po w=0.35 l=22.02
+xrn5 gn5 tap22 vssa sky130_fd_pr__res_high_po w=0.35 l=4.53
 
-* bias ladder, 24 units of 87 Ohm with taps named in 24ths of vdda, 0.86 mA
-* Its thermal noise moves every tap together, so the ladder's impedance, not the tap capacitors,
-* sets most of the bias network's noise at 1 MHz. The ladder stays on in power-down. A switch at
-* its foot let every tap rise to vdda, and after pd fell the taps took about 12 ns to return,
-* which the model bench's fits at ff read as tuning.
-xrl1 vdda tap23 vssa sky130_fd_pr__res_high_po w=8 l=0.85 $ half of it in the contact heads at this width
-xrl2 tap23 tap22 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl3 tap22 tap21 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl4 tap21 tap20 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl5 tap20 tap19 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl6 tap19 tap18 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl7 tap18 tap17 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl8 tap17 tap16 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl9 tap16 tap15 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl10 tap15 tap14 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl11 tap14 tap13 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl12 tap13 tap12 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl13 tap12 tap11 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl14 tap11 tap10 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl15 tap10 tap9 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl16 tap9 tap8 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl17 tap8 tap7 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl18 tap7 tap6 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl19 tap6 tap5 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl20 tap5 tap4 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl21 tap4 tap3 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl22 tap3 tap2 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl23 tap2 tap1 vssa sky130_fd_pr__res_high_po w=8 l=0.85
-xrl24 tap1 vssa vssa sky130_fd_pr__res_high_po w=8 l=0.85
-
+* bias ladder, 24 units of 5 kOhm with taps named in 24ths of vdda, 15 uA
+xrl1 vdda tap23 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl2 tap23 tap22 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl3 tap22 tap21 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl4 tap21 tap20 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl5 tap20 tap19 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl6 tap19 tap18 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl7 tap18 tap17 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl8 tap17 tap16 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl9 tap16 tap15 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl10 tap15 tap14 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl11 tap14 tap13 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl12 tap13 tap12 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl13 tap12 tap11 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl14 tap11 tap10 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl15 tap10 tap9 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl16 tap9 tap8 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl17 tap8 tap7 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl18 tap7 tap6 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl19 tap6 tap5 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl20 tap5 tap4 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl21 tap4 tap3 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl22 tap3 tap2 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl23 tap2 tap1 vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
+xrl24 tap1 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=4.06
 xdc14 tap14 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ holds the taps against the second harmonic
 xdc15 tap15 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdc17 tap17 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdc20 tap20 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xdc23 tap23 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xdc22 tap22 vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends vco_core

@@ -459,6 +459,9 @@ Every figure is from the schematic at tt_1v80_27C unless the row names another c
        no headroom for a regulated tap supply at 1.71 V. The core draws about 10.4 mW at typical
        against the plan's 7 mW (1.55 mW of ladder, and the tail trims one code higher under the
        resistors' load).
+       The network was not kept, because in the CI run at commit 5e0fe6d it moved model_agreement
+       at ss_1v71_125C to 26.5 % (14.7 % with the earlier core on the same commit), so the core is
+       back on the 24 × 5 kOhm ladder (doc/notes/osc-varactor-bias-not-kept.md).
      - Bench varbias of studies/varbias.toml at tt_1v80_27C; the vco bench's rows at tt_1v80_27C,
        ss_1v71_125C and ff_1v89_m40C; the model bench at tt_1v80_27C and ff_1v89_m40C
        (doc/notes/osc-varactor-bias-noise.md, doc/notes/osc-ladder-foot-switch.md).
@@ -562,6 +565,9 @@ Every figure is from the schematic at tt_1v80_27C unless the row names another c
        -123.5 dBc/Hz or below (V2-3). After vdda rises in 100 ns every tap is within 2 mV of its
        settled value 73 ns later and within 0.004 mV at the end of the 0.51 µs bias step (commit
        f296a38), so rst_n can be released as soon as vdda is up.
+       The network was not kept, because in the CI run at commit 5e0fe6d it moved model_agreement
+       at ss_1v71_125C to 26.5 % (14.7 % with the earlier core on the same commit), so the core is
+       back on the 24 × 5 kOhm ladder (doc/notes/osc-varactor-bias-not-kept.md).
      - Bench varbias_start of studies/varbias.toml at tt_1v80_27C
        (doc/notes/osc-varactor-bias-start.md).
    * - V2-12

@@ -75,7 +75,7 @@ The model bench fits the oscillator (band law, tail pull, tuning curve, amp_ok a
 
 The model's late flag now lets set win over clear, as the transistor pump does (review of v0.2, V2-16). The model bench was run again at tt_1v80_27C on this branch at commit 6e4d503 and gave lock 19.30 µs after reset release and relock 1.20 µs after a 1 µs loss, the same as the CI run, and its fit rewrote model/params/tt_1v80_27C.spice with slightly different values on the present blocks, which the logic bench now uses. The slow and fast corners were not run again. The logic bench, with two planted faults of the logic now (search_direction and recount_direction, each caught by logic_bench), took 186 s of CPU at tt_1v80_27C on this branch at commit b3ecb8f and its faults 98 and 101 s, against 268 s for the bench and 227 s for its one fault at commit dc48f52, measured the same way on a loaded machine (doc/notes/logic-bench-cpu.md).
 
-The noise bench is an estimate. It combines .noise at the oscillator's bias points over the cycle with the impulse sensitivity function from charge kicks, the DC sensitivity of the tail node and of every sensed bias node from pushes on copies of the oscillator, and the pump, filter resistor, detector and divider noise through the loop's transfer functions with the values measured at the corner. It is not a noise simulation of the loop. Every device is counted, and the bench fails if the devices do not add up to ngspice's total within 1 % or if a noisy element reaches neither the tank nor a sensed bias node. You run it with `make noise`, which also draws doc/phase_noise.png. The figures here come from the bench at tt_1v80_27C at commit e859811 (schematic). The free-running oscillator reads -116.7 dBc/Hz at 1 MHz at the lock point, of which the pair sets 45 %, the tank coil 24 % and the varactor bias network 21 %, and its FoM of 180.0 dB at 11.58 mW of vdda misses the project row osc_fom (doc/notes/noise-bias-nodes.md). The varactor taps follow vdda and push the frequency by -195 MHz/V. The pump sets most of the locked jitter of 0.35 ps. The same bench compares the free-running oscillator with the tail as designed and with the tail coil shorted at the same code, and there the filter loses by 0.6 to 1.4 dB at typical. The tail coil resonates at twice the carrier, but shorting it puts the bypass on the common source, the tank then swings 15 to 18 % more, and the pair, the coils and the varactor bias all gain from the larger swing (doc/notes/osc-tail-filter.md). The row tail_filter is open after four recorded attempts.
+The noise bench is an estimate. It combines .noise at the oscillator's bias points over the cycle with the impulse sensitivity function from charge kicks, the DC sensitivity of the tail node and of every sensed bias node from pushes on copies of the oscillator, and the pump, filter resistor, detector and divider noise through the loop's transfer functions with the values measured at the corner. It is not a noise simulation of the loop. Every device is counted, and the bench fails if the devices do not add up to ngspice's total within 1 % or if a noisy element reaches neither the tank nor a sensed bias node. You run it with `make noise`, which also draws doc/phase_noise.png. The figures here come from the bench at tt_1v80_27C at commit e859811 (schematic), with a lower-impedance varactor ladder that was not kept, because it moved model_agreement at ss_1v71_125C to 26.5 % (doc/notes/osc-varactor-bias-not-kept.md). With the present 24 × 5 kOhm ladder the bench read -111.7 dBc/Hz and a FoM of 176.2 dB at commit e133a5b. With the ladder that was not kept the free-running oscillator reads -116.7 dBc/Hz at 1 MHz at the lock point, of which the pair sets 45 %, the tank coil 24 % and the varactor bias network 21 %, and its FoM of 180.0 dB at 11.58 mW of vdda misses the project row osc_fom (doc/notes/noise-bias-nodes.md). The varactor taps follow vdda and push the frequency by -195 MHz/V. The pump sets most of the locked jitter of 0.35 ps. The same bench compares the free-running oscillator with the tail as designed and with the tail coil shorted at the same code, and there the filter loses by 0.6 to 1.4 dB at typical. The tail coil resonates at twice the carrier, but shorting it puts the bypass on the common source, the tank then swings 15 to 18 % more, and the pair, the coils and the varactor bias all gain from the larger swing (doc/notes/osc-tail-filter.md). The row tail_filter is open after four recorded attempts.
 
 The whole transistor deck's own settling was run again at tt_1v80_27C (`make loop-whole` from a fresh clone with an empty HOME, bench loop_whole, which no row reads) at commit de388e7, whose blocks and benches are those of the CI run above. Started with the reference 350 ps late, the whole transistor loop came within 20 ps of lock after 0.467 µs and held a largest error of 5.5 ps over its last ten reference cycles, with 32 oscillator cycles between feedback edges, a correction of the right sign, fb's edge at 65 ps at the detector and 0.79 mV of ripple on vdda (schematic, whole IP, 4160 s of CPU for the 0.8 µs run with KLU, 4380 s for the bench). The offset of v0.1's whole deck, which drifted to 54.6 ps, is gone with fb's edge. The behavioural model, run from the same start with the loop bench's fit, differed from the whole deck by at most 4.4 % of the start error when started at the oscillator-alone lock voltage and 8.3 % when started at the whole deck's C1 voltage. The plot is doc/lock_transient_whole.png. The run before it, on the blocks of commit 0dc4dff with Sparse 1.3, settled the same way in 0.47 µs to 5.1 ps and took 7719 s of CPU.
 
@@ -128,7 +128,7 @@ Run the tests, which build the logic, the model and the layouts, run the Python 
 make test
 ```
 
-`make help`, or `make` alone, lists every target with one line each and runs nothing. A target that simulates first checks that the kit is under `$PDK_ROOT` and that `CORNER` names one of the three corners, and stops with one line naming the variable to set if not. Other targets run one bench at one corner: `make vco` (and doc/tuning_curves.png), `make noise` (and doc/phase_noise.png), `make model`, `make power`, `make gate`, and `make loop-whole`, which settles the whole transistor deck (4380 s of CPU at typical with KLU, at commit de388e7). Set `CORNER=ss_1v71_125C` or `CORNER=ff_1v89_m40C` to run another corner. `make logic` builds the sequencer's Icarus image and runs its reset test, its own testbench, the Verilator lint and the Yosys synthesis check. `make layout` draws qdiv and outgate (each script takes an output path, and `--help`). `make -j3 crossings` runs each block's shortest bench once at the four crossings of the specification's ranges, outside CI (about 75 minutes of CPU; doc/crossings.md has the results). The varactors' bias network has its own decks outside CI in studies/varbias.toml: `signoff sim studies/varbias.toml varbias --corner tt_1v80_27C` prints the network's phase noise at 1 MHz and the supply pushing, and `varbias_start` in place of `varbias` runs the taps through a cold start.
+`make help`, or `make` alone, lists every target with one line each and runs nothing. A target that simulates first checks that the kit is under `$PDK_ROOT` and that `CORNER` names one of the three corners, and stops with one line naming the variable to set if not. Other targets run one bench at one corner: `make vco` (and doc/tuning_curves.png), `make noise` (and doc/phase_noise.png), `make model`, `make power`, `make gate`, and `make loop-whole`, which settles the whole transistor deck (4380 s of CPU at typical with KLU, at commit de388e7). Set `CORNER=ss_1v71_125C` or `CORNER=ff_1v89_m40C` to run another corner. `make logic` builds the sequencer's Icarus image and runs its reset test, its own testbench, the Verilator lint and the Yosys synthesis check. `make layout` draws qdiv and outgate (each script takes an output path, and `--help`). `make -j3 crossings` runs each block's shortest bench once at the four crossings of the specification's ranges, outside CI (about 75 minutes of CPU; doc/crossings.md has the results). The varactors' bias network has its own decks outside CI in studies/varbias.toml: `signoff sim studies/varbias.toml varbias --corner tt_1v80_27C` prints the network's phase noise at 1 MHz and the supply pushing, and `varbias_start` in place of `varbias` runs the taps through a cold start. They were written for the lower-impedance ladder that was not kept and do not run on the present core.
 
 ## Layout of the project
 

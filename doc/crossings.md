@@ -55,7 +55,7 @@ The times are CPU seconds of the whole signoff sim, measured with the machine sh
 
 Three things failed at the crossings on the schematic of commit dddd5c5, and the drawn blocks miss their rows there as they do at the sign-off corners (see the last section).
 
-- The project row band_budget was missed at ss_1v71_m40C, at -27.2 MHz. The tuning curve flattens at the top of the window when slow and cold. With varactor piece 5 on tap 23 and pieces 3 and 5 resized (commit f296a38) the same testbench at that crossing reads +6.3 MHz. The note *Band-choice budget missed when slow and cold* gives the terms and the three attempts.
+- The project row band_budget was missed at ss_1v71_m40C, at -27.2 MHz. The tuning curve flattens at the top of the window when slow and cold. With varactor piece 5 on tap 23 and pieces 3 and 5 resized (commit f296a38) the same testbench at that crossing reads +6.3 MHz, but that change came with the lower-impedance varactor ladder, which was not kept (doc/notes/osc-varactor-bias-not-kept.md), so the row is missed again. The note *Band-choice budget missed when slow and cold* gives the terms and the three attempts.
 - The divider check did not complete at ss_1v71_m40C. vco_buf passes no full clock above about 5.0 GHz at 0.3 V a side there, below that crossing's top frequency of 5.162 GHz, and none at the amp_ok swing. The note *Clock buffer stops above 5.0 GHz when slow and cold* gives the runs.
 - At ss_1v71_125C_rclow the divider check completed, but its stress frequency reached only 1.02 times that crossing's top frequency of 5.579 GHz. Diagnostic runs of the same deck show qdiv dividing at 1.05 and missing at 1.075 times it. The note *Divider margin short with slow transistors and fast passives* gives the runs.
 
@@ -108,7 +108,7 @@ The vco bench was run again at the four crossings on commit 8925bdc (schematic, 
 
 At ss_1v71_m40C and ff_1v89_m40C_rchigh, where the capacitors are high, 5.0 GHz lies in band 1 and band 0, near the top of the bank, and the top band reaches 5.162 and 5.141 GHz. At the two crossings with low capacitors the top band reaches 5.58 to 5.59 GHz, which is what the dividers must then follow.
 
-The vco bench was run again at the four crossings with the varactors and bias network of commit f296a38 (schematic). Every row holds at each of them.
+The vco bench was run again at the four crossings with the varactors and bias network of commit f296a38 (schematic), which were not kept. Every row held at each of them.
 
 | figure | ss_1v71_m40C | ff_1v71_125C | ss_1v71_125C_rclow | ff_1v89_m40C_rchigh |
 |---|---|---|---|---|
