@@ -162,8 +162,9 @@ build/model/%.osdi: model/%.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
+# At tt_1v80_27C this also rewrites model/params/tt_1v80_27C.spice, which the logic bench reads.
 model: check-corner setup model-osdi
-	signoff sim $(CONFIG) model --corner $(CORNER)
+	FUJCLK_WRITE_PARAMS=1 signoff sim $(CONFIG) model --corner $(CORNER)
 
 # phase noise and jitter budget at one corner, an estimate, with its plot
 .PHONY: noise crossings
