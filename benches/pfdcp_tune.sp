@@ -51,6 +51,10 @@ cpfd_clock fb 0 2f
 * settles to without div16) let source stepping converge.
 .nodeset v(xbias.mirror)=1.18 v(xbias.sense_gate)=1.44 v(xbias.sense)=0.77 v(xbias.out_gate)=0.8
 
+* Start both clocks low as well. With qdiv's low-Vt taper the operating point at ff_1v89_m40C
+* no longer converged with the bias guesses alone.
+.nodeset v(ckp)=0 v(ckn)=0
+
 .options klu method=trap
 
 .control

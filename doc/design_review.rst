@@ -570,6 +570,19 @@ Every figure is from the schematic at tt_1v80_27C unless the row names another c
        back on the 24 × 5 kOhm ladder (doc/notes/osc-varactor-bias-not-kept.md).
      - Bench varbias_start of studies/varbias.toml at tt_1v80_27C
        (doc/notes/osc-varactor-bias-start.md).
+   * - V2-11
+     - CI's CPU had no ceiling: extraction on the IP's benches and the flow were expected to bring
+       it to about 180 minutes, past what a machine of 2 cores runs within CI's 120 minutes.
+     - major
+     - CI prints its CPU at its end. Two rehearsals on a clean clone with an empty HOME printed
+       123.2 minutes of CPU in 42.0 minutes (commit 5e0fe6d) and 134.1 minutes in 43.5 minutes
+       (commit f15c205). Both hold about 30 minutes of one core in a pfdcp run at ff_1v89_m40C
+       that stalled in its operating point until signoff's limit, which the commit after
+       1bf164a removes (133 s at that corner). The logic bench, its two faults and the bench
+       together take about 385 s against 495 s before (doc/notes/logic-bench-cpu.md). The
+       extracted netlists are not in the IP's benches yet, so their cost on the ff ten-cycle run
+       was not measured, and the flow is not built.
+     - The CPU line at the end of .ci/run; pending rows layout and flow.
    * - V2-12
      - Bias nodes counted through a sensitivity run per node drop out silently when a node is left
        off the list, as the MOSFETs did.

@@ -26,48 +26,49 @@ The two coils are not part of the IP. The integrator supplies each as a pi model
 
 ## Results
 
-Every figure below was made by the CI run of `make test` (`signoff run signoff/fujclk.toml`) on 2026-12-21 at commit 311142e, one bench at each corner (ss_1v71_125C, tt_1v80_27C, ff_1v89_m40C); build/signoff/fujclk/spec/table.md holds the same figures after a run. The source column says whether a figure comes from the schematic (hand-written subcircuits of kit devices with estimated wire loads, no layout extracted), from the behavioural model fitted to the schematic blocks at that corner, or from an estimate of the noise budget. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. v0.3 ends SIGNOFF OPEN on each of its three configurations: the rows in signoff/pending are not met or not built, each with its reason, and CI prints that list at its end.
+Every figure below was made by a CI rehearsal of `make test` (`.ci/run` on a clean clone with an empty HOME, 8 cores) on 2026-12-22 at commit f15c205, one bench at each corner (ss_1v71_125C, tt_1v80_27C, ff_1v89_m40C); build/signoff/fujclk/spec/table.md holds the same figures after a run. The source column says whether a figure comes from the schematic (hand-written subcircuits of kit devices, no layout extracted), from the behavioural model fitted to the schematic blocks at that corner, or from an estimate of the noise budget. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. In that run the logic bench read model values refit to the present blocks, which the model bench wrote during the run, and failed 3 of its 13 cases, so that rehearsal ended SIGNOFF FAIL. The commit after it stops a sign-off run from rewriting those values, and the logic bench on the committed values then gave 13 cases and no failure (logic bench at tt_1v80_27C, commit 1bf164a; doc/notes/logic-bench-refit-values.md). The rows in signoff/pending are not met or not built, each with its reason, and CI prints that list at its end.
 
 | row | ss | tt | ff | limit | bench | source |
 |---|---|---|---|---|---|---|
 | lowest band at 0.40 V, GHz | 4.346 | 4.570 | 4.810 | at most 4.85 | vco | schematic |
 | highest band at 1.30 V, GHz | 5.123 | 5.357 | 5.619 | at least 5.03 | vco | schematic |
-| band overlap, % of step | 460 | 555 | 706 | at least 33.4 | vco | schematic |
+| band overlap, % of step | 460 | 555 | 707 | at least 33.4 | vco | schematic |
 | largest gate-oxide voltage, coil Q 12, top tail code, V | 1.730 | 1.830 | 1.934 | at most 1.95 | vco | schematic |
 | band-choice budget spare, MHz (project row band_budget) | 8.9 | 39.9 | 37.3 | at least 0 | vco | schematic |
-| Kvco at 5.0 GHz, MHz/V | 283 | 277 | 233 | | vco | schematic |
-| lock after reset release, µs | 19.30 | 19.30 (19.30 on this branch, model bench at commit 6e4d503) | 19.09 | at most 25 | model | model |
-| closed-loop bandwidth, MHz | 2.65 | 2.72 | 2.48 | 2 to 5 | model | model |
+| Kvco at 5.0 GHz, MHz/V | 283 | 277 | 233 | | loop | schematic |
+| lock after reset release, µs | 19.30 | 19.30 | 19.09 | at most 25 | model | model |
+| closed-loop bandwidth, MHz | 2.65 | 2.71 | 2.48 | 2 to 5 | model | model |
 | peaking, dB | 0.88 | 1.08 | 1.47 | at most 2 | model | model |
-| relock after a 1 µs reference loss, µs (stretch) | 1.56 | 1.20 (1.20 on this branch, model bench at commit 6e4d503) | 0.95 | at most 3 | model | model |
-| integrated jitter 10 kHz to 40 MHz, ps rms | | 0.35 | | at most 1.5 (stretch 1.0) | noise | estimate, commit e859811 |
-| locked phase noise at 1 MHz, dBc/Hz | | -107.9 | | | noise | estimate, commit e859811 |
-| free-running phase noise at 1 MHz at the lock point, dBc/Hz | | -116.7 | | | noise | estimate, commit e859811 |
-| free-running FoM at 1 MHz at the lock point, dB (project row osc_fom) | | 180.0 | | at least 181 | noise | estimate, commit e859811, open |
-| supply pushing through the varactor taps, MHz/V | | -195 | | | noise | estimate, commit e859811 |
-| tail filter gain at 1 MHz, least of bottom, middle, top, dB (project row tail_filter) | -1.42 | -1.41 | -1.94 | at least 1 | noise | estimate, tt at commit e859811, ss and ff at commit 6e6c731 run once outside CI, open |
-| reference spur, dBc | -66.8 | -70.1 | -76.1 | at most -42 | pfdcp | schematic, fitted Kvco |
-| I/Q spacing error, nominal, ps | 0.96 | 0.84 | 0.60 | at most 3 | qdiv | schematic |
-| I/Q spacing error, 20 mismatch samples, ps | | 1.16 to 5.45 | | at most 3 | qdiv | schematic, open (8 of 20 over) |
-| lane I/Q spacing error, 20 mismatch samples, ps (stretch) | | 3.67 to 8.72 | | at most 3 | qdiv | schematic, missed |
+| relock after a 1 µs reference loss, µs (stretch) | 1.49 | 1.20 | 0.93 | at most 3 | model | model |
+| integrated jitter 10 kHz to 40 MHz, ps rms | | 0.349 | | at most 1.5 (stretch 1.0) | noise | estimate |
+| locked phase noise at 1 MHz, dBc/Hz | | -107.8 | | | noise | estimate |
+| free-running phase noise at 1 MHz at the lock point, dBc/Hz | | -111.7 | | | noise | estimate |
+| free-running FoM at 1 MHz at the lock point, dB (project row osc_fom) | | 176.2 | | at least 181 | noise | estimate, open |
+| supply pushing through the varactor taps, MHz/V | | -194.5 | | | noise | estimate |
+| tail filter gain at 1 MHz, least of bottom, middle, top, dB (project row tail_filter) | | -1.29 | | at least 1 | noise | estimate, open |
+| reference spur, dBc | -66.8 | -70.2 | -76.1 | at most -42 | pfdcp | schematic, fitted Kvco; ff from the bench run after the rehearsal |
+| I/Q spacing error, nominal, ps (row iq_corners) | 1.51 | 0.83 | 0.57 | at most 3 | qdiv | schematic |
+| I/Q spacing error, 20 mismatch samples, ps | | 0.47 to 7.30 | | at most 3 | qdiv | schematic, open (4 of 20 over) |
+| lane I/Q spacing error, 20 mismatch samples, ps (stretch) | | 2.59 to 9.53 | | at most 3 | qdiv | schematic, missed |
 | divider margin over the top oscillator frequency (project row div_margin) | 1.1 | 1.2 | 1.2 | at least 1.1 | qdiv | schematic |
-| narrowest lane pulse, ps | 188.9 | 193.2 | 193.4 | at least 180 | gate | schematic |
-| power in lock, sixteen loaded lanes, mW | | 30.7 | | at most 50 | power | schematic |
-| phase error over the last ten cycles of the settling run, ps | 7.36 | 6.76 | 8.77 | at most 20 | loop | schematic detector, pump, filter, bias; fitted oscillator and dividers |
+| divider margin at the crossing ss_1v71_m40C (signoff/cold.toml) | | | | at least 1.1 | divider_check | schematic, 0, open |
+| narrowest lane pulse, ps | 189.5 | 191.9 | 193.5 | at least 180 | gate | schematic |
+| power in lock, sixteen loaded lanes, mW | | 30.9 | | at most 50 | power | schematic |
+| phase error over the last ten cycles of the settling run, ps | 7.36 | 6.76 | 8.70 | at most 20 | loop | schematic detector, pump, filter, bias; fitted oscillator and dividers |
 | start error of the settling run, ps | 327.3 | 327.3 | 327.1 | at least 200 | loop | as above |
 | settling to 20 ps, µs | 0.32 | 0.42 | 0.54 | | loop | as above |
-| ten whole-deck cycles: start and largest error, ps | 15.0, 15.0 | 15.0, 15.0 | 15.0, 15.0 | at most 20 | loop | schematic, whole IP |
+| ten whole-deck cycles: start and largest error, ps | 15.1, 15.1 | 15.0, 15.0 | 15.0, 15.0 | at most 20 | loop | schematic, whole IP |
 | ten whole-deck cycles: oscillator cycles between fb edges | 32 | 32 | 32 | exactly 32 | loop | schematic, whole IP |
 | ten whole-deck cycles: sign of the correction | +1 | +1 | +1 | +1 | loop | schematic, whole IP |
-| fb's 10 to 90 % edge at the detector, ps | 80.2 | 65.0 | 53.2 | at most 100 | loop | schematic, whole IP |
+| fb's 10 to 90 % edge at the detector, ps | 80.3 | 65.0 | 53.2 | at most 100 | loop | schematic, whole IP |
 | vdda ripple at the pump in lock, mV peak to peak | 0.66 | 0.80 | 0.95 | at most 10 | loop | schematic, whole IP |
-| model against the ten whole-deck cycles, % of the start error | 14.0 | 6.7 | 8.6 | at most 20 | loop | model against schematic |
+| model against the ten whole-deck cycles, % of the start error | 14.7 | 7.5 | 6.4 | at most 20 | loop | model against schematic |
+| the same, model started at the whole deck's C1 voltage, % | 13.0 | 8.9 | 3.8 | | loop | model against schematic |
 | supply Q at the die, vdda / vddd | 1.61 / 1.61 | 1.62 / 1.61 | 1.65 / 1.64 | at most 3 | package_check | schematic |
 | filter state moved by a reference loss, with hold / with arm alone, mV | 5.74 / 5.74 | 5.26 / 5.26 | 5.00 / 5.00 | at most 10 | pump_check | schematic |
 | late threshold, ns | 1.98 | 1.35 | 0.94 | at least 0.45 | pump_check | schematic |
-| logic bench: cases, failures, unknown outputs after reset | | 9, 0, 0 (13, 0, 0 on this branch at commit b3ecb8f) | | at least 6, 0, 0 | logic | model with the typical fit, Icarus |
-| outputs with a wrong value in reset (project row logic_reset_values) | | 0 (this branch at commit b3ecb8f) | | at most 0 | logic | Icarus |
-| CPU of the loop bench (presets, tune, ten cycles, settling, model), s | 717 | 784 | 873 | | loop | |
+| logic bench: cases, failures, unknown and wrong outputs in reset | | 13, 0, 0, 0 (commit 1bf164a) | | at least 6, 0, 0, 0 | logic | model with the committed typical values, Icarus |
+| CPU of the loop bench (presets, tune, ten cycles, settling, model), s | 560 | 588 | 634 | | loop | |
 
 The loop bench finds its presets on the transistor oscillator at its corner (tail trim, band at 0.85 V, vtune for 5.0 GHz), then runs the whole transistor deck open for 17 ns to measure the tank's start-up kick on C2 and the whole IP's frequency, which runs above the oscillator alone at the same voltage on C1. Ten reference cycles of the whole transistor deck then start 15 ps from lock: the deck runs until its own first feedback edge after the divider release and places the reference in the same run. These cycles give the count, the sign of the correction, fb's edge at the detector and the ripple of vdda at the pump. Settling from a reference 350 ps late runs with the oscillator and dividers fitted at the corner (with the transistor divider's measured latency and fb edge) around the detector, pump, filter and bias on transistors, because the whole deck takes about 6 s of CPU a simulated nanosecond even with KLU. Last, the behavioural model runs from the ten cycles' own state, with the tuning curve measured on the transistor oscillator at the lock band and moved by the whole IP's offset from the open run, and with the latency and fb edge of the whole deck. model_error_pct compares the two cycle by cycle with the model started at its own lock voltage, and model_error_held_pct with the model started at the whole deck's C1 voltage at lock. At tt_1v80_27C the whole IP ran 1.66 MHz above the oscillator alone, the model's vtune at lock read 0.8024 V against the whole deck's 0.8025 V, model_error_pct read 6.8 % and model_error_held_pct 8.2 % (loop bench on this branch, model against schematic). The same bench at ss_1v71_125C and ff_1v89_m40C measured offsets of 1.01 and 0.69 MHz, put the model's lock within 0.2 mV of the whole deck's, and read model_error_pct 14.1 and 8.7 % and model_error_held_pct 12.3 and 5.9 %, with every loop row met at all three corners. Before the model took the offset, at commit dc48f52, its lock voltage was 0.8084 V and model_error_held_pct 87.4 % (doc/notes/loop-model-offset.md). At ff_1v89_m40C the whole deck powers up from pd, because with the dividers running it finds no operating point there (doc/notes/loop-ff-operating-point.md).
 
@@ -87,9 +88,9 @@ The whole transistor deck's own settling was run again at tt_1v80_27C (`make loo
 
 ![phase noise by source](doc/phase_noise.png)
 
-Open, and listed in signoff/pending with their reasons: the tail filter's gain (above, four recorded attempts), the I/Q spacing over mismatch samples (8 of 20 samples over 3 ps after three recorded attempts; the two vco_buf chains now spread the phases about as much as qdiv, and widening their first stages loads the tank), the logic's OpenROAD flow (v0.4), the drawn blocks' rows and their return to the IP's benches (v0.3, below), and three rows missed at the crossings of the specification's ranges (doc/crossings.md). signoff/cold.toml runs the divider check deck at ss_1v71_m40C, the crossing where the clock path is slowest, and needs margin_ratio of at least 1.1 there. It reads 0, because vco_buf passes no clock at 1.1 times that crossing's top frequency (schematic, this branch), and three attempts to rebuild the buffer are recorded in doc/notes/. The stretch row lane_iq is missed (3.67 to 8.72 ps over the 20 samples); signoff prints it as a note. Known weaknesses and each failure met on the way are in doc/design_review.rst and doc/notes/.
+Open, and listed in signoff/pending with their reasons: the tail filter's gain and the oscillator's FoM (above), the I/Q spacing over mismatch samples (4 of 20 samples over 3 ps after four recorded attempts; vco_buf's two chains spread the clock skew by 1.34 ps rms), the divider margin at the crossing ss_1v71_m40C (signoff/cold.toml, margin_ratio 0 after three recorded rebuilds of vco_buf), the other rows missed at the crossings of the specification's ranges (doc/crossings.md), qdiv's drawn wire budget, which the IP's benches do not carry yet, the drawn blocks' rows and their return to the IP's benches (below), the logic bench's dependence on the band boundary when its model values are refit, and the logic's OpenROAD flow (v0.4). The stretch row lane_iq is missed (2.59 to 9.53 ps over the 20 samples), and signoff prints it as a note. A lower-impedance varactor bias met its noise budget but moved model_agreement at ss_1v71_125C to 26.5 %, and it was taken out again (doc/notes/osc-varactor-bias-not-kept.md). Known weaknesses and each failure met on the way are in doc/design_review.rst and doc/notes/.
 
-The CI run that made the table (.ci/run on a clean clone with an empty HOME, 8 cores, commit 311142e) ended SIGNOFF OPEN with exit 0 and printed 153.0 minutes of CPU in 33.6 minutes; a `make loop` from another fresh clone shared the machine for its first 12 minutes. signoff's spec group took 1368 s and its faults group 598 s, and the three planted faults were caught: swapped_bank_weights by band_overlap, search_direction by logic_bench and pump_mirror by bandwidth (1.32 to 1.43 MHz). The benches' CPU at ss, tt and ff as they printed it: loop 717, 784 and 873 s; model 256, 274 and 291 s; qdiv 149, 123 and 156 s and about 26 s for each of the 20 samples; pfdcp 148, 177 and 160 s; vco 127, 139 and 158 s of ngspice; gate 95, 112 and 113 s; noise 396 s, power 259 s and logic 491 s at typical alone. The faults run the model, vco and logic benches again. A second CI run the same way at commit fdc99c4, which changed only how the benches read the netlist, bisect the bands and load scripts in the tests, printed every figure of the table unchanged and took 143.6 minutes of CPU in 29.5 minutes, with the machine otherwise idle; it ended SIGNOFF OPEN with exit 0 and the three faults caught. The CI run of v0.3 (.ci/run on a clean clone with an empty HOME, 8 cores, commit 580c8f9), whose IP blocks and benches are those of commit 311142e, printed every figure of the table unchanged and ended SIGNOFF OPEN on each of the three configurations, with exit 0, in 160.2 minutes of CPU and 33.6 minutes. In signoff/fujclk.toml the spec group took 1229 s and the faults group 506 s, with the three faults caught. signoff/outgate.toml took 124 s for its pulse bench, and signoff/qdiv.toml 91 s for its 20 spacing samples, with the planted clock phase swap caught by LVS.
+The CI rehearsal that made the table printed 134.1 minutes of CPU in 43.5 minutes and exited 2 (a first rehearsal at commit 5e0fe6d, with the varactor bias that was taken out again, printed 123.2 minutes in 42.0 minutes). Both figures include the 30 minutes that the stalled pfdcp run described next held one core. In it the pfdcp bench at ff_1v89_m40C ran into signoff's 30-minute limit in its tune deck's operating point, which the low-Vt qdiv taper had made slow to converge, so ref_spur had no figure there. The commit after it starts that deck's clocks low, and the pfdcp bench at ff_1v89_m40C then read -76.1 dBc in 133 s of CPU (commit after 1bf164a, schematic). The four planted faults of signoff/fujclk.toml (swapped_bank_weights, pump_mirror, search_direction, recount_direction) were caught in the first rehearsal at commit 5e0fe6d; in the second the two logic faults could not be judged, because the logic bench failed without them. signoff/qdiv.toml caught its planted clock swap by LVS in both.
 
 ## Drawn blocks
 
