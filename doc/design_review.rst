@@ -318,7 +318,7 @@ in v0.2 and the run that covers it. Every figure is from the schematic unless it
 Drawn blocks and crossings
 --------------------------
 
-Rows L-1 to L-4 come from drawing qdiv and outgate in v0.3 and from their extracted netlists, and
+Rows L-1 to L-5 come from drawing qdiv and outgate in v0.3 and from their extracted netlists, and
 rows X-1 to X-3 from running each block's shortest bench at the crossings of the specification's
 ranges. Figures say whether they are from the schematic or the extracted layout.
 
@@ -367,6 +367,12 @@ ranges. Figures say whether they are from the schematic or the extracted layout.
      - The layout is checked by Magic and netgen in signoff/qdiv.toml, and the planted slip that
        draws the Q rail's Y stack clock device on ckp fails LVS.
      - Fault divider_phase of signoff/qdiv.toml (tests/faults/divider_phase.patch).
+   * - L-5
+     - Behind vco_buf the extracted qdiv does not divide by 2 at ss_1v71_125C at 5.0 GHz, so the
+       IP cannot lock there with it.
+     - critical
+     - None yet (doc/notes/div-drawn-behind-buffer-slow.md).
+     - Pending row layout.
    * - X-1
      - At ss_1v71_m40C the band-choice budget reads -27.2 MHz, because Kvco falls to 134 MHz/V at
        the top of the tuning window.

@@ -39,7 +39,7 @@ Every figure below was made by a CI rehearsal of `make test` (`.ci/run` on a cle
 | lock after reset release, µs | 19.30 | 19.30 | 19.09 | at most 25 | model | model |
 | closed-loop bandwidth, MHz | 2.65 | 2.71 | 2.48 | 2 to 5 | model | model |
 | peaking, dB | 0.88 | 1.08 | 1.47 | at most 2 | model | model |
-| relock after a 1 µs reference loss, µs (stretch) | 1.49 | 1.20 | 0.93 | at most 3 | model | model |
+| relock after a 1 µs reference loss, phase error within 20 ps, µs (stretch) | 1.49 | 1.20 | 0.93 | at most 3 | model | model |
 | integrated jitter 10 kHz to 40 MHz, ps rms | | 0.349 | | at most 1.5 (stretch 1.0) | noise | estimate |
 | locked phase noise at 1 MHz, dBc/Hz | | -107.8 | | | noise | estimate |
 | free-running phase noise at 1 MHz at the lock point, dBc/Hz | | -111.7 | | | noise | estimate |
@@ -72,7 +72,7 @@ Every figure below was made by a CI rehearsal of `make test` (`.ci/run` on a cle
 
 The loop bench finds its presets on the transistor oscillator at its corner (tail trim, band at 0.85 V, vtune for 5.0 GHz), then runs the whole transistor deck open for 17 ns to measure the tank's start-up kick on C2 and the whole IP's frequency, which runs above the oscillator alone at the same voltage on C1. Ten reference cycles of the whole transistor deck then start 15 ps from lock: the deck runs until its own first feedback edge after the divider release and places the reference in the same run. These cycles give the count, the sign of the correction, fb's edge at the detector and the ripple of vdda at the pump. Settling from a reference 350 ps late runs with the oscillator and dividers fitted at the corner (with the transistor divider's measured latency and fb edge) around the detector, pump, filter and bias on transistors, because the whole deck takes about 6 s of CPU a simulated nanosecond even with KLU. Last, the behavioural model runs from the ten cycles' own state, with the tuning curve measured on the transistor oscillator at the lock band and moved by the whole IP's offset from the open run, and with the latency and fb edge of the whole deck. model_error_pct compares the two cycle by cycle with the model started at its own lock voltage, and model_error_held_pct with the model started at the whole deck's C1 voltage at lock. At tt_1v80_27C the whole IP ran 1.66 MHz above the oscillator alone, the model's vtune at lock read 0.8024 V against the whole deck's 0.8025 V, model_error_pct read 6.8 % and model_error_held_pct 8.2 % (loop bench on this branch, model against schematic). The same bench at ss_1v71_125C and ff_1v89_m40C measured offsets of 1.01 and 0.69 MHz, put the model's lock within 0.2 mV of the whole deck's, and read model_error_pct 14.1 and 8.7 % and model_error_held_pct 12.3 and 5.9 %, with every loop row met at all three corners. Before the model took the offset, at commit dc48f52, its lock voltage was 0.8084 V and model_error_held_pct 87.4 % (doc/notes/loop-model-offset.md). At ff_1v89_m40C the whole deck powers up from pd, because with the dividers running it finds no operating point there (doc/notes/loop-ff-operating-point.md).
 
-The model bench fits the oscillator (band law, tail pull, tuning curve, amp_ok and amp_high against band and code), the dividers, the pump, the detector and the filter at its corner, and runs the behavioural loop with the sequencer through d_cosim from reset release to lock, then through a 1 µs loss of the reference. Bandwidth and peaking come from the loop equations with the fitted values (fujclk/loop.py). Note that this fit, and so model/params/, is of the oscillator alone. Only the loop bench runs the whole IP, so the model bench's model runs below the whole IP at the same vtune by the loop bench's offset (0.69 to 1.66 MHz over the three corners). The logic bench closes the sequencer's loops around the model with the typical corner's fitted values (model/params/tt_1v80_27C.spice). On this branch it runs thirteen cases in three decks: a normal start, bypass and back, a 1 µs loss in lock, a second loss 36 ns after the relock's close, power-down from lock, a loss before the first lock, amp_high after the final decision, a loss 10 ns after the first close, a recalibration from lock, a band that cannot lock and the failure at its second timeout, a calibration that cannot succeed and a power-down written in bypass. doc/sequencer.md gives each case's result.
+The model bench fits the oscillator (band law, tail pull, tuning curve, amp_ok and amp_high against band and code), the dividers, the pump, the detector and the filter at its corner, and runs the behavioural loop with the sequencer through d_cosim from reset release to lock, then through a 1 µs loss of the reference. Bandwidth and peaking come from the loop equations with the fitted values (fujclk/loop.py). The model bench's relock is the time from the reference's return until the phase error stays within 20 ps. Lock is declared again only after a whole 256-cycle window from the re-close, 3.51 µs after the reference returns in the sequencer's second-loss case (logic bench at commit b3ecb8f, model, doc/sequencer.md), so read as lock_time reads lock, relock misses the stretch row's 3 µs. Note that this fit, and so model/params/, is of the oscillator alone. Only the loop bench runs the whole IP, so the model bench's model runs below the whole IP at the same vtune by the loop bench's offset (0.69 to 1.66 MHz over the three corners). The logic bench closes the sequencer's loops around the model with the typical corner's fitted values (model/params/tt_1v80_27C.spice). On this branch it runs thirteen cases in three decks: a normal start, bypass and back, a 1 µs loss in lock, a second loss 36 ns after the relock's close, power-down from lock, a loss before the first lock, amp_high after the final decision, a loss 10 ns after the first close, a recalibration from lock, a band that cannot lock and the failure at its second timeout, a calibration that cannot succeed and a power-down written in bypass. doc/sequencer.md gives each case's result.
 
 The model's late flag now lets set win over clear, as the transistor pump does (review of v0.2, V2-16). The model bench was run again at tt_1v80_27C on this branch at commit 6e4d503 and gave lock 19.30 µs after reset release and relock 1.20 µs after a 1 µs loss, the same as the CI run, and its fit rewrote model/params/tt_1v80_27C.spice with slightly different values on the present blocks, which the logic bench now uses. The slow and fast corners were not run again. The logic bench, with two planted faults of the logic now (search_direction and recount_direction, each caught by logic_bench), took 186 s of CPU at tt_1v80_27C on this branch at commit b3ecb8f and its faults 98 and 101 s, against 268 s for the bench and 227 s for its one fault at commit dc48f52, measured the same way on a loaded machine (doc/notes/logic-bench-cpu.md).
 
@@ -100,12 +100,12 @@ In outgate the four phase paths are identical rows, and the synchroniser rows ea
 
 | block | configuration | area (bounding box), um2 | DRC | LVS | row on the extracted layout |
 |---|---|---|---|---|---|
-| qdiv | signoff/qdiv.toml | 788.4 | clean | match | spacing, at most 3 ps: 2.19 to 10.20 ps over the 20 samples at tt_1v80_27C, every sample divides (open) |
+| qdiv | signoff/qdiv.toml | 788.4 | clean | match | spacing, at most 3 ps: 2.19 to 10.20 ps over the 20 samples at tt_1v80_27C, every sample divides at tt_1v80_27C; behind vco_buf it does not divide by 2 at ss_1v71_125C (open) |
 | outgate | signoff/outgate.toml | 5432.1 | clean | match | pulse, at least 180 ps: the bench stops at a late switch, narrowest 133.8, 86.5 and 168.3 ps before it at tt, ss and ff (open) |
 
 The areas are signoff's (CELL.area_um2), the bounding box of every shape in the drawn GDS. `make layout` prints the frame of the outgate's placed rows and supply straps (5398 µm²), which leaves out the n-well, implants and met3 pins that reach past it. The outgate figures are from the CI run at commit 580c8f9 and the qdiv figures from a signoff run of signoff/qdiv.toml at commit 4843e79, the rows on the extracted layouts. Without mismatch the spacing bench reads 6.66, 12.00 and 4.78 ps at tt_1v80_27C, ss_1v71_125C and ff_1v89_m40C. The extracted qdiv carries 3.20 to 3.43 fF of wire on each Z node, 5.54 to 5.76 fF on each u node and 5.40 and 6.05 fF on ckp and ckn, above the drawn wire budget of 2.5, 3 and 4 fF (doc/notes/div-hand-layout-wire.md). The spacing bench drives qdiv alone from 40 ps clock edges through 560 ohm, which gives the swing and edge that vco_buf gives the schematic divider, and loads it with the drawn output gate, div16's input and 15 fF of wire a phase. The pulse bench drives the drawn gate from phases and a reference with real edges and loads each output with four lane buffers, their samplers and 20 fF of wire.
 
-Neither extracted netlist holds its row yet, and both are left out of signoff/fujclk.toml for that reason. The hand-drawn qdiv divides in every sample, but its wire is over the drawn wire budget on Z, u and the clocks, and in the IP's qdiv bench (a scratch copy of the configuration with a layout key, nominal, tt_1v80_27C) the extracted qdiv behind vco_buf read 5.20 ps of spacing error and a margin of 1.0. Runs of the spacing deck with the schematic output gate in place of the drawn one read 0.86 ps nominal for the extracted qdiv against 0.65 ps for its schematic, so the drawn gate's unequal phase loads set most of the spacing bench's error (doc/notes/div-hand-layout-wire.md). In the gate, 5 to 8 fF on every flop node makes the synchronisers miss their clock windows. A hand-placed gate was drawn and not kept, because its track tables were packed by a script and its pulse figures were worse (doc/notes/out-hand-layout-not-kept.md). The gate needs a hand-drawn flop cell with its inner nets inside the cell before it is sized against its extraction.
+Neither extracted netlist holds its row yet, and both are left out of signoff/fujclk.toml for that reason. The hand-drawn qdiv divides in every sample, but its wire is over the drawn wire budget on Z, u and the clocks, and in the IP's qdiv bench (a scratch copy of the configuration with a layout key, nominal, tt_1v80_27C) the extracted qdiv behind vco_buf read 5.20 ps of spacing error and a margin of 1.0. Behind vco_buf the drawn qdiv does not divide by 2 at ss_1v71_125C at 5.0 GHz, so the IP does not lock at that corner with the drawn divider. The spacing bench's figures at ss_1v71_125C hold only for its stand-in clock of full-swing 40 ps edges (doc/notes/div-drawn-behind-buffer-slow.md). Runs of the spacing deck with the schematic output gate in place of the drawn one read 0.86 ps nominal for the extracted qdiv against 0.65 ps for its schematic, so the drawn gate's unequal phase loads set most of the spacing bench's error (doc/notes/div-hand-layout-wire.md). In the gate, 5 to 8 fF on every flop node makes the synchronisers miss their clock windows. A hand-placed gate was drawn and not kept, because its track tables were packed by a script and its pulse figures were worse (doc/notes/out-hand-layout-not-kept.md). The gate needs a hand-drawn flop cell with its inner nets inside the cell before it is sized against its extraction.
 
 The IP's schematic benches do not yet carry qdiv's drawn wire budget. With it on every deck, vco_buf's two chains could not drive the divider at ss_1v71_125C (divider margin under 1.0, spacing 16.9 ps and a lane pulse of 144.1 ps there), rows that the schematic meets without it, so the budget waits for a clock buffer that drives it (project row qdiv_wire_in_ip, doc/notes/div-wire-budget-slow-corner.md).
 
