@@ -372,7 +372,7 @@ ranges. Figures say whether they are from the schematic or the extracted layout.
        IP cannot lock there with it.
      - critical
      - None yet (doc/notes/div-drawn-behind-buffer-slow.md).
-     - Pending row layout.
+     - No bench yet; pending row layout.
    * - X-1
      - At ss_1v71_m40C the band-choice budget reads -27.2 MHz, because Kvco falls to 134 MHz/V at
        the top of the tuning window.
